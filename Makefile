@@ -1,0 +1,40 @@
+CELLS := lna_match lna_cancel bias_ref replica_cm
+CONFIG := signoff/rigtune.toml
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+CORNER ?= tt
+SEEDS ?= 20
+
+# a process name picks the corner with its passives; VDD and T move supply and temperature
+corner_name = $(or $(filter tt ss_cold ss_hot ff_cold ff_hot,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_hot),$(if $(filter ff,$(CORNER)),ff_hot),$(error unknown CORNER $(CORNER)))
+at = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
+sim = signoff sim $(CONFIG) $(1) --corner $(corner_name) $(at)
+
+.PHONY: all sch sparam noise iip3 cancel power startup loop mc test signoff layout model sweep datasheet clean
+
+all: sch
+
+sch: $(CELLS:%=build/sch/%.spice)
+
+build/sch/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/sch $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $<
+	@test -s $@ && grep -q '^\.subckt $*' $@
+
+sparam noise iip3 cancel power startup loop: sch
+	$(call sim,$@)
+
+mc: sch
+	signoff sim $(CONFIG) iip3 --corner tt --samples $(SEEDS)
+
+test:
+	python3 -m pytest -q tests
+
+signoff: sch
+	signoff run $(CONFIG)
+
+layout model sweep datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,50 @@
+rigtune IIP3 against the same circuit with the cancelling pmos gate AC-grounded
+
+.include spice/rigtune.spice
+.include benches/mixer_load.spice
+.include benches/source.spice
+
+* same cells, same currents and sizes; the far plates of the m5 couplings sit on vdd
+.subckt rigtune_gnd inp inn outp outn en trim2 trim1 trim0 vdd vss
+xmatch inp inn yp yn vbp2 vdd vss lna_match
+xcancel inp inn yp yn vdd vdd outp outn vbn3 vbp5 vbn4 vdd vss lna_cancel
+xbias en trim0 trim1 trim2 ibp2 ibn3 ibp5 ibota vdd vss bias_ref
+xreplica ibp2 ibn3 ibp5 ibota en vbp2 vbn3 vbp5 vbn4 vbn4 vdd vss replica_cm
+.ends rigtune_gnd
+
+.param pin_dbm=-25
+.param tone={sqrt(8*100*1e-3*10**(pin_dbm/10))}
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vtrim2 trim2 0 {vdd}
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+vtone1 emf mid sin(0 {tone} 95e6)
+vtone2 mid 0 sin(0 {tone} 105e6)
+
+xsource emf inp inn diff_source
+xdut inp inn outp outn en trim2 trim1 trim0 vdd 0 rigtune
+xload outp outn 0 mixer_load
+
+xsource_gnd emf inp_gnd inn_gnd diff_source
+xgnd inp_gnd inn_gnd outp_gnd outn_gnd en trim2 trim1 trim0 vdd 0 rigtune_gnd
+xload_gnd outp_gnd outn_gnd 0 mixer_load
+
+.options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-8
+
+.control
+save v(outp) v(outn) v(inp) v(inn) v(emf) v(outp_gnd) v(outn_gnd) v(inp_gnd) v(inn_gnd)
+tran 10p 600n 0 10p
+linearize v(outp) v(outn) v(inp) v(inn) v(emf) v(outp_gnd) v(outn_gnd) v(inp_gnd) v(inn_gnd)
+let vout = v(outp) - v(outn)
+let vin = v(inp) - v(inn)
+let emf = v(emf)
+let vout_gnd = v(outp_gnd) - v(outn_gnd)
+let vin_gnd = v(inp_gnd) - v(inn_gnd)
+set wr_singlescale
+set wr_vecnames
+wrdata cancel.txt vout vin emf vout_gnd vin_gnd
+.endc
+.end

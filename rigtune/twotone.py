@@ -1,0 +1,75 @@
+import numpy as np
+
+from .spicedata import MeasurementError, column, scale
+
+SOURCE_OHMS = 100.0
+
+
+def last_period(time, period):
+    step = np.diff(time)
+    if len(step) < 8 or np.ptp(step) > 1e-6 * step.mean():
+        raise MeasurementError("samples are not uniform; the deck must linearize")
+    samples = period / step.mean()
+    count = int(round(samples))
+    if abs(samples - count) > 1e-3 or count > len(time) - 1:
+        raise MeasurementError(f"{period:g} s is not a whole number of samples within the record")
+    return slice(len(time) - count, len(time)), count
+
+
+def phasors(signal, count, period, frequencies):
+    spectrum = np.fft.rfft(signal) * 2.0 / count
+    result = []
+    for frequency in frequencies:
+        bin_float = frequency * period
+        index = int(round(bin_float))
+        if abs(bin_float - index) > 1e-6 or index <= 0 or index >= len(spectrum):
+            raise MeasurementError(f"{frequency:g} Hz is not on a bin of the {period:g} s record")
+        result.append(spectrum[index])
+    return np.array(result)
+
+
+def dbm_available(emf_peak):
+    """Available power per tone of a differential EMF of peak emf_peak behind 100 ohm."""
+    return 10.0 * np.log10(emf_peak**2 / (8.0 * SOURCE_OHMS) / 1e-3)
+
+
+def analyse(vectors, out="vout", pins="vin", emf="emf", tones=(95e6, 105e6), period=200e-9, path="data"):
+    low, high = sorted(tones)
+    spacing = high - low
+    products = (low - spacing, high + spacing)
+    time = scale(vectors)
+    window, count = last_period(time, period)
+
+    source = phasors(column(vectors, emf, path)[window], count, period, (low, high))
+    source = np.abs(source)
+    if min(source) <= 0 or abs(20 * np.log10(source[0] / source[1])) > 0.5:
+        raise MeasurementError(f"source tones differ: {source[0]:.4g} and {source[1]:.4g} V")
+    pin_dbm = float(dbm_available(source.mean()))
+
+    output = np.abs(phasors(column(vectors, out, path)[window], count, period, (low, high) + products))
+    at_pins = np.abs(phasors(column(vectors, pins, path)[window], count, period, (low, high)))
+    if min(output) <= 0 or min(at_pins) <= 0:
+        raise MeasurementError("a tone or product is exactly zero")
+
+    im3_low = 20 * np.log10(output[2] / output[0])
+    im3_high = 20 * np.log10(output[3] / output[1])
+    iip3_low = pin_dbm - im3_low / 2
+    iip3_high = pin_dbm - im3_high / 2
+    gain = 20 * np.log10(output[:2] / at_pins)
+    return {
+        "iip3_dbm": float(min(iip3_low, iip3_high)),
+        "gain_db": float(min(gain)),
+        "pin_dbm": pin_dbm,
+        "im3_low_dbc": float(im3_low),
+        "im3_high_dbc": float(im3_high),
+    }
+
+
+def parse_tones(text):
+    try:
+        tones = tuple(float(item) for item in text.split(","))
+    except ValueError:
+        raise MeasurementError(f"bad tone list {text!r}") from None
+    if len(tones) != 2 or tones[0] == tones[1]:
+        raise MeasurementError(f"two different tones needed, got {text!r}")
+    return tones

@@ -1,0 +1,98 @@
+import math
+
+import numpy as np
+import pytest
+
+from cases import synth
+
+KT0R = 4 * synth.BOLTZMANN * 290 * 100
+
+
+def test_noise_figure_of_a_known_excess(tmp_path, run):
+    frequency = np.logspace(8, math.log10(860e6), 30)
+    inoise = np.full_like(frequency, math.sqrt(KT0R))
+    synth.write_wrdata(tmp_path / "noise.txt", "frequency", frequency, {"inoise_spectrum": inoise})
+    code, figures, error = run("noise", tmp_path)
+    assert code == 0, error
+    assert figures["nf_max_db"] == pytest.approx(10 * math.log10(2), abs=1e-3)
+
+
+@pytest.mark.parametrize("peak_at", [0, -1])
+def test_highest_noise_figure_is_taken_either_end(tmp_path, run, peak_at):
+    frequency = np.logspace(8, math.log10(860e6), 30)
+    excess = np.full_like(frequency, 0.5)
+    excess[peak_at] = 3.0
+    synth.write_wrdata(tmp_path / "noise.txt", "frequency", frequency, {"inoise_spectrum": np.sqrt(excess * KT0R)})
+    code, figures, error = run("noise", tmp_path)
+    assert code == 0, error
+    assert figures["nf_max_db"] == pytest.approx(10 * math.log10(4), abs=1e-3)
+
+
+def two_pole_loop(gain, pole1, pole2, frequency):
+    return gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+
+
+def test_phase_margin_of_a_two_pole_loop(tmp_path, run):
+    gain, pole1, pole2 = 1000.0, 1e4, 2e7
+    frequency = np.logspace(2, 10, 801)
+    synth.write_wrdata(tmp_path / "loop.txt", "frequency", frequency, {"t": two_pole_loop(gain, pole1, pole2, frequency)})
+    code, figures, error = run("loop", tmp_path)
+    assert code == 0, error
+    # |t| = 1: (1 + x/p1^2)(1 + x/p2^2) = gain^2 with x = f^2
+    a = 1 / (pole1**2 * pole2**2)
+    b = 1 / pole1**2 + 1 / pole2**2
+    c = 1 - gain**2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - math.degrees(math.atan(unity / pole1) + math.atan(unity / pole2))
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.5)
+    assert figures["unity_mhz"] == pytest.approx(unity / 1e6, rel=0.02)
+
+
+def test_loop_without_gain_fails(tmp_path, run):
+    frequency = np.logspace(2, 10, 100)
+    synth.write_wrdata(tmp_path / "loop.txt", "frequency", frequency, {"t": two_pole_loop(0.5, 1e4, 1e7, frequency)})
+    code, _, error = run("loop", tmp_path)
+    assert code != 0
+
+
+def startup_trace(tmp_path, settle_times, levels=(20e-6, 20e-6, 20e-6), ringing=False):
+    time = np.linspace(0, 60e-6, 6001)
+    current = np.zeros_like(time)
+    events = [5e-6, 25e-6, 45e-6]
+    ends = [20e-6, 40e-6, 60e-6]
+    for event, end, settle, level in zip(events, ends, settle_times, levels):
+        window = (time >= event) & (time <= end)
+        current[window] = level * (1 - np.exp(-(time[window] - event) / (settle / math.log(10))))
+    if ringing:
+        current += 10e-6 * np.sin(2 * np.pi * 1e6 * time)
+    synth.write_wrdata(tmp_path / "startup.txt", "time", time, {"iref": current})
+    return ["--events", ",".join(map(str, events)), "--ends", ",".join(map(str, ends)), "--design", "20e-6"]
+
+
+@pytest.mark.parametrize("settle", [(1e-6, 3e-6, 2e-6), (3e-6, 1e-6, 2e-6), (1e-6, 2e-6, 3e-6)])
+def test_largest_event_is_taken(tmp_path, run, settle):
+    args = startup_trace(tmp_path, settle)
+    code, figures, error = run("startup", tmp_path, *args)
+    assert code == 0, error
+    assert figures["start_us"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_dead_reference_gives_the_run_length(tmp_path, run):
+    args = startup_trace(tmp_path, (1e-6, 1e-6, 1e-6), levels=(20e-6, 1e-9, 20e-6))
+    code, figures, error = run("startup", tmp_path, *args)
+    assert code == 0, error
+    assert figures["start_us"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_reference_that_never_settles_gives_the_run_length(tmp_path, run):
+    args = startup_trace(tmp_path, (1e-6, 1e-6, 1e-6), ringing=True)
+    code, figures, error = run("startup", tmp_path, *args)
+    assert code == 0, error
+    assert figures["start_us"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_current_far_above_design_gives_the_run_length(tmp_path, run):
+    args = startup_trace(tmp_path, (1e-6, 1e-6, 1e-6), levels=(20e-6, 50e-6, 20e-6))
+    code, figures, error = run("startup", tmp_path, *args)
+    assert code == 0, error
+    assert figures["start_us"] == pytest.approx(60.0, abs=0.01)

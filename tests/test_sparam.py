@@ -1,0 +1,65 @@
+import numpy as np
+import pytest
+
+from cases import synth
+
+FREQUENCY = np.logspace(7, 10, 61)
+
+
+def flat(s11, s12, s21, s22):
+    return synth.constant_two_port(FREQUENCY, s11, s12, s21, s22)
+
+
+@pytest.mark.parametrize("s21, stable", [(2.0, True), (5.0, False)])
+def test_rollet_k_of_a_known_two_port(tmp_path, run, s21, stable):
+    bare = flat(0.5, 0.1, s21, 0.5)
+    synth.sparam_files(tmp_path, FREQUENCY, flat(0.1, 0.01, 2.0, 0.3), bare, flat(0.2, 0.01, 0.1, 0.2))
+    code, figures, error = run("sparam", tmp_path)
+    assert code == 0, error
+    expected = synth.rollet_k(0.5, 0.1, s21, 0.5)
+    assert figures["k_min"] == pytest.approx(expected, rel=1e-3)
+    assert (figures["k_min"] > 1) == stable
+    assert figures["k_cm_min"] == pytest.approx(synth.rollet_k(0.2, 0.01, 0.1, 0.2), rel=1e-3)
+
+
+def test_gain_into_open_output_and_s11(tmp_path, run):
+    s11, s12, s21, s22 = 0.2, 0.0, 3.0, 0.4
+    synth.sparam_files(tmp_path, FREQUENCY, flat(s11, s12, s21, s22), flat(0.5, 0.1, 2.0, 0.5), flat(0.2, 0.01, 0.1, 0.2))
+    code, figures, error = run("sparam", tmp_path)
+    assert code == 0, error
+    # unilateral: an open output reflects fully, so b2 = s21 a1 + s22 b2 and v = a + b
+    a1 = 1.0
+    b1 = s11 * a1
+    b2 = s21 * a1 / (1 - s22)
+    gain = (b2 + b2) / (a1 + b1)
+    assert figures["gain_min_db"] == pytest.approx(20 * np.log10(abs(gain)), abs=0.01)
+    assert figures["s11_max_db"] == pytest.approx(20 * np.log10(s11), abs=0.01)
+
+
+def test_worst_gain_and_s11_in_band_are_taken_either_way(tmp_path, run):
+    for dip in (60e6, 800e6):
+        s21 = np.where(np.isclose(FREQUENCY, FREQUENCY[np.argmin(abs(FREQUENCY - dip))]), 1.5, 3.0)
+        s11 = np.where(np.isclose(FREQUENCY, FREQUENCY[np.argmin(abs(FREQUENCY - dip))]), 0.5, 0.1)
+        loaded = synth.constant_two_port(FREQUENCY, s11, 0.0, s21, 0.0)
+        synth.sparam_files(tmp_path, FREQUENCY, loaded, flat(0.5, 0.1, 2.0, 0.5), flat(0.2, 0.01, 0.1, 0.2))
+        code, figures, error = run("sparam", tmp_path)
+        assert code == 0, error
+        assert figures["s11_max_db"] == pytest.approx(20 * np.log10(0.5), abs=0.01)
+        assert figures["gain_min_db"] == pytest.approx(20 * np.log10(2 * 1.5 / 1.5), abs=0.01)
+
+
+def test_collapsed_output_common_mode_fails(tmp_path, run):
+    synth.sparam_files(tmp_path, FREQUENCY, flat(0.2, 0.0, 3.0, 0.4), flat(0.5, 0.1, 2.0, 0.5),
+                       flat(0.2, 0.01, 0.1, 0.2), vcm=0.05)
+    code, _, error = run("sparam", tmp_path)
+    assert code != 0
+    assert "common mode" in error
+
+
+def test_sweep_short_of_the_band_fails(tmp_path, run):
+    short = np.logspace(7, 8.5, 20)
+    synth.sparam_files(tmp_path, short, synth.constant_two_port(short, 0.2, 0, 3, 0.4),
+                       synth.constant_two_port(short, 0.5, 0.1, 2, 0.5), synth.constant_two_port(short, 0.2, 0.01, 0.1, 0.2))
+    code, _, error = run("sparam", tmp_path)
+    assert code != 0
+    assert "does not cover" in error

@@ -1,0 +1,131 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cancelling stage, positive half} 0 -140 0 0 0.4 0.4 {}
+T {cancelling stage, negative half} 0 360 0 0 0.4 0.4 {}
+C {iopin.sym} -300 -100 0 0 {name=p1 lab=inp}
+C {iopin.sym} -300 -70 0 0 {name=p2 lab=inn}
+C {iopin.sym} -300 -40 0 0 {name=p3 lab=yp}
+C {iopin.sym} -300 -10 0 0 {name=p4 lab=yn}
+C {iopin.sym} -300 20 0 0 {name=p5 lab=drvp}
+C {iopin.sym} -300 50 0 0 {name=p6 lab=drvn}
+C {iopin.sym} -300 80 0 0 {name=p7 lab=outp}
+C {iopin.sym} -300 110 0 0 {name=p8 lab=outn}
+C {iopin.sym} -300 140 0 0 {name=p9 lab=vbn3}
+C {iopin.sym} -300 170 0 0 {name=p10 lab=vbp5}
+C {iopin.sym} -300 200 0 0 {name=p11 lab=vbn4}
+C {iopin.sym} -300 230 0 0 {name=p12 lab=vdd}
+C {iopin.sym} -300 260 0 0 {name=p13 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M3P l=0.13u w=220u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm3 48 mS at 4.5 mA, moderate inversion} 40 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=outp}
+C {lab_pin.sym} 80 0 0 0 {name=l2 lab=g3p}
+C {lab_pin.sym} 120 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C3P model=cap_cmim w=70u l=70u m=2 spiceprefix=X}
+T {14.7 pF, 18x the m3 gate} 260 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=g3p}
+C {lab_pin.sym} 300 30 0 1 {name=l6 lab=inp}
+C {sg13g2_pr/rhigh.sym} 460 0 0 0 {name=R3P w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {48k, corner 0.23 MHz} 420 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 460 -30 0 1 {name=l7 lab=g3p}
+C {lab_pin.sym} 460 30 0 1 {name=l8 lab=vbn3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=M5P l=0.13u w=270u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gm5 30 mS at 2.9 mA, width set for iip3} 620 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 -30 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 660 0 0 0 {name=l10 lab=g5p}
+C {lab_pin.sym} 700 30 0 1 {name=l11 lab=outp}
+C {lab_pin.sym} 700 0 0 1 {name=l12 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 880 0 0 0 {name=C5P model=cap_cmim w=70u l=70u m=3 spiceprefix=X}
+T {22 pF, 20x the m5 gate} 840 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 -30 0 1 {name=l13 lab=g5p}
+C {lab_pin.sym} 880 30 0 1 {name=l14 lab=drvp}
+C {sg13g2_pr/rhigh.sym} 1040 0 0 0 {name=R5P w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {48k, corner 0.15 MHz} 1000 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 -30 0 1 {name=l15 lab=g5p}
+C {lab_pin.sym} 1040 30 0 1 {name=l16 lab=vbp5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M4P l=1u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm4 11 mS, long for gate headroom} 1200 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 -30 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 1240 0 0 0 {name=l18 lab=g4p}
+C {lab_pin.sym} 1280 30 0 1 {name=l19 lab=outp}
+C {lab_pin.sym} 1280 0 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1460 0 0 0 {name=C4P model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+T {3.75 pF, bootstrapped gate} 1420 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1460 -30 0 1 {name=l21 lab=g4p}
+C {lab_pin.sym} 1460 30 0 1 {name=l22 lab=yp}
+C {sg13g2_pr/rhigh.sym} 1620 0 0 0 {name=R4P w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {48k, corner 0.9 MHz} 1580 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 -30 0 1 {name=l23 lab=g4p}
+C {lab_pin.sym} 1620 30 0 1 {name=l24 lab=vbn4}
+C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CWOP model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1800 -30 0 1 {name=l25 lab=outp}
+C {lab_pin.sym} 1800 30 0 1 {name=l26 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1920 0 0 0 {name=CWG3P model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1920 -30 0 1 {name=l27 lab=g3p}
+C {lab_pin.sym} 1920 30 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2040 0 0 0 {name=CWG5P model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2040 -30 0 1 {name=l29 lab=g5p}
+C {lab_pin.sym} 2040 30 0 1 {name=l30 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2160 0 0 0 {name=CWG4P model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2160 -30 0 1 {name=l31 lab=g4p}
+C {lab_pin.sym} 2160 30 0 1 {name=l32 lab=vss}
+T {estimated wire loads} 1800 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=M3N l=0.13u w=220u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm3 48 mS at 4.5 mA, moderate inversion} 40 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 470 0 1 {name=l33 lab=outn}
+C {lab_pin.sym} 80 500 0 0 {name=l34 lab=g3n}
+C {lab_pin.sym} 120 530 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 120 500 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=C3N model=cap_cmim w=70u l=70u m=2 spiceprefix=X}
+T {14.7 pF, 18x the m3 gate} 260 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 470 0 1 {name=l37 lab=g3n}
+C {lab_pin.sym} 300 530 0 1 {name=l38 lab=inn}
+C {sg13g2_pr/rhigh.sym} 460 500 0 0 {name=R3N w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {48k, corner 0.23 MHz} 420 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 460 470 0 1 {name=l39 lab=g3n}
+C {lab_pin.sym} 460 530 0 1 {name=l40 lab=vbn3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 500 0 0 {name=M5N l=0.13u w=270u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gm5 30 mS at 2.9 mA, width set for iip3} 620 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 470 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 660 500 0 0 {name=l42 lab=g5n}
+C {lab_pin.sym} 700 530 0 1 {name=l43 lab=outn}
+C {lab_pin.sym} 700 500 0 1 {name=l44 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 880 500 0 0 {name=C5N model=cap_cmim w=70u l=70u m=3 spiceprefix=X}
+T {22 pF, 20x the m5 gate} 840 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 470 0 1 {name=l45 lab=g5n}
+C {lab_pin.sym} 880 530 0 1 {name=l46 lab=drvn}
+C {sg13g2_pr/rhigh.sym} 1040 500 0 0 {name=R5N w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {48k, corner 0.15 MHz} 1000 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1040 470 0 1 {name=l47 lab=g5n}
+C {lab_pin.sym} 1040 530 0 1 {name=l48 lab=vbp5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 500 0 0 {name=M4N l=1u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm4 11 mS, long for gate headroom} 1200 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 470 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 1240 500 0 0 {name=l50 lab=g4n}
+C {lab_pin.sym} 1280 530 0 1 {name=l51 lab=outn}
+C {lab_pin.sym} 1280 500 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1460 500 0 0 {name=C4N model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
+T {3.75 pF, bootstrapped gate} 1420 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1460 470 0 1 {name=l53 lab=g4n}
+C {lab_pin.sym} 1460 530 0 1 {name=l54 lab=yn}
+C {sg13g2_pr/rhigh.sym} 1620 500 0 0 {name=R4N w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {48k, corner 0.9 MHz} 1580 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 470 0 1 {name=l55 lab=g4n}
+C {lab_pin.sym} 1620 530 0 1 {name=l56 lab=vbn4}
+C {sg13g2_pr/cap_cpara.sym} 1800 500 0 0 {name=CWON model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1800 470 0 1 {name=l57 lab=outn}
+C {lab_pin.sym} 1800 530 0 1 {name=l58 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1920 500 0 0 {name=CWG3N model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1920 470 0 1 {name=l59 lab=g3n}
+C {lab_pin.sym} 1920 530 0 1 {name=l60 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2040 500 0 0 {name=CWG5N model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2040 470 0 1 {name=l61 lab=g5n}
+C {lab_pin.sym} 2040 530 0 1 {name=l62 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2160 500 0 0 {name=CWG4N model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2160 470 0 1 {name=l63 lab=g4n}
+C {lab_pin.sym} 2160 530 0 1 {name=l64 lab=vss}
+T {estimated wire loads} 1800 550 0 0 0.2 0.2 {}

@@ -1,0 +1,83 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {matching stage, positive half} 0 -140 0 0 0.4 0.4 {}
+T {matching stage, negative half} 0 360 0 0 0.4 0.4 {}
+C {iopin.sym} -300 -100 0 0 {name=p1 lab=inp}
+C {iopin.sym} -300 -70 0 0 {name=p2 lab=inn}
+C {iopin.sym} -300 -40 0 0 {name=p3 lab=yp}
+C {iopin.sym} -300 -10 0 0 {name=p4 lab=yn}
+C {iopin.sym} -300 20 0 0 {name=p5 lab=vbp2}
+C {iopin.sym} -300 50 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -300 80 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M1P l=0.2u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm1 11 mS at 1.2 mA, l 0.2u for gm ro} 40 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=yp}
+C {lab_pin.sym} 80 0 0 0 {name=l2 lab=inp}
+C {lab_pin.sym} 120 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 0 0 0 {name=M2P l=0.2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gm2 11 mS, mirror sets 1.2 mA} 280 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 360 -30 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 320 0 0 0 {name=l6 lab=g2p}
+C {lab_pin.sym} 360 30 0 1 {name=l7 lab=yp}
+C {lab_pin.sym} 360 0 0 1 {name=l8 lab=vdd}
+C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=RFP w=4u l=4.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {r_f 303 ohm, 4u wide for matching} 520 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 560 -30 0 1 {name=l9 lab=yp}
+C {lab_pin.sym} 560 30 0 1 {name=l10 lab=inp}
+C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=C2P model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+T {7.3 pF, 15x the m2 gate} 720 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 760 -30 0 1 {name=l11 lab=g2p}
+C {lab_pin.sym} 760 30 0 1 {name=l12 lab=inp}
+C {sg13g2_pr/rhigh.sym} 960 0 0 0 {name=R2P w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {48k, corner 0.45 MHz with c2p} 920 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 960 -30 0 1 {name=l13 lab=g2p}
+C {lab_pin.sym} 960 30 0 1 {name=l14 lab=vbp2}
+C {sg13g2_pr/cap_cpara.sym} 1160 0 0 0 {name=CXP model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1160 -30 0 1 {name=l15 lab=inp}
+C {lab_pin.sym} 1160 30 0 1 {name=l16 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 0 0 0 {name=CYP model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1280 -30 0 1 {name=l17 lab=yp}
+C {lab_pin.sym} 1280 30 0 1 {name=l18 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CG2P model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 1 {name=l19 lab=g2p}
+C {lab_pin.sym} 1400 30 0 1 {name=l20 lab=vss}
+T {estimated wire loads} 1160 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=M1N l=0.2u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm1 11 mS at 1.2 mA, l 0.2u for gm ro} 40 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 470 0 1 {name=l21 lab=yn}
+C {lab_pin.sym} 80 500 0 0 {name=l22 lab=inn}
+C {lab_pin.sym} 120 530 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 120 500 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 500 0 0 {name=M2N l=0.2u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gm2 11 mS, mirror sets 1.2 mA} 280 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 360 470 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 320 500 0 0 {name=l26 lab=g2n}
+C {lab_pin.sym} 360 530 0 1 {name=l27 lab=yn}
+C {lab_pin.sym} 360 500 0 1 {name=l28 lab=vdd}
+C {sg13g2_pr/rppd.sym} 560 500 0 0 {name=RFN w=4u l=4.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {r_f 303 ohm, 4u wide for matching} 520 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 560 470 0 1 {name=l29 lab=yn}
+C {lab_pin.sym} 560 530 0 1 {name=l30 lab=inn}
+C {sg13g2_pr/cap_cmim.sym} 760 500 0 0 {name=C2N model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
+T {7.3 pF, 15x the m2 gate} 720 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 760 470 0 1 {name=l31 lab=g2n}
+C {lab_pin.sym} 760 530 0 1 {name=l32 lab=inn}
+C {sg13g2_pr/rhigh.sym} 960 500 0 0 {name=R2N w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {48k, corner 0.45 MHz with c2n} 920 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 960 470 0 1 {name=l33 lab=g2n}
+C {lab_pin.sym} 960 530 0 1 {name=l34 lab=vbp2}
+C {sg13g2_pr/cap_cpara.sym} 1160 500 0 0 {name=CXN model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1160 470 0 1 {name=l35 lab=inn}
+C {lab_pin.sym} 1160 530 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1280 500 0 0 {name=CYN model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1280 470 0 1 {name=l37 lab=yn}
+C {lab_pin.sym} 1280 530 0 1 {name=l38 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 500 0 0 {name=CG2N model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1400 470 0 1 {name=l39 lab=g2n}
+C {lab_pin.sym} 1400 530 0 1 {name=l40 lab=vss}
+T {estimated wire loads} 1160 550 0 0 0.2 0.2 {}

@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -60 -80 60 {}
+L 4 80 -60 80 60 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=inp dir=inout}
+L 7 -100 -40 -80 -40 {}
+T {inp} -75 -46 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=inn dir=inout}
+L 7 -100 -20 -80 -20 {}
+T {inn} -75 -26 0 0 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=yp dir=inout}
+L 7 100 -40 80 -40 {}
+T {yp} 75 -46 0 1 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=yn dir=inout}
+L 7 100 -20 80 -20 {}
+T {yn} 75 -26 0 1 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vbp2 dir=inout}
+L 7 -100 0 -80 0 {}
+T {vbp2} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vdd dir=inout}
+L 7 -100 20 -80 20 {}
+T {vdd} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=vss dir=inout}
+L 7 -100 40 -80 40 {}
+T {vss} -75 34 0 0 0.2 0.2 {}
+T {@symname} -40 -10 0 0 0.25 0.25 {}
+T {@name} -40 10 0 0 0.2 0.2 {}
