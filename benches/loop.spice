@@ -17,8 +17,10 @@ xbias en trim0 trim1 trim2 ibp2 ibn3 ibp5 ibota vdd 0 bias_ref
 xreplica ibp2 ibn3 ibp5 ibota en vbp2 vbn3 vbp5 vota vg4r vdd 0 replica_cm
 xload outp outn 0 mixer_load
 
-* series injection: the ota output drives the main follower gates, the replica gate is the high side
+* voltage and current injection at the replica gate, combined as Middlebrook's double injection,
+* because the replica gate's capacitance is not small against the ota output at high frequency
 vinject vg4r vota dc 0 ac 1
+iinject 0 vota dc 0 ac 0
 
 .control
 op
@@ -28,7 +30,14 @@ echo "vbn4_headroom_v = $&headroom"
 echo "cm_error_v = $&cm_error"
 
 ac dec 20 1e3 10e9
-let t = -v(vg4r) / v(vota)
+let tv = -v(vota) / v(vg4r)
+
+alter vinject acmag = 0
+alter iinject acmag = 1
+ac dec 20 1e3 10e9
+let ix = -i(vinject)
+let ti = (1 - ix) / ix
+let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt t

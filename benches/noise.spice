@@ -16,14 +16,17 @@ xdut inp inn outp outn en trim2 trim1 trim0 vdd 0 rigtune
 xload outp outn 0 mixer_load
 
 .control
-noise v(outp,outn) vsource dec 20 100e6 860e6
-setplot noise1
 set wr_singlescale
 set wr_vecnames
-wrdata noise.txt inoise_spectrum
 
+* the one-point run with a summary makes noise1 alone, the sweep makes noise2 and noise3
 noise v(outp,outn) vsource lin 1 100e6 100e6 1
 setplot noise1
-wrdata contrib.txt all
+set filetype=ascii
+write contrib.raw
+
+noise v(outp,outn) vsource lin 39 100e6 860e6
+setplot noise2
+wrdata noise.txt inoise_spectrum
 .endc
 .end

@@ -5,7 +5,7 @@ rigtune reference start-up: slow ramp, fast ramp, enable toggle
 .include benches/source.spice
 
 * reference resistor in bias_ref, nominal value
-.param rref=RREF
+* 3.67 kohm between rsrc and rtail
 
 * slow ramp ends at 100 us, fast ramp at 151 us, enable rises at 190 us
 vdd vdd 0 pwl(0 0 100u {vdd} 140u {vdd} 141u 0 150u 0 151u {vdd})
@@ -22,9 +22,9 @@ xload outp outn 0 mixer_load
 .options method=gear reltol=1e-4
 
 .control
-save v(xdut.xbias.rsrc)
+save v(xdut.xbias.rsrc) v(xdut.xbias.rtail)
 tran 20n 220u 0 50n
-let iref = v(xdut.xbias.rsrc) / RREF
+let iref = (v(xdut.xbias.rsrc) - v(xdut.xbias.rtail)) / 3.67k
 linearize iref
 set wr_singlescale
 set wr_vecnames

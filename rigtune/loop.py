@@ -1,8 +1,6 @@
-import argparse
-
 import numpy as np
 
-from .spicedata import MeasurementError, column, main_guard, print_figures, read_wrdata, run_dir, scale
+from .spicedata import MeasurementError, complex_column, main_guard, print_figures, read_sweep
 
 
 def phase_margin(frequency, gain):
@@ -19,19 +17,15 @@ def phase_margin(frequency, gain):
     fraction = (0 - log_m[0]) / (log_m[1] - log_m[0])
     crossing = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
     phase_at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-    return 180.0 + phase_at, crossing
+    # a low-frequency doublet can turn the unwrapped phase by a whole cycle, so the
+    # crossing phase is taken modulo 360 as a lag between 0 and 360 degrees
+    lag = (-phase_at) % 360.0
+    return 180.0 - lag, crossing
 
 
 def main():
-    parser = argparse.ArgumentParser(description="phase margin of a broken loop")
-    parser.add_argument("--file", default="loop.txt")
-    args = parser.parse_args()
-    path = run_dir() / args.file
-    vectors = read_wrdata(path)
-    frequency = np.real(scale(vectors))
-    gain = column(vectors, "t", path)
-    if np.iscomplexobj(gain) is False:
-        raise MeasurementError(f"{path}: loop gain t must be complex")
+    path, vectors, frequency = read_sweep("phase margin of a broken loop", "loop.txt")
+    gain = complex_column(vectors, "t", path)
     margin, crossing = phase_margin(frequency, gain)
     print_figures({
         "phase_margin_deg": margin,

@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 from .bands import at, in_band
-from .spicedata import MeasurementError, column, main_guard, print_figures, read_wrdata, run_dir, scale
+from .spicedata import MeasurementError, column, main_guard, print_figures, read_raw, read_wrdata, run_dir, scale
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -16,25 +16,49 @@ def noise_factor(inoise):
     return 1.0 + inoise**2 / (4 * BOLTZMANN * T0 * SOURCE_OHMS)
 
 
-def shares(vectors, units, count=6):
+def device_noise(pairs, point=0):
+    """Output noise power of each device at one point, from an ngspice summary.
+
+    A device's own total is the vector whose name prefixes its sources
+    (onoise_n.xdut.xmatch.xm1p.nsg13_lv_nmos and ..._flicker); summing the
+    sources as well would count the device twice.
+    """
+    names = [name for name, _ in pairs if name.startswith("onoise_") and name != "onoise_spectrum"]
+    parts = {name for name in names if any(name != other and name.startswith(other + "_") for other in names)}
     powers = {}
-    for name, value in vectors.items():
-        if not name.startswith("onoise_") or name == "onoise_spectrum":
+    for name, values in pairs:
+        if name not in names or name in parts:
             continue
-        power = float(np.real(value[0]))
-        powers[name[len("onoise_"):]] = power**2 if units == "v" else power
-    total = sum(powers.values())
-    if not powers or total <= 0:
+        label = name[len("onoise_"):]
+        label = re.sub(r"^[a-z]\.", "", label)
+        label = re.sub(r"^xdut\.", "", label)
+        label = re.sub(r"\.[^.]*$", "", label) if "." in label else label
+        if label in powers:
+            raise MeasurementError(f"device {label} appears twice")
+        powers[label] = float(np.real(values[point])) ** 2
+    if not powers or sum(powers.values()) <= 0:
         raise MeasurementError("no noise contributions")
+    return powers
+
+
+def shares(powers, groups=(), count=6):
+    total = sum(powers.values())
     ranked = sorted(powers.items(), key=lambda item: -item[1])[:count]
-    return {"share_" + re.sub(r"\W+", "_", name).strip("_"): power / total for name, power in ranked}
+    figures = {"share_" + re.sub(r"\W+", "_", name).strip("_"): power / total for name, power in ranked}
+    for group, pattern in groups:
+        members = [power for name, power in powers.items() if re.search(pattern, name)]
+        if not members:
+            raise MeasurementError(f"group {group}: no device matches {pattern!r}")
+        figures["share_" + group] = sum(members) / total
+    return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description="noise figure from .noise, referred to 290 K")
     parser.add_argument("--file", default="noise.txt")
     parser.add_argument("--contrib", default=None)
-    parser.add_argument("--contrib-units", choices=("v", "v2"), default="v")
+    parser.add_argument("--group", action="append", default=[], metavar="NAME=REGEX",
+                        help="also print the summed share of the devices matching REGEX")
     args = parser.parse_args()
 
     path = run_dir() / args.file
@@ -47,7 +71,13 @@ def main():
         "nf_db_100mhz": at(frequency, nf_db, 100e6),
     }
     if args.contrib:
-        figures.update(shares(read_wrdata(run_dir() / args.contrib), args.contrib_units))
+        groups = []
+        for item in args.group:
+            name, separator, pattern = item.partition("=")
+            if not separator or not name or not pattern:
+                raise MeasurementError(f"--group {item!r}: want NAME=REGEX")
+            groups.append((name, pattern))
+        figures.update(shares(device_noise(read_raw(run_dir() / args.contrib)), groups))
     print_figures(figures)
 
 

@@ -13,18 +13,18 @@ STABILITY_BAND = (10e6, 10e9)
 
 
 def four_port(vectors, first, path):
-    """S matrix of ports first..first+3 (inp, inn, outp, outn), reordered as inp, outp, inn, outn."""
+    """S matrix of ports first..first+3, in the order inp, inn, outp, outn."""
     ports = range(first, first + 4)
     count = len(scale(vectors))
     s = np.zeros((count, 4, 4), dtype=complex)
     for row, i in enumerate(ports):
         for col, j in enumerate(ports):
             s[:, row, col] = column(vectors, f"s_{i}_{j}", path)
-    order = [0, 2, 1, 3]
-    return s[:, order][:, :, order]
+    return s
 
 
 def mixed_mode(frequency, s):
+    """skrf pairs ports 0 with 1 and 2 with 3, giving d0, d1, c0, c1."""
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=PORT_Z0)
     network.se2gmm(p=2)
     differential = skrf.Network(frequency=network.frequency, s=network.s[:, :2, :2], z0=network.z0[:, :2])

@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import sys
@@ -68,10 +69,85 @@ def read_wrdata(path):
     return vectors
 
 
+def read_raw(path):
+    """Read an ngspice ASCII raw file into (name, values) pairs.
+
+    Names may hold spaces, and a model with two noise sources of one name
+    repeats it, so the pairs keep the file's order and duplicates.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    header = {}
+    number = 0
+    while number < len(lines) and lines[number].strip() not in ("Variables:", "Values:"):
+        key, _, value = lines[number].partition(":")
+        header[key.strip()] = value.strip()
+        number += 1
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path}: not an ngspice raw file") from None
+    complex_data = "complex" in header.get("Flags", "")
+    if number >= len(lines) or lines[number].strip() != "Variables:":
+        raise MeasurementError(f"{path}: no variable list")
+
+    names = []
+    for line in lines[number + 1:number + 1 + count]:
+        fields = line.strip().split("\t")
+        if len(fields) < 3 or not fields[0].isdigit() or int(fields[0]) != len(names):
+            raise MeasurementError(f"{path}: garbled variable line {line!r}")
+        names.append(fields[1])
+    if len(names) != count:
+        raise MeasurementError(f"{path}: {len(names)} variables, header has {count}")
+    number += 1 + count
+    if number >= len(lines) or lines[number].strip() != "Values:":
+        raise MeasurementError(f"{path}: no values")
+
+    fields = " ".join(lines[number + 1:]).split()
+    if len(fields) != points * (count + 1):
+        raise MeasurementError(f"{path}: {len(fields)} values, header wants {points * (count + 1)}")
+    data = np.empty((points, count), dtype=complex if complex_data else float)
+    try:
+        for point in range(points):
+            row = fields[point * (count + 1):(point + 1) * (count + 1)]
+            if int(row[0]) != point:
+                raise MeasurementError(f"{path}: point {row[0]} out of order")
+            for index, field in enumerate(row[1:]):
+                if complex_data:
+                    real, _, imaginary = field.partition(",")
+                    data[point, index] = complex(float(real), float(imaginary))
+                else:
+                    data[point, index] = float(field)
+    except ValueError:
+        raise MeasurementError(f"{path}: not a number in point {point}") from None
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: NaN or infinity")
+    return [(name, data[:, index]) for index, name in enumerate(names)]
+
+
+def read_sweep(description, default_file):
+    """Parse a post's command line (--file) and read its wrdata sweep."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--file", default=default_file)
+    path = run_dir() / parser.parse_args().file
+    vectors = read_wrdata(path)
+    return path, vectors, np.real(scale(vectors))
+
+
 def column(vectors, name, path="data"):
     if name not in vectors:
         raise MeasurementError(f"{path}: no vector {name} (has {', '.join(vectors)})")
     return vectors[name]
+
+
+def complex_column(vectors, name, path="data"):
+    values = column(vectors, name, path)
+    if not np.iscomplexobj(values):
+        raise MeasurementError(f"{path}: vector {name} must be complex")
+    return values
 
 
 def scale(vectors):

@@ -9,7 +9,8 @@ BAD = ["garbled_text.txt", "truncated_row.txt", "missing_column.txt", "nan_value
 
 @pytest.mark.parametrize("case", BAD)
 @pytest.mark.parametrize("module, name", [("iip3", "iip3.txt"), ("cancel", "cancel.txt"), ("noise", "noise.txt"),
-                                          ("loop", "loop.txt"), ("sparam", "sp.txt")])
+                                          ("loop", "loop.txt"), ("sparam", "sp.txt"),
+                                          ("null", "null.txt")])
 def test_bad_file_fails(tmp_path, run, case, module, name):
     shutil.copy(CASES / case, tmp_path / name)
     shutil.copy(CASES / case, tmp_path / "op.txt")
@@ -19,7 +20,7 @@ def test_bad_file_fails(tmp_path, run, case, module, name):
     assert "error" in error
 
 
-@pytest.mark.parametrize("module", ["iip3", "cancel", "noise", "loop", "sparam"])
+@pytest.mark.parametrize("module", ["iip3", "cancel", "noise", "loop", "sparam", "null"])
 def test_missing_file_fails(tmp_path, run, module):
     code, _, error = run(module, tmp_path)
     assert code != 0

@@ -48,6 +48,31 @@ def test_phase_margin_of_a_two_pole_loop(tmp_path, run):
     assert figures["unity_mhz"] == pytest.approx(unity / 1e6, rel=0.02)
 
 
+def test_low_frequency_turn_of_the_phase_is_ignored(tmp_path, run):
+    gain, pole1, pole2, doublet = 1000.0, 1e4, 2e7, 3e3
+    frequency = np.logspace(2, 10, 801)
+    turn = ((1 + 1j * frequency / doublet) / (1 - 1j * frequency / doublet)) ** 2
+    synth.write_wrdata(tmp_path / "loop.txt", "frequency", frequency,
+                       {"t": two_pole_loop(gain, pole1, pole2, frequency) * turn})
+    code, figures, error = run("loop", tmp_path)
+    assert code == 0, error
+    plain = math.degrees(math.atan(figures["unity_mhz"] * 1e6 / pole1) + math.atan(figures["unity_mhz"] * 1e6 / pole2))
+    assert figures["phase_margin_deg"] == pytest.approx(180 - plain, abs=0.5)
+    assert figures["phase_margin_deg"] < 90
+
+
+def test_three_pole_loop_gives_a_negative_margin(tmp_path, run):
+    gain, pole = 1000.0, 1e6
+    frequency = np.logspace(2, 10, 801)
+    synth.write_wrdata(tmp_path / "loop.txt", "frequency", frequency,
+                       {"t": gain / (1 + 1j * frequency / pole) ** 3})
+    code, figures, error = run("loop", tmp_path)
+    assert code == 0, error
+    unity = pole * math.sqrt(gain ** (2 / 3) - 1)
+    assert figures["phase_margin_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(unity / pole)), abs=0.5)
+    assert figures["phase_margin_deg"] < -60
+
+
 def test_loop_without_gain_fails(tmp_path, run):
     frequency = np.logspace(2, 10, 100)
     synth.write_wrdata(tmp_path / "loop.txt", "frequency", frequency, {"t": two_pole_loop(0.5, 1e4, 1e7, frequency)})
@@ -96,3 +121,27 @@ def test_current_far_above_design_gives_the_run_length(tmp_path, run):
     code, figures, error = run("startup", tmp_path, *args)
     assert code == 0, error
     assert figures["start_us"] == pytest.approx(60.0, abs=0.01)
+
+
+def write_null(folder, null, ratio=7.0):
+    frequency = np.linspace(50e6, 910e6, 87)
+    synth.write_wrdata(folder / "null.txt", "frequency", frequency,
+                       {"null": null(frequency).astype(complex), "ratio": np.full(len(frequency), ratio, dtype=complex)})
+
+
+def test_null_depth_and_ratio(tmp_path, run):
+    write_null(tmp_path, lambda f: 0.01 * (1 + 1j * f / 300e6))
+    code, figures, error = run("null", tmp_path)
+    assert code == 0, error
+    assert figures["null_db_100mhz"] == pytest.approx(20 * math.log10(0.01 * abs(1 + 1j / 3)), abs=0.05)
+    assert figures["null_db_860mhz"] == pytest.approx(20 * math.log10(0.01 * abs(1 + 1j * 860 / 300)), abs=0.1)
+    assert figures["null_db_max"] == pytest.approx(figures["null_db_860mhz"], abs=0.01)
+    assert figures["y_over_x_100mhz"] == pytest.approx(7.0)
+
+
+@pytest.mark.parametrize("worst", [100e6, 860e6])
+def test_null_takes_the_shallowest_point(tmp_path, run, worst):
+    write_null(tmp_path, lambda f: np.where(np.abs(f - worst) < 1e6, 0.3, 0.01))
+    code, figures, error = run("null", tmp_path)
+    assert code == 0, error
+    assert figures["null_db_max"] == pytest.approx(20 * math.log10(0.3), abs=0.01)

@@ -63,3 +63,28 @@ def test_sweep_short_of_the_band_fails(tmp_path, run):
     code, _, error = run("sparam", tmp_path)
     assert code != 0
     assert "does not cover" in error
+
+
+def test_hand_built_single_ended_ports(tmp_path, run):
+    # each side amplifies by g into its own output, so the differential gain is g and the common one too;
+    # written without skrf so that a wrong port pairing in the measurement shows
+    g, s11 = 2.0, 0.2
+    single = np.zeros((len(FREQUENCY), 4, 4), dtype=complex)
+    single[:, 0, 0] = single[:, 1, 1] = s11
+    single[:, 2, 0] = single[:, 3, 1] = g
+    single[:, 0, 2] = single[:, 1, 3] = 0.01
+    columns = {}
+    for first in (1, 5):
+        for i in range(4):
+            for j in range(4):
+                columns[f"s_{first + i}_{first + j}"] = single[:, i, j]
+    synth.write_wrdata(tmp_path / "sp.txt", "frequency", FREQUENCY, columns)
+    synth.write_wrdata(tmp_path / "op.txt", "v-sweep", [0.0], {
+        "outp_dc": [0.42], "outn_dc": [0.42], "outp_u_dc": [0.42], "outn_u_dc": [0.42]})
+    code, figures, error = run("sparam", tmp_path)
+    assert code == 0, error
+    # an open output reflects b2 = g a1 back, so the input sees s11 + 0.01 g
+    reflection = s11 + 0.01 * g
+    gain = 2 * g / (1 + reflection)
+    assert figures["gain_min_db"] == pytest.approx(20 * np.log10(gain), abs=0.01)
+    assert figures["s11_max_db"] == pytest.approx(20 * np.log10(reflection), abs=0.01)

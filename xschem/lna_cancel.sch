@@ -19,7 +19,7 @@ C {iopin.sym} -300 170 0 0 {name=p10 lab=vbp5}
 C {iopin.sym} -300 200 0 0 {name=p11 lab=vbn4}
 C {iopin.sym} -300 230 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -300 260 0 0 {name=p13 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M3P l=0.13u w=220u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M3P l=0.13u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {gm3 48 mS at 4.5 mA, moderate inversion} 40 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=outp}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=g3p}
@@ -33,8 +33,8 @@ C {sg13g2_pr/rhigh.sym} 460 0 0 0 {name=R3P w=0.5u l=16u model=rhigh body=vss sp
 T {48k, corner 0.23 MHz} 420 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 460 -30 0 1 {name=l7 lab=g3p}
 C {lab_pin.sym} 460 30 0 1 {name=l8 lab=vbn3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=M5P l=0.13u w=270u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gm5 30 mS at 2.9 mA, width set for iip3} 620 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=M5P l=0.13u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gm5 30 mS at 2.8 mA, current set for iip3} 620 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 660 0 0 0 {name=l10 lab=g5p}
 C {lab_pin.sym} 700 30 0 1 {name=l11 lab=outp}
@@ -47,7 +47,7 @@ C {sg13g2_pr/rhigh.sym} 1040 0 0 0 {name=R5P w=0.5u l=16u model=rhigh body=vss s
 T {48k, corner 0.15 MHz} 1000 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 -30 0 1 {name=l15 lab=g5p}
 C {lab_pin.sym} 1040 30 0 1 {name=l16 lab=vbp5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M4P l=1u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M4P l=1u w=160u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {gm4 11 mS, long for gate headroom} 1200 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1240 0 0 0 {name=l18 lab=g4p}
@@ -74,7 +74,7 @@ C {sg13g2_pr/cap_cpara.sym} 2160 0 0 0 {name=CWG4P model=cparasitic C=20f spicep
 C {lab_pin.sym} 2160 -30 0 1 {name=l31 lab=g4p}
 C {lab_pin.sym} 2160 30 0 1 {name=l32 lab=vss}
 T {estimated wire loads} 1800 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=M3N l=0.13u w=220u ng=22 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=M3N l=0.13u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {gm3 48 mS at 4.5 mA, moderate inversion} 40 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 470 0 1 {name=l33 lab=outn}
 C {lab_pin.sym} 80 500 0 0 {name=l34 lab=g3n}
@@ -88,8 +88,8 @@ C {sg13g2_pr/rhigh.sym} 460 500 0 0 {name=R3N w=0.5u l=16u model=rhigh body=vss 
 T {48k, corner 0.23 MHz} 420 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 460 470 0 1 {name=l39 lab=g3n}
 C {lab_pin.sym} 460 530 0 1 {name=l40 lab=vbn3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 500 0 0 {name=M5N l=0.13u w=270u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gm5 30 mS at 2.9 mA, width set for iip3} 620 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 500 0 0 {name=M5N l=0.13u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gm5 30 mS at 2.8 mA, current set for iip3} 620 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 470 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 660 500 0 0 {name=l42 lab=g5n}
 C {lab_pin.sym} 700 530 0 1 {name=l43 lab=outn}
@@ -102,7 +102,7 @@ C {sg13g2_pr/rhigh.sym} 1040 500 0 0 {name=R5N w=0.5u l=16u model=rhigh body=vss
 T {48k, corner 0.15 MHz} 1000 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 470 0 1 {name=l47 lab=g5n}
 C {lab_pin.sym} 1040 530 0 1 {name=l48 lab=vbp5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 500 0 0 {name=M4N l=1u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 500 0 0 {name=M4N l=1u w=160u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {gm4 11 mS, long for gate headroom} 1200 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 470 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1240 500 0 0 {name=l50 lab=g4n}
@@ -129,3 +129,12 @@ C {sg13g2_pr/cap_cpara.sym} 2160 500 0 0 {name=CWG4N model=cparasitic C=20f spic
 C {lab_pin.sym} 2160 470 0 1 {name=l63 lab=g4n}
 C {lab_pin.sym} 2160 530 0 1 {name=l64 lab=vss}
 T {estimated wire loads} 1800 550 0 0 0.2 0.2 {}
+T {cross-coupled neutralisation} 0 860 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CNP model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+T {0.22 pF, near cgd3 + cgd5, sets k above 1} 60 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 970 0 1 {name=l121 lab=outn}
+C {lab_pin.sym} 100 1030 0 1 {name=l122 lab=inp}
+C {sg13g2_pr/cap_cmim.sym} 400 1000 0 0 {name=CNN model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+T {0.22 pF, near cgd3 + cgd5, sets k above 1} 360 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 970 0 1 {name=l123 lab=outp}
+C {lab_pin.sym} 400 1030 0 1 {name=l124 lab=inn}

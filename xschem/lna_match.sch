@@ -81,3 +81,20 @@ C {sg13g2_pr/cap_cpara.sym} 1400 500 0 0 {name=CG2N model=cparasitic C=20f spice
 C {lab_pin.sym} 1400 470 0 1 {name=l39 lab=g2n}
 C {lab_pin.sym} 1400 530 0 1 {name=l40 lab=vss}
 T {estimated wire loads} 1160 550 0 0 0.2 0.2 {}
+T {input damping} 0 860 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 100 1000 0 0 {name=RDP w=4u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {50 ohm, loads the input above 2 GHz only} 60 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 970 0 1 {name=l41 lab=inp}
+C {lab_pin.sym} 100 1030 0 1 {name=l42 lab=dmp}
+C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CDP model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {0.3 pF, 600 ohm at 860 MHz} 260 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 970 0 1 {name=l43 lab=dmp}
+C {lab_pin.sym} 300 1030 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/rppd.sym} 600 1000 0 0 {name=RDN w=4u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {50 ohm, loads the input above 2 GHz only} 560 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 970 0 1 {name=l45 lab=inn}
+C {lab_pin.sym} 600 1030 0 1 {name=l46 lab=dmn}
+C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=CDN model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {0.3 pF, 600 ohm at 860 MHz} 760 1050 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 970 0 1 {name=l47 lab=dmn}
+C {lab_pin.sym} 800 1030 0 1 {name=l48 lab=vss}

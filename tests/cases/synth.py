@@ -57,8 +57,7 @@ def differential_four_port(frequency, s_dd, s_cc):
     z0 = np.tile([100.0, 100.0, 25.0, 25.0], (count, 1))
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=mixed, z0=z0)
     network.gmm2se(p=2, z0_se=50.0)
-    order = [0, 2, 1, 3]
-    return network.s[:, order][:, :, order]
+    return network.s
 
 
 def sparam_files(folder, frequency, loaded_dd, bare_dd, common_dd, vdd=1.2, vcm=0.42):
@@ -82,3 +81,31 @@ def constant_two_port(frequency, s11, s12, s21, s22):
 def rollet_k(s11, s12, s21, s22):
     delta = s11 * s22 - s12 * s21
     return (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+
+
+def write_raw(path, pairs, plotname="Noise Spectral Density Curves"):
+    """ngspice ASCII raw file of real vectors, in the given order, duplicates kept."""
+    points = len(pairs[0][1])
+    with open(path, "w") as handle:
+        handle.write(f"Title: synthetic\nDate: none\nPlotname: {plotname}\nFlags: real\n")
+        handle.write(f"No. Variables: {len(pairs)}\nNo. Points: {points}\nVariables:\n")
+        for index, (name, _) in enumerate(pairs):
+            handle.write(f"\t{index}\t{name}\tvoltage-density\n")
+        handle.write("Values:\n")
+        for point in range(points):
+            for index, (_, values) in enumerate(pairs):
+                prefix = f" {point}" if index == 0 else ""
+                handle.write(f"{prefix}\t{values[point]:.12e}\n")
+
+
+def noise_summary(devices, frequency=100e6):
+    """Summary pairs for devices given as {path: {source: volts per root hertz}}; each device's
+    total comes first, under the model name, as ngspice writes it."""
+    pairs = [("frequency", [frequency]), ("inoise_spectrum", [1e-9])]
+    for device, sources in devices.items():
+        model = "nr1" if ".xr" in device else "nsg13_lv_nmos"
+        total = sum(value**2 for value in sources.values()) ** 0.5
+        pairs.append((f"onoise_n.xdut.{device}.{model}", [total]))
+        for source, value in sources.items():
+            pairs.append((f"onoise_n.xdut.{device}.{model}_{source}", [value]))
+    return pairs

@@ -1,0 +1,47 @@
+rigtune noise-cancelling null, drain current of the matching stage against the signal
+
+.include benches/mixer_load.spice
+.include benches/source.spice
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vtrim2 trim2 0 {vdd}
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+vsource emf 0 0
+xsource emf inp inn diff_source
+xmatch inp inn yp yn vbp2 vdd 0 lna_match
+xcancel inp inn yp yn inp inn outp outn vbn3 vbp5 vbn4 vdd 0 lna_cancel
+xbias en trim0 trim1 trim2 ibp2 ibn3 ibp5 ibota vdd 0 bias_ref
+xreplica ibp2 ibn3 ibp5 ibota en vbp2 vbn3 vbp5 vbn4 vbn4 vdd 0 replica_cm
+xload outp outn 0 mixer_load
+
+* a differential drain current of m1 enters y and flows back to x through r_f;
+* the same current entered at x stands for the signal
+iyp 0 yp dc 0 ac 0.5
+iyn 0 yn dc 0 ac -0.5
+ixp 0 inp dc 0 ac 0
+ixn 0 inn dc 0 ac 0
+
+.control
+ac lin 87 50e6 910e6
+let out_y = v(outp) - v(outn)
+let y_y = v(yp) - v(yn)
+let x_y = v(inp) - v(inn)
+
+alter iyp acmag = 0
+alter iyn acmag = 0
+alter ixp acmag = 0.5
+alter ixn acmag = -0.5
+ac lin 87 50e6 910e6
+let out_x = v(outp) - v(outn)
+let x_x = v(inp) - v(inn)
+
+let null = ac1.out_y / out_x
+let ratio = ac1.y_y / ac1.x_y
+set wr_singlescale
+set wr_vecnames
+wrdata null.txt null ratio
+.endc
+.end

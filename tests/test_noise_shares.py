@@ -1,0 +1,90 @@
+import math
+
+import numpy as np
+import pytest
+
+from cases import synth
+
+KT0R = 4 * synth.BOLTZMANN * 290 * 100
+
+DEVICES = {
+    "xcancel.xm3p": {"idid": 3e-9, "flicker": 0.0, "igig": 1e-9},
+    "xmatch.xrfp": {"end 1 resistance thermal noise": 2e-9, "body thermal noise": 0.0},
+    "xcancel.xr3p": {"end 1 resistance thermal noise": 1e-9},
+}
+
+
+def write_case(folder, devices):
+    frequency = np.linspace(100e6, 860e6, 39)
+    synth.write_wrdata(folder / "noise.txt", "frequency", frequency,
+                       {"inoise_spectrum": np.full_like(frequency, math.sqrt(KT0R))})
+    synth.write_raw(folder / "contrib.raw", synth.noise_summary(devices))
+
+
+def test_shares_count_each_device_once(tmp_path, run):
+    write_case(tmp_path, DEVICES)
+    code, figures, error = run("noise", tmp_path, "--contrib", "contrib.raw", "--group", "bias=[.]xr3")
+    assert code == 0, error
+    total = 10e-18 + 4e-18 + 1e-18
+    assert figures["share_xcancel_xm3p"] == pytest.approx(10 / 15, abs=1e-4)
+    assert figures["share_xmatch_xrfp"] == pytest.approx(4 / 15, abs=1e-4)
+    assert figures["share_xcancel_xr3p"] == pytest.approx(1e-18 / total, abs=1e-4)
+    assert figures["share_bias"] == pytest.approx(1 / 15, abs=1e-4)
+
+
+def test_duplicate_source_names_are_read(tmp_path, run):
+    pairs = synth.noise_summary({"xcancel.xm3p": {"idid": 3e-9}})
+    pairs.append(("onoise_n.xdut.xcancel.xm3p.nsg13_lv_nmos_flicker", [0.0]))
+    pairs.append(("onoise_n.xdut.xcancel.xm3p.nsg13_lv_nmos_flicker", [0.0]))
+    frequency = np.linspace(100e6, 860e6, 39)
+    synth.write_wrdata(tmp_path / "noise.txt", "frequency", frequency,
+                       {"inoise_spectrum": np.full_like(frequency, math.sqrt(KT0R))})
+    synth.write_raw(tmp_path / "contrib.raw", pairs)
+    code, figures, error = run("noise", tmp_path, "--contrib", "contrib.raw")
+    assert code == 0, error
+    assert figures["share_xcancel_xm3p"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_shares_rank_in_either_order(tmp_path, run, order):
+    devices = dict(list({"xcancel.xm5p": {"idid": 1e-9}, "xcancel.xm5n": {"idid": 2e-9}}.items())[::order])
+    write_case(tmp_path, devices)
+    code, figures, error = run("noise", tmp_path, "--contrib", "contrib.raw")
+    assert code == 0, error
+    assert figures["share_xcancel_xm5n"] == pytest.approx(0.8, abs=1e-4)
+    assert figures["share_xcancel_xm5p"] == pytest.approx(0.2, abs=1e-4)
+    assert list(figures)[2] == "share_xcancel_xm5n"
+
+
+def test_group_with_no_member_fails(tmp_path, run):
+    write_case(tmp_path, DEVICES)
+    code, figures, error = run("noise", tmp_path, "--contrib", "contrib.raw", "--group", "bias=xr9")
+    assert code != 0
+    assert "no device matches" in error
+
+
+@pytest.mark.parametrize("cut", ["values", "variable", "number"])
+def test_garbled_raw_fails(tmp_path, run, cut):
+    write_case(tmp_path, DEVICES)
+    path = tmp_path / "contrib.raw"
+    text = path.read_text()
+    if cut == "values":
+        text = text[:text.index("Values:")]
+    elif cut == "variable":
+        text = text.replace("\t2\t", "\tx\t", 1)
+    else:
+        text = text.replace("e-09", "e-0q", 1)
+    path.write_text(text)
+    code, figures, error = run("noise", tmp_path, "--contrib", "contrib.raw")
+    assert code != 0
+    assert figures == {}
+    assert "error" in error
+
+
+def test_truncated_raw_fails(tmp_path, run):
+    write_case(tmp_path, DEVICES)
+    path = tmp_path / "contrib.raw"
+    path.write_text(path.read_text().rsplit("\t", 1)[0])
+    code, _, error = run("noise", tmp_path, "--contrib", "contrib.raw")
+    assert code != 0
+    assert "values" in error
