@@ -8,9 +8,9 @@ SEEDS ?= 20
 # a process name picks the corner with its passives; VDD and T move supply and temperature
 corner_name = $(or $(filter tt ss_cold ss_hot ff_cold ff_hot,$(CORNER)),$(if $(filter ss,$(CORNER)),ss_hot),$(if $(filter ff,$(CORNER)),ff_hot),$(error unknown CORNER $(CORNER)))
 at = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
-sim = signoff sim $(CONFIG) $(1) --corner $(corner_name) $(at)
+sim = signoff sim $(CONFIG) $(1) --corner $(corner_name) --samples 0 $(at)
 
-.PHONY: all sch sparam noise iip3 cancel power startup loop mc test signoff layout model sweep datasheet clean
+.PHONY: all sch sparam noise iip3 cancel power startup loop null mc test signoff layout model sweep datasheet clean
 
 all: sch
 
@@ -21,7 +21,7 @@ build/sch/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
-sparam noise iip3 cancel power startup loop: sch
+sparam noise iip3 cancel power startup loop null: sch
 	$(call sim,$@)
 
 mc: sch

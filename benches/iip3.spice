@@ -6,6 +6,8 @@ rigtune two-tone IIP3, 95 and 105 MHz at -25 dBm per tone
 
 .param pin_dbm=-25
 .param tone={sqrt(8*100*1e-3*10**(pin_dbm/10))}
+.param tstep=10p
+.csparam tstep={tstep}
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -30,7 +32,7 @@ let vov5 = @n.xdut.xcancel.xm5p.nsg13_lv_pmos[vth] - @n.xdut.xcancel.xm5p.nsg13_
 echo "vov3 = $&vov3"
 echo "vov5 = $&vov5"
 
-tran 10p 600n 0 10p
+tran $&tstep 600n 0 $&tstep
 linearize v(outp) v(outn) v(inp) v(inn) v(emf)
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)

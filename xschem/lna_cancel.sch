@@ -20,13 +20,13 @@ C {iopin.sym} -300 200 0 0 {name=p11 lab=vbn4}
 C {iopin.sym} -300 230 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -300 260 0 0 {name=p13 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M3P l=0.13u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gm3 48 mS at 4.5 mA, moderate inversion} 40 50 0 0 0.2 0.2 {}
+T {gm3 52 mS at 5.4 mA, moderate inversion} 40 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=outp}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=g3p}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C3P model=cap_cmim w=70u l=70u m=2 spiceprefix=X}
-T {14.7 pF, 18x the m3 gate} 260 50 0 0 0.2 0.2 {}
+T {14.7 pF, over 40x the m3 gate with miller} 260 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=g3p}
 C {lab_pin.sym} 300 30 0 1 {name=l6 lab=inp}
 C {sg13g2_pr/rhigh.sym} 460 0 0 0 {name=R3P w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -40,25 +40,25 @@ C {lab_pin.sym} 660 0 0 0 {name=l10 lab=g5p}
 C {lab_pin.sym} 700 30 0 1 {name=l11 lab=outp}
 C {lab_pin.sym} 700 0 0 1 {name=l12 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 880 0 0 0 {name=C5P model=cap_cmim w=70u l=70u m=3 spiceprefix=X}
-T {22 pF, 20x the m5 gate} 840 50 0 0 0.2 0.2 {}
+T {22 pF, over 60x the m5 gate with miller} 840 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 -30 0 1 {name=l13 lab=g5p}
 C {lab_pin.sym} 880 30 0 1 {name=l14 lab=drvp}
 C {sg13g2_pr/rhigh.sym} 1040 0 0 0 {name=R5P w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {48k, corner 0.15 MHz} 1000 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 -30 0 1 {name=l15 lab=g5p}
 C {lab_pin.sym} 1040 30 0 1 {name=l16 lab=vbp5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M4P l=1u w=160u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gm4 11 mS, long for gate headroom} 1200 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M4P l=1u w=400u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm4 24 mS at 2.5 mA, long for gate headroom, wide for iip3} 1200 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1240 0 0 0 {name=l18 lab=g4p}
 C {lab_pin.sym} 1280 30 0 1 {name=l19 lab=outp}
 C {lab_pin.sym} 1280 0 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1460 0 0 0 {name=C4P model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-T {3.75 pF, bootstrapped gate} 1420 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 0 0 0 {name=C4P model=cap_cmim w=60u l=60u m=2 spiceprefix=X}
+T {10.8 pF, 4x the m4 gate} 1420 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 -30 0 1 {name=l21 lab=g4p}
 C {lab_pin.sym} 1460 30 0 1 {name=l22 lab=yp}
 C {sg13g2_pr/rhigh.sym} 1620 0 0 0 {name=R4P w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {48k, corner 0.9 MHz} 1580 50 0 0 0.2 0.2 {}
+T {48k, corner 0.3 MHz} 1580 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -30 0 1 {name=l23 lab=g4p}
 C {lab_pin.sym} 1620 30 0 1 {name=l24 lab=vbn4}
 C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CWOP model=cparasitic C=50f spiceprefix=X}
@@ -75,13 +75,13 @@ C {lab_pin.sym} 2160 -30 0 1 {name=l31 lab=g4p}
 C {lab_pin.sym} 2160 30 0 1 {name=l32 lab=vss}
 T {estimated wire loads} 1800 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=M3N l=0.13u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gm3 48 mS at 4.5 mA, moderate inversion} 40 550 0 0 0.2 0.2 {}
+T {gm3 52 mS at 5.4 mA, moderate inversion} 40 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 470 0 1 {name=l33 lab=outn}
 C {lab_pin.sym} 80 500 0 0 {name=l34 lab=g3n}
 C {lab_pin.sym} 120 530 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 120 500 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=C3N model=cap_cmim w=70u l=70u m=2 spiceprefix=X}
-T {14.7 pF, 18x the m3 gate} 260 550 0 0 0.2 0.2 {}
+T {14.7 pF, over 40x the m3 gate with miller} 260 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 470 0 1 {name=l37 lab=g3n}
 C {lab_pin.sym} 300 530 0 1 {name=l38 lab=inn}
 C {sg13g2_pr/rhigh.sym} 460 500 0 0 {name=R3N w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -95,25 +95,25 @@ C {lab_pin.sym} 660 500 0 0 {name=l42 lab=g5n}
 C {lab_pin.sym} 700 530 0 1 {name=l43 lab=outn}
 C {lab_pin.sym} 700 500 0 1 {name=l44 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 880 500 0 0 {name=C5N model=cap_cmim w=70u l=70u m=3 spiceprefix=X}
-T {22 pF, 20x the m5 gate} 840 550 0 0 0.2 0.2 {}
+T {22 pF, over 60x the m5 gate with miller} 840 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 470 0 1 {name=l45 lab=g5n}
 C {lab_pin.sym} 880 530 0 1 {name=l46 lab=drvn}
 C {sg13g2_pr/rhigh.sym} 1040 500 0 0 {name=R5N w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {48k, corner 0.15 MHz} 1000 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 470 0 1 {name=l47 lab=g5n}
 C {lab_pin.sym} 1040 530 0 1 {name=l48 lab=vbp5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 500 0 0 {name=M4N l=1u w=160u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gm4 11 mS, long for gate headroom} 1200 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 500 0 0 {name=M4N l=1u w=400u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm4 24 mS at 2.5 mA, long for gate headroom, wide for iip3} 1200 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 470 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1240 500 0 0 {name=l50 lab=g4n}
 C {lab_pin.sym} 1280 530 0 1 {name=l51 lab=outn}
 C {lab_pin.sym} 1280 500 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1460 500 0 0 {name=C4N model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-T {3.75 pF, bootstrapped gate} 1420 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 500 0 0 {name=C4N model=cap_cmim w=60u l=60u m=2 spiceprefix=X}
+T {10.8 pF, 4x the m4 gate} 1420 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 470 0 1 {name=l53 lab=g4n}
 C {lab_pin.sym} 1460 530 0 1 {name=l54 lab=yn}
 C {sg13g2_pr/rhigh.sym} 1620 500 0 0 {name=R4N w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {48k, corner 0.9 MHz} 1580 550 0 0 0.2 0.2 {}
+T {48k, corner 0.3 MHz} 1580 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 470 0 1 {name=l55 lab=g4n}
 C {lab_pin.sym} 1620 530 0 1 {name=l56 lab=vbn4}
 C {sg13g2_pr/cap_cpara.sym} 1800 500 0 0 {name=CWON model=cparasitic C=50f spiceprefix=X}

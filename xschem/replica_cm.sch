@@ -146,7 +146,7 @@ C {lab_pin.sym} 820 220 0 1 {name=l29 sig_type=std_logic lab=orep}
 C {lab_pin.sym} 780 250 0 0 {name=l30 sig_type=std_logic lab=vbn3}
 C {lab_pin.sym} 820 280 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 250 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {m3 replica, 1:10 of 200u/0.13u, 450 ua} 740 310 0 0 0.2 0.2 {}
+T {m3 replica, 1:10 of 200u/0.13u, 540 ua} 740 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 250 0 0 {name=M5R
 w=30u
 l=0.13u
@@ -161,9 +161,9 @@ C {lab_pin.sym} 1220 220 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 250 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {m5 replica, 1:10 of 300u/0.13u, 280 ua} 1140 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 250 0 0 {name=M4R
-w=16u
+w=40u
 l=1u
-ng=2
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -172,7 +172,7 @@ C {lab_pin.sym} 1620 220 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 250 0 0 {name=l38 sig_type=std_logic lab=vg4r}
 C {lab_pin.sym} 1620 280 0 1 {name=l39 sig_type=std_logic lab=orep}
 C {lab_pin.sym} 1620 250 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {m4 replica, 1:10 of 160u/1u, 170 ua} 1540 310 0 0 0.2 0.2 {}
+T {m4 replica, 1:10 of 400u/1u, 8u fingers as in m4} 1540 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 250 0 0 {name=RD1
 w=1e-6
 l=46e-6

@@ -1,0 +1,18 @@
+# R8 run: two-tone accuracy and CPU time
+
+The iip3 deck runs a 600 ns transient at a fixed 10 ps step with reltol 1e-5, abstol 1e-13 and vntol 1e-8, and rigtune.iip3 takes the FFT over the last whole 200 ns common period of the 95 and 105 MHz tones. The tone level and the step are deck parameters (pin_dbm, tstep), so each run below is the product's own deck.
+
+Commands: `signoff sim signoff/rigtune.toml iip3 --corner tt --samples 0 --at pin_dbm=P` for P = -31, -22 and -19, `make iip3` for -25, and `--at tstep=5p` for the half step. Schematic, tt.
+
+| tones, each | worse IM3 product | IIP3 | gain |
+|---|---|---|---|
+| -31 dBm | -81.6 dBc | +9.79 dBm | 14.85 dB |
+| -25 dBm | -68.9 dBc | +9.47 dBm | 14.84 dB |
+| -22 dBm | -61.2 dBc | +8.58 dBm | 14.83 dB |
+| -19 dBm | -51.7 dBc | +6.84 dBm | 14.78 dB |
+
+The IM3 product moves by 3.11 dB per dB from -31 to -25 dBm, 3.59 from -25 to -22 and 4.16 from -22 to -19. Between -25 and -19 dBm it moves 3.88 dB per dB, not the 3 dB per dB that the plan asks of this range. A fifth-order term takes over above about -25 dBm, as expected where the third order is cancelled (Bae et al., "A CMOS Wideband Highly Linear Low-Noise Amplifier for Digital TV Applications", Section IV, explains its measured P1dB the same way). At -25 dBm the figure is 0.32 dB under the -31 dBm intercept, so the row's level still reads the third-order intercept within 0.4 dB. This part of the accuracy run is not met and stays listed in signoff/pending.
+
+Halving the step to 5 ps moved IIP3 from +9.468 to +9.464 dBm, 0.004 dB against the 0.2 dB allowed.
+
+CPU time of one run at tt (user time of `signoff sim`, with other ngspice runs sharing the 8 cores): 1.46 to 1.74 CPU-minutes at 10 ps, and 2.26 CPU-minutes at 5 ps. The budget of 2 CPU-minutes a run holds at the deck's own step.
