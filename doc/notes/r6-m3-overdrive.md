@@ -10,4 +10,16 @@ Command: `make iip3` (`signoff sim signoff/rigtune.toml iip3 --corner tt --sampl
 | vov5 | -151 mV | -157 to -149 mV (sigma 2.1 mV) |
 | iip3_dbm | +9.47 dBm | +8.54 to +9.56 dBm |
 
-M3 sits at 179 mV where the plan had 110 mV, because it carries 5.4 mA against the plan's 4.5 mA. The reference core is in weak inversion, so the spread of vov3 over the corners is the figure to watch there; the corners have not been run for it yet.
+M3 sits at 179 mV where the plan had 110 mV, because it carries 5.4 mA against the plan's 4.5 mA.
+
+Over the corners, from the iip3 runs of `signoff run signoff/rigtune.toml` (schematic):
+
+| corner | vov3 | vov5 | IIP3 |
+|---|---|---|---|
+| tt | 179 mV | -151 mV | +9.47 dBm |
+| ss_cold | 153 mV | -100 mV | +3.67 dBm |
+| ss_hot | 198 mV | -169 mV | +1.93 dBm |
+| ff_cold | 180 mV | -142 mV | +5.47 dBm |
+| ff_hot | 233 mV | -214 mV | +3.92 dBm |
+
+With the reference core in weak inversion, vov3 stays within 153 to 233 mV, an 80 mV window, where the finding expected 44 to 247 mV from a strong-inversion core. IIP3 still falls by 5.5 to 7.5 dB away from tt, which the corner work must take up.
