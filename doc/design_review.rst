@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began. Each finding below is restated in the project's terms with the case that breaks it, how serious it is, what was done, and the run or test that covers it. Figures quoted here are from the schematic at tt unless a corner is named.
+The architecture was reviewed before design work began. Each finding below is restated in the project's terms with the case that breaks it, how serious it is, what was done, and the run or test that covers it. Figures quoted here are from the schematic at tt unless a corner is named.
 
 .. list-table::
    :header-rows: 1

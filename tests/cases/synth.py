@@ -1,4 +1,3 @@
-"""Synthetic inputs for the measurement tests, written as ngspice wrdata files."""
 import numpy as np
 import skrf
 

@@ -1,6 +1,6 @@
-# Cancelling-stage currents off the plan's budget
+# Cancelling-stage currents off their budget
 
-The plan budgets 4.5 mA for M3 in each half, shared by M5 (3.2 mA) and M4 (1.3 mA). An operating-point print added to a scratch copy of the noise bench (not kept) gives, at tt on the schematic, M3 5.38 mA, M5 2.85 mA and M4 2.53 mA, and the whole circuit draws 14.3 mA (17.4 mW).
+The Rigtune architecture (section Budgets) gives 4.5 mA for M3 in each half, shared by M5 (3.2 mA) and M4 (1.3 mA). An operating-point print added to a scratch copy of the noise bench (not kept) gives, at tt on the schematic, M3 5.38 mA, M5 2.85 mA and M4 2.53 mA, and the whole circuit draws 14.3 mA (17.4 mW).
 
 ## Cause
 

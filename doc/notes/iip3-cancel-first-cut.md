@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the real bias cells, the first cut (M4 160/1 um with C4 3.75 pF, M5 300/0.13 um) gave an IIP3 of +5.47 dBm against +3.35 dBm for the same circuit with the M5 gates AC-grounded, an improvement of 2.12 dB against the iip3_cancel row's 3 dB (`make cancel`, schematic, tt). The same run also showed the vbn4 headroom at ss_hot down to 36 mV, under the plan's 50 mV.
+With the real bias cells, the first cut (M4 160/1 um with C4 3.75 pF, M5 300/0.13 um) gave an IIP3 of +5.47 dBm against +3.35 dBm for the same circuit with the M5 gates AC-grounded, an improvement of 2.12 dB against the iip3_cancel row's 3 dB (`make cancel`, schematic, tt). The same run also showed the vbn4 headroom at ss_hot down to 36 mV, under the architecture's 50 mV.
 
 ## Attempts
 
@@ -10,7 +10,7 @@ Each attempt was one `signoff sim signoff/rigtune.toml cancel --corner tt` on a 
 
 Attempt 1 took out the input damping and then the neutralising capacitors, one at a time. Neither moved the improvement by more than 0.15 dB, so neither caused the miss.
 
-Attempt 2 swept the M4 width with C4 at 3.75 pF and M4R scaled 1:10. IIP3 rose with the width (+6.44, +6.79 and +7.10 dBm at 240, 280 and 320 um), and so did the headroom at ss_hot (186 mV at 320 um). A replica with 16 um fingers against the main device's 8 um fingers put the output common mode 15 to 20 mV low at the slow corners. Equal finger widths brought it back under 0.4 mV. At 320 um the improvement was 4.11 dB, but C4 was then only 1.7 times the M4 gate capacitance (2.2 pF from the operating point), under the plan's factor of 3.
+Attempt 2 swept the M4 width with C4 at 3.75 pF and M4R scaled 1:10. IIP3 rose with the width (+6.44, +6.79 and +7.10 dBm at 240, 280 and 320 um), and so did the headroom at ss_hot (186 mV at 320 um). A replica with 16 um fingers against the main device's 8 um fingers put the output common mode 15 to 20 mV low at the slow corners. Equal finger widths brought it back under 0.4 mV. At 320 um the improvement was 4.11 dB, but C4 was then only 1.7 times the M4 gate capacitance (2.2 pF from the operating point), under the architecture's factor of 3.
 
 Attempt 3 held C4 at 7.35 pF and then 10.8 pF (at least 3 times the gate) and moved the current split and the widths:
 

@@ -17,4 +17,4 @@ Command: `make noise` (`signoff sim signoff/rigtune.toml noise --corner tt --sam
 
 The eight lines above the mixer come from the six largest of the bench's own print (R_F, M5, M3) and from the same summary read in full with rigtune.noise.device_noise. NF is 2.28 dB at its highest (860 MHz) and 2.28 dB at 100 MHz.
 
-The bias resistors take 0.8% of the added noise, because every coupling capacitor with its rhigh has its corner at or below 0.45 MHz. M1 and M2 are small because the cancelling stage removes most of their drain noise; R_F's noise is not cancelled in this topology and leads. The corners have not been run yet for this breakdown; at 125 C rhigh's noise grows as the plan's finding says.
+The bias resistors take 0.8% of the added noise, because every coupling capacitor with its rhigh has its corner at or below 0.45 MHz. M1 and M2 are small because the cancelling stage removes most of their drain noise; R_F's noise is not cancelled in this topology and leads. The corners have not been run yet for this breakdown; at 125 C rhigh's noise grows as finding R3 of the design review expects.

@@ -10,7 +10,7 @@ Command: `make iip3` (`signoff sim signoff/rigtune.toml iip3 --corner tt --sampl
 | vov5 | -151 mV | -157 to -149 mV (sigma 2.1 mV) |
 | iip3_dbm | +9.47 dBm | +8.54 to +9.56 dBm |
 
-M3 sits at 179 mV where the plan had 110 mV, because it carries 5.4 mA against the plan's 4.5 mA.
+M3 sits at 179 mV where finding R6 of the design review took 110 mV, because it carries 5.4 mA against the 4.5 mA of the budget (design note on the cancelling-stage currents).
 
 Over the corners, from the iip3 runs of `signoff run signoff/rigtune.toml` (schematic):
 

@@ -11,4 +11,4 @@ Command: `make sparam` (`signoff sim signoff/rigtune.toml sparam --corner tt --s
 | gain_min_db | 14.4 dB | at least 10 dB |
 | k_min | 1.54 at 1.78 GHz | at least 1 |
 
-The neutralising capacitors (0.22 pF from each input to the opposite output) take out most of the Miller term of M3 and M5, which the plan expected to dominate C_X. The first cut, with M4 at 160/1 um and C4 at 3.75 pF, read 0.70 pF, and the wider M4 lowered it to 0.30 pF. Why the follower's size moves the input capacitance this much was not run down.
+The neutralising capacitors (0.22 pF from each input to the opposite output) are there to cancel the Miller term of M3 and M5, which the architecture expected to dominate C_X; C_X without them was not run on this design. The first cut, with M4 at 160/1 um and C4 at 3.75 pF, read 0.70 pF, and the wider M4 lowered it to 0.30 pF. Why the follower's size moves the input capacitance this much was not run down.

@@ -11,7 +11,7 @@ Commands: `signoff sim signoff/rigtune.toml iip3 --corner tt --samples 0 --at pi
 | -22 dBm | -61.2 dBc | +8.58 dBm | 14.83 dB |
 | -19 dBm | -51.7 dBc | +6.84 dBm | 14.78 dB |
 
-The IM3 product moves by 3.11 dB per dB from -31 to -25 dBm, 3.59 from -25 to -22 and 4.16 from -22 to -19. Between -25 and -19 dBm it moves 3.88 dB per dB, not the 3 dB per dB that the plan asks of this range. A fifth-order term takes over above about -25 dBm, as expected where the third order is cancelled (Bae et al., "A CMOS Wideband Highly Linear Low-Noise Amplifier for Digital TV Applications", Section IV, explains its measured P1dB the same way). At -25 dBm the figure is 0.32 dB under the -31 dBm intercept, so the row's level still reads the third-order intercept within 0.4 dB. This part of the accuracy run is not met and stays listed in signoff/pending.
+The IM3 product moves by 3.11 dB per dB from -31 to -25 dBm, 3.59 from -25 to -22 and 4.16 from -22 to -19. Between -25 and -19 dBm it moves 3.88 dB per dB, not the 3 dB per dB that the architecture asks of this range. A fifth-order term takes over above about -25 dBm, as expected where the third order is cancelled (Bae et al., "A CMOS Wideband Highly Linear Low-Noise Amplifier for Digital TV Applications", Section IV, explains its measured P1dB the same way). At -25 dBm the figure is 0.32 dB under the -31 dBm intercept, so the row's level still reads the third-order intercept within 0.4 dB. This part of the accuracy run is not met and stays listed in signoff/pending.
 
 Halving the step to 5 ps moved IIP3 from +9.468 to +9.464 dBm, 0.004 dB against the 0.2 dB allowed.
 
