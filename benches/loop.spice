@@ -23,11 +23,20 @@ vinject vg4r vota dc 0 ac 1
 iinject 0 vota dc 0 ac 0
 
 .control
+set wr_singlescale
+set wr_vecnames
+
 op
 let headroom = v(vdd) - v(vota)
 let cm_error = (v(outp) + v(outn)) / 2 - 0.35 * v(vdd)
 echo "vbn4_headroom_v = $&headroom"
 echo "cm_error_v = $&cm_error"
+
+* an offset in series with the replica gate makes the ota drive vbn4 up until it runs out of range
+dc vinject 0 -0.6 -5m
+let vota = v(vota)
+let error = v(xreplica.orep) - v(xreplica.vcm)
+wrdata reach.txt vota error
 
 ac dec 20 1e3 10e9
 let tv = -v(vota) / v(vg4r)
@@ -38,8 +47,6 @@ ac dec 20 1e3 10e9
 let ix = -i(vinject)
 let ti = (1 - ix) / ix
 let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
-set wr_singlescale
-set wr_vecnames
 wrdata loop.txt t
 .endc
 .end

@@ -17,8 +17,8 @@ The architecture was reviewed before design work began. Each finding below is re
      - A short-channel M4 needs a gate voltage above what the OTA, or vdd, can give.
      - ss_cold, 1.08 V: V_CM + V_GS4 is about 1.10 V, so the OTA rails and the outputs fall until M3 leaves saturation.
      - Serious
-     - M4 is 400/1 um in moderate inversion and V_CM is 0.35 vdd, which leaves 199 mV between vbn4 and vdd at ss_hot. Whether the OTA's output stage keeps its gain within 50 mV of vdd has not been run.
-     - The loop bench prints vbn4_headroom_v and cm_error_v (328 mV and 0.15 mV at tt, 199 mV at ss_hot); function and loop_stability rows at every corner.
+     - M4 is 400/1 um in moderate inversion and V_CM is 0.35 vdd, which leaves 199 mV between vbn4 and vdd at ss_hot. The OTA's output stage was to reach vdd - 50 mV, and reaches only vdd - 65 mV at tt and vdd - 100 mV at ss_hot while the loop still regulates (listed in signoff/pending).
+     - The loop bench prints vbn4_headroom_v, cm_error_v and ota_reach_v (328 mV, 0.15 mV and 65 mV at tt); function and loop_stability rows at every corner.
    * - R2
      - Coupling capacitors sized against Cgs alone leave part of the matching stage's noise and IM3 uncancelled.
      - The Miller term of M3 and M5 (Cgd times the X-to-O gain) shrinks their share of v_X, so the effective ratio falls from 7 to about 5.

@@ -1,6 +1,6 @@
 import numpy as np
 
-from .spicedata import MeasurementError, complex_column, main_guard, print_figures, read_sweep
+from .spicedata import MeasurementError, column, complex_column, env_float, main_guard, print_figures, read_sweep, read_wrdata, run_dir
 
 
 def phase_margin(frequency, gain):
@@ -23,15 +23,31 @@ def phase_margin(frequency, gain):
     return 180.0 - lag, crossing
 
 
+def ota_reach(vdd, vota, error, tolerance=2e-3):
+    """Closest approach of the OTA output to vdd while the loop still holds its error within tolerance."""
+    regulated = np.abs(error) < tolerance
+    if not regulated.any():
+        raise MeasurementError("the loop holds its error at no point of the sweep")
+    if regulated.all():
+        raise MeasurementError("the sweep never takes the OTA output to its limit")
+    return vdd - float(vota[regulated].max())
+
+
 def main():
-    path, vectors, frequency = read_sweep("phase margin of a broken loop", "loop.txt")
+    path, vectors, frequency, args = read_sweep("phase margin of a broken loop", "loop.txt", ["reach"])
     gain = complex_column(vectors, "t", path)
     margin, crossing = phase_margin(frequency, gain)
-    print_figures({
+    figures = {
         "phase_margin_deg": margin,
         "unity_mhz": crossing / 1e6,
         "dc_gain_db": float(20 * np.log10(np.abs(gain[0]))),
-    })
+    }
+    if args.reach:
+        reach_path = run_dir() / args.reach
+        sweep = read_wrdata(reach_path)
+        figures["ota_reach_v"] = ota_reach(env_float("SIGNOFF_VDD"), np.real(column(sweep, "vota", reach_path)),
+                                           np.real(column(sweep, "error", reach_path)))
+    print_figures(figures)
 
 
 if __name__ == "__main__":

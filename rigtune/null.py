@@ -7,7 +7,7 @@ BAND = (100e6, 860e6)
 
 
 def main():
-    path, vectors, frequency = read_sweep("depth of the noise-cancelling null at the output", "null.txt")
+    path, vectors, frequency, _ = read_sweep("depth of the noise-cancelling null at the output", "null.txt")
     null_db = 20 * np.log10(np.abs(complex_column(vectors, "null", path)))
     ratio = complex_column(vectors, "ratio", path)
     print_figures({

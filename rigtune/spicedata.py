@@ -128,13 +128,16 @@ def read_raw(path):
     return [(name, data[:, index]) for index, name in enumerate(names)]
 
 
-def read_sweep(description, default_file):
-    """Parse a post's command line (--file) and read its wrdata sweep."""
+def read_sweep(description, default_file, extra_files=()):
+    """Parse a post's command line (--file and any extra file options) and read its wrdata sweep."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--file", default=default_file)
-    path = run_dir() / parser.parse_args().file
+    for name in extra_files:
+        parser.add_argument(f"--{name}", default=None)
+    args = parser.parse_args()
+    path = run_dir() / args.file
     vectors = read_wrdata(path)
-    return path, vectors, np.real(scale(vectors))
+    return path, vectors, np.real(scale(vectors)), args
 
 
 def column(vectors, name, path="data"):

@@ -73,6 +73,37 @@ def test_three_pole_loop_gives_a_negative_margin(tmp_path, run):
     assert figures["phase_margin_deg"] < -60
 
 
+def write_reach(folder, rail=1.15, start=0.87, offsets=np.linspace(0, -0.6, 121)):
+    frequency = np.logspace(2, 10, 801)
+    synth.write_wrdata(folder / "loop.txt", "frequency", frequency, {"t": two_pole_loop(1000.0, 1e4, 2e7, frequency)})
+    wanted = start - offsets
+    vota = np.minimum(wanted, rail)
+    synth.write_wrdata(folder / "reach.txt", "v-sweep", offsets, {"vota": vota, "error": 0.5 * (vota - wanted)})
+
+
+@pytest.mark.parametrize("rail", [1.15, 1.05])
+def test_ota_reach_is_the_last_regulated_output(tmp_path, run, rail):
+    write_reach(tmp_path, rail=rail)
+    code, figures, error = run("loop", tmp_path, "--reach", "reach.txt")
+    assert code == 0, error
+    assert figures["ota_reach_v"] == pytest.approx(1.2 - rail, abs=0.006)
+
+
+def test_ota_sweep_that_never_limits_fails(tmp_path, run):
+    write_reach(tmp_path, rail=2.0)
+    code, _, error = run("loop", tmp_path, "--reach", "reach.txt")
+    assert code != 0
+    assert "never takes" in error
+
+
+def test_ota_reach_without_its_file_fails(tmp_path, run):
+    write_reach(tmp_path)
+    (tmp_path / "reach.txt").unlink()
+    code, _, error = run("loop", tmp_path, "--reach", "reach.txt")
+    assert code != 0
+    assert "no such file" in error
+
+
 def test_loop_without_gain_fails(tmp_path, run):
     frequency = np.logspace(2, 10, 100)
     synth.write_wrdata(tmp_path / "loop.txt", "frequency", frequency, {"t": two_pole_loop(0.5, 1e4, 1e7, frequency)})
