@@ -15,11 +15,7 @@ xreplica ibp2 ibn3 ibp5 ibota en vbp2 vbn3 vbp5 vbn4 vbn4 vdd vss replica_cm
 .param pin_dbm=-25
 .param tone={sqrt(8*100*1e-3*10**(pin_dbm/10))}
 
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vtrim2 trim2 0 {vdd}
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+.include benches/supply.spice
 
 vtone1 emf mid sin(0 {tone} 95e6)
 vtone2 mid 0 sin(0 {tone} 105e6)

@@ -9,11 +9,7 @@ rigtune two-tone IIP3, 95 and 105 MHz at -25 dBm per tone
 .param tstep=10p
 .csparam tstep={tstep}
 
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vtrim2 trim2 0 {vdd}
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+.include benches/supply.spice
 
 vtone1 emf mid sin(0 {tone} 95e6)
 vtone2 mid 0 sin(0 {tone} 105e6)

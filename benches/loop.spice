@@ -3,11 +3,7 @@ rigtune replica common-mode loop, broken at vbn4
 .include benches/mixer_load.spice
 .include benches/source.spice
 
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vtrim2 trim2 0 {vdd}
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+.include benches/supply.spice
 
 vsource emf 0 0
 xsource emf inp inn diff_source

@@ -4,11 +4,7 @@ rigtune noise figure, 100 to 860 MHz
 .include benches/mixer_load.spice
 .include benches/source.spice
 
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vtrim2 trim2 0 {vdd}
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+.include benches/supply.spice
 
 vsource emf 0 dc 0 ac 1
 xsource emf inp inn diff_source

@@ -3,11 +3,7 @@ rigtune S-parameters, with and without the mixer load
 .include spice/rigtune.spice
 .include benches/mixer_load.spice
 
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vtrim2 trim2 0 {vdd}
-vtrim1 trim1 0 0
-vtrim0 trim0 0 0
+.include benches/supply.spice
 
 * loaded lna on ports 1 to 4
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50

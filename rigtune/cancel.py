@@ -1,17 +1,10 @@
-import argparse
-
-from .spicedata import main_guard, print_figures, read_wrdata, run_dir
-from .twotone import analyse, parse_tones
+from .spicedata import main_guard, print_figures, read_sweep
+from .twotone import analyse, parse_tones, two_tone_parser
 
 
 def main():
-    parser = argparse.ArgumentParser(description="IIP3 of the LNA against its copy with the PMOS gate AC-grounded")
-    parser.add_argument("--file", default="cancel.txt")
-    parser.add_argument("--tones", default="95e6,105e6")
-    parser.add_argument("--period", type=float, default=200e-9)
-    args = parser.parse_args()
-    path = run_dir() / args.file
-    vectors = read_wrdata(path)
+    args = two_tone_parser("IIP3 of the LNA against its copy with the PMOS gate AC-grounded", "cancel.txt").parse_args()
+    path, vectors, _ = read_sweep(args)
     tones = parse_tones(args.tones)
     product = analyse(vectors, tones=tones, period=args.period, path=path)
     grounded = analyse(vectors, out="vout_gnd", pins="vin_gnd", tones=tones, period=args.period, path=path)

@@ -1,17 +1,11 @@
-import argparse
-
-from .spicedata import main_guard, print_figures, read_wrdata, run_dir
-from .twotone import analyse, parse_tones
+from .spicedata import main_guard, print_figures, read_sweep
+from .twotone import analyse, parse_tones, two_tone_parser
 
 
 def main():
-    parser = argparse.ArgumentParser(description="IIP3 and gain of a two-tone transient")
-    parser.add_argument("--file", default="iip3.txt")
-    parser.add_argument("--tones", default="95e6,105e6")
-    parser.add_argument("--period", type=float, default=200e-9)
-    args = parser.parse_args()
-    path = run_dir() / args.file
-    figures = analyse(read_wrdata(path), tones=parse_tones(args.tones), period=args.period, path=path)
+    args = two_tone_parser("IIP3 and gain of a two-tone transient", "iip3.txt").parse_args()
+    path, vectors, _ = read_sweep(args)
+    figures = analyse(vectors, tones=parse_tones(args.tones), period=args.period, path=path)
     print_figures(figures)
 
 

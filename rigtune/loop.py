@@ -1,6 +1,7 @@
 import numpy as np
 
-from .spicedata import MeasurementError, column, complex_column, env_float, main_guard, print_figures, read_sweep, read_wrdata, run_dir
+from .spicedata import (MeasurementError, column, complex_column, env_float, main_guard, print_figures, read_sweep,
+                         read_wrdata, run_dir, sweep_parser)
 
 
 def phase_margin(frequency, gain):
@@ -34,7 +35,10 @@ def ota_reach(vdd, vota, error, tolerance=2e-3):
 
 
 def main():
-    path, vectors, frequency, args = read_sweep("phase margin of a broken loop", "loop.txt", ["reach"])
+    parser = sweep_parser("phase margin of a broken loop", "loop.txt")
+    parser.add_argument("--reach", help="DC sweep of the OTA output against its error, for ota_reach_v")
+    args = parser.parse_args()
+    path, vectors, frequency = read_sweep(args)
     gain = complex_column(vectors, "t", path)
     margin, crossing = phase_margin(frequency, gain)
     figures = {

@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 from .bands import at, in_band
-from .spicedata import MeasurementError, column, main_guard, print_figures, read_raw, read_wrdata, run_dir, scale
+from .spicedata import MeasurementError, column, main_guard, print_figures, read_raw, read_sweep, run_dir, sweep_parser
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -32,7 +32,7 @@ def device_noise(pairs, point=0):
         label = name[len("onoise_"):]
         label = re.sub(r"^[a-z]\.", "", label)
         label = re.sub(r"^xdut\.", "", label)
-        label = re.sub(r"\.[^.]*$", "", label) if "." in label else label
+        label = re.sub(r"\.[^.]*$", "", label)
         if label in powers:
             raise MeasurementError(f"device {label} appears twice")
         powers[label] = float(np.real(values[point])) ** 2
@@ -53,17 +53,21 @@ def shares(powers, groups=(), count=6):
     return figures
 
 
+def group_option(text):
+    name, separator, pattern = text.partition("=")
+    if not separator or not name or not pattern:
+        raise argparse.ArgumentTypeError(f"{text!r}: want NAME=REGEX")
+    return name, pattern
+
+
 def main():
-    parser = argparse.ArgumentParser(description="noise figure from .noise, referred to 290 K")
-    parser.add_argument("--file", default="noise.txt")
-    parser.add_argument("--contrib", default=None)
-    parser.add_argument("--group", action="append", default=[], metavar="NAME=REGEX",
+    parser = sweep_parser("noise figure from .noise, referred to 290 K", "noise.txt")
+    parser.add_argument("--contrib", help="ASCII raw summary of every device's noise at one frequency")
+    parser.add_argument("--group", action="append", default=[], type=group_option, metavar="NAME=REGEX",
                         help="also print the summed share of the devices matching REGEX")
     args = parser.parse_args()
 
-    path = run_dir() / args.file
-    vectors = read_wrdata(path)
-    frequency = np.real(scale(vectors))
+    path, vectors, frequency = read_sweep(args)
     inoise = np.real(column(vectors, "inoise_spectrum", path))
     nf_db = 10 * np.log10(noise_factor(inoise))
     figures = {
@@ -71,13 +75,7 @@ def main():
         "nf_db_100mhz": at(frequency, nf_db, 100e6),
     }
     if args.contrib:
-        groups = []
-        for item in args.group:
-            name, separator, pattern = item.partition("=")
-            if not separator or not name or not pattern:
-                raise MeasurementError(f"--group {item!r}: want NAME=REGEX")
-            groups.append((name, pattern))
-        figures.update(shares(device_noise(read_raw(run_dir() / args.contrib)), groups))
+        figures.update(shares(device_noise(read_raw(run_dir() / args.contrib)), args.group))
     print_figures(figures)
 
 

@@ -1,13 +1,14 @@
 import numpy as np
 
 from .bands import at, in_band
-from .spicedata import complex_column, main_guard, print_figures, read_sweep
+from .spicedata import complex_column, main_guard, print_figures, read_sweep, sweep_parser
 
 BAND = (100e6, 860e6)
 
 
 def main():
-    path, vectors, frequency, _ = read_sweep("depth of the noise-cancelling null at the output", "null.txt")
+    args = sweep_parser("depth of the noise-cancelling null at the output", "null.txt").parse_args()
+    path, vectors, frequency = read_sweep(args)
     null_db = 20 * np.log10(np.abs(complex_column(vectors, "null", path)))
     ratio = complex_column(vectors, "ratio", path)
     print_figures({

@@ -1,10 +1,9 @@
-import argparse
-
 import numpy as np
 import skrf
 
 from .bands import at, in_band
-from .spicedata import MeasurementError, column, env_float, main_guard, print_figures, read_wrdata, run_dir, scale
+from .spicedata import (MeasurementError, column, env_float, main_guard, print_figures, read_sweep, read_wrdata, run_dir,
+                         scale, sweep_parser)
 
 PORT_Z0 = 50.0
 DIFF_Z0 = 2 * PORT_Z0
@@ -51,8 +50,7 @@ def check_output_dc(vectors, ratio, vdd, path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="gain, S11 and stability from a two-circuit .sp run")
-    parser.add_argument("--file", default="sp.txt")
+    parser = sweep_parser("gain, S11 and stability from a two-circuit .sp run", "sp.txt")
     parser.add_argument("--op", default="op.txt")
     parser.add_argument("--vcm-ratio", type=float, default=0.35)
     args = parser.parse_args()
@@ -60,9 +58,7 @@ def main():
     op_path = run_dir() / args.op
     check_output_dc(read_wrdata(op_path), args.vcm_ratio, env_float("SIGNOFF_VDD"), op_path)
 
-    path = run_dir() / args.file
-    vectors = read_wrdata(path)
-    frequency = np.real(scale(vectors))
+    path, vectors, frequency = read_sweep(args)
 
     loaded, _ = mixed_mode(frequency, four_port(vectors, 1, path))
     gain_db, s11_db, pin_capacitance = loaded_figures(loaded)

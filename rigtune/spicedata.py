@@ -128,16 +128,17 @@ def read_raw(path):
     return [(name, data[:, index]) for index, name in enumerate(names)]
 
 
-def read_sweep(description, default_file, extra_files=()):
-    """Parse a post's command line (--file and any extra file options) and read its wrdata sweep."""
+def sweep_parser(description, default_file):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--file", default=default_file)
-    for name in extra_files:
-        parser.add_argument(f"--{name}", default=None)
-    args = parser.parse_args()
+    return parser
+
+
+def read_sweep(args):
+    """The wrdata sweep named by --file, with its scale as real numbers."""
     path = run_dir() / args.file
     vectors = read_wrdata(path)
-    return path, vectors, np.real(scale(vectors)), args
+    return path, vectors, np.real(scale(vectors))
 
 
 def column(vectors, name, path="data"):

@@ -1,8 +1,6 @@
-import argparse
-
 import numpy as np
 
-from .spicedata import MeasurementError, column, main_guard, print_figures, read_wrdata, run_dir, scale
+from .spicedata import MeasurementError, column, main_guard, print_figures, read_sweep, sweep_parser
 
 BAND = 0.1
 SETTLED_RANGE = (0.5, 2.0)
@@ -37,8 +35,7 @@ def start_time(time, current, event, end, design):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="reference start-up time after each event")
-    parser.add_argument("--file", default="startup.txt")
+    parser = sweep_parser("reference start-up time after each event", "startup.txt")
     parser.add_argument("--events", required=True)
     parser.add_argument("--ends", required=True)
     parser.add_argument("--design", type=float, required=True)
@@ -48,9 +45,7 @@ def main():
     if len(events) != len(ends) or not events:
         raise MeasurementError("--events and --ends differ in length")
 
-    path = run_dir() / args.file
-    vectors = read_wrdata(path)
-    time = np.real(scale(vectors))
+    path, vectors, time = read_sweep(args)
     current = np.real(column(vectors, "iref", path))
     if time[-1] < max(ends) * (1 - 1e-9):
         raise MeasurementError(f"run ends at {time[-1]:g} s, before the last window")

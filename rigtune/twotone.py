@@ -1,6 +1,6 @@
 import numpy as np
 
-from .spicedata import MeasurementError, column, scale
+from .spicedata import MeasurementError, column, scale, sweep_parser
 
 SOURCE_OHMS = 100.0
 
@@ -73,3 +73,10 @@ def parse_tones(text):
     if len(tones) != 2 or tones[0] == tones[1]:
         raise MeasurementError(f"two different tones needed, got {text!r}")
     return tones
+
+
+def two_tone_parser(description, default_file):
+    parser = sweep_parser(description, default_file)
+    parser.add_argument("--tones", default="95e6,105e6")
+    parser.add_argument("--period", type=float, default=200e-9)
+    return parser

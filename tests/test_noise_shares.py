@@ -14,11 +14,11 @@ DEVICES = {
 }
 
 
-def write_case(folder, devices):
+def write_case(folder, devices, extra=()):
     frequency = np.linspace(100e6, 860e6, 39)
     synth.write_wrdata(folder / "noise.txt", "frequency", frequency,
                        {"inoise_spectrum": np.full_like(frequency, math.sqrt(KT0R))})
-    synth.write_raw(folder / "contrib.raw", synth.noise_summary(devices))
+    synth.write_raw(folder / "contrib.raw", synth.noise_summary(devices) + list(extra))
 
 
 def test_shares_count_each_device_once(tmp_path, run):
@@ -33,13 +33,8 @@ def test_shares_count_each_device_once(tmp_path, run):
 
 
 def test_duplicate_source_names_are_read(tmp_path, run):
-    pairs = synth.noise_summary({"xcancel.xm3p": {"idid": 3e-9}})
-    pairs.append(("onoise_n.xdut.xcancel.xm3p.nsg13_lv_nmos_flicker", [0.0]))
-    pairs.append(("onoise_n.xdut.xcancel.xm3p.nsg13_lv_nmos_flicker", [0.0]))
-    frequency = np.linspace(100e6, 860e6, 39)
-    synth.write_wrdata(tmp_path / "noise.txt", "frequency", frequency,
-                       {"inoise_spectrum": np.full_like(frequency, math.sqrt(KT0R))})
-    synth.write_raw(tmp_path / "contrib.raw", pairs)
+    flicker = ("onoise_n.xdut.xcancel.xm3p.nsg13_lv_nmos_flicker", [0.0])
+    write_case(tmp_path, {"xcancel.xm3p": {"idid": 3e-9}}, extra=[flicker, flicker])
     code, figures, error = run("noise", tmp_path, "--contrib", "contrib.raw")
     assert code == 0, error
     assert figures["share_xcancel_xm3p"] == pytest.approx(1.0)

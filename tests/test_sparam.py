@@ -73,14 +73,7 @@ def test_hand_built_single_ended_ports(tmp_path, run):
     single[:, 0, 0] = single[:, 1, 1] = s11
     single[:, 2, 0] = single[:, 3, 1] = g
     single[:, 0, 2] = single[:, 1, 3] = 0.01
-    columns = {}
-    for first in (1, 5):
-        for i in range(4):
-            for j in range(4):
-                columns[f"s_{first + i}_{first + j}"] = single[:, i, j]
-    synth.write_wrdata(tmp_path / "sp.txt", "frequency", FREQUENCY, columns)
-    synth.write_wrdata(tmp_path / "op.txt", "v-sweep", [0.0], {
-        "outp_dc": [0.42], "outn_dc": [0.42], "outp_u_dc": [0.42], "outn_u_dc": [0.42]})
+    synth.single_ended_files(tmp_path, FREQUENCY, single, single)
     code, figures, error = run("sparam", tmp_path)
     assert code == 0, error
     # an open output reflects b2 = g a1 back, so the input sees s11 + 0.01 g

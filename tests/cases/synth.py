@@ -59,16 +59,21 @@ def differential_four_port(frequency, s_dd, s_cc):
     return network.s
 
 
-def sparam_files(folder, frequency, loaded_dd, bare_dd, common_dd, vdd=1.2, vcm=0.42):
+def single_ended_files(folder, frequency, loaded, bare, vcm=0.42):
+    """sp.txt and op.txt of the sparam bench from single-ended inp, inn, outp, outn S matrices."""
     columns = {}
-    for first, s_dd in ((1, loaded_dd), (5, bare_dd)):
-        s = differential_four_port(frequency, s_dd, common_dd)
+    for first, s in ((1, loaded), (5, bare)):
         for i in range(4):
             for j in range(4):
                 columns[f"s_{first + i}_{first + j}"] = s[:, i, j]
     write_wrdata(folder / "sp.txt", "frequency", frequency, columns)
     write_wrdata(folder / "op.txt", "v-sweep", [0.0], {
         "outp_dc": [vcm], "outn_dc": [vcm], "outp_u_dc": [vcm], "outn_u_dc": [vcm]})
+
+
+def sparam_files(folder, frequency, loaded_dd, bare_dd, common_dd, vcm=0.42):
+    single_ended_files(folder, frequency, differential_four_port(frequency, loaded_dd, common_dd),
+                       differential_four_port(frequency, bare_dd, common_dd), vcm)
 
 
 def constant_two_port(frequency, s11, s12, s21, s22):

@@ -79,7 +79,7 @@ CORNER takes tt, ss_cold, ss_hot, ff_cold, ff_hot, or ss and ff (the hot corners
 |---|---|
 | xschem | leaf schematics and symbols (lna_match, lna_cancel, bias_ref, replica_cm) |
 | spice | the hand-written top level |
-| benches | ngspice decks, the 100 ohm differential source and the mixer stand-in |
+| benches | ngspice decks, the shared supply and mid-code trim, the 100 ohm differential source and the mixer stand-in |
 | rigtune | Python measurement code behind the benches |
 | signoff | the sign-off configuration, the copy of the locked limits, the pending list |
 | doc | design review and design notes |
