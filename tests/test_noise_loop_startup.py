@@ -133,22 +133,13 @@ def test_largest_event_is_taken(tmp_path, run, settle):
     assert figures["start_us"] == pytest.approx(3.0, abs=0.05)
 
 
-def test_dead_reference_gives_the_run_length(tmp_path, run):
-    args = startup_trace(tmp_path, (1e-6, 1e-6, 1e-6), levels=(20e-6, 1e-9, 20e-6))
-    code, figures, error = run("startup", tmp_path, *args)
-    assert code == 0, error
-    assert figures["start_us"] == pytest.approx(60.0, abs=0.01)
-
-
-def test_reference_that_never_settles_gives_the_run_length(tmp_path, run):
-    args = startup_trace(tmp_path, (1e-6, 1e-6, 1e-6), ringing=True)
-    code, figures, error = run("startup", tmp_path, *args)
-    assert code == 0, error
-    assert figures["start_us"] == pytest.approx(60.0, abs=0.01)
-
-
-def test_current_far_above_design_gives_the_run_length(tmp_path, run):
-    args = startup_trace(tmp_path, (1e-6, 1e-6, 1e-6), levels=(20e-6, 50e-6, 20e-6))
+@pytest.mark.parametrize("fault", [
+    {"levels": (20e-6, 1e-9, 20e-6)},   # dead after the fast ramp
+    {"ringing": True},                  # never settles
+    {"levels": (20e-6, 50e-6, 20e-6)},  # settles far above its design value
+])
+def test_failed_start_gives_the_run_length(tmp_path, run, fault):
+    args = startup_trace(tmp_path, (1e-6, 1e-6, 1e-6), **fault)
     code, figures, error = run("startup", tmp_path, *args)
     assert code == 0, error
     assert figures["start_us"] == pytest.approx(60.0, abs=0.01)
