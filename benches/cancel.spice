@@ -17,8 +17,10 @@ xreplica ibp2 ibn3 ibp5 ibota en vbp2 vbn3 vbp5 vbn4 vbn4 vdd vss replica_cm
 
 .include benches/supply.spice
 
-vtone1 emf mid sin(0 {tone} 95e6)
-vtone2 mid 0 sin(0 {tone} 105e6)
+* tones ramped as in the iip3 bench
+.param tramp=200n
+btone emf 0 v = {tone} * (time < tramp ? 0.5 - 0.5 * cos(pi * time / tramp) : 1)
++ * (sin(2 * pi * 95e6 * time) + sin(2 * pi * 105e6 * time))
 
 xsource emf inp inn diff_source
 xdut inp inn outp outn en trim2 trim1 trim0 vdd 0 rigtune

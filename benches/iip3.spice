@@ -11,8 +11,11 @@ rigtune two-tone IIP3, 95 and 105 MHz at -25 dBm per tone
 
 .include benches/supply.spice
 
-vtone1 emf mid sin(0 {tone} 95e6)
-vtone2 mid 0 sin(0 {tone} 105e6)
+* the tones rise under a raised cosine over the first common period, because a sine switched on
+* at full level leaves a decaying offset on every coupling capacitor (tau near 1 us)
+.param tramp=200n
+btone emf 0 v = {tone} * (time < tramp ? 0.5 - 0.5 * cos(pi * time / tramp) : 1)
++ * (sin(2 * pi * 95e6 * time) + sin(2 * pi * 105e6 * time))
 xsource emf inp inn diff_source
 xdut inp inn outp outn en trim2 trim1 trim0 vdd 0 rigtune
 xload outp outn 0 mixer_load
@@ -23,10 +26,10 @@ xload outp outn 0 mixer_load
 .control
 save v(outp) v(outn) v(inp) v(inn) v(emf)
 op
-let vov3 = @n.xdut.xcancel.xm3p.nsg13_lv_nmos[vgs] - @n.xdut.xcancel.xm3p.nsg13_lv_nmos[vth]
-let vov5 = @n.xdut.xcancel.xm5p.nsg13_lv_pmos[vth] - @n.xdut.xcancel.xm5p.nsg13_lv_pmos[vgs]
-echo "vov3 = $&vov3"
-echo "vov5 = $&vov5"
+let vgs3 = v(xdut.xcancel.g3p)
+let vsg5 = v(vdd) - v(xdut.xcancel.g5p)
+echo "vgs3_v = $&vgs3"
+echo "vsg5_v = $&vsg5"
 
 tran $&tstep 600n 0 $&tstep
 linearize v(outp) v(outn) v(inp) v(inn) v(emf)

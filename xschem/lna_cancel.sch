@@ -19,14 +19,14 @@ C {iopin.sym} -300 170 0 0 {name=p10 lab=vbp5}
 C {iopin.sym} -300 200 0 0 {name=p11 lab=vbn4}
 C {iopin.sym} -300 230 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -300 260 0 0 {name=p13 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M3P l=0.13u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gm3 52 mS at 5.4 mA, moderate inversion} 40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M3P l=0.13u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm3 57 mS at 5 mA, vov 134 mV for the third-order sweet spot} 40 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=outp}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=g3p}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C3P model=cap_cmim w=70u l=70u m=2 spiceprefix=X}
-T {14.7 pF, over 40x the m3 gate with miller} 260 50 0 0 0.2 0.2 {}
+T {14.7 pF, over 10x the m3 gate with miller} 260 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=g3p}
 C {lab_pin.sym} 300 30 0 1 {name=l6 lab=inp}
 C {sg13g2_pr/rhigh.sym} 460 0 0 0 {name=R3P w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -34,7 +34,7 @@ T {48k, corner 0.23 MHz} 420 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 460 -30 0 1 {name=l7 lab=g3p}
 C {lab_pin.sym} 460 30 0 1 {name=l8 lab=vbn3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=M5P l=0.13u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gm5 30 mS at 2.8 mA, current set for iip3} 620 50 0 0 0.2 0.2 {}
+T {gm5 33 mS at 3.4 mA} 620 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 660 0 0 0 {name=l10 lab=g5p}
 C {lab_pin.sym} 700 30 0 1 {name=l11 lab=outp}
@@ -47,14 +47,14 @@ C {sg13g2_pr/rhigh.sym} 1040 0 0 0 {name=R5P w=0.5u l=16u model=rhigh body=vss s
 T {48k, corner 0.15 MHz} 1000 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 -30 0 1 {name=l15 lab=g5p}
 C {lab_pin.sym} 1040 30 0 1 {name=l16 lab=vbp5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M4P l=1u w=400u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gm4 24 mS at 2.5 mA, long for gate headroom, wide for iip3} 1200 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M4P l=1u w=225u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm4 14.5 mS at 1.6 mA for (gm3 + gm5)/gm4 = 7, long and 225u wide for 160 mV of gate headroom at ss_hot} 1200 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1240 0 0 0 {name=l18 lab=g4p}
 C {lab_pin.sym} 1280 30 0 1 {name=l19 lab=outp}
 C {lab_pin.sym} 1280 0 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1460 0 0 0 {name=C4P model=cap_cmim w=60u l=60u m=2 spiceprefix=X}
-T {10.8 pF, 4x the m4 gate} 1420 50 0 0 0.2 0.2 {}
+T {10.8 pF, 6x the m4 gate} 1420 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 -30 0 1 {name=l21 lab=g4p}
 C {lab_pin.sym} 1460 30 0 1 {name=l22 lab=yp}
 C {sg13g2_pr/rhigh.sym} 1620 0 0 0 {name=R4P w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -74,14 +74,14 @@ C {sg13g2_pr/cap_cpara.sym} 2160 0 0 0 {name=CWG4P model=cparasitic C=20f spicep
 C {lab_pin.sym} 2160 -30 0 1 {name=l31 lab=g4p}
 C {lab_pin.sym} 2160 30 0 1 {name=l32 lab=vss}
 T {estimated wire loads} 1800 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=M3N l=0.13u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gm3 52 mS at 5.4 mA, moderate inversion} 40 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=M3N l=0.13u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm3 57 mS at 5 mA, vov 134 mV for the third-order sweet spot} 40 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 470 0 1 {name=l33 lab=outn}
 C {lab_pin.sym} 80 500 0 0 {name=l34 lab=g3n}
 C {lab_pin.sym} 120 530 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 120 500 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=C3N model=cap_cmim w=70u l=70u m=2 spiceprefix=X}
-T {14.7 pF, over 40x the m3 gate with miller} 260 550 0 0 0.2 0.2 {}
+T {14.7 pF, over 10x the m3 gate with miller} 260 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 470 0 1 {name=l37 lab=g3n}
 C {lab_pin.sym} 300 530 0 1 {name=l38 lab=inn}
 C {sg13g2_pr/rhigh.sym} 460 500 0 0 {name=R3N w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -89,7 +89,7 @@ T {48k, corner 0.23 MHz} 420 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 460 470 0 1 {name=l39 lab=g3n}
 C {lab_pin.sym} 460 530 0 1 {name=l40 lab=vbn3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 500 0 0 {name=M5N l=0.13u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {gm5 30 mS at 2.8 mA, current set for iip3} 620 550 0 0 0.2 0.2 {}
+T {gm5 33 mS at 3.4 mA} 620 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 470 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 660 500 0 0 {name=l42 lab=g5n}
 C {lab_pin.sym} 700 530 0 1 {name=l43 lab=outn}
@@ -102,14 +102,14 @@ C {sg13g2_pr/rhigh.sym} 1040 500 0 0 {name=R5N w=0.5u l=16u model=rhigh body=vss
 T {48k, corner 0.15 MHz} 1000 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 470 0 1 {name=l47 lab=g5n}
 C {lab_pin.sym} 1040 530 0 1 {name=l48 lab=vbp5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 500 0 0 {name=M4N l=1u w=400u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gm4 24 mS at 2.5 mA, long for gate headroom, wide for iip3} 1200 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 500 0 0 {name=M4N l=1u w=225u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm4 14.5 mS at 1.6 mA for (gm3 + gm5)/gm4 = 7, long and 225u wide for 160 mV of gate headroom at ss_hot} 1200 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 470 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1240 500 0 0 {name=l50 lab=g4n}
 C {lab_pin.sym} 1280 530 0 1 {name=l51 lab=outn}
 C {lab_pin.sym} 1280 500 0 1 {name=l52 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1460 500 0 0 {name=C4N model=cap_cmim w=60u l=60u m=2 spiceprefix=X}
-T {10.8 pF, 4x the m4 gate} 1420 550 0 0 0.2 0.2 {}
+T {10.8 pF, 6x the m4 gate} 1420 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 470 0 1 {name=l53 lab=g4n}
 C {lab_pin.sym} 1460 530 0 1 {name=l54 lab=yn}
 C {sg13g2_pr/rhigh.sym} 1620 500 0 0 {name=R4N w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -130,11 +130,11 @@ C {lab_pin.sym} 2160 470 0 1 {name=l63 lab=g4n}
 C {lab_pin.sym} 2160 530 0 1 {name=l64 lab=vss}
 T {estimated wire loads} 1800 550 0 0 0.2 0.2 {}
 T {cross-coupled neutralisation} 0 860 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CNP model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-T {0.22 pF, near cgd3 + cgd5, sets k above 1} 60 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CNP model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {0.3 pF, near cgd3 + cgd5, k at least 1.5 from 13 to 15u sides} 60 1050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 970 0 1 {name=l121 lab=outn}
 C {lab_pin.sym} 100 1030 0 1 {name=l122 lab=inp}
-C {sg13g2_pr/cap_cmim.sym} 400 1000 0 0 {name=CNN model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-T {0.22 pF, near cgd3 + cgd5, sets k above 1} 360 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1000 0 0 {name=CNN model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {0.3 pF, near cgd3 + cgd5, k at least 1.5 from 13 to 15u sides} 360 1050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 970 0 1 {name=l123 lab=outp}
 C {lab_pin.sym} 400 1030 0 1 {name=l124 lab=inn}

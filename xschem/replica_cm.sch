@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {m2 diode, 1:20 of 160u/0.2u} -60 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M3D
-w=9.2u
+w=13.8u
 l=0.13u
 ng=2
 m=1
@@ -41,9 +41,9 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=ibn3}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ibn3}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {m3 diode, 1:20 of 200u/0.13u is 10u, narrowed 8% because it sits at higher vds than m3} 340 60 0 0 0.2 0.2 {}
+T {m3 diode, 1:21.7 of 300u/0.13u, narrow because it sits at higher vds than m3} 340 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M5D
-w=19.4u
+w=16.1u
 l=0.13u
 ng=4
 m=1
@@ -54,7 +54,7 @@ C {lab_pin.sym} 820 30 0 1 {name=l9 sig_type=std_logic lab=ibp5}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=ibp5}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {m5 diode, 1:15.5 of 300u/0.13u, wide because it sits at lower vsd than m5} 740 60 0 0 0.2 0.2 {}
+T {m5 diode, 1:18.6 of 300u/0.13u, width set by run so that m4 keeps 1.6 ma of m3's 5 ma} 740 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MBIAS
 w=20u
 l=2u
@@ -135,9 +135,9 @@ C {lab_pin.sym} 400 220 0 0 {name=l27 sig_type=std_logic lab=vbp5}
 C {lab_pin.sym} 400 280 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {about 2 pf to vdd} 340 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=M3R
-w=20u
+w=30u
 l=0.13u
-ng=2
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -146,7 +146,7 @@ C {lab_pin.sym} 820 220 0 1 {name=l29 sig_type=std_logic lab=orep}
 C {lab_pin.sym} 780 250 0 0 {name=l30 sig_type=std_logic lab=vbn3}
 C {lab_pin.sym} 820 280 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 250 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {m3 replica, 1:10 of 200u/0.13u, 540 ua} 740 310 0 0 0.2 0.2 {}
+T {m3 replica, 1:10 of 300u/0.13u, 500 ua} 740 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 250 0 0 {name=M5R
 w=30u
 l=0.13u
@@ -159,11 +159,11 @@ C {lab_pin.sym} 1220 280 0 1 {name=l33 sig_type=std_logic lab=orep}
 C {lab_pin.sym} 1180 250 0 0 {name=l34 sig_type=std_logic lab=vbp5}
 C {lab_pin.sym} 1220 220 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 250 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {m5 replica, 1:10 of 300u/0.13u, 280 ua} 1140 310 0 0 0.2 0.2 {}
+T {m5 replica, 1:10 of 300u/0.13u, 340 ua} 1140 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 250 0 0 {name=M4R
-w=40u
+w=22.5u
 l=1u
-ng=5
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -172,7 +172,7 @@ C {lab_pin.sym} 1620 220 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 250 0 0 {name=l38 sig_type=std_logic lab=vg4r}
 C {lab_pin.sym} 1620 280 0 1 {name=l39 sig_type=std_logic lab=orep}
 C {lab_pin.sym} 1620 250 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {m4 replica, 1:10 of 400u/1u, 8u fingers as in m4} 1540 310 0 0 0.2 0.2 {}
+T {m4 replica, 1:10 of 225u/1u, 7.5u fingers as in m4} 1540 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 250 0 0 {name=RD1
 w=1e-6
 l=46e-6
