@@ -24,7 +24,7 @@ xload outp outn 0 mixer_load
 .options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-8
 
 .control
-save v(outp) v(outn) v(inp) v(inn) v(emf)
+save v(outp) v(outn) v(inp) v(inn) v(emf) v(vdd) v(xdut.xcancel.g3p) v(xdut.xcancel.g5p)
 op
 let vgs3 = v(xdut.xcancel.g3p)
 let vsg5 = v(vdd) - v(xdut.xcancel.g5p)
