@@ -61,19 +61,6 @@ C {sg13g2_pr/rhigh.sym} 1620 0 0 0 {name=R4P w=0.5u l=16u model=rhigh body=vss s
 T {48k, corner 0.3 MHz} 1580 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -30 0 1 {name=l23 lab=g4p}
 C {lab_pin.sym} 1620 30 0 1 {name=l24 lab=vbn4}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CWOP model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 1 {name=l25 lab=outp}
-C {lab_pin.sym} 1800 30 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 0 0 0 {name=CWG3P model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1920 -30 0 1 {name=l27 lab=g3p}
-C {lab_pin.sym} 1920 30 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2040 0 0 0 {name=CWG5P model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2040 -30 0 1 {name=l29 lab=g5p}
-C {lab_pin.sym} 2040 30 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2160 0 0 0 {name=CWG4P model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2160 -30 0 1 {name=l31 lab=g4p}
-C {lab_pin.sym} 2160 30 0 1 {name=l32 lab=vss}
-T {estimated wire loads} 1800 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=M3N l=0.13u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {gm3 52 mS at 5.4 mA, moderate inversion} 40 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 470 0 1 {name=l33 lab=outn}
@@ -116,19 +103,6 @@ C {sg13g2_pr/rhigh.sym} 1620 500 0 0 {name=R4N w=0.5u l=16u model=rhigh body=vss
 T {48k, corner 0.3 MHz} 1580 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 470 0 1 {name=l55 lab=g4n}
 C {lab_pin.sym} 1620 530 0 1 {name=l56 lab=vbn4}
-C {sg13g2_pr/cap_cpara.sym} 1800 500 0 0 {name=CWON model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1800 470 0 1 {name=l57 lab=outn}
-C {lab_pin.sym} 1800 530 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 500 0 0 {name=CWG3N model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1920 470 0 1 {name=l59 lab=g3n}
-C {lab_pin.sym} 1920 530 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2040 500 0 0 {name=CWG5N model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2040 470 0 1 {name=l61 lab=g5n}
-C {lab_pin.sym} 2040 530 0 1 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2160 500 0 0 {name=CWG4N model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2160 470 0 1 {name=l63 lab=g4n}
-C {lab_pin.sym} 2160 530 0 1 {name=l64 lab=vss}
-T {estimated wire loads} 1800 550 0 0 0.2 0.2 {}
 T {cross-coupled neutralisation} 0 860 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 100 1000 0 0 {name=CNP model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 T {0.22 pF, near cgd3 + cgd5, sets k above 1} 60 1050 0 0 0.2 0.2 {}

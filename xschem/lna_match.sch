@@ -37,16 +37,6 @@ C {sg13g2_pr/rhigh.sym} 960 0 0 0 {name=R2P w=0.5u l=16u model=rhigh body=vss sp
 T {48k, corner 0.45 MHz with c2p} 920 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 -30 0 1 {name=l13 lab=g2p}
 C {lab_pin.sym} 960 30 0 1 {name=l14 lab=vbp2}
-C {sg13g2_pr/cap_cpara.sym} 1160 0 0 0 {name=CXP model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1160 -30 0 1 {name=l15 lab=inp}
-C {lab_pin.sym} 1160 30 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 0 0 0 {name=CYP model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1280 -30 0 1 {name=l17 lab=yp}
-C {lab_pin.sym} 1280 30 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CG2P model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 1 {name=l19 lab=g2p}
-C {lab_pin.sym} 1400 30 0 1 {name=l20 lab=vss}
-T {estimated wire loads} 1160 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=M1N l=0.2u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {gm1 11 mS at 1.2 mA, l 0.2u for gm ro} 40 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 470 0 1 {name=l21 lab=yn}
@@ -71,16 +61,6 @@ C {sg13g2_pr/rhigh.sym} 960 500 0 0 {name=R2N w=0.5u l=16u model=rhigh body=vss 
 T {48k, corner 0.45 MHz with c2n} 920 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 470 0 1 {name=l33 lab=g2n}
 C {lab_pin.sym} 960 530 0 1 {name=l34 lab=vbp2}
-C {sg13g2_pr/cap_cpara.sym} 1160 500 0 0 {name=CXN model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1160 470 0 1 {name=l35 lab=inn}
-C {lab_pin.sym} 1160 530 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 500 0 0 {name=CYN model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1280 470 0 1 {name=l37 lab=yn}
-C {lab_pin.sym} 1280 530 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 500 0 0 {name=CG2N model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 470 0 1 {name=l39 lab=g2n}
-C {lab_pin.sym} 1400 530 0 1 {name=l40 lab=vss}
-T {estimated wire loads} 1160 550 0 0 0.2 0.2 {}
 T {input damping} 0 860 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 100 1000 0 0 {name=RDP w=4u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {50 ohm, loads the input above 2 GHz only} 60 1050 0 0 0.2 0.2 {}

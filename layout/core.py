@@ -1,0 +1,264 @@
+import os
+import sys
+
+import pya
+
+# sizes per half: mos (w um, l um, ng, units), resistor (w um, l um), cap_cmim (w um, l um, m)
+SIZES = {
+    'm1': (60, 0.2, 6, 2),
+    'm2': (160, 0.2, 16, 2),
+    'm3': (200, 0.13, 20, 2),
+    'm4': (400, 1.0, 50, 2),
+    'm5': (300, 0.13, 30, 2),
+    'rf': (4, 4.4),
+    'rd': (4, 0.5),
+    'rb': (0.5, 16),
+    'c2': (70, 70, 1),
+    'cd': (14, 14, 1),
+    'c3': (70, 70, 2),
+    'c4': (60, 60, 2),
+    'c5': (70, 70, 3),
+    'cn': (12, 12, 1),
+}
+
+LAYERS = {
+    'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'nwell': (31, 0),
+    'm1': (8, 0), 'v1': (19, 0), 'm2': (10, 0), 'v2': (29, 0), 'm3': (30, 0),
+    'v3': (49, 0), 'm4': (50, 0), 'v4': (66, 0), 'm5': (67, 0), 'tv1': (125, 0),
+    'tm1': (126, 0),
+}
+METALS = ['m1', 'm2', 'm3', 'm4', 'm5', 'tm1']
+# cut: size, space, enclosure by both metals
+CUTS = {'cont': (0.16, 0.18, 0.07), 'v1': (0.19, 0.22, 0.05), 'v2': (0.19, 0.22, 0.05),
+        'v3': (0.19, 0.22, 0.05), 'v4': (0.19, 0.22, 0.05), 'tv1': (0.42, 0.42, 0.42)}
+# wider space in large arrays: rows and columns beyond which it applies, and the space
+ARRAYS = {'cont': (4, 0.2), 'v1': (3, 0.29), 'v2': (3, 0.29), 'v3': (3, 0.29), 'v4': (3, 0.29), 'tv1': (99, 0.42)}
+VIA_OF = {'m1': 'v1', 'm2': 'v2', 'm3': 'v3', 'm4': 'v4', 'm5': 'tv1'}
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = 'sg13g2'
+L = {name: ly.layer(*number) for name, number in LAYERS.items()}
+
+
+def g(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(L[layer]).insert(pya.DBox(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2))))
+
+
+def cuts(cell, layer, x1, y1, x2, y2):
+    size, space, enclosure = CUTS[layer]
+    for space in (space, ARRAYS[layer][1]):
+        pitch = size + space
+        counts = [int((hi - lo - 2 * enclosure + space) / pitch + 1e-6) for lo, hi in ((x1, x2), (y1, y2))]
+        if min(counts) <= ARRAYS[layer][0]:
+            break
+    if min(counts) < 1:
+        raise ValueError(f'no room for {layer} in {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}')
+    x0 = g((x1 + x2) / 2 - (counts[0] * pitch - space) / 2)
+    y0 = g((y1 + y2) / 2 - (counts[1] * pitch - space) / 2)
+    for i in range(counts[0]):
+        for j in range(counts[1]):
+            box(cell, layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+
+
+def stack(cell, x1, y1, x2, y2, low, high):
+    """metal on every layer from low to high over the box, with full via arrays"""
+    layers = METALS[METALS.index(low):METALS.index(high) + 1]
+    for layer in layers:
+        box(cell, layer, x1, y1, x2, y2)
+    for layer in layers[:-1]:
+        cuts(cell, VIA_OF[layer], x1, y1, x2, y2)
+
+
+def label(cell, layer, text, x, y):
+    number = LAYERS[layer][0]
+    cell.shapes(ly.layer(number, 25)).insert(pya.DText(text, pya.DTrans(g(x), g(y))))
+
+
+def pcell(cell, name, params, x, y, rotation=0, flip=False):
+    variant = ly.create_cell(name, 'SG13_dev', {k: v for k, v in params.items()})
+    if variant is None:
+        raise RuntimeError(f'PCell {name} failed')
+    cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(rotation, flip, x, y)))
+    return variant
+
+
+def extent(variant, layer):
+    region = pya.Region(variant.begin_shapes_rec(L[layer])).merged()
+    return sorted((b.bbox().to_dtype(ly.dbu) for b in region.each()), key=lambda b: (b.left, b.bottom))
+
+
+def um(value):
+    return f'{value:g}u'
+
+
+# mos rows
+
+GAP = 0.8        # active to active between units
+RAIL_GAP = 1.6   # active bottom to rail top
+
+
+def mos_row(cell, kind, l, wf, units, xc, y0, rail_width, tap=True):
+    """units: list of (tag, ng), tag 'a', 'b' or 'dummy'; returns the row's wiring boxes"""
+    variants = [ly.create_cell(kind, 'SG13_dev', {'w': um(wf * ng), 'l': um(l), 'ng': str(ng)}) for _, ng in units]
+    widths = [extent(v, 'activ')[0].width() for v in variants]
+    x = g(xc - (sum(widths) + GAP * (len(units) - 1)) / 2)
+    left = x
+    rail = (y0 - RAIL_GAP - rail_width, y0 - RAIL_GAP)
+    straps = {'a': (y0 + 0.4, y0 + wf / 2 - 0.25), 'b': (y0 + wf / 2 + 0.25, y0 + wf - 0.4)}
+    buses = {'a': (y0 + wf + 0.3, y0 + wf + 0.9), 'b': (y0 + wf + 1.4, y0 + wf + 2.0)}
+    spans = {}
+    for (tag, ng), variant, width in zip(units, variants, widths):
+        cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(x, y0)))
+        stripes = [(b.left + b.right) / 2 + x for b in extent(variant, 'm1')]
+        fingers = extent(variant, 'poly')
+        for k, sx in enumerate(stripes):
+            box(cell, 'm1', sx - 0.145, y0, sx + 0.145, y0 + wf)
+            cuts(cell, 'v1', sx - 0.145, y0, sx + 0.145, y0 + wf)
+            if k % 2 == 0 or tag == 'dummy':
+                box(cell, 'm2', sx - 0.145, rail[1] - 0.3, sx + 0.145, y0 + wf)
+            else:
+                box(cell, 'm2', sx - 0.145, y0, sx + 0.145, y0 + wf)
+                cuts(cell, 'v2', sx - 0.145, *straps[tag][:1], sx + 0.145, straps[tag][1])
+        gx1, gx2 = fingers[0].left + x, fingers[-1].right + x
+        if gx2 - gx1 < 0.4:
+            gx1, gx2 = (gx1 + gx2) / 2 - 0.2, (gx1 + gx2) / 2 + 0.2
+        if tag == 'dummy':
+            box(cell, 'poly', gx1, y0 - 0.9, gx2, y0 - 0.1)
+            box(cell, 'm1', stripes[0] - 0.145, y0 - 0.73, stripes[-1] + 0.145, y0 - 0.47)
+            cuts(cell, 'cont', gx1, y0 - 0.75, gx2, y0 - 0.45)
+            for sx in stripes:
+                cuts(cell, 'v1', sx - 0.145, y0 - 0.78, sx + 0.145, y0 - 0.42)
+        else:
+            box(cell, 'poly', gx1, y0 + wf + 0.1, gx2, y0 + wf + 0.9)
+            box(cell, 'm1', gx1, y0 + wf + 0.47, gx2, y0 + wf + 0.73)
+            cuts(cell, 'cont', gx1, y0 + wf + 0.45, gx2, y0 + wf + 0.75)
+            if tag == 'b':
+                box(cell, 'm1', gx1, y0 + wf + 0.47, gx2, buses['b'][1])
+            cuts(cell, 'v1', gx1, buses[tag][0], gx2, buses[tag][1])
+            lo, hi = spans.get(tag, (x, x + width))
+            spans[tag] = (min(lo, x), max(hi, x + width))
+        x = g(x + width + GAP)
+    right = x - GAP
+    box(cell, 'm2', left - 1, rail[0], right + 1, rail[1])
+    box(cell, 'm3', left - 1, rail[0], right + 1, rail[1])
+    cuts(cell, 'v2', left - 1, rail[0], right + 1, rail[1])
+    tap_y = (rail[0] + rail[1]) / 2 - 0.5
+    if tap:
+        pcell(cell, 'ptap1' if kind == 'nmos' else 'ntap1', {'w': um(g(right - left + 2)), 'l': '1u'}, left - 1, tap_y)
+        cuts(cell, 'v1', left - 0.8, tap_y + 0.03, right + 0.8, tap_y + 0.97)
+    if kind == 'pmos':
+        box(cell, 'nwell', left - 1.5, rail[0] - 0.5, right + 1.5, y0 + wf + 2.5)
+    for tag, (lo, hi) in spans.items():
+        box(cell, 'm3', lo, straps[tag][0], hi, straps[tag][1])
+        box(cell, 'm2', lo, buses[tag][0], hi, buses[tag][1])
+    return {'left': left, 'right': right, 'rail': rail, 'straps': straps, 'buses': buses, 'spans': spans}
+
+
+def row_units(device, dummy_ng=1):
+    w, l, ng, units = SIZES[device]
+    unit_ng = ng // units
+    if unit_ng * units != ng:
+        raise ValueError(f'{device}: {ng} fingers do not split into {units} units')
+    half = units // 2
+    order = [('a', unit_ng)] * (units - half) + [('b', unit_ng)] * units + [('a', unit_ng)] * half
+    return w / ng, l, [('dummy', dummy_ng)] + order + [('dummy', dummy_ng)]
+
+
+def draw_match():
+    cell = ly.create_cell('lna_match')
+    wf1, l1, units1 = row_units('m1')
+    wf2, l2, units2 = row_units('m2')
+    n_row = mos_row(cell, 'nmos', l1, wf1, units1, 0, 0, 4)
+    p_row = mos_row(cell, 'pmos', l2, wf2, units2, 0, 20, 4)
+    cw, cl, _ = SIZES['c2']
+    rf_w, rf_l = SIZES['rf']
+    rb_w, rb_l = SIZES['rb']
+    rd_w, rd_l = SIZES['rd']
+    cd_w, cd_l, _ = SIZES['cd']
+    cap_y = p_row['buses']['b'][1] + 10
+    column_y, column_g, column_x = p_row['right'] + 3.3, p_row['right'] + 6.3, p_row['right'] + 9.3
+    rf_y = n_row['rail'][0] - 10.4 - rf_l
+
+    for s, tag, (x, y, g2) in ((-1, 'a', ('inp', 'yp', 'g2p')), (1, 'b', ('inn', 'yn', 'g2n'))):
+        def b(layer, x1, y1, x2, y2):
+            box(cell, layer, s * x1, y1, s * x2, y2)
+
+        def st(x1, y1, x2, y2, low, high):
+            xa, xb = sorted((s * x1, s * x2))
+            stack(cell, xa, y1, xb, y2, low, high)
+
+        # drains to the y column
+        for row in (n_row, p_row):
+            lo, hi = row['straps'][tag]
+            b('m3', 0, lo, column_y + 0.7, hi)
+            st(column_y - 0.7, lo, column_y + 0.7, hi, 'm3', 'm4')
+        top_y = rf_y + rf_l + 0.13
+        b('m4', column_y - 0.7, top_y, column_y + 0.7, p_row['straps'][tag][1])
+        label(cell, 'm4', y, s * column_y, 10)
+
+        # feedback resistor, body from y to x
+        pcell(cell, 'rppd', {'w': um(rf_w), 'l': um(rf_l), 'b': '0'}, -rf_w - 1 if s < 0 else 1, rf_y)
+        st(1.1, top_y, rf_w + 0.9, top_y + 0.3, 'm1', 'm4')
+        b('m4', 1.1, top_y - 0.3, column_y + 0.7, top_y + 0.3)
+        st(1.1, rf_y - 0.43, rf_w + 0.9, rf_y - 0.13, 'm1', 'm4')
+        b('m4', 1.1, rf_y - 0.78, column_x + 0.7, rf_y + 0.22)
+
+        # input column: matching gate bus, coupling capacitor bottom plate, damping network
+        lo, hi = n_row['buses'][tag]
+        b('m2', 0, lo, column_x + 0.7, hi)
+        st(column_x - 0.7, lo, column_x + 0.7, hi, 'm2', 'm4')
+        b('m4', column_x - 0.7, rf_y - 0.78, column_x + 0.7, cap_y + 3)
+        st(column_x - 0.7, cap_y, column_x + 0.7, cap_y + 3, 'm4', 'm5')
+        label(cell, 'm4', x, s * column_x, 0)
+        pcell(cell, 'cmim', {'w': um(cw), 'l': um(cl)}, -cw - 5 if s < 0 else 5, cap_y)
+
+        # pmos gate column to the top plate and the bias resistor
+        lo, hi = p_row['buses'][tag]
+        b('m2', 0, lo, column_g + 0.7, hi)
+        st(column_g - 0.7, lo, column_g + 0.7, hi, 'm2', 'm4')
+        rb_y = p_row['buses']['b'][1] + 2.3
+        b('m4', column_g - 0.7, lo, column_g + 0.7, cap_y - 3)
+        st(column_g - 1.5, cap_y - 6, column_g + 1.5, cap_y - 3, 'm4', 'tm1')
+        b('tm1', column_g - 1.5, cap_y - 6, column_g + 1.5, cap_y + 1)
+        pcell(cell, 'rhigh', {'w': um(rb_w), 'l': um(rb_l), 'b': '0'}, s * 2.5, rb_y, 1, s > 0)
+        st(column_g - 0.3, rb_y - 0.2, column_g + 0.35, rb_y + rb_w + 0.2, 'm1', 'm4')
+        b('m1', column_g - 0.3, rb_y - 0.2, 2.5 + rb_l + 0.41, rb_y + rb_w + 0.2)
+
+        # damping network beside the input column
+        cd_x = column_x + 4
+        cd_y = n_row['rail'][0] - 10
+        pcell(cell, 'cmim', {'w': um(cd_w), 'l': um(cd_l)}, -(cd_x + cd_w) if s < 0 else cd_x, cd_y)
+        b('m2', n_row['right'], n_row['rail'][0], cd_x + cd_w, n_row['rail'][1])
+        b('m3', n_row['right'], n_row['rail'][0], cd_x + cd_w, n_row['rail'][1])
+        st(cd_x, n_row['rail'][0], cd_x + cd_w, n_row['rail'][1], 'm3', 'm5')
+        rd_x, rd_y = cd_x + 2, cd_y + cd_l + 4
+        pcell(cell, 'rppd', {'w': um(rd_w), 'l': um(rd_l), 'b': '0'}, -(rd_x + rd_w) if s < 0 else rd_x, rd_y)
+        st(rd_x + 0.1, rd_y - 0.43, rd_x + rd_w - 0.1, rd_y - 0.13, 'm1', 'm4')
+        b('m4', rd_x + 0.1, cd_y + cd_l + 0.9, rd_x + rd_w - 0.1, rd_y - 0.13)
+        st(rd_x + 0.1, cd_y + cd_l + 0.9, rd_x + rd_w - 0.1, cd_y + cd_l + 2.9, 'm4', 'tm1')
+        b('tm1', rd_x + 0.1, cd_y + cd_l - 3, rd_x + rd_w - 0.1, cd_y + cd_l + 2.9)
+        st(rd_x + 0.1, rd_y + rd_l + 0.13, rd_x + rd_w - 0.1, rd_y + rd_l + 0.43, 'm1', 'm4')
+        b('m4', column_x - 0.7, rd_y + rd_l + 0.13, rd_x + rd_w - 0.1, rd_y + rd_l + 0.73)
+
+    rb_y = p_row['buses']['b'][1] + 2.3
+    box(cell, 'm1', -2.35, rb_y, 2.35, rb_y + rb_w)
+    label(cell, 'm1', 'vbp2', 0, rb_y + rb_w / 2)
+    label(cell, 'm2', 'vdd', 0, sum(p_row['rail']) / 2)
+    label(cell, 'm2', 'vss', 0, sum(n_row['rail']) / 2)
+    return cell
+
+
+def main():
+    out = 'build/gds'
+    os.makedirs(out, exist_ok=True)
+    for draw in (draw_match,):
+        cell = draw()
+        cell.write(os.path.join(out, cell.name + '.gds'))
+
+
+main()
