@@ -102,8 +102,9 @@ GAP = 0.8        # active to active between units
 RAIL_GAP = 1.6   # active bottom to rail top
 
 
-def mos_row(cell, kind, l, wf, units, xc, y0, rail_width, tap=True):
-    """units: list of (tag, ng), tag 'a', 'b' or 'dummy'; returns the row's wiring boxes"""
+def mos_row(cell, kind, l, wf, units, xc, y0, rail_width, tap='rail'):
+    """units: list of (tag, ng), tag 'a', 'b' or 'dummy'; tap 'rail' ties the wells to the rail,
+    'apart' draws the substrate tie on its own below the rail"""
     variants = [ly.create_cell(kind, 'SG13_dev', {'w': um(wf * ng), 'l': um(l), 'ng': str(ng)}) for _, ng in units]
     widths = [extent(v, 'activ')[0].width() for v in variants]
     x = g(xc - (sum(widths) + GAP * (len(units) - 1)) / 2)
@@ -123,7 +124,7 @@ def mos_row(cell, kind, l, wf, units, xc, y0, rail_width, tap=True):
                 box(cell, 'm2', sx - 0.145, rail[1] - 0.3, sx + 0.145, y0 + wf)
             else:
                 box(cell, 'm2', sx - 0.145, y0, sx + 0.145, y0 + wf)
-                cuts(cell, 'v2', sx - 0.145, *straps[tag][:1], sx + 0.145, straps[tag][1])
+                cuts(cell, 'v2', sx - 0.145, straps[tag][0], sx + 0.145, straps[tag][1])
         gx1, gx2 = fingers[0].left + x, fingers[-1].right + x
         if gx2 - gx1 < 0.4:
             gx1, gx2 = (gx1 + gx2) / 2 - 0.2, (gx1 + gx2) / 2 + 0.2
@@ -147,16 +148,17 @@ def mos_row(cell, kind, l, wf, units, xc, y0, rail_width, tap=True):
     box(cell, 'm2', left - 1, rail[0], right + 1, rail[1])
     box(cell, 'm3', left - 1, rail[0], right + 1, rail[1])
     cuts(cell, 'v2', left - 1, rail[0], right + 1, rail[1])
-    tap_y = (rail[0] + rail[1]) / 2 - 0.5
-    if tap:
-        pcell(cell, 'ptap1' if kind == 'nmos' else 'ntap1', {'w': um(g(right - left + 2)), 'l': '1u'}, left - 1, tap_y)
+    tap_y = (rail[0] + rail[1]) / 2 - 0.5 if tap == 'rail' else rail[0] - 2.6
+    pcell(cell, 'ptap1' if kind == 'nmos' else 'ntap1', {'w': um(g(right - left + 2)), 'l': '1u'}, left - 1, tap_y)
+    if tap == 'rail':
         cuts(cell, 'v1', left - 0.8, tap_y + 0.03, right + 0.8, tap_y + 0.97)
     if kind == 'pmos':
         box(cell, 'nwell', left - 1.5, rail[0] - 0.5, right + 1.5, y0 + wf + 2.5)
     for tag, (lo, hi) in spans.items():
         box(cell, 'm3', lo, straps[tag][0], hi, straps[tag][1])
         box(cell, 'm2', lo, buses[tag][0], hi, buses[tag][1])
-    return {'left': left, 'right': right, 'rail': rail, 'straps': straps, 'buses': buses, 'spans': spans}
+    return {'left': left, 'right': right, 'rail': rail, 'straps': straps, 'buses': buses, 'spans': spans,
+            'tap': (tap_y, tap_y + 1)}
 
 
 def row_units(device, dummy_ng=1):
@@ -169,6 +171,50 @@ def row_units(device, dummy_ng=1):
     return w / ng, l, [('dummy', dummy_ng)] + order + [('dummy', dummy_ng)]
 
 
+def mirrored(cell, s):
+    """box and stack drawers for one half, x given as the distance from the axis"""
+    def b(layer, x1, y1, x2, y2):
+        box(cell, layer, s * x1, y1, s * x2, y2)
+
+    def st(x1, y1, x2, y2, low, high):
+        xa, xb = sorted((s * x1, s * x2))
+        stack(cell, xa, y1, xb, y2, low, high)
+    return b, st
+
+
+def bias_pair(cell, inner, y, name):
+    """rhigh pair across the axis, joined at the inner ends; returns the gate column's distance"""
+    w, l = SIZES['rb']
+    column = inner + l + 0.56
+    for s in (-1, 1):
+        b, st = mirrored(cell, s)
+        pcell(cell, 'rhigh', {'w': um(w), 'l': um(l), 'b': '0'}, s * inner, y, 1, s > 0)
+        st(column - 0.3, y - 0.2, column + 0.35, y + w + 0.2, 'm1', 'm4')
+        b('m1', column - 0.3, y - 0.2, inner + l + 0.41, y + w + 0.2)
+    box(cell, 'm1', -inner + 0.15, y, inner - 0.15, y + w)
+    label(cell, 'm1', name, 0, y + w / 2)
+    return column
+
+
+def cap_group(cell, s, size, inner, y):
+    """caps in a row outward from the axis, bottom plates joined on Metal5, top plates on TopMetal1"""
+    w, l, m = size
+    b, _ = mirrored(cell, s)
+    for k in range(m):
+        x = inner + k * (w + 3)
+        pcell(cell, 'cmim', {'w': um(w), 'l': um(l)}, s * x if s > 0 else -(x + w), y)
+        if k:
+            b('m5', x - 3, y - 0.6, x, y + l + 0.6)
+            b('tm1', x - 4, y + l / 2 - 5, x + 1, y + l / 2 + 5)
+
+
+def landing(cell, s, column, y_cap):
+    """gate column up to a top plate, from below the plate's edge"""
+    b, st = mirrored(cell, s)
+    st(column - 1.5, y_cap - 4.1, column + 1.5, y_cap - 1.1, 'm4', 'tm1')
+    b('tm1', column - 1.5, y_cap - 4.1, column + 1.5, y_cap + 1)
+
+
 def draw_match():
     cell = ly.create_cell('lna_match')
     wf1, l1, units1 = row_units('m1')
@@ -177,20 +223,15 @@ def draw_match():
     p_row = mos_row(cell, 'pmos', l2, wf2, units2, 0, 20, 4)
     cw, cl, _ = SIZES['c2']
     rf_w, rf_l = SIZES['rf']
-    rb_w, rb_l = SIZES['rb']
     rd_w, rd_l = SIZES['rd']
     cd_w, cd_l, _ = SIZES['cd']
     cap_y = p_row['buses']['b'][1] + 10
-    column_y, column_g, column_x = p_row['right'] + 3.3, p_row['right'] + 6.3, p_row['right'] + 9.3
+    column_y, column_x = p_row['right'] + 3.3, p_row['right'] + 9.3
     rf_y = n_row['rail'][0] - 10.4 - rf_l
+    column_g = bias_pair(cell, 2.5, p_row['buses']['b'][1] + 2.3, 'vbp2')
 
-    for s, tag, (x, y, g2) in ((-1, 'a', ('inp', 'yp', 'g2p')), (1, 'b', ('inn', 'yn', 'g2n'))):
-        def b(layer, x1, y1, x2, y2):
-            box(cell, layer, s * x1, y1, s * x2, y2)
-
-        def st(x1, y1, x2, y2, low, high):
-            xa, xb = sorted((s * x1, s * x2))
-            stack(cell, xa, y1, xb, y2, low, high)
+    for s, tag, (x, y) in ((-1, 'a', ('inp', 'yp')), (1, 'b', ('inn', 'yn'))):
+        b, st = mirrored(cell, s)
 
         # drains to the y column
         for row in (n_row, p_row):
@@ -208,26 +249,21 @@ def draw_match():
         st(1.1, rf_y - 0.43, rf_w + 0.9, rf_y - 0.13, 'm1', 'm4')
         b('m4', 1.1, rf_y - 0.78, column_x + 0.7, rf_y + 0.22)
 
-        # input column: matching gate bus, coupling capacitor bottom plate, damping network
+        # input column: matching gate bus, coupling capacitor bottom plate
         lo, hi = n_row['buses'][tag]
         b('m2', 0, lo, column_x + 0.7, hi)
         st(column_x - 0.7, lo, column_x + 0.7, hi, 'm2', 'm4')
         b('m4', column_x - 0.7, rf_y - 0.78, column_x + 0.7, cap_y + 3)
         st(column_x - 0.7, cap_y, column_x + 0.7, cap_y + 3, 'm4', 'm5')
         label(cell, 'm4', x, s * column_x, 0)
-        pcell(cell, 'cmim', {'w': um(cw), 'l': um(cl)}, -cw - 5 if s < 0 else 5, cap_y)
+        cap_group(cell, s, SIZES['c2'], 5, cap_y)
 
-        # pmos gate column to the top plate and the bias resistor
+        # pmos gate column to the top plate
         lo, hi = p_row['buses'][tag]
         b('m2', 0, lo, column_g + 0.7, hi)
         st(column_g - 0.7, lo, column_g + 0.7, hi, 'm2', 'm4')
-        rb_y = p_row['buses']['b'][1] + 2.3
-        b('m4', column_g - 0.7, lo, column_g + 0.7, cap_y - 3)
-        st(column_g - 1.5, cap_y - 6, column_g + 1.5, cap_y - 3, 'm4', 'tm1')
-        b('tm1', column_g - 1.5, cap_y - 6, column_g + 1.5, cap_y + 1)
-        pcell(cell, 'rhigh', {'w': um(rb_w), 'l': um(rb_l), 'b': '0'}, s * 2.5, rb_y, 1, s > 0)
-        st(column_g - 0.3, rb_y - 0.2, column_g + 0.35, rb_y + rb_w + 0.2, 'm1', 'm4')
-        b('m1', column_g - 0.3, rb_y - 0.2, 2.5 + rb_l + 0.41, rb_y + rb_w + 0.2)
+        b('m4', column_g - 0.7, lo, column_g + 0.7, cap_y - 1.1)
+        landing(cell, s, column_g, cap_y)
 
         # damping network beside the input column
         cd_x = column_x + 4
@@ -245,18 +281,99 @@ def draw_match():
         st(rd_x + 0.1, rd_y + rd_l + 0.13, rd_x + rd_w - 0.1, rd_y + rd_l + 0.43, 'm1', 'm4')
         b('m4', column_x - 0.7, rd_y + rd_l + 0.13, rd_x + rd_w - 0.1, rd_y + rd_l + 0.73)
 
-    rb_y = p_row['buses']['b'][1] + 2.3
-    box(cell, 'm1', -2.35, rb_y, 2.35, rb_y + rb_w)
-    label(cell, 'm1', 'vbp2', 0, rb_y + rb_w / 2)
     label(cell, 'm2', 'vdd', 0, sum(p_row['rail']) / 2)
     label(cell, 'm2', 'vss', 0, sum(n_row['rail']) / 2)
+    return cell
+
+
+def draw_cancel():
+    cell = ly.create_cell('lna_cancel')
+    rb_w = SIZES['rb'][0]
+    wf3, l3, units3 = row_units('m3')
+    wf4, l4, units4 = row_units('m4')
+    wf5, l5, units5 = row_units('m5')
+
+    # rows from vss up: m3, m4 (drains on the vdd rail), m5, each with its bias pair above
+    n3 = mos_row(cell, 'nmos', l3, wf3, units3, 0, 0, 4)
+    band3 = n3['buses']['b'][1] + 2.3
+    n4 = mos_row(cell, 'nmos', l4, wf4, units4, 0, g(band3 + rb_w + 9.7), 4, tap='apart')
+    band4 = n4['buses']['b'][1] + 2.3
+    p5 = mos_row(cell, 'pmos', l5, wf5, units5, 0, g(band4 + rb_w + 7.7), 4)
+    band5 = p5['buses']['b'][1] + 2.3
+    columns = {'3': bias_pair(cell, 2.5, band3, 'vbn3'), '4': bias_pair(cell, 6.5, band4, 'vbn4'),
+               '5': bias_pair(cell, 10.5, band5, 'vbp5')}
+    rows = {'3': n3, '4': n4, '5': p5}
+
+    # caps: neutralising pair, then the m3, m4 and m5 couplings
+    cn_w, cn_l, _ = SIZES['cn']
+    y_cn = band5 + rb_w + 3
+    y_inn = y_cn + cn_l + 4
+    y_inp = y_inn + 3
+    y_caps = {'3': y_inp + 5.5}
+    y_caps['4'] = y_caps['3'] + SIZES['c3'][1] + 10
+    y_caps['5'] = y_caps['4'] + SIZES['c4'][1] + 10
+    tie = max(row['right'] for row in rows.values()) + 3
+
+    for s, tag, (out, x, y, drv) in ((-1, 'a', ('outp', 'inp', 'yp', 'drvp')), (1, 'b', ('outn', 'inn', 'yn', 'drvn'))):
+        b, st = mirrored(cell, s)
+
+        # output column through the three rows' drain straps, up to the neutralising cap
+        for row in rows.values():
+            lo, hi = row['straps'][tag]
+            st(1, lo, 6, hi, 'm3', 'm4')
+        b('m4', 1, n3['straps'][tag][0], 6, y_cn + cn_l / 2 + 1.5)
+        st(1, y_cn + cn_l / 2 - 1.5, 6, y_cn + cn_l / 2 + 1.5, 'm4', 'tm1')
+        b('tm1', 1, y_cn + cn_l / 2 - 1.5, 9, y_cn + cn_l / 2 + 1.5)
+        label(cell, 'm4', out, s * 3.5, sum(n3['straps'][tag]) / 2)
+        cap_group(cell, s, SIZES['cn'], 8, y_cn)
+
+        # gate columns from the buses to the top plates
+        for key, size, net in (('3', SIZES['c3'], x), ('4', SIZES['c4'], y), ('5', SIZES['c5'], drv)):
+            column = columns[key]
+            lo, hi = rows[key]['buses'][tag]
+            b('m2', 0, lo, column + 0.7, hi)
+            st(column - 0.7, lo, column + 0.7, hi, 'm2', 'm4')
+            b('m4', column - 0.7, lo, column + 0.7, y_caps[key] - 1.1)
+            landing(cell, s, column, y_caps[key])
+            cap_group(cell, s, size, 2, y_caps[key])
+            label(cell, 'm5', net, s * (2 + size[0] / 2), y_caps[key] + size[1] / 2)
+
+        # supply ties at the ends of the rows
+        for layer in ('m2', 'm3'):
+            b(layer, n3['right'], n3['rail'][0], tie + 1, n3['rail'][1])
+            b(layer, p5['right'], p5['rail'][0], tie + 1, p5['rail'][1])
+            b(layer, n4['right'], n4['rail'][0], tie + 1, n4['rail'][1])
+        b('m1', n4['right'], n4['tap'][0] + 0.03, tie + 1, n4['tap'][1] - 0.03)
+        st(tie - 1, n3['rail'][0], tie + 1, n3['rail'][1], 'm3', 'm4')
+        st(tie - 1, n4['tap'][0] + 0.03, tie + 1, n4['tap'][1] - 0.03, 'm1', 'm4')
+        b('m4', tie - 1, n3['rail'][0], tie + 1, n4['tap'][1])
+        st(tie - 1, n4['rail'][0], tie + 1, n4['rail'][1], 'm3', 'm4')
+        st(tie - 1, p5['rail'][0], tie + 1, p5['rail'][1], 'm3', 'm4')
+        b('m4', tie - 1, n4['rail'][0], tie + 1, p5['rail'][1])
+
+    # neutralising caps cross over: x+ to the right cap on Metal4, x- to the left one on Metal3
+    cn_top = y_cn + cn_l + 0.6
+    plate = y_caps['3'] - 0.6
+    box(cell, 'm5', -13, y_inp - 0.75, -11, plate)
+    stack(cell, -13, y_inp - 0.75, -11, y_inp + 0.75, 'm4', 'm5')
+    box(cell, 'm4', -13, y_inp - 0.75, 17, y_inp + 0.75)
+    stack(cell, 15, y_inp - 0.75, 17, y_inp + 0.75, 'm4', 'm5')
+    box(cell, 'm5', 15, cn_top - 1, 17, y_inp + 0.75)
+    box(cell, 'm5', 11, y_inn - 0.75, 13, plate)
+    stack(cell, 11, y_inn - 0.75, 13, y_inn + 0.75, 'm3', 'm5')
+    box(cell, 'm3', -17, y_inn - 0.75, 13, y_inn + 0.75)
+    stack(cell, -17, y_inn - 0.75, -15, y_inn + 0.75, 'm3', 'm5')
+    box(cell, 'm5', -17, cn_top - 1, -15, y_inn + 0.75)
+
+    label(cell, 'm2', 'vdd', 0, sum(n4['rail']) / 2)
+    label(cell, 'm2', 'vss', 0, sum(n3['rail']) / 2)
     return cell
 
 
 def main():
     out = 'build/gds'
     os.makedirs(out, exist_ok=True)
-    for draw in (draw_match,):
+    for draw in (draw_match, draw_cancel):
         cell = draw()
         cell.write(os.path.join(out, cell.name + '.gds'))
 
