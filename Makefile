@@ -33,7 +33,12 @@ test:
 signoff: sch
 	signoff run $(CONFIG)
 
-layout model sweep datasheet:
+layout: sch
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd png=doc
+	signoff run signoff/lna_match.toml
+	signoff run signoff/lna_cancel.toml
+
+model sweep datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -370,12 +370,37 @@ def draw_cancel():
     return cell
 
 
+def picture(gds, path):
+    """an overview of the drawn layers, cuts and markers hidden"""
+    hidden = {'cont', 'v1', 'v2', 'v3', 'v4', 'tv1'}
+    shown = {number for name, number in LAYERS.items() if name not in hidden} | {(36, 0), (14, 0)}
+    view = pya.LayoutView()
+    view.load_layout(gds, 'sg13g2', False)
+    view.load_layer_props(os.path.join(os.environ['KLAYOUT_PATH'], 'tech', 'sg13g2.lyp'))
+    view.max_hier()
+    view.set_config('background-color', '#ffffff')
+    view.set_config('grid-visible', 'false')
+    view.set_config('text-visible', 'false')
+    layer = view.begin_layers()
+    while not layer.at_end():
+        props = layer.current()
+        props.visible = (props.source_layer, props.source_datatype) in shown
+        view.set_layer_properties(layer, props)
+        layer.next()
+    view.zoom_fit()
+    view.save_image(path, 900, 700)
+
+
 def main():
     out = 'build/gds'
     os.makedirs(out, exist_ok=True)
     for draw in (draw_match, draw_cancel):
         cell = draw()
-        cell.write(os.path.join(out, cell.name + '.gds'))
+        gds = os.path.join(out, cell.name + '.gds')
+        cell.write(gds)
+        # klayout -rd png=FOLDER also writes FOLDER/layout_CELL.png
+        if globals().get('png'):
+            picture(gds, os.path.join(png, f'layout_{cell.name}.png'))
 
 
 main()
