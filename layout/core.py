@@ -49,11 +49,13 @@ def box(cell, layer, x1, y1, x2, y2):
     cell.shapes(L[layer]).insert(pya.DBox(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2))))
 
 
-def cuts(cell, layer, x1, y1, x2, y2):
-    size, space, enclosure = CUTS[layer]
+def cuts(cell, layer, x1, y1, x2, y2, enclosure=None):
+    """an array of cuts centred in the box; enclosure narrows the sides, the ends keep 0.05"""
+    size, space, default = CUTS[layer]
+    enclosures = (default, default) if enclosure is None else (enclosure, 0.05)
     for space in (space, ARRAYS[layer][1]):
         pitch = size + space
-        counts = [int((hi - lo - 2 * enclosure + space) / pitch + 1e-6) for lo, hi in ((x1, x2), (y1, y2))]
+        counts = [int((hi - lo - 2 * e + space) / pitch + 1e-6) for lo, hi, e in ((x1, x2, enclosures[0]), (y1, y2, enclosures[1]))]
         if min(counts) <= ARRAYS[layer][0]:
             break
     if min(counts) < 1:
@@ -100,6 +102,7 @@ def um(value):
 
 GAP = 0.8        # active to active between units
 RAIL_GAP = 1.6   # active bottom to rail top
+STRAP = 2.6      # drain strap width, for 2.5 mA at 1 mA/um
 
 
 def mos_row(cell, kind, l, wf, units, xc, y0, rail_width, tap='rail'):
@@ -110,7 +113,9 @@ def mos_row(cell, kind, l, wf, units, xc, y0, rail_width, tap='rail'):
     x = g(xc - (sum(widths) + GAP * (len(units) - 1)) / 2)
     left = x
     rail = (y0 - RAIL_GAP - rail_width, y0 - RAIL_GAP)
-    straps = {'a': (y0 + 0.4, y0 + wf / 2 - 0.25), 'b': (y0 + wf / 2 + 0.25, y0 + wf - 0.4)}
+    # straps no wider than the current needs, because each one crosses every source stripe of the row
+    strap = min(STRAP, wf / 2 - 1)
+    straps = {'a': (y0 + 0.6, y0 + 0.6 + strap), 'b': (y0 + wf - 0.6 - strap, y0 + wf - 0.6)}
     buses = {'a': (y0 + wf + 0.3, y0 + wf + 0.9), 'b': (y0 + wf + 1.4, y0 + wf + 2.0)}
     spans = {}
     for (tag, ng), variant, width in zip(units, variants, widths):
@@ -118,22 +123,22 @@ def mos_row(cell, kind, l, wf, units, xc, y0, rail_width, tap='rail'):
         stripes = [(b.left + b.right) / 2 + x for b in extent(variant, 'm1')]
         fingers = extent(variant, 'poly')
         for k, sx in enumerate(stripes):
-            box(cell, 'm1', sx - 0.145, y0, sx + 0.145, y0 + wf)
-            cuts(cell, 'v1', sx - 0.145, y0, sx + 0.145, y0 + wf)
+            box(cell, 'm1', sx - 0.105, y0, sx + 0.105, y0 + wf)
+            cuts(cell, 'v1', sx - 0.105, y0, sx + 0.105, y0 + wf, 0.01)
             if k % 2 == 0 or tag == 'dummy':
-                box(cell, 'm2', sx - 0.145, rail[1] - 0.3, sx + 0.145, y0 + wf)
+                box(cell, 'm2', sx - 0.105, rail[1] - 0.3, sx + 0.105, y0 + wf)
             else:
-                box(cell, 'm2', sx - 0.145, y0, sx + 0.145, y0 + wf)
-                cuts(cell, 'v2', sx - 0.145, straps[tag][0], sx + 0.145, straps[tag][1])
+                box(cell, 'm2', sx - 0.105, y0, sx + 0.105, y0 + wf)
+                cuts(cell, 'v2', sx - 0.105, straps[tag][0], sx + 0.105, straps[tag][1], 0.01)
         gx1, gx2 = fingers[0].left + x, fingers[-1].right + x
         if gx2 - gx1 < 0.4:
             gx1, gx2 = (gx1 + gx2) / 2 - 0.2, (gx1 + gx2) / 2 + 0.2
         if tag == 'dummy':
             box(cell, 'poly', gx1, y0 - 0.9, gx2, y0 - 0.1)
-            box(cell, 'm1', stripes[0] - 0.145, y0 - 0.73, stripes[-1] + 0.145, y0 - 0.47)
+            box(cell, 'm1', stripes[0] - 0.15, y0 - 0.73, stripes[-1] + 0.15, y0 - 0.47)
             cuts(cell, 'cont', gx1, y0 - 0.75, gx2, y0 - 0.45)
             for sx in stripes:
-                cuts(cell, 'v1', sx - 0.145, y0 - 0.78, sx + 0.145, y0 - 0.42)
+                cuts(cell, 'v1', sx - 0.105, y0 - 0.78, sx + 0.105, y0 - 0.42, 0.01)
         else:
             box(cell, 'poly', gx1, y0 + wf + 0.1, gx2, y0 + wf + 0.9)
             box(cell, 'm1', gx1, y0 + wf + 0.47, gx2, y0 + wf + 0.73)
