@@ -1,5 +1,4 @@
 import os
-import sys
 
 import pya
 
@@ -82,7 +81,7 @@ def label(cell, layer, text, x, y):
 
 
 def pcell(cell, name, params, x, y, rotation=0, flip=False):
-    variant = ly.create_cell(name, 'SG13_dev', {k: v for k, v in params.items()})
+    variant = ly.create_cell(name, 'SG13_dev', params)
     if variant is None:
         raise RuntimeError(f'PCell {name} failed')
     cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(rotation, flip, x, y)))
@@ -166,14 +165,14 @@ def mos_row(cell, kind, l, wf, units, xc, y0, rail_width, tap='rail'):
             'tap': (tap_y, tap_y + 1)}
 
 
-def row_units(device, dummy_ng=1):
+def row_units(device):
     w, l, ng, units = SIZES[device]
     unit_ng = ng // units
     if unit_ng * units != ng:
         raise ValueError(f'{device}: {ng} fingers do not split into {units} units')
     half = units // 2
     order = [('a', unit_ng)] * (units - half) + [('b', unit_ng)] * units + [('a', unit_ng)] * half
-    return w / ng, l, [('dummy', dummy_ng)] + order + [('dummy', dummy_ng)]
+    return w / ng, l, [('dummy', 1)] + order + [('dummy', 1)]
 
 
 def mirrored(cell, s):
@@ -226,14 +225,13 @@ def draw_match():
     wf2, l2, units2 = row_units('m2')
     n_row = mos_row(cell, 'nmos', l1, wf1, units1, 0, 0, 4)
     p_row = mos_row(cell, 'pmos', l2, wf2, units2, 0, 20, 4)
-    cw, cl, _ = SIZES['c2']
     rf_w, rf_l = SIZES['rf']
     rd_w, rd_l = SIZES['rd']
     cd_w, cd_l, _ = SIZES['cd']
     cap_y = p_row['buses']['b'][1] + 10
-    column_y, column_x = p_row['right'] + 3.3, p_row['right'] + 9.3
     rf_y = n_row['rail'][0] - 10.4 - rf_l
-    column_g = bias_pair(cell, 2.5, p_row['buses']['b'][1] + 2.3, 'vbp2')
+    column_g = bias_pair(cell, max(2.5, p_row['right'] - 10.25), p_row['buses']['b'][1] + 2.3, 'vbp2')
+    column_y, column_x = column_g - 3, column_g + 3
 
     for s, tag, (x, y) in ((-1, 'a', ('inp', 'yp')), (1, 'b', ('inn', 'yn'))):
         b, st = mirrored(cell, s)
@@ -317,7 +315,7 @@ def draw_cancel():
     y_caps = {'3': y_inp + 5.5}
     y_caps['4'] = y_caps['3'] + SIZES['c3'][1] + 10
     y_caps['5'] = y_caps['4'] + SIZES['c4'][1] + 10
-    tie = max(row['right'] for row in rows.values()) + 3
+    tie = max([row['right'] for row in rows.values()] + [columns['5'] + 2]) + 3
 
     for s, tag, (out, x, y, drv) in ((-1, 'a', ('outp', 'inp', 'yp', 'drvp')), (1, 'b', ('outn', 'inn', 'yn', 'drvn'))):
         b, st = mirrored(cell, s)
