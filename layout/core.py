@@ -315,7 +315,7 @@ def draw_cancel():
     y_caps = {'3': y_inp + 5.5}
     y_caps['4'] = y_caps['3'] + SIZES['c3'][1] + 10
     y_caps['5'] = y_caps['4'] + SIZES['c4'][1] + 10
-    tie = max([row['right'] for row in rows.values()] + [columns['5'] + 2]) + 3
+    tie = max([row['right'] for row in rows.values()] + [columns['5'] + 2]) + 4
 
     for s, tag, (out, x, y, drv) in ((-1, 'a', ('outp', 'inp', 'yp', 'drvp')), (1, 'b', ('outn', 'inn', 'yn', 'drvn'))):
         b, st = mirrored(cell, s)
@@ -343,16 +343,16 @@ def draw_cancel():
 
         # supply ties at the ends of the rows
         for layer in ('m2', 'm3'):
-            b(layer, n3['right'], n3['rail'][0], tie + 1, n3['rail'][1])
-            b(layer, p5['right'], p5['rail'][0], tie + 1, p5['rail'][1])
-            b(layer, n4['right'], n4['rail'][0], tie + 1, n4['rail'][1])
-        b('m1', n4['right'], n4['tap'][0] + 0.03, tie + 1, n4['tap'][1] - 0.03)
-        st(tie - 1, n3['rail'][0], tie + 1, n3['rail'][1], 'm3', 'm4')
-        st(tie - 1, n4['tap'][0] + 0.03, tie + 1, n4['tap'][1] - 0.03, 'm1', 'm4')
-        b('m4', tie - 1, n3['rail'][0], tie + 1, n4['tap'][1])
-        st(tie - 1, n4['rail'][0], tie + 1, n4['rail'][1], 'm3', 'm4')
-        st(tie - 1, p5['rail'][0], tie + 1, p5['rail'][1], 'm3', 'm4')
-        b('m4', tie - 1, n4['rail'][0], tie + 1, p5['rail'][1])
+            b(layer, n3['right'], n3['rail'][0], tie + 2, n3['rail'][1])
+            b(layer, p5['right'], p5['rail'][0], tie + 2, p5['rail'][1])
+            b(layer, n4['right'], n4['rail'][0], tie + 2, n4['rail'][1])
+        b('m1', n4['right'], n4['tap'][0] + 0.03, tie + 2, n4['tap'][1] - 0.03)
+        st(tie - 2, n3['rail'][0], tie + 2, n3['rail'][1], 'm3', 'm4')
+        st(tie - 2, n4['tap'][0] + 0.03, tie + 2, n4['tap'][1] - 0.03, 'm1', 'm4')
+        b('m4', tie - 2, n3['rail'][0], tie + 2, n4['tap'][1])
+        st(tie - 2, n4['rail'][0], tie + 2, n4['rail'][1], 'm3', 'm4')
+        st(tie - 2, p5['rail'][0], tie + 2, p5['rail'][1], 'm3', 'm4')
+        b('m4', tie - 2, n4['rail'][0], tie + 2, p5['rail'][1])
 
     # neutralising caps cross over: x+ to the right cap on Metal4, x- to the left one on Metal3
     cn_top = y_cn + cn_l + 0.6
