@@ -118,9 +118,18 @@ def mos_row(cell, kind, l, wf, units, xc, y0, rail_width, tap='rail'):
     buses = {'a': (y0 + wf + 0.3, y0 + wf + 0.9), 'b': (y0 + wf + 1.4, y0 + wf + 2.0)}
     spans = {}
     for (tag, ng), variant, width in zip(units, variants, widths):
-        cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(x, y0)))
-        stripes = [(b.left + b.right) / 2 + x for b in extent(variant, 'm1')]
+        # units right of the centre are mirrored, so that an odd finger count keeps the halves symmetric
+        stripes = [(b.left + b.right) / 2 for b in extent(variant, 'm1')]
         fingers = extent(variant, 'poly')
+        gx1, gx2 = fingers[0].left, fingers[-1].right
+        if x + width / 2 > xc:
+            cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(2, True, x + width, y0)))
+            stripes = [x + width - sx for sx in stripes]
+            gx1, gx2 = x + width - gx2, x + width - gx1
+        else:
+            cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(x, y0)))
+            stripes = [x + sx for sx in stripes]
+            gx1, gx2 = x + gx1, x + gx2
         for k, sx in enumerate(stripes):
             box(cell, 'm1', sx - 0.105, y0, sx + 0.105, y0 + wf)
             cuts(cell, 'v1', sx - 0.105, y0, sx + 0.105, y0 + wf, 0.01)
@@ -129,12 +138,11 @@ def mos_row(cell, kind, l, wf, units, xc, y0, rail_width, tap='rail'):
             else:
                 box(cell, 'm2', sx - 0.105, y0, sx + 0.105, y0 + wf)
                 cuts(cell, 'v2', sx - 0.105, straps[tag][0], sx + 0.105, straps[tag][1], 0.01)
-        gx1, gx2 = fingers[0].left + x, fingers[-1].right + x
         if gx2 - gx1 < 0.4:
             gx1, gx2 = (gx1 + gx2) / 2 - 0.2, (gx1 + gx2) / 2 + 0.2
         if tag == 'dummy':
             box(cell, 'poly', gx1, y0 - 0.9, gx2, y0 - 0.1)
-            box(cell, 'm1', stripes[0] - 0.15, y0 - 0.73, stripes[-1] + 0.15, y0 - 0.47)
+            box(cell, 'm1', min(stripes) - 0.15, y0 - 0.73, max(stripes) + 0.15, y0 - 0.47)
             cuts(cell, 'cont', gx1, y0 - 0.75, gx2, y0 - 0.45)
             for sx in stripes:
                 cuts(cell, 'v1', sx - 0.105, y0 - 0.78, sx + 0.105, y0 - 0.42, 0.01)
