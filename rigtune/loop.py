@@ -3,55 +3,79 @@ import numpy as np
 from .spicedata import (MeasurementError, column, complex_column, env_float, main_guard, print_figures, read_sweep,
                          read_wrdata, run_dir, sweep_parser)
 
+CM_ERROR_MAX = 10e-3
+REGULATED = 2e-3
+DC_PHASE_MAX = 10.0
+PHASE_STEP_MAX = 45.0
+
 
 def phase_margin(frequency, gain):
+    """Phase margin and unity-gain frequency, with the phase unwrapped from the sweep's first point."""
     magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if np.real(gain[0]) <= 0 or abs(phase[0]) > DC_PHASE_MAX:
+        raise MeasurementError(f"loop gain at {frequency[0]:g} Hz is {gain[0]:.3g}, not a positive DC gain")
     if magnitude[0] < 1:
         raise MeasurementError(f"loop gain {magnitude[0]:.3g} below 1 at {frequency[0]:g} Hz")
     below = np.nonzero(magnitude < 1)[0]
     if len(below) == 0:
         raise MeasurementError("loop gain never falls to 1")
     index = below[0]
-    phase = np.degrees(np.unwrap(np.angle(gain)))
+
+    # a step near 180 degrees could be unwrapped either way
+    step = np.abs(np.diff(phase[:index + 1])).max()
+    if step > PHASE_STEP_MAX:
+        raise MeasurementError(f"phase moves {step:.0f} degrees between two points below the crossing; sweep finer")
+
     log_f = np.log10(frequency[index - 1:index + 1])
     log_m = np.log10(magnitude[index - 1:index + 1])
     fraction = (0 - log_m[0]) / (log_m[1] - log_m[0])
     crossing = 10 ** (log_f[0] + fraction * (log_f[1] - log_f[0]))
     phase_at = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-    # a low-frequency doublet can turn the unwrapped phase by a whole cycle, so the
-    # crossing phase is taken modulo 360 as a lag between 0 and 360 degrees
-    lag = (-phase_at) % 360.0
-    return 180.0 - lag, crossing
+    return 180.0 + phase_at, crossing
 
 
-def ota_reach(vdd, vota, error, tolerance=2e-3):
-    """Closest approach of the OTA output to vdd while the loop still holds its error within tolerance."""
+def ota_top(vota, error, tolerance=REGULATED):
+    """Highest OTA output at which the loop still holds its error within tolerance."""
     regulated = np.abs(error) < tolerance
     if not regulated.any():
         raise MeasurementError("the loop holds its error at no point of the sweep")
     if regulated.all():
         raise MeasurementError("the sweep never takes the OTA output to its limit")
-    return vdd - float(vota[regulated].max())
+    return float(vota[regulated].max())
+
+
+def check_common_mode(error):
+    if abs(error) > CM_ERROR_MAX:
+        raise MeasurementError(f"output common-mode error {error * 1e3:.2f} mV, more than {CM_ERROR_MAX * 1e3:g} mV")
 
 
 def main():
-    parser = sweep_parser("phase margin of a broken loop", "loop.txt")
-    parser.add_argument("--reach", help="DC sweep of the OTA output against its error, for ota_reach_v")
+    parser = sweep_parser("phase margin of a broken loop and the OTA's reach", "loop.txt")
+    parser.add_argument("--reach", default="reach.txt", help="DC sweep of the OTA output against the loop error")
+    parser.add_argument("--op", default="op.txt", help="operating point: vbn4_op and cm_error")
     args = parser.parse_args()
+
+    op_path = run_dir() / args.op
+    op = read_wrdata(op_path)
+    check_common_mode(float(np.real(column(op, "cm_error", op_path)[0])))
+    vbn4 = float(np.real(column(op, "vbn4_op", op_path)[0]))
+
     path, vectors, frequency = read_sweep(args)
     gain = complex_column(vectors, "t", path)
     margin, crossing = phase_margin(frequency, gain)
-    figures = {
+
+    reach_path = run_dir() / args.reach
+    sweep = read_wrdata(reach_path)
+    top = ota_top(np.real(column(sweep, "vota", reach_path)), np.real(column(sweep, "error", reach_path)))
+
+    print_figures({
         "phase_margin_deg": margin,
         "unity_mhz": crossing / 1e6,
         "dc_gain_db": float(20 * np.log10(np.abs(gain[0]))),
-    }
-    if args.reach:
-        reach_path = run_dir() / args.reach
-        sweep = read_wrdata(reach_path)
-        figures["ota_reach_v"] = ota_reach(env_float("SIGNOFF_VDD"), np.real(column(sweep, "vota", reach_path)),
-                                           np.real(column(sweep, "error", reach_path)))
-    print_figures(figures)
+        "ota_reach_v": env_float("SIGNOFF_VDD") - top,
+        "ota_margin_v": top - vbn4,
+    })
 
 
 if __name__ == "__main__":
