@@ -4,9 +4,6 @@ rigtune reference start-up: slow ramp, fast ramp, enable toggle
 .include benches/mixer_load.spice
 .include benches/source.spice
 
-* reference resistor in bias_ref, nominal value
-* 3.67 kohm between rsrc and rtail
-
 * slow ramp ends at 100 us, fast ramp at 151 us, enable rises at 190 us
 vdd vdd 0 pwl(0 0 100u {vdd} 140u {vdd} 141u 0 150u 0 151u {vdd})
 ven en 0 pwl(0 0 100u {vdd} 140u {vdd} 141u 0 150u 0 151u {vdd} 180u {vdd} 180.01u 0 190u 0 190.01u {vdd})
@@ -22,9 +19,10 @@ xload outp outn 0 mixer_load
 .options method=gear reltol=1e-4
 
 .control
-save v(xdut.xbias.rsrc) v(xdut.xbias.rtail)
+* the body current of the reference resistor itself, so that its corner value does not enter
+save @n.xdut.xbias.xr1.nr1[ibody]
 tran 20n 220u 0 50n
-let iref = (v(xdut.xbias.rsrc) - v(xdut.xbias.rtail)) / 3.67k
+let iref = -@n.xdut.xbias.xr1.nr1[ibody]
 linearize iref
 set wr_singlescale
 set wr_vecnames
