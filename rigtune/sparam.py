@@ -1,7 +1,7 @@
 import numpy as np
 import skrf
 
-from .bands import at, in_band
+from .bands import at, band_min, in_band
 from .spicedata import (MeasurementError, column, env_float, main_guard, print_figures, read_sweep, read_wrdata, run_dir,
                          scale, sweep_parser)
 
@@ -64,7 +64,7 @@ def main():
     gain_db, s11_db, pin_capacitance = loaded_figures(loaded)
 
     unloaded, common = mixed_mode(frequency, four_port(vectors, 5, path))
-    k = unloaded.stability
+    k_min, k_min_frequency = band_min(frequency, unloaded.stability, *STABILITY_BAND)
     k_common = common.stability
 
     print_figures({
@@ -72,8 +72,8 @@ def main():
         "gain_db_100mhz": at(frequency, gain_db, 100e6),
         "s11_max_db": float(in_band(frequency, s11_db, *BAND).max()),
         "cx_pf_860mhz": at(frequency, pin_capacitance, 860e6) * 1e12,
-        "k_min": float(in_band(frequency, k, *STABILITY_BAND).min()),
-        "k_min_mhz": float(frequency[np.argmin(k)] / 1e6),
+        "k_min": k_min,
+        "k_min_mhz": k_min_frequency / 1e6,
         "k_cm_min": float(in_band(frequency, k_common, *STABILITY_BAND).min()),
     })
 
