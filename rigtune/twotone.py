@@ -3,17 +3,22 @@ import numpy as np
 from .spicedata import MeasurementError, column, scale, sweep_parser
 
 SOURCE_OHMS = 100.0
+SETTLED_DB = 0.1
 
 
-def last_period(time, period):
+def last_periods(time, period, number=2):
+    """Slices of the record's last number whole periods, oldest first, and the samples in each."""
     step = np.diff(time)
     if len(step) < 8 or np.ptp(step) > 1e-6 * step.mean():
         raise MeasurementError("samples are not uniform; the deck must linearize")
     samples = period / step.mean()
     count = int(round(samples))
-    if abs(samples - count) > 1e-3 or count > len(time) - 1:
-        raise MeasurementError(f"{period:g} s is not a whole number of samples within the record")
-    return slice(len(time) - count, len(time)), count
+    if abs(samples - count) > 1e-3:
+        raise MeasurementError(f"{period:g} s is not a whole number of samples")
+    if number * count > len(time) - 1:
+        raise MeasurementError(f"record of {time[-1] - time[0]:g} s holds fewer than {number} whole periods of {period:g} s")
+    end = len(time)
+    return [slice(end - k * count, end - (k - 1) * count) for k in range(number, 0, -1)], count
 
 
 def phasors(signal, count, period, frequencies):
@@ -33,15 +38,12 @@ def dbm_available(emf_peak):
     return 10.0 * np.log10(emf_peak**2 / (8.0 * SOURCE_OHMS) / 1e-3)
 
 
-def analyse(vectors, out="vout", pins="vin", emf="emf", tones=(95e6, 105e6), period=200e-9, path="data"):
+def one_period(vectors, window, count, period, out, pins, emf, tones, path):
     low, high = sorted(tones)
     spacing = high - low
     products = (low - spacing, high + spacing)
-    time = scale(vectors)
-    window, count = last_period(time, period)
 
-    source = phasors(column(vectors, emf, path)[window], count, period, (low, high))
-    source = np.abs(source)
+    source = np.abs(phasors(column(vectors, emf, path)[window], count, period, (low, high)))
     if min(source) <= 0 or abs(20 * np.log10(source[0] / source[1])) > 0.5:
         raise MeasurementError(f"source tones differ: {source[0]:.4g} and {source[1]:.4g} V")
     pin_dbm = float(dbm_available(source.mean()))
@@ -51,6 +53,7 @@ def analyse(vectors, out="vout", pins="vin", emf="emf", tones=(95e6, 105e6), per
     if min(output) <= 0 or min(at_pins) <= 0:
         raise MeasurementError("a tone or product is exactly zero")
 
+    # 2f1-f2 is read against f1 and 2f2-f1 against f2
     im3_low = 20 * np.log10(output[2] / output[0])
     im3_high = 20 * np.log10(output[3] / output[1])
     iip3_low = pin_dbm - im3_low / 2
@@ -63,6 +66,18 @@ def analyse(vectors, out="vout", pins="vin", emf="emf", tones=(95e6, 105e6), per
         "im3_low_dbc": float(im3_low),
         "im3_high_dbc": float(im3_high),
     }
+
+
+def analyse(vectors, out="vout", pins="vin", emf="emf", tones=(95e6, 105e6), period=200e-9, path="data"):
+    """Two-tone figures of the last whole period, after checking that IIP3 agrees with the period before."""
+    windows, count = last_periods(scale(vectors), period)
+    previous, last = (one_period(vectors, window, count, period, out, pins, emf, tones, path) for window in windows)
+    drift = last["iip3_dbm"] - previous["iip3_dbm"]
+    if abs(drift) > SETTLED_DB:
+        raise MeasurementError(f"{out}: IIP3 moves {drift:+.3f} dB between the last two periods "
+                               f"({previous['iip3_dbm']:.3f} then {last['iip3_dbm']:.3f} dBm), "
+                               f"more than {SETTLED_DB} dB; the record has not settled")
+    return {**last, "iip3_prev_dbm": previous["iip3_dbm"]}
 
 
 def parse_tones(text):

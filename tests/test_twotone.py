@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from cases import synth
+from cases import runs, synth
 from rigtune.spicedata import MeasurementError, read_wrdata
 from rigtune.twotone import analyse, dbm_available
 
@@ -86,3 +86,111 @@ def test_cancel_module_subtracts_the_grounded_copy(tmp_path, run):
     expected = 20 * math.log10(4.0 / 1e-5) / 2 - 20 * math.log10(2.0 / 4e-5) / 2
     assert figures["improvement_db"] == pytest.approx(expected, abs=0.01)
     assert figures["improvement_db"] > 0
+
+
+def exact_cubic_figures(a1, a3, amplitude=runs.TONE):
+    """IIP3 and gain of a1 x + a3 x^3 at two equal tones, from its exact tone and product amplitudes."""
+    tone = a1 * amplitude + 9 / 4 * a3 * amplitude**3
+    product = 3 / 4 * a3 * amplitude**3
+    iip3 = dbm_available(2 * amplitude) - 20 * math.log10(abs(product / tone)) / 2
+    return float(iip3), 20 * math.log10(abs(tone) / amplitude)
+
+
+def drifting_cubic(path, a1, a3, step_at=None, step=1.0, tau=None, drift=0.0, which="product"):
+    """The bench's 600 ns record of a cubic whose product (or tone) coefficient steps by a factor at step_at,
+    or settles exponentially by drift with time constant tau, as an unsettled coupling capacitor would."""
+    time = runs.two_tone_time()
+    factor = np.ones_like(time)
+    if step_at is not None:
+        factor[time >= step_at] = step
+    if tau is not None:
+        factor *= 1 - drift * np.exp(-time / tau)
+    x = runs.tones(time)
+    if which == "product":
+        vout = a1 * x + a3 * factor * x**3
+    else:
+        vout = a1 * factor * x + a3 * x**3
+    synth.write_wrdata(path, "time", time, {"vout": vout, "vin": x, "emf": 2 * x})
+
+
+@pytest.mark.parametrize("which", ["product", "tone"])
+def test_unsettled_record_fails(tmp_path, which):
+    drifting_cubic(tmp_path / "iip3.txt", runs.A1, runs.A3, tau=450e-9, drift=0.3, which=which)
+    with pytest.raises(MeasurementError, match="has not settled"):
+        analyse(read_wrdata(tmp_path / "iip3.txt"))
+
+
+@pytest.mark.parametrize("which", ["product", "tone"])
+def test_settled_record_passes(tmp_path, which):
+    drifting_cubic(tmp_path / "iip3.txt", runs.A1, runs.A3, tau=10e-9, drift=0.3, which=which)
+    figures = analyse(read_wrdata(tmp_path / "iip3.txt"))
+    iip3, gain = exact_cubic_figures(runs.A1, runs.A3)
+    assert figures["iip3_dbm"] == pytest.approx(iip3, abs=0.005)
+    assert figures["iip3_prev_dbm"] == pytest.approx(iip3, abs=0.005)
+    assert figures["gain_db"] == pytest.approx(gain, abs=0.005)
+
+
+@pytest.mark.parametrize("moved_db, settled", [(0.08, True), (-0.08, True), (0.12, False), (-0.12, False)])
+def test_settling_bound_is_a_tenth_of_a_db(tmp_path, moved_db, settled):
+    # a step of the product at 400 ns moves IIP3 between the last two periods by exactly moved_db
+    step = 10 ** (-moved_db / 10)
+    drifting_cubic(tmp_path / "iip3.txt", runs.A1, runs.A3, step_at=400e-9, step=step)
+    vectors = read_wrdata(tmp_path / "iip3.txt")
+    if settled:
+        figures = analyse(vectors)
+        assert figures["iip3_dbm"] - figures["iip3_prev_dbm"] == pytest.approx(moved_db, abs=0.002)
+    else:
+        with pytest.raises(MeasurementError, match="has not settled"):
+            analyse(vectors)
+
+
+def test_first_period_is_left_out(tmp_path):
+    drifting_cubic(tmp_path / "iip3.txt", runs.A1, runs.A3, step_at=200e-9, step=2.0)
+    figures = analyse(read_wrdata(tmp_path / "iip3.txt"))
+    assert figures["iip3_dbm"] == pytest.approx(exact_cubic_figures(runs.A1, 2 * runs.A3)[0], abs=0.005)
+
+
+def test_record_of_one_period_fails(tmp_path):
+    synth.cubic_two_tone(tmp_path / "iip3.txt", 4.0, -0.8, amplitude=0.004)
+    vectors = {name: values[:5000] for name, values in read_wrdata(tmp_path / "iip3.txt").items()}
+    with pytest.raises(MeasurementError, match="fewer than 2 whole periods"):
+        analyse(vectors)
+
+
+@pytest.mark.parametrize("gains, products", [((3.0, 6.0), (1e-4, 1.5e-4)), ((6.0, 3.0), (1.5e-4, 1e-4))])
+def test_each_product_is_read_against_its_own_tone(tmp_path, gains, products):
+    amplitude = 0.025
+    synth.phasor_two_tone(tmp_path / "iip3.txt", *gains, *products, amplitude)
+    figures = analyse(read_wrdata(tmp_path / "iip3.txt"))
+    im3_low = 20 * math.log10(products[0] / (gains[0] * amplitude))
+    im3_high = 20 * math.log10(products[1] / (gains[1] * amplitude))
+    assert figures["im3_low_dbc"] == pytest.approx(im3_low, abs=0.001)
+    assert figures["im3_high_dbc"] == pytest.approx(im3_high, abs=0.001)
+    # 1.5e-4 against a gain of 3 would be the worse product if the pairs were swapped
+    expected = dbm_available(2 * amplitude) - 20 * math.log10(1e-4 / (3 * amplitude)) / 2
+    assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.001)
+
+
+def test_cancel_on_the_bench_record(tmp_path, run):
+    runs.cancel(tmp_path)
+    code, figures, error = run("cancel", tmp_path)
+    assert code == 0, error
+    iip3, gain = exact_cubic_figures(runs.A1, runs.A3)
+    iip3_gnd, gain_gnd = exact_cubic_figures(runs.A1_GND, runs.A3_GND)
+    assert figures["iip3_dbm"] == pytest.approx(iip3, abs=0.002)
+    assert figures["iip3_gnd_dbm"] == pytest.approx(iip3_gnd, abs=0.002)
+    assert figures["gain_db"] - figures["gain_gnd_db"] == pytest.approx(gain - gain_gnd, abs=0.002)
+    assert figures["improvement_db"] == pytest.approx(iip3 - iip3_gnd, abs=0.002)
+    assert figures["improvement_equal_output_db"] == pytest.approx(iip3 + gain - iip3_gnd - gain_gnd, abs=0.002)
+    assert figures["improvement_equal_output_db"] - figures["improvement_db"] == pytest.approx(1.7, abs=0.05)
+
+
+def test_iip3_on_the_bench_record(tmp_path, run):
+    runs.iip3(tmp_path)
+    code, figures, error = run("iip3", tmp_path)
+    assert code == 0, error
+    iip3, gain = exact_cubic_figures(runs.A1, runs.A3)
+    assert figures["iip3_dbm"] == pytest.approx(iip3, abs=0.002)
+    assert figures["iip3_dbm"] == pytest.approx(closed_form_iip3_dbm(runs.A1, runs.A3), abs=0.1)
+    assert figures["gain_db"] == pytest.approx(gain, abs=0.002)
+    assert figures["pin_dbm"] == pytest.approx(-25.0, abs=0.01)

@@ -18,8 +18,7 @@ def write_wrdata(path, scale_name, scale, columns):
     table = np.column_stack(data)
     with open(path, "w") as handle:
         handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
-        for row in table:
-            handle.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
+        np.savetxt(handle, table, fmt="% .10e", delimiter="  ")
 
 
 def time_axis(step=50e-12, length=400e-9):
@@ -67,7 +66,7 @@ def single_ended_files(folder, frequency, loaded, bare, vcm=0.42):
             for j in range(4):
                 columns[f"s_{first + i}_{first + j}"] = s[:, i, j]
     write_wrdata(folder / "sp.txt", "frequency", frequency, columns)
-    write_wrdata(folder / "op.txt", "v-sweep", [0.0], {
+    write_wrdata(folder / "op.txt", "vdd", [1.2], {
         "outp_dc": [vcm], "outn_dc": [vcm], "outp_u_dc": [vcm], "outn_u_dc": [vcm]})
 
 

@@ -1,0 +1,108 @@
+import math
+
+import numpy as np
+
+from . import synth
+
+TONE = math.sqrt(8 * 100 * 1e-3 * 10 ** (-25 / 10)) / 2
+A1, A3 = 5.0, -3.74
+A1_GND, A3_GND = 4.1, -9.0
+
+
+def two_tone_time(step=10e-12, length=600e-9):
+    return synth.time_axis(step, length)
+
+
+def tones(time, amplitude=TONE, frequencies=(95e6, 105e6)):
+    return sum(amplitude * np.cos(2 * np.pi * f * time) for f in frequencies)
+
+
+def iip3(folder):
+    time = two_tone_time()
+    x = tones(time)
+    synth.write_wrdata(folder / "iip3.txt", "time", time, {"vout": A1 * x + A3 * x**3, "vin": x, "emf": 2 * x})
+    return []
+
+
+def cancel(folder):
+    time = two_tone_time()
+    x = tones(time)
+    synth.write_wrdata(folder / "cancel.txt", "time", time, {
+        "vout": A1 * x + A3 * x**3, "vin": x, "emf": 2 * x,
+        "vout_gnd": A1_GND * x + A3_GND * x**3, "vin_gnd": x})
+    return []
+
+
+SPARAM_FREQUENCY = np.logspace(7, 10, 121)
+
+
+def sparam(folder):
+    frequency = SPARAM_FREQUENCY
+    loaded = synth.constant_two_port(frequency, 0.05, 0.01, 2.6, 0.3)
+    bare = synth.constant_two_port(frequency, 0.5, 0.1, 2.0, 0.5)
+    common = synth.constant_two_port(frequency, 0.2, 0.01, 0.1, 0.2)
+    synth.sparam_files(folder, frequency, loaded, bare, common)
+    return []
+
+
+NOISE_FREQUENCY = np.linspace(100e6, 860e6, 39)
+NOISE_GROUP = ["--contrib", "contrib.raw", "--group", "bias_resistors=^x[mc][a-z]+[.]xr[2-5][pn]"]
+
+
+def noise(folder):
+    excess = 0.5 + 0.5 * NOISE_FREQUENCY / 1e9
+    inoise = np.sqrt(excess * 4 * synth.BOLTZMANN * 290 * 100)
+    synth.write_wrdata(folder / "noise.txt", "frequency", NOISE_FREQUENCY, {"inoise_spectrum": inoise})
+    devices = {"xcancel.xm3p": {"idid": 3e-9}, "xmatch.xrfp": {"body thermal noise": 2e-9},
+               "xcancel.xr3p": {"body thermal noise": 1e-9}}
+    synth.write_raw(folder / "contrib.raw", synth.noise_summary(devices))
+    return NOISE_GROUP
+
+
+LOOP_FREQUENCY = np.logspace(1, 10, 181)
+REACH_OFFSET = np.arange(121) * -5e-3
+
+
+def two_pole_loop(frequency, gain=1000.0, pole1=1e4, pole2=2e7):
+    return gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+
+
+def loop(folder, gain=None, vbn4=0.87, cm_error=0.15e-3, rail=1.135, vdd=1.2):
+    gain = two_pole_loop(LOOP_FREQUENCY) if gain is None else gain
+    synth.write_wrdata(folder / "loop.txt", "frequency", LOOP_FREQUENCY, {"t": gain})
+    wanted = vbn4 - REACH_OFFSET
+    vota = np.minimum(wanted, rail)
+    synth.write_wrdata(folder / "reach.txt", "v-sweep", REACH_OFFSET, {"vota": vota, "error": 0.5 * (vota - wanted)})
+    synth.write_wrdata(folder / "op.txt", "vdd", [vdd], {"vbn4_op": [vbn4], "cm_error": [cm_error]})
+    return []
+
+
+STARTUP_EVENTS = ["--events", "100e-6,151e-6,190e-6", "--ends", "140e-6,180e-6,220e-6", "--design", "22.7e-6"]
+
+
+def startup_current(time, settle=(2e-6, 3e-6), level=22.7e-6):
+    """Reference current under the bench's supply and enable: it follows the slow ramp, is off from 141 to 151 us
+    and from 180 to 190 us, and settles exponentially after the fast ramp and after enable rises."""
+    current = level * np.clip(time / 80e-6, 0, 1)
+    current[(time > 140.5e-6) & (time < 151e-6)] = 0
+    current[(time > 180.2e-6) & (time < 190e-6)] = 0
+    for start, time_to_band in zip((151e-6, 190e-6), settle):
+        after = (time >= start) & (time <= start + 29.2e-6)
+        current[after] = level * (1 - np.exp(-(time[after] - start) / (time_to_band / math.log(10))))
+    return current
+
+
+def startup(folder, **options):
+    time = np.arange(11001) * 20e-9
+    synth.write_wrdata(folder / "startup.txt", "time", time, {"iref": startup_current(time, **options)})
+    return STARTUP_EVENTS
+
+
+NULL_FREQUENCY = np.linspace(50e6, 910e6, 87)
+
+
+def null(folder):
+    depth = 0.02 * (1 + 1j * NULL_FREQUENCY / 400e6)
+    synth.write_wrdata(folder / "null.txt", "frequency", NULL_FREQUENCY, {
+        "null": depth, "ratio": np.full(len(NULL_FREQUENCY), 7.0 + 0.1j)})
+    return []
