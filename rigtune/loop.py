@@ -27,6 +27,10 @@ def phase_margin(frequency, gain):
     if step > PHASE_STEP_MAX:
         raise MeasurementError(f"phase moves {step:.0f} degrees between two points below the crossing; sweep finer")
 
+    # a lead beyond half a cycle points to poles in the right half plane, where a phase margin says nothing
+    if phase[:index + 1].max() > 180:
+        raise MeasurementError("phase leads by more than 180 degrees below the crossing; the broken loop is unstable on its own")
+
     log_f = np.log10(frequency[index - 1:index + 1])
     log_m = np.log10(magnitude[index - 1:index + 1])
     fraction = (0 - log_m[0]) / (log_m[1] - log_m[0])

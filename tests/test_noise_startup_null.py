@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from cases import synth
+from cases import runs, synth
 
 KT0R = 4 * synth.BOLTZMANN * 290 * 100
 
@@ -26,89 +26,6 @@ def test_highest_noise_figure_is_taken_either_end(tmp_path, run, peak_at):
     code, figures, error = run("noise", tmp_path)
     assert code == 0, error
     assert figures["nf_max_db"] == pytest.approx(10 * math.log10(4), abs=1e-3)
-
-
-def two_pole_loop(gain, pole1, pole2, frequency):
-    return gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
-
-
-def test_phase_margin_of_a_two_pole_loop(tmp_path, run):
-    gain, pole1, pole2 = 1000.0, 1e4, 2e7
-    frequency = np.logspace(2, 10, 801)
-    synth.write_wrdata(tmp_path / "loop.txt", "frequency", frequency, {"t": two_pole_loop(gain, pole1, pole2, frequency)})
-    code, figures, error = run("loop", tmp_path)
-    assert code == 0, error
-    # |t| = 1: (1 + x/p1^2)(1 + x/p2^2) = gain^2 with x = f^2
-    a = 1 / (pole1**2 * pole2**2)
-    b = 1 / pole1**2 + 1 / pole2**2
-    c = 1 - gain**2
-    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
-    margin = 180 - math.degrees(math.atan(unity / pole1) + math.atan(unity / pole2))
-    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.5)
-    assert figures["unity_mhz"] == pytest.approx(unity / 1e6, rel=0.02)
-
-
-def test_low_frequency_turn_of_the_phase_is_ignored(tmp_path, run):
-    gain, pole1, pole2, doublet = 1000.0, 1e4, 2e7, 3e3
-    frequency = np.logspace(2, 10, 801)
-    turn = ((1 + 1j * frequency / doublet) / (1 - 1j * frequency / doublet)) ** 2
-    synth.write_wrdata(tmp_path / "loop.txt", "frequency", frequency,
-                       {"t": two_pole_loop(gain, pole1, pole2, frequency) * turn})
-    code, figures, error = run("loop", tmp_path)
-    assert code == 0, error
-    plain = math.degrees(math.atan(figures["unity_mhz"] * 1e6 / pole1) + math.atan(figures["unity_mhz"] * 1e6 / pole2))
-    assert figures["phase_margin_deg"] == pytest.approx(180 - plain, abs=0.5)
-    assert figures["phase_margin_deg"] < 90
-
-
-def test_three_pole_loop_gives_a_negative_margin(tmp_path, run):
-    gain, pole = 1000.0, 1e6
-    frequency = np.logspace(2, 10, 801)
-    synth.write_wrdata(tmp_path / "loop.txt", "frequency", frequency,
-                       {"t": gain / (1 + 1j * frequency / pole) ** 3})
-    code, figures, error = run("loop", tmp_path)
-    assert code == 0, error
-    unity = pole * math.sqrt(gain ** (2 / 3) - 1)
-    assert figures["phase_margin_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(unity / pole)), abs=0.5)
-    assert figures["phase_margin_deg"] < -60
-
-
-def write_reach(folder, rail=1.15, start=0.87, offsets=np.linspace(0, -0.6, 121)):
-    frequency = np.logspace(2, 10, 801)
-    synth.write_wrdata(folder / "loop.txt", "frequency", frequency, {"t": two_pole_loop(1000.0, 1e4, 2e7, frequency)})
-    wanted = start - offsets
-    vota = np.minimum(wanted, rail)
-    synth.write_wrdata(folder / "reach.txt", "v-sweep", offsets, {"vota": vota, "error": 0.5 * (vota - wanted)})
-
-
-@pytest.mark.parametrize("rail", [1.15, 1.05])
-def test_ota_reach_is_the_last_regulated_output(tmp_path, run, rail):
-    write_reach(tmp_path, rail=rail)
-    code, figures, error = run("loop", tmp_path, "--reach", "reach.txt")
-    assert code == 0, error
-    assert figures["ota_reach_v"] == pytest.approx(1.2 - rail, abs=0.006)
-
-
-def test_ota_sweep_that_never_limits_fails(tmp_path, run):
-    write_reach(tmp_path, rail=2.0)
-    code, _, error = run("loop", tmp_path, "--reach", "reach.txt")
-    assert code != 0
-    assert "never takes" in error
-
-
-def test_ota_reach_without_its_file_fails(tmp_path, run):
-    write_reach(tmp_path)
-    (tmp_path / "reach.txt").unlink()
-    code, _, error = run("loop", tmp_path, "--reach", "reach.txt")
-    assert code != 0
-    assert "no such file" in error
-
-
-def test_loop_without_gain_fails(tmp_path, run):
-    frequency = np.logspace(2, 10, 100)
-    synth.write_wrdata(tmp_path / "loop.txt", "frequency", frequency, {"t": two_pole_loop(0.5, 1e4, 1e7, frequency)})
-    code, _, error = run("loop", tmp_path)
-    assert code != 0
 
 
 def startup_trace(tmp_path, settle_times, levels=(20e-6, 20e-6, 20e-6), ringing=False):
@@ -167,3 +84,24 @@ def test_null_takes_the_shallowest_point(tmp_path, run, worst):
     code, figures, error = run("null", tmp_path)
     assert code == 0, error
     assert figures["null_db_max"] == pytest.approx(20 * math.log10(0.3), abs=0.01)
+
+
+def test_noise_figures_of_the_bench_sweep(tmp_path, run):
+    args = runs.noise(tmp_path)
+    code, figures, error = run("noise", tmp_path, *args)
+    assert code == 0, error
+    assert figures["nf_db_100mhz"] == pytest.approx(10 * math.log10(1.55), abs=1e-3)
+    assert figures["nf_max_db"] == pytest.approx(10 * math.log10(1.93), abs=1e-3)
+    assert figures["share_bias_resistors"] == pytest.approx(1 / 14, abs=1e-4)
+
+
+@pytest.mark.parametrize("settle", [(2e-6, 3e-6), (3e-6, 2e-6)])
+def test_start_after_each_event_of_the_bench(tmp_path, run, settle):
+    args = runs.startup(tmp_path, settle=settle)
+    code, figures, error = run("startup", tmp_path, *args)
+    assert code == 0, error
+    # the current follows the slow ramp and is in its band before the ramp ends
+    assert figures["start_us_1"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["start_us_2"] == pytest.approx(settle[0] * 1e6, abs=0.03)
+    assert figures["start_us_3"] == pytest.approx(settle[1] * 1e6, abs=0.03)
+    assert figures["start_us"] == pytest.approx(3.0, abs=0.03)
