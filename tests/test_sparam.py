@@ -81,3 +81,52 @@ def test_hand_built_single_ended_ports(tmp_path, run):
     gain = 2 * g / (1 + reflection)
     assert figures["gain_min_db"] == pytest.approx(20 * np.log10(gain), abs=0.01)
     assert figures["s11_max_db"] == pytest.approx(20 * np.log10(reflection), abs=0.01)
+
+
+def dips(frequency, centres, depths):
+    """s21 of 2 with a bump of the given height at each centre, a tenth of a decade wide."""
+    s21 = np.full(len(frequency), 2.0)
+    for centre, depth in zip(centres, depths):
+        s21 += depth * np.exp(-((np.log10(frequency) - np.log10(centre)) / 0.1) ** 2)
+    return s21
+
+
+@pytest.mark.parametrize("heights", [(3.0, 1.0), (1.0, 3.0)])
+def test_worst_k_is_found_early_or_late(tmp_path, run, heights):
+    frequency = np.logspace(7, 10, 121)
+    early, late = frequency[12], frequency[100]
+    s21 = dips(frequency, (early, late), heights)
+    bare = synth.constant_two_port(frequency, 0.5, 0.1, s21, 0.5)
+    synth.sparam_files(tmp_path, frequency, synth.constant_two_port(frequency, 0.1, 0.01, 2.0, 0.3), bare,
+                       synth.constant_two_port(frequency, 0.2, 0.01, 0.1, 0.2))
+    code, figures, error = run("sparam", tmp_path)
+    assert code == 0, error
+    worst = early if heights[0] > heights[1] else late
+    assert figures["k_min"] == pytest.approx(synth.rollet_k(0.5, 0.1, 2.0 + max(heights), 0.5), rel=1e-3)
+    assert figures["k_min_mhz"] == pytest.approx(worst / 1e6, rel=1e-3)
+
+
+def test_k_outside_the_band_is_ignored(tmp_path, run):
+    frequency = np.logspace(6, 10.5, 181)
+    inside, below, above = 1e9, frequency[20], frequency[175]
+    s21 = dips(frequency, (inside, below, above), (1.0, 6.0, 6.0))
+    bare = synth.constant_two_port(frequency, 0.5, 0.1, s21, 0.5)
+    synth.sparam_files(tmp_path, frequency, synth.constant_two_port(frequency, 0.1, 0.01, 2.0, 0.3), bare,
+                       synth.constant_two_port(frequency, 0.2, 0.01, 0.1, 0.2))
+    code, figures, error = run("sparam", tmp_path)
+    assert code == 0, error
+    assert below < 10e6 and above > 10e9
+    assert figures["k_min"] == pytest.approx(synth.rollet_k(0.5, 0.1, 3.0, 0.5), rel=1e-3)
+    assert figures["k_min_mhz"] == pytest.approx(1000.0, rel=1e-3)
+
+
+def test_pin_capacitance_of_a_known_input(tmp_path, run):
+    # a differential input of 200 ohm in parallel with 0.15 pF: each pin sees 0.30 pF
+    conductance, capacitance = 1 / 200, 0.15e-12
+    z_in = 1 / (conductance + 2j * np.pi * FREQUENCY * capacitance)
+    s11 = (z_in - 100) / (z_in + 100)
+    loaded = synth.constant_two_port(FREQUENCY, s11, 0.0, 3.0, 0.4)
+    synth.sparam_files(tmp_path, FREQUENCY, loaded, flat(0.5, 0.1, 2.0, 0.5), flat(0.2, 0.01, 0.1, 0.2))
+    code, figures, error = run("sparam", tmp_path)
+    assert code == 0, error
+    assert figures["cx_pf_860mhz"] == pytest.approx(0.30, rel=1e-3)
