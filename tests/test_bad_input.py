@@ -1,32 +1,96 @@
-import shutil
-
 import pytest
 
-from conftest import CASES
+from cases import runs
 
-BAD = ["garbled_text.txt", "truncated_row.txt", "missing_column.txt", "nan_value.txt", "ngspice_error.txt", "empty.txt"]
+POSTS = {"iip3": runs.iip3, "cancel": runs.cancel, "sparam": runs.sparam, "noise": runs.noise, "loop": runs.loop,
+         "startup": runs.startup, "null": runs.null}
+
+# post, file, a vector the post needs, and what a run cut short must be read as
+FILES = [
+    ("iip3", "iip3.txt", "emf", "fewer than 2 whole periods"),
+    ("cancel", "cancel.txt", "vin_gnd", "fewer than 2 whole periods"),
+    ("sparam", "sp.txt", "s_6_5", "does not cover"),
+    ("sparam", "op.txt", "outn_u_dc", None),
+    ("noise", "noise.txt", "inoise_spectrum", "does not cover"),
+    ("loop", "loop.txt", "t", "never falls to 1"),
+    ("loop", "reach.txt", "error", "never takes the OTA output"),
+    ("loop", "op.txt", "cm_error", None),
+    ("startup", "startup.txt", "iref", "before the last window"),
+    ("null", "null.txt", "null", "outside the sweep"),
+]
 
 
-@pytest.mark.parametrize("case", BAD)
-@pytest.mark.parametrize("module, name", [("iip3", "iip3.txt"), ("cancel", "cancel.txt"), ("noise", "noise.txt"),
-                                          ("loop", "loop.txt"), ("sparam", "sp.txt"),
-                                          ("null", "null.txt")])
-def test_bad_file_fails(tmp_path, run, case, module, name):
-    shutil.copy(CASES / case, tmp_path / name)
-    shutil.copy(CASES / case, tmp_path / "op.txt")
-    code, figures, error = run(module, tmp_path)
-    assert code != 0
+def edit_row(lines, change):
+    row = max(1, len(lines) // 2)
+    fields = lines[row].split()
+    lines[row] = " ".join(change(fields))
+    return lines
+
+
+def drop_vector(lines, name):
+    names = lines[0].split()
+    keep = [index for index, other in enumerate(names) if other != name]
+    return [" ".join(line.split()[index] for index in keep) for line in lines]
+
+
+def garble(text, how, vector):
+    lines = text.splitlines()
+    if how == "letter":
+        lines = edit_row(lines, lambda fields: fields[:1] + [fields[1].replace("e", "q", 1)] + fields[2:])
+    elif how == "nan":
+        lines = edit_row(lines, lambda fields: fields[:1] + ["nan"] + fields[2:])
+    elif how == "short row":
+        lines = edit_row(lines, lambda fields: fields[:-1])
+    elif how == "cut":
+        lines[-1] = lines[-1][:len(lines[-1]) // 2]
+    elif how == "vector":
+        lines = drop_vector(lines, vector)
+    elif how == "ngspice error":
+        lines = [f"Error: no such vector {vector}"]
+    elif how == "empty":
+        lines = []
+    elif how == "short run":
+        lines = lines[:1 + (len(lines) - 1) * 2 // 5]
+    return "\n".join(lines) + "\n"
+
+
+REASONS = {"letter": "not a number", "nan": "NaN or infinity", "short row": "fields, header has",
+           "cut": "fields, header has", "ngspice error": "no data rows", "empty": "no data rows"}
+
+
+@pytest.mark.parametrize("post", POSTS)
+def test_clean_run_passes(tmp_path, run, post):
+    args = POSTS[post](tmp_path)
+    code, figures, error = run(post, tmp_path, *args)
+    assert code == 0, error
+    assert figures
+
+
+GARBLED = [pytest.param(*case, how, id=f"{case[0]}-{case[1]}-{how}")
+           for case in FILES for how in [*REASONS, "vector", "short run"] if how != "short run" or case[3]]
+
+
+@pytest.mark.parametrize("post, name, vector, short_reason, how", GARBLED)
+def test_garbled_copy_fails(tmp_path, run, post, name, vector, short_reason, how):
+    args = POSTS[post](tmp_path)
+    path = tmp_path / name
+    path.write_text(garble(path.read_text(), how, vector))
+    code, figures, error = run(post, tmp_path, *args)
+    assert code == 2
     assert figures == {}
-    assert "error" in error
+    if how == "vector":
+        assert f"{name}: no vector {vector} " in error
+    elif how == "short run":
+        assert short_reason in error
+    else:
+        assert name in error and REASONS[how] in error
 
 
-@pytest.mark.parametrize("module", ["iip3", "cancel", "noise", "loop", "sparam", "null"])
-def test_missing_file_fails(tmp_path, run, module):
-    code, _, error = run(module, tmp_path)
-    assert code != 0
+@pytest.mark.parametrize("post", POSTS)
+def test_missing_file_fails(tmp_path, run, post):
+    args = POSTS[post](tmp_path)
+    for path in tmp_path.iterdir():
+        path.unlink()
+    code, _, error = run(post, tmp_path, *args)
+    assert code == 2
     assert "no such file" in error
-
-
-def test_startup_missing_file_fails(tmp_path, run):
-    code, _, _ = run("startup", tmp_path, "--events", "1e-6", "--ends", "2e-6", "--design", "20e-6")
-    assert code != 0
