@@ -60,12 +60,17 @@ def test_hundred_ohm_load_takes_the_available_power(tmp_path):
     assert figures["pin_dbm"] == pytest.approx(delivered_dbm, abs=0.05)
 
 
-def test_unequal_source_tones_fail(tmp_path):
+@pytest.mark.parametrize("ratio_db, passes", [(0.4, True), (-0.4, True), (0.6, False), (-0.6, False)])
+def test_unequal_source_tones_fail(tmp_path, ratio_db, passes):
     time = synth.time_axis()
-    emf = 0.05 * np.cos(2 * np.pi * 95e6 * time) + 0.04 * np.cos(2 * np.pi * 105e6 * time)
-    synth.write_wrdata(tmp_path / "iip3.txt", "time", time, {"vout": emf, "vin": emf / 2, "emf": emf})
-    with pytest.raises(MeasurementError):
-        analyse(read_wrdata(tmp_path / "iip3.txt"))
+    pins = 0.025 * np.cos(2 * np.pi * 95e6 * time) + 0.025 * 10 ** (ratio_db / 20) * np.cos(2 * np.pi * 105e6 * time)
+    synth.write_wrdata(tmp_path / "iip3.txt", "time", time, {"vout": 4 * pins - 0.8 * pins**3, "vin": pins, "emf": 2 * pins})
+    vectors = read_wrdata(tmp_path / "iip3.txt")
+    if passes:
+        assert analyse(vectors)["gain_db"] == pytest.approx(20 * math.log10(4), abs=0.01)
+    else:
+        with pytest.raises(MeasurementError, match="source tones differ"):
+            analyse(vectors)
 
 
 def test_tone_off_the_bins_fails(tmp_path):
