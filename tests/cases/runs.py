@@ -70,8 +70,9 @@ def two_pole_loop(frequency, gain=1000.0, pole1=1e4, pole2=2e7):
 def loop(folder, gain=None, vbn4=0.87, cm_error=0.15e-3, rail=1.135, vdd=1.2):
     gain = two_pole_loop(LOOP_FREQUENCY) if gain is None else gain
     synth.write_wrdata(folder / "loop.txt", "frequency", LOOP_FREQUENCY, {"t": gain})
+    # past its rail the ota output still creeps up, by a tenth of what the loop asks
     wanted = vbn4 - REACH_OFFSET
-    vota = np.minimum(wanted, rail)
+    vota = np.where(wanted > rail, rail + 0.1 * (wanted - rail), wanted)
     synth.write_wrdata(folder / "reach.txt", "v-sweep", REACH_OFFSET, {"vota": vota, "error": 0.5 * (vota - wanted)})
     synth.write_wrdata(folder / "op.txt", "vdd", [vdd], {"vbn4_op": [vbn4], "cm_error": [cm_error]})
     return []
@@ -101,8 +102,8 @@ def startup(folder, **options):
 NULL_FREQUENCY = np.linspace(50e6, 910e6, 87)
 
 
-def null(folder):
-    depth = 0.02 * (1 + 1j * NULL_FREQUENCY / 400e6)
+def null(folder, depth=0.02):
+    null = depth * (1 + 1j * NULL_FREQUENCY / 400e6)
     synth.write_wrdata(folder / "null.txt", "frequency", NULL_FREQUENCY, {
-        "null": depth, "ratio": np.full(len(NULL_FREQUENCY), 7.0 + 0.1j)})
+        "null": null, "ratio": np.full(len(NULL_FREQUENCY), 7.0 - 1.5j)})
     return []
