@@ -94,3 +94,16 @@ def test_missing_file_fails(tmp_path, run, post):
     code, _, error = run(post, tmp_path, *args)
     assert code == 2
     assert "no such file" in error
+
+
+@pytest.mark.parametrize("post, name, first, second", [("iip3", "iip3.txt", "vout", "emf"),
+                                                       ("null", "null.txt", "null", "ratio")])
+def test_vector_named_twice_fails(tmp_path, run, post, name, first, second):
+    args = POSTS[post](tmp_path)
+    path = tmp_path / name
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace(second, first)
+    path.write_text("\n".join(lines) + "\n")
+    code, _, error = run(post, tmp_path, *args)
+    assert code == 2
+    assert f"vector {first} appears twice" in error

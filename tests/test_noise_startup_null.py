@@ -95,13 +95,30 @@ def test_noise_figures_of_the_bench_sweep(tmp_path, run):
     assert figures["share_bias_resistors"] == pytest.approx(1 / 14, abs=1e-4)
 
 
-@pytest.mark.parametrize("settle", [(2e-6, 3e-6), (3e-6, 2e-6)])
+@pytest.mark.parametrize("settle", [(2.01e-6, 3.01e-6), (3.01e-6, 2.01e-6)])
 def test_start_after_each_event_of_the_bench(tmp_path, run, settle):
     args = runs.startup(tmp_path, settle=settle)
     code, figures, error = run("startup", tmp_path, *args)
     assert code == 0, error
     # the current follows the slow ramp and is in its band before the ramp ends
     assert figures["start_us_1"] == pytest.approx(0.0, abs=1e-9)
-    assert figures["start_us_2"] == pytest.approx(settle[0] * 1e6, abs=0.03)
-    assert figures["start_us_3"] == pytest.approx(settle[1] * 1e6, abs=0.03)
-    assert figures["start_us"] == pytest.approx(3.0, abs=0.03)
+    # the band is entered between two 20 ns samples, and the later one counts
+    for name, time in (("start_us_2", settle[0]), ("start_us_3", settle[1])):
+        assert time * 1e6 < figures[name] <= time * 1e6 + 0.02
+    assert figures["start_us"] == pytest.approx(3.02, abs=1e-6)
+
+
+def test_null_of_the_bench_sweep(tmp_path, run):
+    runs.null(tmp_path)
+    code, figures, error = run("null", tmp_path)
+    assert code == 0, error
+    assert figures["null_db_100mhz"] == pytest.approx(20 * math.log10(0.02 * abs(1 + 0.25j)), abs=1e-4)
+    assert figures["null_db_max"] == pytest.approx(20 * math.log10(0.02 * abs(1 + 860j / 400)), abs=1e-3)
+    assert figures["y_over_x_100mhz"] == pytest.approx(7.0, abs=1e-6)
+
+
+def test_figure_that_is_not_finite_fails(tmp_path, run):
+    runs.null(tmp_path, depth=0.0)
+    code, figures, error = run("null", tmp_path)
+    assert code == 2
+    assert "null_db_100mhz is not finite" in error
