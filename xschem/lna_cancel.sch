@@ -47,14 +47,14 @@ C {sg13g2_pr/rhigh.sym} 1040 0 0 0 {name=R5P w=0.5u l=16u model=rhigh body=vss s
 T {48k, corner 0.15 MHz} 1000 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 -30 0 1 {name=l15 lab=g5p}
 C {lab_pin.sym} 1040 30 0 1 {name=l16 lab=vbp5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M4P l=1u w=225u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gm4 14.5 mS at 1.6 mA for (gm3 + gm5)/gm4 = 7, long and 225u wide for 160 mV of gate headroom at ss_hot} 1200 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M4P l=1u w=172u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm4 14 mS at 1.8 mA for (gm3 + gm5)/gm4 = 7, narrow for its own linearity, as wide as the ota's reach allows at ss_hot} 1200 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1240 0 0 0 {name=l18 lab=g4p}
 C {lab_pin.sym} 1280 30 0 1 {name=l19 lab=outp}
 C {lab_pin.sym} 1280 0 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1460 0 0 0 {name=C4P model=cap_cmim w=60u l=60u m=2 spiceprefix=X}
-T {10.8 pF, 6x the m4 gate} 1420 50 0 0 0.2 0.2 {}
+T {10.8 pF, 9x the m4 gate} 1420 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 -30 0 1 {name=l21 lab=g4p}
 C {lab_pin.sym} 1460 30 0 1 {name=l22 lab=yp}
 C {sg13g2_pr/rhigh.sym} 1620 0 0 0 {name=R4P w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -89,14 +89,14 @@ C {sg13g2_pr/rhigh.sym} 1040 500 0 0 {name=R5N w=0.5u l=16u model=rhigh body=vss
 T {48k, corner 0.15 MHz} 1000 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 470 0 1 {name=l47 lab=g5n}
 C {lab_pin.sym} 1040 530 0 1 {name=l48 lab=vbp5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 500 0 0 {name=M4N l=1u w=225u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gm4 14.5 mS at 1.6 mA for (gm3 + gm5)/gm4 = 7, long and 225u wide for 160 mV of gate headroom at ss_hot} 1200 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 500 0 0 {name=M4N l=1u w=172u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gm4 14 mS at 1.8 mA for (gm3 + gm5)/gm4 = 7, narrow for its own linearity, as wide as the ota's reach allows at ss_hot} 1200 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1280 470 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1240 500 0 0 {name=l50 lab=g4n}
 C {lab_pin.sym} 1280 530 0 1 {name=l51 lab=outn}
 C {lab_pin.sym} 1280 500 0 1 {name=l52 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1460 500 0 0 {name=C4N model=cap_cmim w=60u l=60u m=2 spiceprefix=X}
-T {10.8 pF, 6x the m4 gate} 1420 550 0 0 0.2 0.2 {}
+T {10.8 pF, 9x the m4 gate} 1420 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 470 0 1 {name=l53 lab=g4n}
 C {lab_pin.sym} 1460 530 0 1 {name=l54 lab=yn}
 C {sg13g2_pr/rhigh.sym} 1620 500 0 0 {name=R4N w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}

@@ -43,7 +43,7 @@ C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {m3 diode, 1:21.7 of 300u/0.13u, narrow because it sits at higher vds than m3} 340 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M5D
-w=16.1u
+w=17.2u
 l=0.13u
 ng=4
 m=1
@@ -54,7 +54,7 @@ C {lab_pin.sym} 820 30 0 1 {name=l9 sig_type=std_logic lab=ibp5}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=ibp5}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {m5 diode, 1:18.6 of 300u/0.13u, width set by run so that m4 keeps 1.6 ma of m3's 5 ma} 740 60 0 0 0.2 0.2 {}
+T {m5 diode, 1:17.4 of 300u/0.13u, width set by run so that m4 keeps 1.8 ma of m3's 5 ma} 740 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MBIAS
 w=20u
 l=2u
@@ -159,11 +159,11 @@ C {lab_pin.sym} 1220 280 0 1 {name=l33 sig_type=std_logic lab=orep}
 C {lab_pin.sym} 1180 250 0 0 {name=l34 sig_type=std_logic lab=vbp5}
 C {lab_pin.sym} 1220 220 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 250 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {m5 replica, 1:10 of 300u/0.13u, 340 ua} 1140 310 0 0 0.2 0.2 {}
+T {m5 replica, 1:10 of 300u/0.13u, 320 ua} 1140 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 250 0 0 {name=M4R
-w=22.5u
+w=17.2u
 l=1u
-ng=3
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -172,7 +172,7 @@ C {lab_pin.sym} 1620 220 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 250 0 0 {name=l38 sig_type=std_logic lab=vg4r}
 C {lab_pin.sym} 1620 280 0 1 {name=l39 sig_type=std_logic lab=orep}
 C {lab_pin.sym} 1620 250 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {m4 replica, 1:10 of 225u/1u, 7.5u fingers as in m4} 1540 310 0 0 0.2 0.2 {}
+T {m4 replica, 1:10 of 172u/1u, 8.6u fingers as in m4} 1540 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 250 0 0 {name=RD1
 w=1e-6
 l=46e-6
@@ -440,8 +440,8 @@ C {lab_pin.sym} 820 970 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 1000 0 1 {name=l88 sig_type=std_logic lab=vdd}
 T {tail 20 ua, 1:1 of bias diode} 740 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MINN
-w=24u
-l=1u
+w=36u
+l=3u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -451,10 +451,10 @@ C {lab_pin.sym} 1220 1030 0 1 {name=l89 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 1180 1000 0 0 {name=l90 sig_type=std_logic lab=orep}
 C {lab_pin.sym} 1220 970 0 1 {name=l91 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1220 1000 0 1 {name=l92 sig_type=std_logic lab=tail}
-T {input pair, weak inversion, own well} 1140 1060 0 0 0.2 0.2 {}
+T {input pair, weak inversion, own well, long for first-stage gain} 1140 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MINP
-w=24u
-l=1u
+w=36u
+l=3u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -464,10 +464,10 @@ C {lab_pin.sym} 1620 1030 0 1 {name=l93 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1580 1000 0 0 {name=l94 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1620 970 0 1 {name=l95 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1620 1000 0 1 {name=l96 sig_type=std_logic lab=tail}
-T {input pair, weak inversion, own well} 1540 1060 0 0 0.2 0.2 {}
+T {input pair, weak inversion, own well, long for first-stage gain} 1540 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MLD0
-w=4u
-l=2u
+w=16u
+l=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -477,10 +477,10 @@ C {lab_pin.sym} 2020 970 0 1 {name=l97 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 1980 1000 0 0 {name=l98 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 2020 1030 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 1000 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {mirror load, 10 ua} 1940 1060 0 0 0.2 0.2 {}
+T {mirror load, 10 ua, long so that vota reaches 40 mv of vdd at ss_hot} 1940 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=MLD1
-w=4u
-l=2u
+w=16u
+l=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -490,7 +490,7 @@ C {lab_pin.sym} 2420 970 0 1 {name=l101 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2380 1000 0 0 {name=l102 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 2420 1030 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 1000 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {mirror load, 10 ua} 2340 1060 0 0 0.2 0.2 {}
+T {mirror load, 10 ua, long so that vota reaches 40 mv of vdd at ss_hot} 2340 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=M6
 w=8u
 l=2u
@@ -531,14 +531,14 @@ C {lab_pin.sym} 400 1280 0 0 {name=l114 sig_type=std_logic lab=xz}
 T {5.2k, above 1/gm6 so the zero is in the lhp} 340 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1250 0 0 {name=CC
 model=cap_cmim
-w=36e-6
-l=36e-6
+w=50e-6
+l=50e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 800 1220 0 0 {name=l115 sig_type=std_logic lab=xz}
 C {lab_pin.sym} 800 1280 0 0 {name=l116 sig_type=std_logic lab=vota}
-T {miller cap, about 2 pf, pm near 75 deg} 740 1310 0 0 0.2 0.2 {}
+T {miller cap, about 3.8 pf, pm near 60 deg with the long first stage} 740 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1250 0 0 {name=MENP
 w=1u
 l=0.13u
