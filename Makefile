@@ -1,6 +1,7 @@
 CELLS := lna_match lna_cancel bias_ref replica_cm
 CONFIG := signoff/rigtune.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 CORNER ?= tt
 SEEDS ?= 20
@@ -10,9 +11,9 @@ corner_name = $(or $(filter tt ss_cold ss_hot ff_cold ff_hot,$(CORNER)),$(if $(f
 at = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 sim = signoff sim $(CONFIG) $(1) --corner $(corner_name) --samples 0 $(at)
 
-.PHONY: all sch sparam noise iip3 cancel power startup loop null mc test signoff layout model sweep datasheet clean
+.PHONY: all sch gds sparam noise iip3 cancel power startup loop null mc test signoff layout model sweep datasheet clean
 
-all: sch
+all: sch gds
 
 sch: $(CELLS:%=build/sch/%.spice)
 
@@ -21,22 +22,31 @@ build/sch/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
-sparam noise iip3 cancel power startup loop null: sch
+gds: build/gds/lna_match.gds
+
+build/gds/lna_match.gds: layout/core.py
+	$(KLAYOUT)
+
+sparam noise iip3 cancel power startup loop null: sch gds
 	$(call sim,$@)
 
-mc: sch
+mc: sch gds
 	signoff sim $(CONFIG) iip3 --corner tt --samples $(SEEDS)
 
 test:
 	python3 -m pytest -q tests
 
-signoff: sch
-	signoff run $(CONFIG)
-
-layout: sch
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py -rd png=doc
+signoff: sch gds
 	signoff run signoff/lna_match.toml
 	signoff run signoff/lna_cancel.toml
+	signoff run $(CONFIG)
+
+# draws the pictures in doc/ as well
+layout: sch
+	$(KLAYOUT) -rd png=doc
+	signoff run signoff/lna_match.toml
+	signoff run signoff/lna_cancel.toml
+	signoff run $(CONFIG)
 
 model sweep datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

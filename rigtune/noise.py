@@ -30,9 +30,13 @@ def device_noise(pairs, point=0):
         if name not in names or name in parts:
             continue
         label = name[len("onoise_"):]
+        kind = label[:2]
         label = re.sub(r"^[a-z]\.", "", label)
         label = re.sub(r"^xdut\.", "", label)
-        label = re.sub(r"\.[^.]*$", "", label)
+        # a kit device is an osdi instance named inside its own subcircuit; a primitive
+        # (the extraction's rfloat resistors) is named by itself
+        if kind == "n.":
+            label = re.sub(r"\.[^.]*$", "", label)
         if label in powers:
             raise MeasurementError(f"device {label} appears twice")
         powers[label] = float(np.real(values[point])) ** 2

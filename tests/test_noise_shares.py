@@ -83,3 +83,14 @@ def test_truncated_raw_fails(tmp_path, run):
     code, _, error = run("noise", tmp_path, "--contrib", "contrib.raw")
     assert code != 0
     assert "values" in error
+
+
+def test_primitive_resistors_of_one_cell_stay_apart(tmp_path, run):
+    floating = [("onoise_r.xdut.xcancel.rfloat0", [2e-9]), ("onoise_r.xdut.xcancel.rfloat0_thermal", [2e-9]),
+                ("onoise_r.xdut.xcancel.rfloat1", [1e-9]), ("onoise_r.xdut.xcancel.rfloat1_thermal", [1e-9])]
+    write_case(tmp_path, {"xcancel.xm3p": {"idid": 1e-9}}, extra=floating)
+    code, figures, error = run("noise", tmp_path, "--contrib", "contrib.raw")
+    assert code == 0, error
+    assert figures["share_xcancel_rfloat0"] == pytest.approx(4 / 6, abs=1e-4)
+    assert figures["share_xcancel_rfloat1"] == pytest.approx(1 / 6, abs=1e-4)
+    assert figures["share_xcancel_xm3p"] == pytest.approx(1 / 6, abs=1e-4)
