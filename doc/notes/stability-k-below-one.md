@@ -19,6 +19,6 @@ With both, the same stand-in run gave K = 1.63 at its minimum (2.66 GHz), S11 -2
 
 With the real bias cells, `make sparam` at tt gives k_min 1.66 at 2.66 GHz (schematic).
 
-## Still open
+## Common mode
 
-The common-mode K, printed as k_cm_min, is about 0.5 and is not a row. The neutralisation does nothing in common mode. The corner work must look at it against a real common-mode source impedance.
+The neutralisation does nothing for the common mode, where it adds to Cgd instead. The common-mode K, printed as k_cm_min, was about 0.5. A damper on the input and output pins now holds it above 1 at every corner, under the row stability_cm (design note on common-mode stability).
