@@ -140,14 +140,14 @@ C {lab_pin.sym} 400 970 0 1 {name=l123 lab=outp}
 C {lab_pin.sym} 400 1030 0 1 {name=l124 lab=inn}
 T {common-mode damping} 0 1220 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 100 1360 0 0 {name=CMP model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-T {1.0 pF to the centre tap, a virtual ground for the differential signal} 60 1410 0 0 0.2 0.2 {}
+T {1.0 pF, the tap is a differential virtual ground} 60 1410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 1330 0 1 {name=l125 lab=outp}
 C {lab_pin.sym} 100 1390 0 1 {name=l126 lab=cmtap}
-C {sg13g2_pr/cap_cmim.sym} 400 1360 0 0 {name=CMN model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-T {1.0 pF, equal to cmp so that the tap carries no differential signal} 360 1410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 1330 0 1 {name=l127 lab=outn}
-C {lab_pin.sym} 400 1390 0 1 {name=l128 lab=cmtap}
-C {sg13g2_pr/rppd.sym} 700 1360 0 0 {name=RCM w=9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {22 ohm, loads the common mode above 1 GHz, with the input pair holds k_cm above 1} 660 1410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 700 1330 0 1 {name=l129 lab=cmtap}
-C {lab_pin.sym} 700 1390 0 1 {name=l130 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 500 1360 0 0 {name=CMN model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+T {1.0 pF, equal to cmp to keep the tap quiet} 460 1410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 1330 0 1 {name=l127 lab=outn}
+C {lab_pin.sym} 500 1390 0 1 {name=l128 lab=cmtap}
+C {sg13g2_pr/rppd.sym} 900 1360 0 0 {name=RCM w=9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {22 ohm, damps the common mode alone, k_cm above 1} 860 1410 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 1330 0 1 {name=l129 lab=cmtap}
+C {lab_pin.sym} 900 1390 0 1 {name=l130 lab=vss}
