@@ -105,6 +105,17 @@ IIP3, `signoff sim signoff/rigtune.toml iip3 --corner NAME --samples 0`, schemat
 
 Only tt moves, where IM3 sits deepest in its cancellation. Most of that loss is the differential load of the output pair. With the output tap on a 48 kohm rhigh in place of RCM, which keeps the differential capacitance and removes the common-mode load, tt read +8.60 dBm. The noise-figure stretch row (2.5 dB at tt) is no longer met, at 2.52 dB.
 
+The range crossings are not locked corners, so they were run on copies of the sparam deck that signoff sim wrote for ss_cold and ff_hot, with the passive libraries and vdd changed, run with `ngspice -b run.sp` and read with `python3 -m rigtune.sparam`:
+
+| crossing | k_cm_min | k_min | gain_min_db | s11_max_db |
+|---|---|---|---|---|
+| ss, bcs, 1.08 V, -40 C | 1.239 | 1.529 | 12.56 | -16.16 |
+| ff, wcs, 1.32 V, 125 C | 1.053 | 1.536 | 13.44 | -12.85 |
+| ff, bcs, 1.08 V, 125 C | 1.130 | 1.434 | 13.33 | -17.01 |
+| ss, wcs, 1.32 V, -40 C | 1.163 | 1.569 | 12.69 | -11.46 |
+
+The lowest common-mode K of all is 1.053, at ff with wcs passives, where the larger neutralising capacitors add more to Cgd in common mode.
+
 ## Capacitor corners and the neutralisation margin
 
 The locked corners carry the capacitor corners, so k_min at ss_hot (wcs, 1.597) and ff_cold (bcs, 1.398 at 10 GHz) in the table above already include them. The neutralising capacitors were then changed in the netlist alone (CNP and CNN in build/sch/lna_cancel.spice after `make sch`, not in the schematic), with the damper in, and run with `signoff sim signoff/rigtune.toml sparam --corner tt --samples 0`:
@@ -121,4 +132,4 @@ On this design a 10% error in the neutralising capacitance moves k_min by 0.04 a
 
 ## Not run
 
-The core has no layout, so none of these figures is extracted. The iip3_mismatch row (20 samples) and the range crossings were not run with the damper.
+The core has no layout, so none of these figures is extracted. The iip3_mismatch row (20 samples) was not run with the damper, and of the range crossings only the sparam bench was run.
