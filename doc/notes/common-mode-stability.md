@@ -114,7 +114,7 @@ The range crossings are not locked corners, so they were run on copies of the sp
 | ff, bcs, 1.08 V, 125 C | 1.130 | 1.434 | 13.33 | -17.01 |
 | ss, wcs, 1.32 V, -40 C | 1.163 | 1.569 | 12.69 | -11.46 |
 
-The lowest common-mode K of all is 1.053, at ff with wcs passives, where the larger neutralising capacitors add more to Cgd in common mode.
+The lowest common-mode K of all is 1.053, at ff with wcs passives, a pairing that no locked corner holds.
 
 ## Capacitor corners and the neutralisation margin
 
