@@ -17,3 +17,7 @@ The binding case of the finding is ss_hot, where the bias current is highest. Th
 The OTA's output stage does not reach vdd - 50 mV, as the fix of finding R1 asks, at tt and at the hot corners. vbn4 sits at least 199 mV under vdd at every corner, so the loop still holds everywhere, but the margin at ss_hot is 98 mV rather than 149 mV. It stays in signoff/pending for the corner work.
 
 The headroom is taken with no signal. The -25 dBm tones swing Y, and so the M4 gate, by about 0.15 V peak (the architecture's figure), which the ss_hot headroom still covers.
+
+## Later figures
+
+The table above is the first circuit's, taken with the offset in series with the replica gate. The loop bench now breaks the loop at the OTA output (design note on the loop injection) and prints ota_margin_v, the highest OTA output at which the loop still regulates within 2 mV, less the vbn4 that the operating point needs. The row ota_margin holds it at 50 mV or more at every corner. The centred cancelling stage needs more gate drive at ss_hot, and the OTA's first stage was lengthened for it (design note on R16).

@@ -11,3 +11,7 @@ Command: `make startup` (`signoff sim signoff/rigtune.toml startup --corner tt -
 | enable rising, 190 us | 22.6 uA | 0.08 us |
 
 The row's figure is 0.08 us against its limit of 10 us. With enable low the current read 0.000 uA. The tests in tests/test_noise_loop_startup.py hold the definition: a dead reference, one that rings and one that settles at 2.5 times its design value each give the run's length.
+
+## Current read from the resistor
+
+The bench now reads the reference current as the body current of the r3_cmc device inside the core resistor XR1 (-@n.xdut.xbias.xr1.nr1[ibody]), so the figure follows the resistor's corner instead of a fixed 3.67 kohm. This works while bias_ref stays schematic. At tt the settled current is 22.71 uA and start_us 0.08 us; at ss_hot 26.10 uA and 0.14 us.
