@@ -112,16 +112,3 @@ C {sg13g2_pr/cap_cmim.sym} 400 1000 0 0 {name=CNN model=cap_cmim w=14u l=14u m=1
 T {0.3 pF, near cgd3 + cgd5, k at least 1.5 from 13 to 15u sides} 360 1050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 970 0 1 {name=l123 lab=outp}
 C {lab_pin.sym} 400 1030 0 1 {name=l124 lab=inn}
-T {common-mode damping} 0 1220 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1360 0 0 {name=CMP model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-T {1.0 pF, the tap is a differential virtual ground} 60 1410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 1330 0 1 {name=l125 lab=outp}
-C {lab_pin.sym} 100 1390 0 1 {name=l126 lab=cmtap}
-C {sg13g2_pr/cap_cmim.sym} 500 1360 0 0 {name=CMN model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-T {1.0 pF, equal to cmp to keep the tap quiet} 460 1410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 500 1330 0 1 {name=l127 lab=outn}
-C {lab_pin.sym} 500 1390 0 1 {name=l128 lab=cmtap}
-C {sg13g2_pr/rppd.sym} 900 1360 0 0 {name=RCM w=9u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {22 ohm, damps the common mode alone, k_cm above 1} 860 1410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 1330 0 1 {name=l129 lab=cmtap}
-C {lab_pin.sym} 900 1390 0 1 {name=l130 lab=vss}

@@ -78,16 +78,3 @@ C {sg13g2_pr/cap_cmim.sym} 800 1000 0 0 {name=CDN model=cap_cmim w=14u l=14u m=1
 T {0.3 pF, 600 ohm at 860 MHz} 760 1050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 970 0 1 {name=l47 lab=dmn}
 C {lab_pin.sym} 800 1030 0 1 {name=l48 lab=vss}
-T {common-mode damping} 0 1220 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1360 0 0 {name=CMP model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-T {0.94 pF, the tap is a differential virtual ground} 60 1410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 1330 0 1 {name=l49 lab=inp}
-C {lab_pin.sym} 100 1390 0 1 {name=l50 lab=cmtap}
-C {sg13g2_pr/cap_cmim.sym} 500 1360 0 0 {name=CMN model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
-T {0.94 pF, equal to cmp to keep the tap quiet} 460 1410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 500 1330 0 1 {name=l51 lab=inn}
-C {lab_pin.sym} 500 1390 0 1 {name=l52 lab=cmtap}
-C {sg13g2_pr/rppd.sym} 900 1360 0 0 {name=RCM w=7u l=0.5u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {29 ohm, damps the common mode alone, k_cm above 1} 860 1410 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 1330 0 1 {name=l53 lab=cmtap}
-C {lab_pin.sym} 900 1390 0 1 {name=l54 lab=vss}

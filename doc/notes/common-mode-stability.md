@@ -1,6 +1,8 @@
 # Common-mode stability
 
-Both leaf cells of the core carry a common-mode damper across their pair of pins. Two equal cap_cmim capacitors run from the two pins to a centre tap (net cmtap), and an rppd resistor takes the tap to vss. The tap is a virtual ground for the differential signal, so there each capacitor is a plain shunt capacitance on its pin and the resistor carries no signal current. A common-mode signal sees each capacitor in series with twice the resistor, which is a real load above about 1 GHz.
+The common-mode Rollet K of the core is about 0.5 and is held by the row stability_cm, which is not met and stands in signoff/pending. A damper was built and met the row on the first circuit, at a cost in S11, noise figure, gain and IIP3. On the centred cancelling stage (design note on R16) the same damper no longer reaches K_cm = 1 and takes the iip3_cancel row under its 3 dB, so it was taken out of the product. Its design and runs follow.
+
+The damper was two equal cap_cmim capacitors from the two pins of a cell to a centre tap (net cmtap), and an rppd resistor from the tap to vss. The tap is a virtual ground for the differential signal, so there each capacitor is a plain shunt capacitance on its pin and the resistor carries no signal current. A common-mode signal sees each capacitor in series with twice the resistor, which is a real load above about 1 GHz.
 
 | cell | devices | between | value |
 |---|---|---|---|
@@ -8,8 +10,6 @@ Both leaf cells of the core carry a common-mode damper across their pair of pins
 | lna_match | RCM, rppd 7 x 0.5 um | cmtap and vss | 29 ohm |
 | lna_cancel | CMP, CMN, cap_cmim 26 x 26 um | outp, outn and cmtap | 1.0 pF each |
 | lna_cancel | RCM, rppd 9 x 0.5 um | cmtap and vss | 22 ohm |
-
-The resistors' noise reaches both pins in phase and drops out of the differential output. In the noise bench's contributors at 100 MHz each is 12 orders of magnitude below R_F. The row stability_cm in signoff/rigtune.toml holds sparam.k_cm_min above 1 at every corner.
 
 ## Cause
 
@@ -69,7 +69,7 @@ The final sizes move capacitance from the outputs to the inputs and raise the ou
 
 Two other places were tried with a 0.5 pF pair on 25 ohm, on a copy of the tt deck that signoff sim wrote, with the devices appended to the cell and the deck run with `ngspice -b run.sp` and read with `python3 -m rigtune.sparam`. At the matching-stage outputs (yp, yn) K_cm stayed at 0.554. At the M3 gates (g3p, g3n) it rose to 0.683, with S11 at -18.7 dB and a noise figure of 2.43 dB, no better than the same pair on the inputs (0.70 and -18.4 dB).
 
-## Results
+## Results on the first circuit
 
 Schematic, final sizes, `signoff sim signoff/rigtune.toml sparam --corner NAME --samples 0` and the same with noise:
 
@@ -133,3 +133,17 @@ On this design a 10% error in the neutralising capacitance moves k_min by 0.04 a
 ## Not run
 
 The core has no layout, so none of these figures is extracted. The iip3_mismatch row (20 samples) was not run with the damper, and of the range crossings only the sparam bench was run.
+
+## On the centred cancelling stage
+
+The centred design (M3 300 um, M4 172 um, neutralising capacitors at 14 um sides) was run with the damper at the sizes above, on the schematic, with `signoff sim signoff/rigtune.toml BENCH --corner NAME --samples 0 --schematic`:
+
+| figure | without the damper | with it |
+|---|---|---|
+| k_cm_min, tt | 0.47 (extracted) | 0.945 |
+| k_cm_min, ss_cold | | 1.033 |
+| s11_max_db, tt and ss_cold | | -17.84 and -11.97 dB |
+| IIP3, tt | +7.77 dBm | +6.93 dBm |
+| IIP3 over the grounded copy, tt | 3.30 dB | 2.50 dB |
+
+The larger neutralising capacitors add to Cgd in common mode, so K_cm falls, and the output pair's shunt capacitance costs the product 0.8 dB of IIP3 while the grounded copy loses 0.04 dB, which breaks the locked iip3_cancel row. A larger damper would raise K_cm at the cost of more of both. Without inductors no network loads 1 to 10 GHz and leaves 100 and 860 MHz alone, so the damper was removed and the row stays open with the four attempts above, the best being the first circuit's final sizes (1.075 at ff_hot). The centred product's own figures are in the README.

@@ -21,4 +21,4 @@ With the real bias cells, `make sparam` at tt gives k_min 1.66 at 2.66 GHz (sche
 
 ## Common mode
 
-The neutralisation does nothing for the common mode, where it adds to Cgd instead. The common-mode K, printed as k_cm_min, was about 0.5. A damper on the input and output pins now holds it above 1 at every corner, under the row stability_cm (design note on common-mode stability).
+The neutralisation does nothing for the common mode, where it adds to Cgd instead. The common-mode K, printed as k_cm_min, is about 0.5 and is held by the row stability_cm, which is not met (design note on common-mode stability).
