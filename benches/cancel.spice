@@ -34,7 +34,7 @@ xload_gnd outp_gnd outn_gnd 0 mixer_load
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(emf) v(outp_gnd) v(outn_gnd) v(inp_gnd) v(inn_gnd)
-tran 10p 600n 0 10p
+tran 20p 600n 0 20p
 linearize v(outp) v(outn) v(inp) v(inn) v(emf) v(outp_gnd) v(outn_gnd) v(inp_gnd) v(inn_gnd)
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)

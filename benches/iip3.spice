@@ -6,7 +6,7 @@ rigtune two-tone IIP3, 95 and 105 MHz at -25 dBm per tone
 
 .param pin_dbm=-25
 .param tone={sqrt(8*100*1e-3*10**(pin_dbm/10))}
-.param tstep=10p
+.param tstep=20p
 .csparam tstep={tstep}
 
 .include benches/supply.spice

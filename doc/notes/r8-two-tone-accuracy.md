@@ -16,3 +16,18 @@ The IM3 product moves by 3.11 dB per dB from -31 to -25 dBm, 3.59 from -25 to -2
 Halving the step to 5 ps moved IIP3 from +9.468 to +9.464 dBm, 0.004 dB against the 0.2 dB allowed.
 
 CPU time of one run at tt (user time of `signoff sim`, with other ngspice runs sharing the 8 cores): 1.46 to 1.74 CPU-minutes at 10 ps, and 2.26 CPU-minutes at 5 ps. The budget of 2 CPU-minutes a run holds at the deck's own step.
+
+## Repeated on the settled deck and the extracted core
+
+The tones now rise under a raised cosine over the first 200 ns, the post takes IIP3 over each of the last two common periods and fails unless they agree within 0.1 dB, and the deck's step is 20 ps. The runs below are on the centred design with the core extracted (C only) and bias_ref and replica_cm as schematic, at tt, with `signoff sim signoff/rigtune.toml iip3 --corner tt --samples 0` and `--at pin_dbm=-31`, `--at tstep=10p`.
+
+| tones, each | step | IM3, 2f1 - f2 | IM3, 2f2 - f1 | IIP3, last period | IIP3, period before |
+|---|---|---|---|---|---|
+| -31 dBm | 20 ps | -78.49 dBc | -77.55 dBc | +7.772 dBm | +7.774 dBm |
+| -25 dBm | 20 ps | -67.43 dBc | -66.00 dBc | +7.998 dBm | +8.001 dBm |
+| -31 dBm | 10 ps | | | +7.770 dBm | |
+| -25 dBm | 10 ps | | | +7.998 dBm | +8.000 dBm |
+
+The -25 dBm, 10 ps line is the product's half of the cancel bench, which holds the same circuit and tones. From -31 to -25 dBm the worse product moves 2.92 dB per dB and the other 2.84 dB per dB. Halving the step to 10 ps moves IIP3 by 0.0002 dB at -25 dBm and 0.002 dB at -31 dBm, so the deck's step went from 10 to 20 ps. The last two periods agree within 0.003 dB.
+
+One run at 20 ps took 295 s of CPU time (user time of `signoff sim`, with other runs sharing the machine), and 489 s at 10 ps. The extracted core splits every finger into a device of its own (166 MOS in lna_cancel against 6 in its schematic), which is what costs the time, and one run is over the 2 CPU-minute budget of the first circuit.

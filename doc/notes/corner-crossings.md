@@ -1,0 +1,14 @@
+# Corner crossings
+
+The locked corners pair slow transistors with wcs passives and fast ones with bcs, at the supply and temperature that go with them. The crossings of the ranges were run once, outside CI, with `make crossings`: each block's shortest bench (sparam for the matching stage, null for the cancelling stage, startup for the reference, loop for the replica loop) at the four corners of benches/crossings.toml, on the extracted core with bias_ref and replica_cm as schematic.
+
+| crossing | gain_min_db | s11_max_db | k_min | k_cm_min | cancel_ratio against (R_F + R_S)/R_S | null at 100 MHz | start_us | phase margin | ota_margin_v |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, bcs, 1.08 V, -40 C | 14.01 | -17.17 | 1.63 | 0.51 | 5.68 / 6.48 | -22.2 dB | 0.08 | 60.3 deg | 0.155 |
+| ff, wcs, 1.32 V, 125 C | 15.36 | -17.78 | 1.80 | 0.43 | 8.71 / 7.74 | -24.7 dB | 0.10 | 63.4 deg | 0.250 |
+| ff, bcs, 1.08 V, 125 C | 14.82 | -17.03 | 1.48 | 0.46 | 8.27 / 6.59 | -19.9 dB | 0.12 | 67.7 deg | 0.062 |
+| ss, wcs, 1.32 V, -40 C | 14.67 | -15.99 | 1.81 | 0.48 | 6.60 / 7.61 | -22.2 dB | 0.10 | 63.7 deg | 0.336 |
+
+Every block works at every crossing, and every binding row with a bench here holds: gain at least 10 dB, S11 at most -8 dB, K above 1, the reference starting within 10 us, and the replica loop's phase margin of 45 degrees. The OTA margin is thinnest at ff with bcs at 1.08 V and 125 C (62 mV against 50 mV), where the bias current is high and the supply low, as at ss_hot.
+
+Two rows of the project's own are off here. The cancellation ratio is held only at tt, and it is 26% over (R_F + R_S)/R_S at ff, bcs, 1.08 V and 125 C, where the high bias current raises gm3 + gm5 faster than gm4; the null is still -19.9 dB deep. The common-mode K is below 1 at every crossing, as at every locked corner (design note on common-mode stability).
