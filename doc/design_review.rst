@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work began. Each finding below is restated in the project's terms with the case that breaks it, how serious it is, what was done, and the run or test that covers it. Figures quoted here are from the schematic at tt unless a corner is named.
+The architecture was reviewed before design work began. Each finding below is restated in the project's terms with the case that breaks it, how serious it is, what was done, and the run or test that covers it. Figures quoted here are from tt, on the extracted core unless the schematic is named. Findings R16 to R25 come from the review of the first circuit, by operating-point and two-tone runs of its own decks and by mutations of its measurement code.
 
 .. list-table::
    :header-rows: 1
@@ -17,13 +17,13 @@ The architecture was reviewed before design work began. Each finding below is re
      - A short-channel M4 needs a gate voltage above what the OTA, or vdd, can give.
      - ss_cold, 1.08 V: V_CM + V_GS4 is about 1.10 V, so the OTA rails and the outputs fall until M3 leaves saturation.
      - Serious
-     - M4 is 400/1 um in moderate inversion and V_CM is 0.35 vdd, which leaves 199 mV between vbn4 and vdd at ss_hot. The OTA's output stage was to reach vdd - 50 mV, and reaches only vdd - 65 mV at tt and vdd - 100 mV at ss_hot while the loop still regulates (listed in signoff/pending).
-     - The loop bench prints vbn4_headroom_v, cm_error_v and ota_reach_v (328 mV, 0.15 mV and 65 mV at tt); function and loop_stability rows at every corner.
+     - M4 is a long-channel device (172/1 um) and V_CM is 0.35 vdd. The OTA's first stage is long (36/3 um pair, 16/8 um mirror), so the loop regulates to within about 40 mV of vdd at ss_hot, which leaves the OTA at least 50 mV past what vbn4 needs at every corner (finding R25).
+     - The loop bench prints vbn4_headroom_v, cm_error_v, ota_reach_v and ota_margin_v; ota_margin, function and loop_stability rows at every corner.
    * - R2
      - Coupling capacitors sized against Cgs alone leave part of the matching stage's noise and IM3 uncancelled.
      - The Miller term of M3 and M5 (Cgd times the X-to-O gain) shrinks their share of v_X, so the effective ratio falls from 7 to about 5.
      - Serious
-     - Every coupling capacitor is at least 3 times its gate's capacitance with the Miller term (C4 is 4.1 times the M4 gate, C3 and C5 far more).
+     - Every coupling capacitor is at least 3 times its gate's capacitance with the Miller term (C4 is about 9 times the M4 gate, C3 and C5 more than 10 times).
      - The null bench injects the matching stage's drain current at Y and prints the depth of the null at O (doc/notes, R2 run).
    * - R3
      - The rhigh resistors behind the coupling capacitors add noise that nothing cancels.
@@ -42,31 +42,31 @@ The architecture was reviewed before design work began. Each finding below is re
      - A reference stuck at zero settles at once to its own final value and reads 0 us.
      - Serious
      - Per event, the time after which the current stays within 10% of its settled value, and the run's length when it never does or settles outside 0.5 to 2 times its design value.
-     - tests/test_noise_loop_startup.py (dead, ringing and runaway references); startup row at every corner. The planted fault that removes the start-up device is not built yet.
+     - tests/test_noise_startup_null.py (dead, ringing and runaway references); startup row at every corner; the planted fault that removes the injector MS3 fails the startup row at ss_cold (doc/notes, start-up without the injector).
    * - R6
      - A strong-inversion constant-gm reference moves M3 and M5 off the IIP3 sweet spot at the hot corners.
      - Bias current 1.65 to 2.2 times typical at ss_hot and ff_hot takes V_GS - V_T of M3 from 110 mV to about 240 mV.
      - Serious
      - The beta multiplier's core runs in weak inversion, where its current goes as T/R.
-     - The iip3 bench prints vov3 (179 mV at tt); iip3 row at every corner.
+     - The iip3 bench prints V_GS of M3 and V_SG of M5 from node voltages, which the extracted core keeps; iip3 row at every corner (doc/notes, R6 and R16).
    * - R7
      - The input capacitance was left out of the S11 budget.
      - C_X of 2.7 to 3.4 pF gives S11 of -7 to -8.5 dB at 860 MHz.
      - Serious
-     - C_X budget of 2 pF a side, cross-coupled neutralising cap_cmim (0.22 pF), and gm ro of the matching stage 24.
-     - The sparam bench prints cx_pf_860mhz (0.30 pF at tt); input_match and stability rows at every corner.
+     - C_X budget of 2 pF a side, cross-coupled neutralising cap_cmim (0.3 pF), and gm ro of the matching stage 24.
+     - The sparam bench prints cx_pf_860mhz (0.68 pF at tt, extracted); input_match and stability rows at every corner.
    * - R8
      - The two-tone run at ordinary tolerances cannot resolve IM3 products 70 dB down, and tighter ones cost CPU time.
      - At reltol 1e-4 the IM3 products sit inside the simulator's acceptance band.
      - Serious
-     - reltol 1e-5, vntol 1e-8 and a 10 ps step in the two-tone decks, with the accuracy run recorded.
+     - reltol 1e-5, vntol 1e-8 and a 20 ps step in the two-tone decks, with the accuracy run recorded (half the step moves IIP3 by 0.0002 dB).
      - doc/notes, R8 run; CI's run time in each closing note.
    * - R9
      - The gain formula was 3 to 5 dB optimistic.
      - It left out gds of M3, M4 and M5 and took Zin as R_S.
      - Minor
      - Target of 15 dB from Bae's kernel with the real Zin.
-     - gain row (14.4 dB lowest in band at tt).
+     - gain row (14.9 dB lowest in band at tt, extracted).
    * - R10
      - The headroom margins were smaller than the test signal's own swing.
      - At -25 dBm per tone Y swings 0.15 V and each output 0.2 V, so 0.1 V margins put M2 and M3 in triode on the peaks.
@@ -95,11 +95,71 @@ The architecture was reviewed before design work began. Each finding below is re
      - The bias current line was short.
      - A 1:10 replica and 1:10 diodes take 1.3 mA between them.
      - Minor
-     - Mirror diodes near 1:20 (1:15.5 for M5) and a corrected budget.
-     - power row (17.4 mW at tt).
+     - Mirror diodes near 1:20 (M3 1:21.7, M5 1:17.4, set by run) and a corrected budget.
+     - power row.
    * - R15
      - The coupling-capacitor area and corners were misstated.
      - A 5 MHz corner at tt moves to 9.3 MHz at ff_hot, next to the 10 MHz tone spacing.
      - Minor
      - Corners at or below 1 MHz at tt.
-     - The layout's area figure (not drawn yet) and the iip3 row at ff_hot.
+     - The layout's area figures (lna_match 20,228 um2, lna_cancel 138,200 um2) and the iip3 row at ff_hot.
+   * - R16
+     - The cancelling stage sat far from its cancellation condition.
+     - At tt the effective (k3 gm3 + k5 gm5)/(k4 gm4) read 4.31 against (R_F + R_S)/R_S = 7.08, with a noise null of only -12.5 dB, so the IIP3 of +9.47 dBm rested on an unexplained sweet spot.
+     - Serious
+     - The current split was set through the M5 mirror diode, M3 widened to 300 um for its third-order sweet spot (vov3 134 mV), and M4 narrowed to 172 um, the widest that keeps 3 dB over the grounded copy. The ratio is 7.09 against 7.08 on the extracted core, with a -29.7 dB null. The OTA's first stage was lengthened so that the narrower follower still has gate headroom at ss_hot.
+     - The null bench prints cancel_ratio, rf_rs_ratio and the null at every corner; the row cancel_condition holds the ratio within 15% at tt (doc/notes, R16).
+   * - R17
+     - The two-tone record had not settled when its FFT was taken.
+     - Tones switched on at full level leave a decaying offset on every coupling capacitor (tau near 1 us), so IM3 moved 0.1 to 0.2 dB between the last two periods at -25 dBm and 2.3 dB at -35 dBm.
+     - Serious
+     - The tones rise under a raised cosine over the first 200 ns, and the post fails unless IIP3 over each of the last two periods agrees within 0.1 dB (0.003 dB at tt).
+     - tests/test_twotone.py (drifting records fail, settled ones pass); iip3, cancel and mismatch runs print both periods.
+   * - R18
+     - The common-mode Rollet K was about 0.5 and on no row.
+     - The neutralising capacitors add to Cgd in common mode, so the common-mode reverse term is 3 to 6 times the differential one from 2 to 10 GHz.
+     - Serious
+     - A centre-tapped MIM damper met the row on the first circuit but costs S11, noise figure, gain and IIP3. On the centred design it reaches 0.945 and takes iip3_cancel to 2.50 dB, so it was removed. Not met.
+     - The row stability_cm (open in signoff/pending, doc/notes, common-mode stability); differential K at every corner and crossing.
+   * - R19
+     - The bad-input tests did not test bad input, and 18 of 44 mutations of the measurement code passed them.
+     - A clean two-row file failed every post in the same way as the garbled ones, and a garbled sp.txt was never read behind op.txt.
+     - Serious
+     - Each post has a clean run of its bench's own shape and garbled copies that must fail with their reason; K, IM3 pairing, C_X, NF at 100 MHz and the loop's DC gain are tested against known answers.
+     - tests/ (175 tests); 59 of 60 one-line mutations are caught, and linear interpolation of bands.at in place of logarithmic is a listed miss.
+   * - R20
+     - The start-up bench read the reference current across a fixed 3.67 kohm.
+     - rppd moves about 10% at the wcs and bcs corners.
+     - Minor
+     - The current is the body current of the core resistor's own r3_cmc device.
+     - startup row at every corner (doc/notes, R5 run).
+   * - R21
+     - The loop post read the crossing phase modulo 360 degrees and checked neither the DC gain's sign nor the output common-mode error.
+     - A lag beyond 360 degrees would read as healthy.
+     - Minor
+     - The loop is broken at the OTA output with every M4 gate driven, the phase is unwrapped from DC, the DC gain must be positive and the common-mode error within 10 mV.
+     - tests/test_loop.py; loop_stability at every corner (doc/notes, loop injection).
+   * - R22
+     - vbn4 reached the M4 gates without the filter that the other bias nets have.
+     - OTA noise is common mode at the outputs and cancels only as far as the halves match.
+     - Minor
+     - No change. The noise bench prints the OTA's share, which is negligible because each M4 gate is fed through its 48 kohm rhigh against the coupling capacitor to Y.
+     - noise bench, share_ota (1e-9 of the added output noise at 100 MHz, extracted, tt).
+   * - R23
+     - The r3_cmc model warns that V(i1,c) exceeds vmax.
+     - Every run of the whole circuit prints the warning for the rhigh bias resistors, the replica's filters and the mixer stand-in.
+     - Minor
+     - None needed. The warnings come from Newton iterates while the operating point is found, and none is printed in the transient that follows.
+     - doc/notes, R23 run.
+   * - R24
+     - The sparam post took the frequency of K's minimum over the whole sweep, and the cancel comparison was not at equal output level.
+     - The grounded copy has 2.2 dB less gain.
+     - Minor
+     - k_min_mhz is taken inside 10 MHz to 10 GHz, and the cancel post also prints improvement_equal_output_db from the two output intercepts.
+     - tests/test_sparam.py, tests/test_twotone.py; cancel bench (5.66 dB at equal output level against 3.44 dB at equal input, extracted, tt).
+   * - R25
+     - Two verification targets were wrong.
+     - The IM3 slope above -25 dBm holds the fifth order of a cancellation point, and the OTA needs to reach past what vbn4 needs rather than vdd - 50 mV.
+     - Minor
+     - The slope is taken from -31 to -25 dBm (2.92 dB per dB for the worse product), and the row ota_margin holds the OTA's reach past vbn4 at 50 mV or more.
+     - doc/notes, R8 run; ota_margin at every corner.

@@ -13,44 +13,42 @@ inp --X--+-> M1, M2 inverter, R_F Y-X --Y--> C4 -> M4 follower (drain on vdd) --
 en, trim2..0 --> bias_ref --ibp2, ibn3, ibp5, ibota--> replica_cm --vbp2, vbn3, vbp5, vbn4--> both stages
 ```
 
-bias_ref is a constant-gm beta multiplier with its core in weak inversion, a start-up injector, enable and a binary trim of the cancelling-stage currents. replica_cm holds the mirror diodes, a 1:10 replica of the output stack and a two-stage OTA that sets the M4 gate bias (vbn4) so that the outputs sit at 0.35 vdd.
+The cancelling stage is centred on Bae's condition (R_F + R_S)/R_S = (k3 gm3 + k5 gm5)/(k4 gm4), where k is each gate's share of its drive, and M3 sits at the inversion level where its third order and M5's cancel. bias_ref is a constant-gm beta multiplier with its core in weak inversion, a start-up injector, enable and a binary trim of the cancelling-stage currents. replica_cm holds the mirror diodes, a 1:10 replica of the output stack and a two-stage OTA that sets the M4 gate bias (vbn4) so that the outputs sit at 0.35 vdd.
 
 ## Results
 
-All figures are from the schematic (the xschem leaf cells netlisted under spice/rigtune.spice, with estimated wire loads), at tt (1.2 V, 27 C), with trim at mid code. Nothing is drawn yet, so there are no extracted figures, and the Verilog-A model does not exist yet.
+The core (lna_match and lna_cancel, both halves, R_F and the coupling capacitors) is drawn by layout/core.py and signed off from its C-only extraction, with bias_ref and replica_cm as schematics. The extracted figures come from `signoff sim signoff/rigtune.toml BENCH --corner tt --samples 0`, which simulates the extracted core as `signoff run` does, and the schematic ones from the same command with `--schematic`. The extracted cancel figure was taken at the decks' former 10 ps step, which moves IIP3 by 0.0002 dB. All are at tt (1.2 V, 27 C) with trim at mid code, and none is from a model, which does not exist yet.
 
-| row | specification | schematic, tt | run |
+| row | specification | schematic, tt | extracted, tt |
 |---|---|---|---|
-| gain, lowest from 50 to 860 MHz | at least 10 dB | 14.4 dB | `make sparam` |
-| S11, highest from 50 to 860 MHz | at most -8 dB | -24.3 dB | `make sparam` |
-| Rollet K, 10 MHz to 10 GHz | above 1 | 1.54 (at 1.78 GHz) | `make sparam` |
-| NF, highest from 100 to 860 MHz | at most 4.5 dB (stretch 2.5 dB) | 2.28 dB | `make noise` |
-| IIP3, 95 and 105 MHz at -25 dBm a tone | at least -4 dBm (stretch +6 dBm) | +9.47 dBm | `make iip3` |
-| IIP3, worst of 20 mismatch samples | at least -6 dBm | +8.54 dBm | `make mc SEEDS=20` |
-| IIP3 over the AC-grounded M5 copy | at least 3 dB | 5.18 dB (+9.47 against +4.29 dBm) | `make cancel` |
-| gain of the two tones in transient | at least 10 dB | 14.84 dB | `make iip3` |
-| supply power | at most 24 mW | 17.4 mW | `make power` |
-| replica loop phase margin | at least 45 deg | 74.8 deg | `make loop` |
-| reference start-up | at most 10 us | 0.08 us | `make startup` |
+| gain, lowest from 50 to 860 MHz | at least 10 dB | 15.94 dB | 14.86 dB |
+| S11, highest from 50 to 860 MHz | at most -8 dB | -20.06 dB | -18.96 dB |
+| Rollet K, 10 MHz to 10 GHz | above 1 | 1.61 | 1.74 |
+| NF, highest from 100 to 860 MHz | at most 4.5 dB (stretch 2.5 dB) | 2.10 dB | 2.14 dB |
+| IIP3, 95 and 105 MHz at -25 dBm a tone | at least -4 dBm (stretch +6 dBm) | +7.68 dBm | +8.00 dBm |
+| IIP3 over the AC-grounded M5 copy | at least 3 dB | 3.23 dB (+7.68 against +4.45 dBm) | 3.44 dB (+8.00 against +4.56 dBm) |
+| gain of the two tones in transient | at least 10 dB | 16.09 dB | 16.01 dB |
+| supply power | at most 24 mW | 16.88 mW | 16.85 mW |
+| replica loop phase margin | at least 45 deg | 61.8 deg | 61.8 deg |
+| reference start-up | at most 10 us | 0.08 us | 0.08 us |
 
-Over the five corners of the specification, `signoff run signoff/rigtune.toml` (schematic) gives these worst cases, every one inside its row:
+Rows of the project's own:
 
-| row | worst | corner |
-|---|---|---|
-| gain | 13.0 dB | ss_cold |
-| NF | 2.94 dB | ss_hot |
-| S11 | -14.6 dB | ss_cold |
-| IIP3 | +1.93 dBm | ss_hot |
-| K | 1.38 | ff_cold |
-| replica loop phase margin | 72.3 deg | ff_hot |
-| reference start-up | 0.14 us | ss_hot |
-| gain of the two tones in transient | 13.9 dB | ss_cold |
+| row | limit | schematic, tt | extracted, tt |
+|---|---|---|---|
+| cancellation ratio against (R_F + R_S)/R_S | within 15% at tt | 7.04 against 7.07 | 7.09 against 7.08 |
+| OTA reach past what vbn4 needs | at least 50 mV | 246 mV | 246 mV |
+| common-mode Rollet K, 10 MHz to 10 GHz | above 1 | 0.49 | 0.47, not met |
 
-The layout, the model and its row, the sweep and the datasheet are listed in signoff/pending with their state. The design notes in doc/notes record the runs behind the design review's findings and each design failure with its fix, and doc/design_review.rst is the review table.
+The noise null at 100 MHz is -30.2 dB on the schematic and -29.7 dB extracted. The IIP3 over the grounded copy at equal output level is 5.66 dB extracted. The drawn cells take 20,228 um2 (lna_match) and 138,200 um2 (lna_cancel), 0.158 mm2 in all, and both pass the kit's DRC and LVS (`make layout`). The two-tone records settle to 0.003 dB between their last two periods, and halving the 20 ps step moves IIP3 by 0.0002 dB.
+
+CORNERS_TABLE
+
+The common-mode K is not met. A damper that met it on the first circuit cost the iip3_cancel row its margin on the centred design, and the row stands in signoff/pending with the attempts (doc/notes, common-mode stability). Rigtune has no logic, so the specification's planted logic fault has nothing to act on and is not built. The model, the band sweep and the datasheet are listed in signoff/pending.
 
 ## Running it
 
-Rigtune needs `signoff`, the project's sign-off command, on PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. It also needs ngspice 45, xschem, the IHP SG13G2 kit under PDK_ROOT, and Python 3 with the packages in requirements.txt. scikit-rf is used as the specification names it, and no package stands in for another.
+Rigtune needs `signoff`, the project's sign-off command, on PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. It also needs ngspice 45, xschem, KLayout, the IHP SG13G2 kit under PDK_ROOT, and Python 3 with the packages in requirements.txt. scikit-rf is used as the specification names it, and no package stands in for another.
 
 On a fresh machine, set up and run the main job, one two-tone IIP3 at tt:
 
@@ -63,13 +61,16 @@ Run the tests:
 | target | what it runs |
 |---|---|
 | `make sch` | netlists the four leaf cells into build/sch |
+| `make gds` | draws lna_match and lna_cancel into build/gds |
+| `make layout` | draws the core and its pictures in doc/, then signs off both drawn cells (DRC, LVS, extraction, their rows) and the whole LNA on the extracted core |
+| `make crossings` | each block's shortest bench at the four crossings of the ranges, outside CI |
 | `make sparam CORNER=ss VDD=1.08 T=125` | S11, gain into the mixer load and K from 10 MHz to 10 GHz |
-| `make iip3 CORNER=ff T=-40` | two-tone transient over one whole 200 ns common period, FFT and IIP3 |
+| `make iip3 CORNER=ff T=-40` | two-tone transient with ramped tones, FFT and IIP3 over each of the last two 200 ns common periods |
 | `make noise` | NF from .noise, referred to 290 K, and the largest contributors |
 | `make cancel` | the iip3 run on the product and on a copy with the M5 gates AC-grounded |
-| `make power`, `make startup`, `make loop`, `make null` | supply power, reference start-up, replica loop, noise-cancelling null |
+| `make power`, `make startup`, `make loop`, `make null` | supply power, reference start-up, replica loop and OTA margin, noise-cancelling null and cancellation ratio |
 | `make mc SEEDS=20` | fixed-seed mismatch of IIP3 at tt |
-| `make signoff` | the whole sign-off, as CI runs it |
+| `make signoff` | the whole sign-off of the three configurations, as CI runs it |
 
 CORNER takes tt, ss_cold, ss_hot, ff_cold, ff_hot, or ss and ff (the hot corners, with their passives), and VDD and T move the supply and temperature. Every target runs through `signoff sim`, which adds the kit's models for the corner.
 
@@ -79,8 +80,9 @@ CORNER takes tt, ss_cold, ss_hot, ff_cold, ff_hot, or ss and ff (the hot corners
 |---|---|
 | xschem | leaf schematics and symbols (lna_match, lna_cancel, bias_ref, replica_cm) |
 | spice | the hand-written top level |
-| benches | ngspice decks, the shared supply and mid-code trim, the 100 ohm differential source and the mixer stand-in |
+| benches | ngspice decks, the shared supply and mid-code trim, the 100 ohm differential source, the mixer stand-in and the crossing corners |
+| layout | the core's KLayout script |
 | rigtune | Python measurement code behind the benches |
-| signoff | the sign-off configuration, the copy of the locked limits, the pending list |
-| doc | design review and design notes |
-| tests | pytest, with the project's own inputs in tests/cases |
+| signoff | the configurations (the LNA, and each drawn cell alone), the copy of the locked limits, the pending list |
+| doc | design review, design notes and the layout pictures |
+| tests | pytest, with the project's own inputs in tests/cases and the planted faults in tests/faults |
