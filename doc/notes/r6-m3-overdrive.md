@@ -23,3 +23,7 @@ Over the corners, from the iip3 runs of `signoff run signoff/rigtune.toml` (sche
 | ff_hot | 233 mV | -214 mV | +3.92 dBm |
 
 With the reference core in weak inversion, vov3 stays within 153 to 233 mV, an 80 mV window, where the finding expected 44 to 247 mV from a strong-inversion core. IIP3 still falls by 5.5 to 7.5 dB away from tt, which the corner work must take up.
+
+## After the centring
+
+M3 is now 300 um wide and sits at vov3 = 134 mV at tt on the schematic, chosen as its third-order sweet spot with M5 (design note on R16). The extracted core renumbers its devices, so the iip3 bench now prints V_GS of M3 and V_SG of M5 from node voltages (vgs3_v 0.552 V and vsg5_v 0.567 V at tt) in place of the model's V_T.
