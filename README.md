@@ -42,7 +42,22 @@ Rows of the project's own:
 
 The noise null at 100 MHz is -30.2 dB on the schematic and -29.7 dB extracted. The IIP3 over the grounded copy at equal output level is 5.66 dB extracted. The drawn cells take 20,228 um2 (lna_match) and 138,200 um2 (lna_cancel), 0.158 mm2 in all, and both pass the kit's DRC and LVS (`make layout`). The two-tone records settle to 0.003 dB between their last two periods, and halving the 20 ps step moves IIP3 by 0.0002 dB.
 
-CORNERS_TABLE
+Over the five corners, `signoff run signoff/rigtune.toml` on the extracted core (the .ci/run of commit 0a10824) gives these figures. signoff's own table says "met on the schematic" for them because bias_ref and replica_cm are still schematic.
+
+| row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| gain | 14.86 dB | 13.43 dB | 13.86 dB | 15.76 dB | 15.74 dB | at least 10 dB |
+| S11 | -18.96 dB | -12.76 dB | -13.35 dB | -18.51 dB | -17.78 dB | at most -8 dB |
+| NF | 2.14 dB | 2.00 dB | 2.74 dB | 1.78 dB | 2.76 dB | at most 4.5 dB |
+| IIP3 | +8.00 dBm | +0.82 dBm | +1.68 dBm | +2.46 dBm | +4.30 dBm | at least -4 dBm |
+| Rollet K | 1.74 | 1.86 | 1.86 | 1.42 | 1.48 | above 1 |
+| gain of the two tones | 16.01 dB | 15.21 dB | 15.44 dB | 16.60 dB | 16.32 dB | at least 10 dB |
+| replica loop phase margin | 61.8 deg | 64.0 deg | 72.8 deg | 58.4 deg | 60.0 deg | at least 45 deg |
+| reference start-up | 0.08 us | 0.12 us | 0.14 us | 0.08 us | 0.10 us | at most 10 us |
+| OTA margin | 246 mV | 180 mV | 62 mV | 401 mV | 191 mV | at least 50 mV |
+| common-mode K | 0.47 | 0.51 | 0.47 | 0.46 | 0.43 | above 1, not met |
+
+The worst IIP3 is +0.82 dBm at ss_cold, 4.8 dB inside the row. The worst of 20 mismatch samples at tt is +5.30 dBm (row: -6 dBm), IIP3 over the grounded copy is 3.44 dB at tt, and supply power is 16.85 mW. The whole run took 1,794 s on 8 cores.
 
 The common-mode K is not met. A damper that met it on the first circuit cost the iip3_cancel row its margin on the centred design, and the row stands in signoff/pending with the attempts (doc/notes, common-mode stability). Rigtune has no logic, so the specification's planted logic fault has nothing to act on and is not built. The model, the band sweep and the datasheet are listed in signoff/pending.
 
