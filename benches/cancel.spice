@@ -12,15 +12,9 @@ xbias en trim0 trim1 trim2 ibp2 ibn3 ibp5 ibota vdd vss bias_ref
 xreplica ibp2 ibn3 ibp5 ibota en vbp2 vbn3 vbp5 vbn4 vbn4 vdd vss replica_cm
 .ends rigtune_gnd
 
-.param pin_dbm=-25
-.param tone={sqrt(8*100*1e-3*10**(pin_dbm/10))}
-
 .include benches/supply.spice
 
-* tones ramped as in the iip3 bench
-.param tramp=200n
-btone emf 0 v = {tone} * (time < tramp ? 0.5 - 0.5 * cos(pi * time / tramp) : 1)
-+ * (sin(2 * pi * 95e6 * time) + sin(2 * pi * 105e6 * time))
+.include benches/tones.spice
 
 xsource emf inp inn diff_source
 xdut inp inn outp outn en trim2 trim1 trim0 vdd 0 rigtune
@@ -34,7 +28,7 @@ xload_gnd outp_gnd outn_gnd 0 mixer_load
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(emf) v(outp_gnd) v(outn_gnd) v(inp_gnd) v(inn_gnd)
-tran 20p 600n 0 20p
+tran $&tstep 600n 0 $&tstep
 linearize v(outp) v(outn) v(inp) v(inn) v(emf) v(outp_gnd) v(outn_gnd) v(inp_gnd) v(inn_gnd)
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)

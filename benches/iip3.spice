@@ -4,18 +4,9 @@ rigtune two-tone IIP3, 95 and 105 MHz at -25 dBm per tone
 .include benches/mixer_load.spice
 .include benches/source.spice
 
-.param pin_dbm=-25
-.param tone={sqrt(8*100*1e-3*10**(pin_dbm/10))}
-.param tstep=20p
-.csparam tstep={tstep}
-
 .include benches/supply.spice
 
-* the tones rise under a raised cosine over the first common period, because a sine switched on
-* at full level leaves a decaying offset on every coupling capacitor (tau near 1 us)
-.param tramp=200n
-btone emf 0 v = {tone} * (time < tramp ? 0.5 - 0.5 * cos(pi * time / tramp) : 1)
-+ * (sin(2 * pi * 95e6 * time) + sin(2 * pi * 105e6 * time))
+.include benches/tones.spice
 xsource emf inp inn diff_source
 xdut inp inn outp outn en trim2 trim1 trim0 vdd 0 rigtune
 xload outp outn 0 mixer_load
