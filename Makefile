@@ -52,8 +52,23 @@ layout: sch
 	signoff run signoff/lna_cancel.toml
 	signoff run $(CONFIG)
 
-model sweep datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# fits the model at CORNER and leaves in build/model the compiled model, its parameters as a
+# .model card and the header of the corner that it was fitted at
+model: sch gds
+	rm -rf build/signoff/model build/model
+	$(call sim,model) --out build/signoff/model
+	mkdir -p build/model
+	cp build/signoff/model/spec/model/*/rigtune_lna.osdi build/signoff/model/spec/model/*/rigtune_lna.params \
+		build/signoff/model/spec/model/*/header.spice build/model/
+
+# IIP3 from 50 to 860 MHz on the transistors and on the model fitted at tt; writes doc/iip3_sweep.*
+sweep: sch gds
+	$(MAKE) model CORNER=tt
+	python3 -m rigtune.sweep --model build/model --csv doc/iip3_sweep.csv --png doc/iip3_sweep.png
+
+# doc/datasheet.md and its plots from the last signoff run, the sweep and a tt run of the benches
+datasheet: sch gds
+	python3 -m rigtune.datasheet
 
 clean:
 	rm -rf build

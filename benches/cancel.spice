@@ -14,6 +14,12 @@ xreplica ibp2 ibn3 ibp5 ibota en vbp2 vbn3 vbp5 vbn4 vbn4 vdd vss replica_cm
 
 .include benches/supply.spice
 
+* 95 and 105 MHz at -25 dBm a tone; the 80 ps step moves IIP3 by under 0.01 dB against 40 ps
+.param pin_dbm=-25
+.param f1=95e6
+.param f2=105e6
+.param tstep=80p
+.param tstop=600n
 .include benches/tones.spice
 
 xsource emf inp inn diff_source
@@ -28,7 +34,7 @@ xload_gnd outp_gnd outn_gnd 0 mixer_load
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(emf) v(outp_gnd) v(outn_gnd) v(inp_gnd) v(inn_gnd)
-tran $&tstep 600n 0 $&tstep
+tran $&tstep $&tstop 0 $&tstep
 linearize v(outp) v(outn) v(inp) v(inn) v(emf) v(outp_gnd) v(outn_gnd) v(inp_gnd) v(inn_gnd)
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)

@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 
 from .spicedata import MeasurementError, column, scale, sweep_parser
@@ -6,8 +8,9 @@ SOURCE_OHMS = 100.0
 SETTLED_DB = 0.1
 
 
-def last_periods(time, period, number=2):
-    """Slices of the record's last number whole periods, oldest first, and the samples in each."""
+def last_periods(time, period, number=2, shift=None):
+    """Slices of number whole periods ending shift apart at the record's end, oldest first, and the
+    samples in each. With shift at its default of one period they are the last periods end to end."""
     step = np.diff(time)
     if len(step) < 8 or np.ptp(step) > 1e-6 * step.mean():
         raise MeasurementError("samples are not uniform; the deck must linearize")
@@ -15,10 +18,17 @@ def last_periods(time, period, number=2):
     count = int(round(samples))
     if abs(samples - count) > 1e-3:
         raise MeasurementError(f"{period:g} s is not a whole number of samples")
-    if number * count > len(time) - 1:
-        raise MeasurementError(f"record of {time[-1] - time[0]:g} s holds fewer than {number} whole periods of {period:g} s")
+    if shift is None:
+        offset = count
+    else:
+        offset = int(round(shift / step.mean()))
+        if offset < 1 or abs(shift / step.mean() - offset) > 1e-3:
+            raise MeasurementError(f"a shift of {shift:g} s is not a whole number of samples")
+    if (number - 1) * offset + count > len(time) - 1:
+        raise MeasurementError(f"record of {time[-1] - time[0]:g} s holds fewer than {number} whole periods of "
+                               f"{period:g} s, {offset * step.mean():g} s apart")
     end = len(time)
-    return [slice(end - k * count, end - (k - 1) * count) for k in range(number, 0, -1)], count
+    return [slice(end - k * offset - count, end - k * offset) for k in range(number - 1, -1, -1)], count
 
 
 def phasors(signal, count, period, frequencies):
@@ -68,13 +78,14 @@ def one_period(vectors, window, count, period, out, pins, emf, tones, path):
     }
 
 
-def analyse(vectors, out="vout", pins="vin", emf="emf", tones=(95e6, 105e6), period=200e-9, path="data"):
-    """Two-tone figures of the last whole period, after checking that IIP3 agrees with the period before."""
-    windows, count = last_periods(scale(vectors), period)
+def analyse(vectors, out="vout", pins="vin", emf="emf", tones=(95e6, 105e6), period=200e-9, path="data", shift=None):
+    """Two-tone figures of the last whole period, after checking that IIP3 agrees with the period before
+    (or with the whole period that ends shift earlier, where a period is long)."""
+    windows, count = last_periods(scale(vectors), period, shift=shift)
     previous, last = (one_period(vectors, window, count, period, out, pins, emf, tones, path) for window in windows)
     drift = last["iip3_dbm"] - previous["iip3_dbm"]
     if abs(drift) > SETTLED_DB:
-        raise MeasurementError(f"{out}: IIP3 moves {drift:+.3f} dB between the last two periods "
+        raise MeasurementError(f"{out}: IIP3 moves {drift:+.3f} dB between the last two records "
                                f"({previous['iip3_dbm']:.3f} then {last['iip3_dbm']:.3f} dBm), "
                                f"more than {SETTLED_DB} dB; the record has not settled")
     return {**last, "iip3_prev_dbm": previous["iip3_dbm"]}
@@ -90,8 +101,18 @@ def parse_tones(text):
     return tones
 
 
+def deck_tones():
+    """The tones that the deck ran: its own 95 and 105 MHz, or f1 and f2 as signoff sets them (--at)."""
+    f1, f2 = os.environ.get("SIGNOFF_F1"), os.environ.get("SIGNOFF_F2")
+    if f1 is None and f2 is None:
+        return "95e6,105e6"
+    if f1 is None or f2 is None:
+        raise MeasurementError("f1 and f2 must be set together")
+    return f"{f1},{f2}"
+
+
 def two_tone_parser(description, default_file):
     parser = sweep_parser(description, default_file)
-    parser.add_argument("--tones", default="95e6,105e6")
+    parser.add_argument("--tones", default=deck_tones())
     parser.add_argument("--period", type=float, default=200e-9)
     return parser

@@ -31,3 +31,18 @@ The tones now rise under a raised cosine over the first 200 ns, the post takes I
 The -25 dBm, 10 ps line is the product's half of the cancel bench, which holds the same circuit and tones. From -31 to -25 dBm the worse product moves 2.92 dB per dB and the other 2.84 dB per dB. Halving the step to 10 ps moves IIP3 by 0.0002 dB at -25 dBm and 0.002 dB at -31 dBm, so the deck's step went from 10 to 20 ps. The last two periods agree within 0.003 dB.
 
 One run at 20 ps took 295 s of CPU time (user time of `signoff sim`, with other runs sharing the machine), and 489 s at 10 ps. The extracted core splits every finger into a device of its own (166 MOS in lna_cancel against 6 in its schematic), which is what costs the time, and one run is over the 2 CPU-minute budget of the first circuit.
+
+## The step taken to 80 ps
+
+The model bench adds three transistor transients at every corner (two of 1.4 us), which the CI budget can't carry at 20 ps, so the step was tried longer. Runs of the iip3 deck on the extracted core at tt with `signoff sim signoff/rigtune.toml iip3 --corner tt --samples 0 --at tstep=T` (and `--at pin_dbm=-31`), two or three runs sharing the machine:
+
+| step | IIP3 at -25 dBm | IIP3 at -31 dBm | CPU time of the -25 dBm run |
+|---|---|---|---|
+| 20 ps | +7.9983 dBm | +7.772 dBm (earlier run) | 272 s |
+| 40 ps | +7.9976 dBm | +7.7718 dBm | 119 s |
+| 50 ps | | +7.7714 dBm | 105 s (at -31 dBm) |
+| 80 ps | +7.9950 dBm | +7.7697 dBm | 67 s |
+| 100 ps | | +7.7682 dBm | 67 s (at -31 dBm) |
+| 160 ps | fails: IIP3 moves 0.65 dB between the last two periods | | 38 s |
+
+Halving the step from 80 to 40 ps moves IIP3 by 0.0026 dB at -25 dBm and 0.0021 dB at -31 dBm, against the 0.2 dB allowed, so the iip3 and cancel decks and the model bench now run at 80 ps. At 160 ps the integration breaks down and the post's settling test refuses the record, which is what that test is for. The products (-66.0 and -67.4 dBc at -25 dBm) move by under 0.01 dB from 20 to 80 ps.
