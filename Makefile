@@ -66,8 +66,12 @@ sweep: sch gds
 	$(MAKE) model CORNER=tt
 	python3 -m rigtune.sweep --model build/model --csv doc/iip3_sweep.csv --png doc/iip3_sweep.png
 
-# doc/datasheet.md and its plots from the last signoff run, the sweep and a tt run of the benches
+# doc/datasheet.md and its plots from the last signoff run (make signoff), the sweep and a schematic
+# run of the benches; a missed schematic row leaves its figure in the table, so its status is ignored
 datasheet: sch gds
+	rm -rf build/signoff/schematic
+	-signoff sim $(CONFIG) sparam noise iip3 cancel power startup loop null --schematic \
+		--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --out build/signoff/schematic
 	python3 -m rigtune.datasheet
 
 clean:

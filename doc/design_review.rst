@@ -35,8 +35,8 @@ The architecture was reviewed before design work began. Each finding below is re
      - A cubic fitted from single-tone compression cannot predict two-tone IIP3 within 2 dB at a cancellation sweet spot.
      - The fifth order enters compression and IM3 with different weights, so a compression fit puts IIP3 7 to 10 dB off.
      - Serious
-     - The model fits a3 from its own two-tone run at 97/103 MHz and -31 dBm, with the slope checked at a second level.
-     - Not built yet (model bench, listed in signoff/pending).
+     - The model bench fits a3 from its own settled two-tone run at 97/103 MHz and -31 dBm, and fails unless the product rises 3 dB per dB (within 0.5) to -25 dBm (2.91 at tt). Compression gives no model figure.
+     - model row at every corner (model IIP3 against the transistors at 95/105 MHz, 0.11 dB at tt); tests/test_model.py (a3 and its sign recovered from exact cubics, a fifth order that breaks the slope fails the fit).
    * - R5
      - The first start-up figure passed a dead reference.
      - A reference stuck at zero settles at once to its own final value and reads 0 us.
@@ -59,7 +59,7 @@ The architecture was reviewed before design work began. Each finding below is re
      - The two-tone run at ordinary tolerances cannot resolve IM3 products 70 dB down, and tighter ones cost CPU time.
      - At reltol 1e-4 the IM3 products sit inside the simulator's acceptance band.
      - Serious
-     - reltol 1e-5, vntol 1e-8 and a 20 ps step in the two-tone decks, with the accuracy run recorded (half the step moves IIP3 by 0.0002 dB).
+     - reltol 1e-5, vntol 1e-8 and an 80 ps step in the two-tone decks, with the accuracy runs recorded (half the step moves IIP3 by 0.003 dB; 160 ps breaks down and fails the settling test). The model-moving circuit fault (C3 drawn at 7 um) is aimed at the gain row, whose bench is the shortest.
      - doc/notes, R8 run; CI's run time in each closing note.
    * - R9
      - The gain formula was 3 to 5 dB optimistic.
@@ -114,7 +114,7 @@ The architecture was reviewed before design work began. Each finding below is re
      - Tones switched on at full level leave a decaying offset on every coupling capacitor (tau near 1 us), so IM3 moved 0.1 to 0.2 dB between the last two periods at -25 dBm and 2.3 dB at -35 dBm.
      - Serious
      - The tones rise under a raised cosine over the first 200 ns, and the post fails unless IIP3 over each of the last two periods agrees within 0.1 dB (0.003 dB at tt).
-     - tests/test_twotone.py (drifting records fail, settled ones pass); iip3, cancel and mismatch runs print both periods.
+     - tests/test_twotone.py (drifting records fail, settled ones pass); iip3, cancel and mismatch runs print both periods. The model bench's 1 us fit records compare the last period with the one ending 200 ns earlier (tests/test_model.py).
    * - R18
      - The common-mode Rollet K was about 0.5 and on no row.
      - The neutralising capacitors add to Cgd in common mode, so the common-mode reverse term is 3 to 6 times the differential one from 2 to 10 GHz.

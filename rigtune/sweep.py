@@ -94,6 +94,7 @@ def plot(rows, path):
         ax.annotate("failed", (row["centre_mhz"], 0), color="red", rotation=90, ha="right")
     ax.axhline(-4, color="grey", linestyle="-.", label="iip3 row's limit (95/105 MHz)")
     ax.set_xscale("log")
+    ax.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     ax.set_xticks([row["centre_mhz"] for row in rows])
     ax.set_xticklabels([str(row["centre_mhz"]) for row in rows])
     ax.set_xlabel("centre of two tones 10 MHz apart (MHz)")
@@ -110,7 +111,21 @@ def main():
     parser.add_argument("--csv", default="doc/iip3_sweep.csv")
     parser.add_argument("--png", default="doc/iip3_sweep.png")
     parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--plot-only", action="store_true", help="redraw the PNG from the CSV")
     args = parser.parse_args()
+
+    if args.plot_only:
+        with open(args.csv) as handle:
+            rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+        for row in rows:
+            row["centre_mhz"] = int(row["centre_mhz"])
+            for key in ("transistor_iip3_dbm", "model_iip3_dbm"):
+                if row[key]:
+                    row[key] = float(row[key])
+                else:
+                    del row[key]
+        plot(rows, args.png)
+        return
 
     model = Path(args.model).resolve()
     for name in ("rigtune_lna.osdi", "rigtune_lna.params", "header.spice"):

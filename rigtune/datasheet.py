@@ -1,0 +1,452 @@
+import argparse
+import csv
+import json
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from .noise import noise_factor
+from .sparam import four_port, loaded_figures, mixed_mode
+from .spicedata import MeasurementError, main_guard, read_wrdata, scale
+from .twotone import last_periods
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+FIGURE = re.compile(r"^\s*([a-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+# figures of the model bench that stand beside a row's own
+MODEL_FIGURES = {
+    "iip3": ("iip3_model_dbm", "95/105 MHz"),
+    "function": ("gain_model_db", "two-tone gain"),
+    "function_typical": ("gain_model_db", "two-tone gain"),
+    "noise_figure": ("nf_model_db", "at 100 MHz only"),
+}
+
+PINS = [
+    ("inp, inn", "input", "RF input, differential, 100 ohm. Self-biased at {vcm_in}; AC-couple the source"),
+    ("outp, outn", "output", "RF output, differential, into the passive mixer (1 kohm and 1 pF a side on the bench). "
+                             "Common mode {vcm_out} (0.35 vdd), held by the replica loop"),
+    ("en", "input", "enable, static CMOS level: vdd on, 0 V off"),
+    ("trim2, trim1, trim0", "input", "bias trim of the cancelling stage (M3 and M5 currents), static CMOS levels. "
+                                      "Code 0 gives 80% and each LSB adds 5%; mid code 4 (trim2 high) gives 100% and is the code of every figure here"),
+    ("vdd", "supply", "1.2 V, 1.08 to 1.32 V"),
+    ("vss", "ground", "0 V, also the substrate"),
+]
+
+DIAGRAM = """\
+             lna_match                         lna_cancel
+inp --X--+-> M1, M2 inverter, R_F Y-X --Y--> C4 -> M4 follower (drain on vdd) --+
+         |                                                                     +--O--> outp
+         +-----------------------------> C3 -> M3 common source to vss  -------+
+         +-----------------------------> C5 -> M5 common source from vdd -------+
+                                          (mirror image for inn, outn)
+
+en, trim2..0 --> bias_ref --ibp2, ibn3, ibp5, ibota--> replica_cm --vbp2, vbn3, vbp5, vbn4--> both stages"""
+
+
+def spec_rows(root):
+    rows = []
+    for name in ("signoff/rigtune.limits.toml", "signoff/rigtune.toml"):
+        rows += tomllib.loads((root / name).read_text()).get("spec", [])
+    return {row["name"]: row for row in rows}
+
+
+def run_figures(run):
+    """Every 'name = number' that the runs in run/spec printed, by bench and run folder."""
+    figures = {}
+    spec = run / "spec"
+    if not spec.is_dir():
+        raise MeasurementError(f"{spec}: no runs")
+    for folder in spec.glob("*/*"):
+        if not folder.is_dir():
+            continue
+        found = {}
+        for log in ("run.log", "post.log", "command.log"):
+            path = folder / log
+            if path.is_file():
+                for line in path.read_text(errors="replace").splitlines():
+                    match = FIGURE.match(line)
+                    if match:
+                        found[match.group(1)] = float(match.group(2))
+        figures[(folder.parent.name, folder.name)] = found
+    return figures
+
+
+def signoff_values(run):
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing; run make signoff first")
+    values = {}
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            values[(record["row"], record["where"])] = float(record["value"])
+    return values
+
+
+def number(value):
+    if value is None:
+        return "not run"
+    if isinstance(value, str):
+        return value
+    return f"{value:.4g}" if abs(value) < 1000 else f"{value:,.0f}"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return ", ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def margin(row, value):
+    if value is None:
+        return None
+    margins = []
+    if "min" in row:
+        margins.append(value - row["min"])
+    if "max" in row:
+        margins.append(row["max"] - value)
+    return min(margins)
+
+
+def corner_table(rows, values, schematic, extracted):
+    lines = ["| row | corner | extracted | schematic | model | limit | margin, extracted |",
+             "|---|---|---|---|---|---|---|"]
+    for name, row in rows.items():
+        if row.get("samples") or row.get("stretch"):
+            continue
+        bench, figure = row["figure"].split(".")
+        model_figure = MODEL_FIGURES.get(name)
+        for corner in row.get("corners", CORNERS):
+            value = values.get((name, corner))
+            sch = schematic.get((bench, corner), {}).get(figure) if schematic is not None else None
+            if schematic is not None and sch is None and bench != "model":
+                sch = "failed"
+            model = None
+            if model_figure:
+                found = extracted.get(("model", corner), {}).get(model_figure[0])
+                model = f"{found:.3g} ({model_figure[1]})" if found is not None else "failed"
+            if bench == "model":
+                sch = "fitted to the extracted core"
+            lines.append(f"| {name if corner == row.get('corners', CORNERS)[0] else ''} | {corner} | "
+                         f"{number(value) if value is not None else 'failed'} | {number(sch)} | {model or ''} | "
+                         f"{limit_text(row)} | {number(margin(row, value))} |")
+    return "\n".join(lines)
+
+
+def plot_setup():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def plot_gain_s11(extracted_run, schematic_run, path):
+    plt = plot_setup()
+    fig, (gain_axis, s11_axis) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    for run, label, style in ((extracted_run, "extracted", "-"), (schematic_run, "schematic", "--")):
+        if run is None:
+            continue
+        sp = run / "spec" / "sparam" / "tt" / "sp.txt"
+        vectors = read_wrdata(sp)
+        frequency = np.real(scale(vectors))
+        loaded, _ = mixed_mode(frequency, four_port(vectors, 1, sp))
+        gain_db, s11_db, _ = loaded_figures(loaded)
+        gain_axis.semilogx(frequency / 1e6, gain_db, style, label=label)
+        s11_axis.semilogx(frequency / 1e6, s11_db, style, label=label)
+    for axis, limit, title in ((gain_axis, 10, "gain into the mixer load (dB)"), (s11_axis, -8, "S11 (dB)")):
+        axis.axvspan(50, 860, color="grey", alpha=0.1)
+        axis.axhline(limit, color="grey", linestyle="-.")
+        axis.set_xlim(10, 10e3)
+        axis.set_xlabel("frequency (MHz)")
+        axis.set_title(title, fontsize=9)
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def plot_nf(extracted_run, path):
+    plt = plot_setup()
+    fig, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for corner in CORNERS:
+        noise = extracted_run / "spec" / "noise" / corner / "noise.txt"
+        vectors = read_wrdata(noise)
+        frequency = np.real(scale(vectors))
+        nf = 10 * np.log10(noise_factor(np.real(vectors["inoise_spectrum"])))
+        axis.plot(frequency / 1e6, nf, label=corner)
+    axis.axhline(4.5, color="grey", linestyle="-.", label="limit")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("NF (dB)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8, ncol=3)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def plot_spectrum(extracted_run, path, period=200e-9):
+    plt = plot_setup()
+    record = extracted_run / "spec" / "iip3" / "tt" / "iip3.txt"
+    vectors = read_wrdata(record)
+    windows, count = last_periods(np.real(scale(vectors)), period)
+    vout = np.real(vectors["vout"])[windows[-1]]
+    spectrum = np.abs(np.fft.rfft(vout)) * 2 / count
+    frequency = np.arange(len(spectrum)) / period
+    level = 20 * np.log10(np.maximum(spectrum, 1e-12))
+    fig, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    shown = frequency <= 250e6
+    axis.stem(frequency[shown] / 1e6, level[shown], bottom=-160, basefmt=" ")
+    axis.set_ylim(-140, 0)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("differential output (dBV)")
+    axis.grid(True, alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def plot_mismatch(samples, path, limit):
+    plt = plot_setup()
+    fig, axis = plt.subplots(figsize=(6, 2.6), dpi=100)
+    axis.plot(range(1, len(samples) + 1), samples, "o")
+    axis.axhline(limit, color="grey", linestyle="-.", label="limit")
+    axis.set_xticks(range(1, len(samples) + 1))
+    axis.set_xlabel("mismatch sample (fixed seed)")
+    axis.set_ylabel("IIP3 (dBm)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def pending_rows(root):
+    lines = []
+    for line in (root / "signoff" / "pending").read_text().splitlines():
+        key, _, reason = line.partition(" ")
+        if key:
+            lines.append(f"| {key} | {reason.strip()} |")
+    return lines
+
+
+def sweep_table(path):
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing; run make sweep first")
+    with open(path) as handle:
+        records = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    lines = ["| centre | tones | transistors | model | gain, transistors |", "|---|---|---|---|---|"]
+    for record in records:
+        transistors = (f"{float(record['transistor_iip3_dbm']):+.2f} dBm" if record["transistor_iip3_dbm"] else "failed")
+        model = f"{float(record['model_iip3_dbm']):+.2f} dBm" if record["model_iip3_dbm"] else "failed"
+        gain = f"{float(record['transistor_gain_db']):.2f} dB" if record["transistor_gain_db"] else ""
+        lines.append(f"| {record['centre_mhz']} MHz | {record['f1_mhz']} and {record['f2_mhz']} MHz | {transistors} | {model} | {gain} |")
+    return lines
+
+
+def area(run):
+    path = run / "report.json"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing; run make signoff first")
+    return json.loads(path.read_text())["figures"]
+
+
+def ports(root, cell):
+    for line in (root / "build" / "sch" / f"{cell}.spice").read_text().splitlines():
+        if line.startswith(f".subckt {cell} "):
+            return line.split()[2:]
+    raise MeasurementError(f"no .subckt {cell} in build/sch/{cell}.spice")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="doc/datasheet.md from the last signoff run, a schematic run and the sweep")
+    parser.add_argument("--signoff", default="build/signoff", help="folder of the last signoff run")
+    parser.add_argument("--schematic", default="build/signoff/schematic", help="signoff sim --schematic of the benches")
+    parser.add_argument("--sweep", default="doc/iip3_sweep.csv")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args()
+
+    root = Path.cwd()
+    out = Path(args.out)
+    signoff = Path(args.signoff)
+    run = signoff / "rigtune"
+    rows = spec_rows(root)
+    values = signoff_values(run)
+    extracted = run_figures(run)
+    schematic_run = Path(args.schematic)
+    schematic = run_figures(schematic_run) if (schematic_run / "spec").is_dir() else None
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
+    verdict = json.loads((run / "report.json").read_text())["verdict"] if (run / "report.json").is_file() else None
+
+    tt = extracted.get(("model", "tt"), {})
+    for name in ("vcm_in_v", "vcm_out_v", "a1", "a3"):
+        if name not in tt:
+            raise MeasurementError(f"the model bench at tt printed no {name}; is it in the last signoff run?")
+
+    vcm_in, vcm_out = f"{tt['vcm_in_v']:.2f} V", f"{tt['vcm_out_v']:.2f} V"
+
+    plot_gain_s11(run, schematic_run if schematic is not None else None, out / "datasheet_gain_s11.png")
+    plot_nf(run, out / "datasheet_nf.png")
+    plot_spectrum(run, out / "datasheet_spectrum.png")
+    samples = [values[key] for key in sorted((key for key in values if key[0] == "iip3_mismatch"),
+                                             key=lambda key: int(key[1].split()[-1]))]
+    if len(samples) != rows["iip3_mismatch"]["samples"]:
+        raise MeasurementError(f"{len(samples)} mismatch samples in the signoff run, the row wants {rows['iip3_mismatch']['samples']}")
+    plot_mismatch(samples, out / "datasheet_mismatch.png", rows["iip3_mismatch"]["min"])
+    for picture in ("iip3_sweep.png", "layout_lna_match.png", "layout_lna_cancel.png"):
+        # made by make sweep and make layout, and committed
+        if not (out / picture).is_file():
+            raise MeasurementError(f"{out / picture}: missing (make sweep, make layout)")
+
+    sparam, noise, iip3 = (extracted[(bench, "tt")] for bench in ("sparam", "noise", "iip3"))
+    power = values[("power", "tt")]
+    match_figures, cancel_figures = area(signoff / "lna_match"), area(signoff / "lna_cancel")
+    model_rows = ["| corner | a1 | a3 (1/V^2) | rin (ohm) | rout (ohm) | in_noise (pA/rtHz) | vcm_in (V) | vcm_out (V) | "
+                  "IIP3, transistors | IIP3, model | error |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        found = extracted.get(("model", corner))
+        if not found or "iip3_error_db" not in found:
+            model_rows.append(f"| {corner} | failed | | | | | | | | | |")
+            continue
+        model_rows.append(f"| {corner} | {found['a1']:.3f} | {found['a3']:.3g} | {found['rin_ohm']:.1f} | "
+                          f"{found['rout_ohm']:.1f} | {found['in_noise_pa']:.2f} | {found['vcm_in_v']:.3f} | "
+                          f"{found['vcm_out_v']:.3f} | {found['iip3_transistor_dbm']:+.2f} dBm | "
+                          f"{found['iip3_model_dbm']:+.2f} dBm | {found['iip3_error_db']:.2f} dB |")
+    card = (run / "spec" / "model" / "tt" / "rigtune_lna.params").read_text().strip()
+
+    text = f"""# Rigtune LNA
+
+<!-- generated by make datasheet (python3 -m rigtune.datasheet); edit the generator, not this file -->
+
+Rigtune is an inductorless differential low-noise amplifier for the 50 to 860 MHz broadcast input of a tuner, on IHP SG13G2 with 1.2 V sg13_lv MOS. It is a noise-cancelling LNA after Bruccoleri in which the cancelling pMOS works as an amplifier rather than a current source, following Bae et al., "A CMOS Wideband Highly Linear Low-Noise Amplifier for Digital TV Applications" (Section III). The complementary pair M3 and M5 with the follower M4 then cancels the matching stage's third-order distortion as well as its noise. A constant-gm reference with start-up, enable and trim feeds a replica bias that holds the output common mode at 0.35 vdd.
+
+```
+{DIAGRAM}
+```
+
+Every figure below names its source. "Extracted" is the last `signoff run signoff/rigtune.toml` of the tree at commit {commit} (verdict {verdict or 'unknown'}), with lna_match and lna_cancel simulated from their C-only extraction and bias_ref and replica_cm as schematics. "Schematic" is `signoff sim signoff/rigtune.toml ... --schematic` of the same benches, made by `make datasheet`. "Model" is the rigtune_lna Verilog-A model fitted by the model bench of the extracted run at each corner. Trim is at mid code throughout and no figure is trimmed.
+
+## Typical figures
+
+Extracted core, tt (1.2 V, 27 C).
+
+| parameter | value | limit |
+|---|---|---|
+| gain into the mixer load, 50 to 860 MHz (lowest) | {sparam['gain_min_db']:.2f} dB | {limit_text(rows['gain'])} |
+| gain at 100 MHz | {sparam['gain_db_100mhz']:.2f} dB | |
+| S11, 50 to 860 MHz (highest) | {sparam['s11_max_db']:.2f} dB | {limit_text(rows['input_match'])} |
+| NF, 100 to 860 MHz (highest) | {noise['nf_max_db']:.2f} dB | {limit_text(rows['noise_figure'])} |
+| IIP3, 95 and 105 MHz at -25 dBm a tone | {iip3['iip3_dbm']:+.2f} dBm | {limit_text(rows['iip3'])} |
+| IIP3, worst of {len(samples)} mismatch samples | {min(samples):+.2f} dBm | {limit_text(rows['iip3_mismatch'])} |
+| IIP3 over the copy with the M5 gates AC-grounded | {values[('iip3_cancel', 'tt')]:.2f} dB | {limit_text(rows['iip3_cancel'])} |
+| Rollet K, 10 MHz to 10 GHz (lowest) | {sparam['k_min']:.2f} | {limit_text(rows['stability'])} |
+| common-mode Rollet K, 10 MHz to 10 GHz (lowest) | {sparam['k_cm_min']:.2f} | {limit_text(rows['stability_cm'])}, not met |
+| supply power | {power:.2f} mW | {limit_text(rows['power'])} |
+
+## Pins
+
+| pin | type | function and level |
+|---|---|---|
+""" + "\n".join(f"| {pin} | {kind} | {what.format(vcm_in=vcm_in, vcm_out=vcm_out)} |"
+                for pin, kind, what in PINS) + f"""
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply vdd | 1.08 to 1.32 V |
+| temperature | -40 to 125 C |
+| process | tt, ss and ff MOS, with typical, worst and best passives |
+| source | 100 ohm differential, AC-coupled |
+| load | passive mixer input, 1 kohm differential and 1 pF from each output to ground |
+| signal band | 50 to 860 MHz |
+
+The corners of every table are tt (1.2 V, 27 C), ss_cold and ss_hot (ss MOS, worst-case passives, 1.08 V, -40 and 125 C) and ff_cold and ff_hot (ff MOS, best-case passives, 1.32 V, -40 and 125 C).
+
+## Bias and enable
+
+The amplifier draws its bias from bias_ref, a beta multiplier whose core runs in weak inversion so that its current goes as T/R and the cancelling devices keep their inversion level over temperature. A start-up injector pulls the core out of its zero-current state and turns itself off once the core conducts. With en low the reference and every mirror are off and the pMOS gates are held at vdd. After vdd is up, raise en; the reference current settles within 10% in {values[('startup', 'tt')]:.2f} us at tt and in at most {max(values[('startup', corner)] for corner in CORNERS):.2f} us at any corner (limit {rows['startup']['max']:g} us), measured from the end of a supply ramp and from en rising. The replica loop then sets vbn4; its phase margin is {values[('loop_stability', 'tt')]:.1f} deg at tt. The trim pins are static and every figure here is at mid code.
+
+## Results at every corner
+
+Margins are the extracted figure's distance inside its limit. Model figures are those of the model bench at the same corner and are named by what they measure where that differs from the row.
+
+{corner_table(rows, values, schematic, extracted)}
+
+Rows of the project's own (cancel_condition, ota_margin, stability_cm) are in the same table. The common-mode Rollet K is below 1 at every corner and stands as an open item.
+
+## Typical curves
+
+Gain into the mixer load and S11 at tt, extracted and schematic; the band is shaded.
+
+![gain and S11](datasheet_gain_s11.png)
+
+Noise figure at every corner, extracted, referred to 290 K.
+
+![noise figure](datasheet_nf.png)
+
+Output spectrum of the two-tone run at tt, extracted, -25 dBm a tone at 95 and 105 MHz, over the last 200 ns period.
+
+![two-tone spectrum](datasheet_spectrum.png)
+
+## IIP3 across the band
+
+`make sweep` ran two tones 10 MHz apart at -25 dBm a tone on the extracted core at tt through `signoff sim`, and on the model fitted at tt. It gates nothing.
+
+""" + "\n".join(sweep_table(Path(args.sweep))) + f"""
+
+![IIP3 across the band](iip3_sweep.png)
+
+## Mismatch
+
+IIP3 of {len(samples)} fixed-seed mismatch samples at tt, extracted core: worst {min(samples):+.2f} dBm, best {max(samples):+.2f} dBm.
+
+![mismatch](datasheet_mismatch.png)
+
+## Behavioural model
+
+model/rigtune_lna.va (Verilog-A, compiled with OpenVAF) holds a differential input resistance rin with an input noise current in_noise, and a differential output a1 v + a3 v^3 of the input voltage v behind an output resistance rout. Its ports are inp, inn, outp, outn and vss; the common modes sit at vcm_in and vcm_out and carry no signal. It is frequency-independent and fitted at 100 MHz, and the noise current stands for the whole amplifier's noise only with the 100 ohm source that it was fitted with. `make model CORNER=...` fits it at one corner and leaves the compiled model and its parameters in build/model. To use it in ngspice:
+
+```
+pre_osdi build/model/rigtune_lna.osdi
+{card}
+nlna inp inn outp outn 0 rigtune_lna_fit
+```
+
+Fitted parameters and the model's IIP3 against the transistors (95 and 105 MHz at -25 dBm a tone), extracted run:
+
+""" + "\n".join(model_rows) + f"""
+
+a1 comes from .ac with the output open, rin and rout from the input and output impedance, in_noise from .noise less the load's share, and a3 from a settled two-tone run at 97 and 103 MHz and -31 dBm a tone, whose product must rise 3 dB per dB (within 0.5) to -25 dBm.
+
+## Layout
+
+layout/core.py draws lna_match and lna_cancel common-centroid: each half's devices interleaved in ABBA rows with dummies at the ends, the R_F pair side by side at the axis, and the MIM capacitors mirrored about it. Both cells pass the kit's DRC and LVS (`make layout`).
+
+| cell | area | ports |
+|---|---|---|
+| lna_match | {match_figures['lna_match.area_um2']:,.0f} um2 | {', '.join(ports(root, 'lna_match'))} |
+| lna_cancel | {cancel_figures['lna_cancel.area_um2']:,.0f} um2 | {', '.join(ports(root, 'lna_cancel'))} |
+
+![lna_match](layout_lna_match.png)
+
+![lna_cancel](layout_lna_cancel.png)
+
+## Open items
+
+These stand in signoff/pending with their reasons.
+
+| item | reason |
+|---|---|
+""" + "\n".join(pending_rows(root)) + "\n"
+    (out / "datasheet.md").write_text(text)
+    print(f"wrote {out / 'datasheet.md'}")
+
+
+if __name__ == "__main__":
+    main_guard(main)

@@ -63,7 +63,7 @@ The common-mode K is not met. A damper that met it on the first circuit cost the
 
 ## Running it
 
-Rigtune needs `signoff`, the project's sign-off command, on PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. It also needs ngspice 45, xschem, KLayout, the IHP SG13G2 kit under PDK_ROOT, and Python 3 with the packages in requirements.txt. scikit-rf is used as the specification names it, and no package stands in for another.
+Rigtune needs `signoff`, the project's sign-off command, on PATH. Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. It also needs ngspice 45, OpenVAF, xschem, KLayout, the IHP SG13G2 kit under PDK_ROOT, and Python 3 with the packages in requirements.txt. scikit-rf is used as the specification names it, and no package stands in for another.
 
 On a fresh machine, set up and run the main job, one two-tone IIP3 at tt:
 
@@ -86,6 +86,9 @@ Run the tests:
 | `make power`, `make startup`, `make loop`, `make null` | supply power, reference start-up, replica loop and OTA margin, noise-cancelling null and cancellation ratio |
 | `make mc SEEDS=20` | fixed-seed mismatch of IIP3 at tt |
 | `make signoff` | the whole sign-off of the three configurations, as CI runs it |
+| `make model CORNER=ss_cold` | fits the Verilog-A model to the transistors at one corner and compares their IIP3; leaves the compiled model, its .model card and the corner's header in build/model |
+| `make sweep` | IIP3 from 50 to 860 MHz at six centres, on the extracted core at tt and on the model fitted at tt, into doc/iip3_sweep.csv and doc/iip3_sweep.png; gates nothing |
+| `make datasheet` | runs the benches on the schematic at every corner and writes doc/datasheet.md and its plots from the last `make signoff`, that run and the sweep |
 
 CORNER takes tt, ss_cold, ss_hot, ff_cold, ff_hot, or ss and ff (the hot corners, with their passives), and VDD and T move the supply and temperature. Every target runs through `signoff sim`, which adds the kit's models for the corner.
 
@@ -97,7 +100,8 @@ CORNER takes tt, ss_cold, ss_hot, ff_cold, ff_hot, or ss and ff (the hot corners
 | spice | the hand-written top level |
 | benches | ngspice decks, the shared supply and mid-code trim, the 100 ohm differential source, the mixer stand-in and the crossing corners |
 | layout | the core's KLayout script |
-| rigtune | Python measurement code behind the benches |
+| rigtune | Python measurement code behind the benches, the model bench, the sweep and the datasheet |
+| model | the Verilog-A model |
 | signoff | the configurations (the LNA, and each drawn cell alone), the copy of the locked limits, the pending list |
-| doc | design review, design notes and the layout pictures |
+| doc | the datasheet and its plots, the band sweep, design review, design notes and the layout pictures |
 | tests | pytest, with the project's own inputs in tests/cases and the planted faults in tests/faults |
