@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from cases import synth
+from cases.tools import fake_tool
 from conftest import ROOT
 from rigtune import model
 from rigtune.spicedata import MeasurementError, read_wrdata
@@ -100,24 +101,16 @@ def test_model_card_names_its_corner():
     assert card.splitlines()[1] == ".model rigtune_lna_fit rigtune_lna a1=-6.9 a3=1.5"
 
 
-def fake_ngspice(folder, monkeypatch, text, status):
-    bin_dir = folder / "bin"
-    bin_dir.mkdir()
-    script = bin_dir / "ngspice"
-    script.write_text(f"#!/bin/sh\nprintf '%s\\n' '{text}'\nexit {status}\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}:" + __import__("os").environ["PATH"])
-    (folder / "deck.sp").write_text("* deck\n.end\n")
-
-
 def test_a_failing_simulation_fails_the_bench(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "doAnalyses: TRAN: Timestep too small", 1)
+    fake_tool(tmp_path, monkeypatch, "ngspice", "doAnalyses: TRAN: Timestep too small", 1)
+    (tmp_path / "deck.sp").write_text("* deck\n.end\n")
     with pytest.raises(MeasurementError, match="exited with 1"):
         model.run_ngspice(tmp_path, "deck")
 
 
 def test_an_error_line_fails_the_bench_at_exit_zero(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "Error: no such vector vout", 0)
+    fake_tool(tmp_path, monkeypatch, "ngspice", "Error: no such vector vout", 0)
+    (tmp_path / "deck.sp").write_text("* deck\n.end\n")
     with pytest.raises(MeasurementError, match="no such vector"):
         model.run_ngspice(tmp_path, "deck")
 

@@ -1,19 +1,11 @@
 import pytest
 
+from cases.tools import fake_tool
 from rigtune import sweep
 
 
-def fake_signoff(folder, monkeypatch, text, status):
-    bin_dir = folder / "bin"
-    bin_dir.mkdir()
-    script = bin_dir / "signoff"
-    script.write_text(f"#!/bin/sh\nprintf '%s\\n' '{text}'\nexit {status}\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}:" + __import__("os").environ["PATH"])
-
-
 def test_point_reads_the_figures(tmp_path, monkeypatch):
-    fake_signoff(tmp_path, monkeypatch, "iip3 tt f1=395000000.0 f2=405000000.0 tstep=20p: vgs3_v=0.55, "
+    fake_tool(tmp_path, monkeypatch, "signoff", "iip3 tt f1=395000000.0 f2=405000000.0 tstep=20p: vgs3_v=0.55, "
                                         "iip3_dbm=6.0123, gain_db=15.9, pin_dbm=-25.001", 0)
     row = sweep.transistor_point(400, tmp_path)
     assert row["status"] == "ok"
@@ -23,14 +15,14 @@ def test_point_reads_the_figures(tmp_path, monkeypatch):
 
 
 def test_failed_point_is_kept_with_its_reason(tmp_path, monkeypatch):
-    fake_signoff(tmp_path, monkeypatch, "row iip3, not measured: the post of bench iip3 exited with 2", 1)
+    fake_tool(tmp_path, monkeypatch, "signoff", "row iip3, not measured: the post of bench iip3 exited with 2", 1)
     row = sweep.transistor_point(860, tmp_path)
     assert row["status"] == "failed"
     assert "exited with 2" in row["reason"]
 
 
 def test_silent_failure_is_a_failed_point(tmp_path, monkeypatch):
-    fake_signoff(tmp_path, monkeypatch, "", 3)
+    fake_tool(tmp_path, monkeypatch, "signoff", "", 3)
     row = sweep.transistor_point(50, tmp_path)
     assert row["status"] == "failed"
     assert "exited with 3" in row["reason"]
