@@ -241,11 +241,21 @@ def sweep_table(path):
     with open(path) as handle:
         records = list(csv.DictReader(line for line in handle if not line.startswith("#")))
     lines = ["| centre | tones | transistors | model | gain, transistors |", "|---|---|---|---|---|"]
+    reach, contiguous = None, True
     for record in records:
         transistors = (f"{float(record['transistor_iip3_dbm']):+.2f} dBm" if record["transistor_iip3_dbm"] else "failed")
         model = f"{float(record['model_iip3_dbm']):+.2f} dBm" if record["model_iip3_dbm"] else "failed"
         gain = f"{float(record['transistor_gain_db']):.2f} dB" if record["transistor_gain_db"] else ""
         lines.append(f"| {record['centre_mhz']} MHz | {record['f1_mhz']} and {record['f2_mhz']} MHz | {transistors} | {model} | {gain} |")
+        close = (record["transistor_iip3_dbm"] and record["model_iip3_dbm"]
+                 and abs(float(record["transistor_iip3_dbm"]) - float(record["model_iip3_dbm"])) <= 2)
+        contiguous = contiguous and bool(close)
+        if contiguous:
+            reach = record["centre_mhz"]
+    if reach:
+        lines.append("")
+        lines.append(f"The model is flat with frequency. It stays within 2 dB of the transistors from the lowest centre up to "
+                     f"{reach} MHz, and above that it reads IIP3 high by the transistors' own fall.")
     return lines
 
 
@@ -281,7 +291,10 @@ def main():
     schematic_run = Path(args.schematic)
     schematic = run_figures(schematic_run) if (schematic_run / "spec").is_dir() else None
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "unknown"
-    verdict = json.loads((run / "report.json").read_text())["verdict"] if (run / "report.json").is_file() else None
+    report = json.loads((run / "report.json").read_text()) if (run / "report.json").is_file() else {}
+    verdict = report.get("verdict", "unknown") + (", run with --release" if report.get("release") else "")
+    if report.get("verdict") not in (None, "PASS"):
+        verdict += ", on the open items listed at the end"
 
     tt = extracted.get(("model", "tt"), {})
     for name in ("vcm_in_v", "vcm_out_v", "a1", "a3"):
@@ -329,7 +342,7 @@ Rigtune is an inductorless differential low-noise amplifier for the 50 to 860 MH
 {DIAGRAM}
 ```
 
-Every figure below names its source. "Extracted" is the last `signoff run signoff/rigtune.toml` of the tree at commit {commit} (verdict {verdict or 'unknown'}), with lna_match and lna_cancel simulated from their C-only extraction and bias_ref and replica_cm as schematics. "Schematic" is `signoff sim signoff/rigtune.toml ... --schematic` of the same benches, made by `make datasheet`. "Model" is the rigtune_lna Verilog-A model fitted by the model bench of the extracted run at each corner. Trim is at mid code throughout and no figure is trimmed.
+Every figure below names its source. "Extracted" is the last `signoff run signoff/rigtune.toml` of the tree at commit {commit} (verdict {verdict}), with lna_match and lna_cancel simulated from their C-only extraction and bias_ref and replica_cm as schematics. "Schematic" is `signoff sim signoff/rigtune.toml ... --schematic` of the same benches, made by `make datasheet`. "Model" is the rigtune_lna Verilog-A model fitted by the model bench of the extracted run at each corner. Trim is at mid code throughout and no figure is trimmed.
 
 ## Typical figures
 

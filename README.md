@@ -17,39 +17,31 @@ The cancelling stage is centred on Bae's condition (R_F + R_S)/R_S = (k3 gm3 + k
 
 ## Results
 
-The core (lna_match and lna_cancel, both halves, R_F and the coupling capacitors) is drawn by layout/core.py and signed off from its C-only extraction, with bias_ref and replica_cm as schematics. The extracted figures come from `signoff sim signoff/rigtune.toml BENCH --corner tt --samples 0`, which simulates the extracted core as `signoff run` does, and the schematic ones from the same command with `--schematic`. The extracted cancel figure was taken at the decks' former 10 ps step, which moves IIP3 by 0.0002 dB. All are at tt (1.2 V, 27 C) with trim at mid code, and none is from a model, which does not exist yet.
+The core (lna_match and lna_cancel, both halves, R_F and the coupling capacitors) is drawn by layout/core.py and signed off from its C-only extraction, with bias_ref and replica_cm as schematics. doc/datasheet.md holds every row at every corner with its limit and margin, the schematic and model figures beside the extracted ones, the plots, the pins and the model's parameters. The figures below come from `signoff run signoff/rigtune.toml --release` of commit d7bb122 (extracted), from `signoff sim ... --schematic` of the same benches (schematic), and from the model bench of that run (model). All are at tt (1.2 V, 27 C) with trim at mid code.
 
-| row | specification | schematic, tt | extracted, tt |
-|---|---|---|---|
-| gain, lowest from 50 to 860 MHz | at least 10 dB | 15.94 dB | 14.86 dB |
-| S11, highest from 50 to 860 MHz | at most -8 dB | -20.06 dB | -18.96 dB |
-| Rollet K, 10 MHz to 10 GHz | above 1 | 1.61 | 1.74 |
-| NF, highest from 100 to 860 MHz | at most 4.5 dB (stretch 2.5 dB) | 2.10 dB | 2.14 dB |
-| IIP3, 95 and 105 MHz at -25 dBm a tone | at least -4 dBm (stretch +6 dBm) | +7.68 dBm | +8.00 dBm |
-| IIP3 over the AC-grounded M5 copy | at least 3 dB | 3.23 dB (+7.68 against +4.45 dBm) | 3.44 dB (+8.00 against +4.56 dBm) |
-| gain of the two tones in transient | at least 10 dB | 16.09 dB | 16.01 dB |
-| supply power | at most 24 mW | 16.88 mW | 16.85 mW |
-| replica loop phase margin | at least 45 deg | 61.8 deg | 61.8 deg |
-| reference start-up | at most 10 us | 0.08 us | 0.08 us |
+| row | specification | schematic, tt | extracted, tt | model, tt |
+|---|---|---|---|---|
+| gain, lowest from 50 to 860 MHz | at least 10 dB | 15.94 dB | 14.86 dB | |
+| S11, highest from 50 to 860 MHz | at most -8 dB | -20.06 dB | -18.96 dB | |
+| Rollet K, 10 MHz to 10 GHz | above 1 | 1.61 | 1.74 | |
+| NF, highest from 100 to 860 MHz | at most 4.5 dB (stretch 2.5 dB) | 2.10 dB | 2.14 dB | 2.11 dB at 100 MHz |
+| IIP3, 95 and 105 MHz at -25 dBm a tone | at least -4 dBm (stretch +6 dBm) | +7.68 dBm | +7.99 dBm | +7.89 dBm |
+| IIP3 over the AC-grounded M5 copy | at least 3 dB | 3.23 dB | 3.44 dB | |
+| gain of the two tones in transient | at least 10 dB | 16.09 dB | 16.01 dB | 16.03 dB |
+| supply power | at most 24 mW | 16.88 mW | 16.85 mW | |
+| replica loop phase margin | at least 45 deg | 61.8 deg | 61.8 deg | |
+| reference start-up | at most 10 us | 0.08 us | 0.08 us | |
+| model IIP3 against the transistors | within 2 dB | | 0.11 dB | |
 
-Rows of the project's own:
-
-| row | limit | schematic, tt | extracted, tt |
-|---|---|---|---|
-| cancellation ratio against (R_F + R_S)/R_S | within 15% at tt | 7.04 against 7.07 | 7.09 against 7.08 |
-| OTA reach past what vbn4 needs | at least 50 mV | 246 mV | 246 mV |
-| common-mode Rollet K, 10 MHz to 10 GHz | above 1 | 0.49 | 0.47, not met |
-
-The noise null at 100 MHz is -30.2 dB on the schematic and -29.7 dB extracted. The IIP3 over the grounded copy at equal output level is 5.66 dB extracted. The drawn cells take 20,228 um2 (lna_match) and 138,200 um2 (lna_cancel), 0.158 mm2 in all, and both pass the kit's DRC and LVS (`make layout`). The two-tone records settle to 0.003 dB between their last two periods, and halving the 20 ps step moves IIP3 by 0.0002 dB.
-
-Over the five corners, `signoff run signoff/rigtune.toml` on the extracted core (the .ci/run of commit 0a10824) gives these figures. signoff's own table says "met on the schematic" for them because bias_ref and replica_cm are still schematic.
+Over the five corners, on the extracted core:
 
 | row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
 |---|---|---|---|---|---|---|
 | gain | 14.86 dB | 13.43 dB | 13.86 dB | 15.76 dB | 15.74 dB | at least 10 dB |
 | S11 | -18.96 dB | -12.76 dB | -13.35 dB | -18.51 dB | -17.78 dB | at most -8 dB |
 | NF | 2.14 dB | 2.00 dB | 2.74 dB | 1.78 dB | 2.76 dB | at most 4.5 dB |
-| IIP3 | +8.00 dBm | +0.82 dBm | +1.68 dBm | +2.46 dBm | +4.30 dBm | at least -4 dBm |
+| IIP3 | +7.99 dBm | +0.83 dBm | +1.67 dBm | +2.45 dBm | +4.29 dBm | at least -4 dBm |
+| model IIP3 error | 0.11 dB | 0.32 dB | 0.93 dB | 0.25 dB | 0.63 dB | at most 2 dB |
 | Rollet K | 1.74 | 1.86 | 1.86 | 1.42 | 1.48 | above 1 |
 | gain of the two tones | 16.01 dB | 15.21 dB | 15.44 dB | 16.60 dB | 16.32 dB | at least 10 dB |
 | replica loop phase margin | 61.8 deg | 64.0 deg | 72.8 deg | 58.4 deg | 60.0 deg | at least 45 deg |
@@ -57,9 +49,11 @@ Over the five corners, `signoff run signoff/rigtune.toml` on the extracted core 
 | OTA margin | 246 mV | 180 mV | 62 mV | 401 mV | 191 mV | at least 50 mV |
 | common-mode K | 0.47 | 0.51 | 0.47 | 0.46 | 0.43 | above 1, not met |
 
-The worst IIP3 is +0.82 dBm at ss_cold, 4.8 dB inside the row. The worst of 20 mismatch samples at tt is +5.30 dBm (row: -6 dBm), IIP3 over the grounded copy is 3.44 dB at tt, and supply power is 16.85 mW. The whole run took 1,794 s on 8 cores.
+The worst IIP3 is +0.83 dBm at ss_cold, 4.8 dB inside the row, and the worst of 20 mismatch samples at tt is +5.30 dBm (row: -6 dBm). signoff's own table says "met on the schematic" for these rows because bias_ref and replica_cm are still schematic. The drawn cells take 20,228 um2 (lna_match) and 138,199 um2 (lna_cancel), and both pass the kit's DRC and LVS. The two-tone decks run at an 80 ps step, which moves IIP3 by 0.003 dB against 40 ps (doc/notes, R8 run).
 
-The common-mode K is not met. A damper that met it on the first circuit cost the iip3_cancel row its margin on the centred design, and the row stands in signoff/pending with the attempts (doc/notes, common-mode stability). Rigtune has no logic, so the specification's planted logic fault has nothing to act on and is not built. The model, the band sweep and the datasheet are listed in signoff/pending.
+The model (model/rigtune_lna.va) is fitted by the model bench at every corner from the extracted core: a1 from .ac with the output open, the input and output resistances, the input noise current from .noise, and a3 from a settled two-tone run at 97 and 103 MHz whose third-order product must rise 3 dB per dB to -25 dBm (2.91 to 3.30 over the corners). It is flat with frequency, and `make sweep` shows it within 2 dB of the transistors from 50 to 400 MHz, while the transistors' IIP3 falls from +8.46 dBm at 50 MHz to +5.23 dBm at 860 MHz (doc/iip3_sweep.csv).
+
+The common-mode K is not met. A damper that met it on the first circuit cost the iip3_cancel row its margin on the centred design, and the row stands in signoff/pending with the attempts (doc/notes, common-mode stability), so the --release run fails on it. Rigtune has no logic, so the specification's planted logic fault has nothing to act on and is not built. The planted circuit faults remove the reference's start-up injector (caught by the startup row at ss_cold) and draw the M3 coupling capacitors at 7 um, which moves the model's a1 from -6.95 to -2.84 and is caught by the gain row (doc/notes, model-moving circuit fault).
 
 ## Running it
 
