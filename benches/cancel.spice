@@ -14,12 +14,7 @@ xreplica ibp2 ibn3 ibp5 ibota en vbp2 vbn3 vbp5 vbn4 vbn4 vdd vss replica_cm
 
 .include benches/supply.spice
 
-* 95 and 105 MHz at -25 dBm a tone; the 80 ps step moves IIP3 by under 0.01 dB against 40 ps
-.param pin_dbm=-25
-.param f1=95e6
-.param f2=105e6
-.param tstep=80p
-.param tstop=600n
+.include benches/tones_main.spice
 .include benches/tones.spice
 
 xsource emf inp inn diff_source

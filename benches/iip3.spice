@@ -6,12 +6,7 @@ rigtune two-tone IIP3, 95 and 105 MHz at -25 dBm per tone
 
 .include benches/supply.spice
 
-* 95 and 105 MHz at -25 dBm a tone; the 80 ps step moves IIP3 by under 0.01 dB against 40 ps
-.param pin_dbm=-25
-.param f1=95e6
-.param f2=105e6
-.param tstep=80p
-.param tstop=600n
+.include benches/tones_main.spice
 .include benches/tones.spice
 xsource emf inp inn diff_source
 xdut inp inn outp outn en trim2 trim1 trim0 vdd 0 rigtune

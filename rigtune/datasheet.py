@@ -138,6 +138,17 @@ def corner_table(rows, values, schematic, extracted):
     return "\n".join(lines)
 
 
+def missed_text(rows, values):
+    """A sentence naming each row that the extracted run missed, and where."""
+    missed = {}
+    for (name, where), value in values.items():
+        if name in rows and not rows[name].get("stretch") and margin(rows[name], value) < 0:
+            missed.setdefault(name, []).append(where)
+    if not missed:
+        return "Every row is met at every corner."
+    return " ".join(f"{name} is missed at {', '.join(places)} and stands as an open item." for name, places in missed.items())
+
+
 def plot_setup():
     import matplotlib
     matplotlib.use("Agg")
@@ -259,7 +270,7 @@ def sweep_table(path):
     return lines
 
 
-def area(run):
+def report_figures(run):
     path = run / "report.json"
     if not path.is_file():
         raise MeasurementError(f"{path}: missing; run make signoff first")
@@ -318,7 +329,7 @@ def main():
 
     sparam, noise, iip3 = (extracted[(bench, "tt")] for bench in ("sparam", "noise", "iip3"))
     power = values[("power", "tt")]
-    match_figures, cancel_figures = area(signoff / "lna_match"), area(signoff / "lna_cancel")
+    match_figures, cancel_figures = report_figures(signoff / "lna_match"), report_figures(signoff / "lna_cancel")
     model_rows = ["| corner | a1 | a3 (1/V^2) | rin (ohm) | rout (ohm) | in_noise (pA/rtHz) | vcm_in (V) | vcm_out (V) | "
                   "IIP3, transistors | IIP3, model | error |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
@@ -358,7 +369,7 @@ Extracted core, tt (1.2 V, 27 C).
 | IIP3, worst of {len(samples)} mismatch samples | {min(samples):+.2f} dBm | {limit_text(rows['iip3_mismatch'])} |
 | IIP3 over the copy with the M5 gates AC-grounded | {values[('iip3_cancel', 'tt')]:.2f} dB | {limit_text(rows['iip3_cancel'])} |
 | Rollet K, 10 MHz to 10 GHz (lowest) | {sparam['k_min']:.2f} | {limit_text(rows['stability'])} |
-| common-mode Rollet K, 10 MHz to 10 GHz (lowest) | {sparam['k_cm_min']:.2f} | {limit_text(rows['stability_cm'])}, not met |
+| common-mode Rollet K, 10 MHz to 10 GHz (lowest) | {sparam['k_cm_min']:.2f} | {limit_text(rows['stability_cm'])}{'' if margin(rows['stability_cm'], sparam['k_cm_min']) >= 0 else ', not met'} |
 | supply power | {power:.2f} mW | {limit_text(rows['power'])} |
 
 ## Pins
@@ -391,7 +402,7 @@ Margins are the extracted figure's distance inside its limit. Model figures are 
 
 {corner_table(rows, values, schematic, extracted)}
 
-Rows of the project's own (cancel_condition, ota_margin, stability_cm) are in the same table. The common-mode Rollet K is below 1 at every corner and stands as an open item.
+Rows of the project's own (cancel_condition, ota_margin, stability_cm) are in the same table. {missed_text(rows, values)}
 
 ## Typical curves
 

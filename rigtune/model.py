@@ -295,7 +295,6 @@ def write(folder, name, text):
 def main():
     parser = argparse.ArgumentParser(description="fit rigtune_lna at this corner and compare its IIP3")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, one thread each")
-    parser.add_argument("--fit-only", action="store_true", help="stop after the fit (no model runs)")
     args = parser.parse_args()
 
     root = Path.cwd().resolve()
@@ -328,9 +327,6 @@ def main():
     (folder / "rigtune_lna.params").write_text(model_card(parameters, corner))
     check_path = folder / "check.txt"
     transistor = analyse(read_wrdata(check_path), tones=CHECK_TONES, period=CHECK_PERIOD, path=check_path)
-    if args.fit_only:
-        print_figures({**parameters, **figures})
-        return
 
     osdi = compile_model(root, folder)
     card = model_card(parameters, corner).replace("rigtune_lna_fit", "lna")

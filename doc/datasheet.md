@@ -128,7 +128,7 @@ Margins are the extracted figure's distance inside its limit. Model figures are 
 |  | ff_cold | 0.4636 | 0.4848 |  | at least 1 | -0.5364 |
 |  | ff_hot | 0.4343 | 0.4559 |  | at least 1 | -0.5657 |
 
-Rows of the project's own (cancel_condition, ota_margin, stability_cm) are in the same table. The common-mode Rollet K is below 1 at every corner and stands as an open item.
+Rows of the project's own (cancel_condition, ota_margin, stability_cm) are in the same table. stability_cm is missed at tt, ss_cold, ss_hot, ff_cold, ff_hot and stands as an open item.
 
 ## Typical curves
 
