@@ -13,12 +13,11 @@ import numpy as np
 from .noise import device_noise, noise_factor
 from .spicedata import (MeasurementError, column, complex_column, env_float, main_guard, print_figures,
                         read_raw, read_wrdata, run_dir, scale)
-from .twotone import analyse, last_periods, phasors
+from .twotone import analyse, deck_step, last_periods, phasors
 
 FIT_HZ = 100e6
 SOURCE_OHMS = 100.0
 RAMP = 200e-9
-STEP = 80e-12
 
 # the fit's tones repeat every 1 us; the settling test compares the whole period that ends the
 # record with the one that ends 200 ns earlier
@@ -271,6 +270,22 @@ def fit(folder, hz, slope_bound=SLOPE_BOUND):
     return parameters, figures
 
 
+def compare(folder):
+    """The model's IIP3, gain and NF beside the transistors' at 95 and 105 MHz, from the runs in folder."""
+    check_path, model_path = folder / "check.txt", folder / "model_check.txt"
+    transistor = analyse(read_wrdata(check_path), tones=CHECK_TONES, period=CHECK_PERIOD, path=check_path)
+    model = analyse(read_wrdata(model_path), tones=CHECK_TONES, period=CHECK_PERIOD, path=model_path)
+    model_inoise = float(np.real(point(folder / "model_noise.txt", "inoise_spectrum")))
+    return {
+        "iip3_transistor_dbm": transistor["iip3_dbm"],
+        "iip3_model_dbm": model["iip3_dbm"],
+        "gain_transistor_db": transistor["gain_db"],
+        "gain_model_db": model["gain_db"],
+        "nf_model_db": float(10 * np.log10(noise_factor(model_inoise))),
+        "iip3_error_db": abs(model["iip3_dbm"] - transistor["iip3_dbm"]),
+    }
+
+
 def model_card(parameters, corner):
     values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
     return (f"* rigtune_lna fitted at corner {corner} by the model bench (rigtune.model); generated, do not edit\n"
@@ -306,10 +321,11 @@ def main():
     env_float("SIGNOFF_VDD")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     transistors = includes(root, header, netlist)
+    step = deck_step()
 
     def two_tone(what, dbm, tones, stop, dut=DUT, model="", osdi="", name=""):
         return TWO_TONE.format(what=what, includes=includes(root, header) if model else transistors,
-                               dbm=dbm, f1=tones[0], f2=tones[1], step=STEP, stop=stop, root=root,
+                               dbm=dbm, f1=tones[0], f2=tones[1], step=step, stop=stop, root=root,
                                model=model, dut=dut, osdi=osdi, name=name)
 
     fit_stop = RAMP + FIT_PERIOD + FIT_SHIFT
@@ -325,8 +341,6 @@ def main():
 
     parameters, figures = fit(folder, FIT_HZ)
     (folder / "rigtune_lna.params").write_text(model_card(parameters, corner))
-    check_path = folder / "check.txt"
-    transistor = analyse(read_wrdata(check_path), tones=CHECK_TONES, period=CHECK_PERIOD, path=check_path)
 
     osdi = compile_model(root, folder)
     card = model_card(parameters, corner).replace("rigtune_lna_fit", "lna")
@@ -336,9 +350,6 @@ def main():
     write(folder, "model_noise", NOISE.format(what="model", includes=includes(root, header), model=card,
                                               dut=MODEL_DUT, osdi=pre, hz=FIT_HZ, name="model_noise"))
     run_all(folder, ["model_check", "model_noise"], args.jobs)
-    model_path = folder / "model_check.txt"
-    model = analyse(read_wrdata(model_path), tones=CHECK_TONES, period=CHECK_PERIOD, path=model_path)
-    model_inoise = float(np.real(point(folder / "model_noise.txt", "inoise_spectrum")))
 
     print_figures({
         "a1": parameters["a1"],
@@ -349,12 +360,7 @@ def main():
         "vcm_in_v": parameters["vcm_in"],
         "vcm_out_v": parameters["vcm_out"],
         **figures,
-        "iip3_transistor_dbm": transistor["iip3_dbm"],
-        "iip3_model_dbm": model["iip3_dbm"],
-        "gain_transistor_db": transistor["gain_db"],
-        "gain_model_db": model["gain_db"],
-        "nf_model_db": float(10 * np.log10(noise_factor(model_inoise))),
-        "iip3_error_db": abs(model["iip3_dbm"] - transistor["iip3_dbm"]),
+        **compare(folder),
     })
 
 

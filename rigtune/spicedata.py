@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -128,6 +129,38 @@ def read_raw(path):
     return [(name, data[:, index]) for index, name in enumerate(names)]
 
 
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise MeasurementError(f"{text!r} is not a SPICE number")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SPICE_SCALE[match.group(2).lower()]
+    return value
+
+
+def deck_param(path, name):
+    """The value of one .param line of a deck, which must set name exactly once."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    values = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        match = re.match(rf"\s*\.param\s+{re.escape(name)}\s*=(.*)$", line, re.IGNORECASE)
+        if match:
+            try:
+                values.append(spice_number(match.group(1)))
+            except MeasurementError as error:
+                raise MeasurementError(f"{path}:{number}: {error}") from None
+    if len(values) != 1:
+        raise MeasurementError(f"{path}: {len(values)} .param lines set {name}, not one")
+    return values[0]
+
+
 def sweep_parser(description, default_file):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--file", default=default_file)
@@ -138,7 +171,10 @@ def read_sweep(args):
     """The wrdata sweep named by --file, with its scale as real numbers."""
     path = run_dir() / args.file
     vectors = read_wrdata(path)
-    return path, vectors, np.real(scale(vectors))
+    values = np.real(scale(vectors))
+    if np.any(np.diff(values) <= 0):
+        raise MeasurementError(f"{path}: the scale does not rise from row to row")
+    return path, vectors, values
 
 
 def column(vectors, name, path="data"):

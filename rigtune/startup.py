@@ -16,6 +16,8 @@ def parse_times(text):
 def start_time(time, current, event, end, design):
     """Time after event at which current last enters the 10% band around its settled value."""
     run_length = time[-1]
+    if time[0] > event or time[-1] < end * (1 - 1e-9):
+        raise MeasurementError(f"window {event:g} to {end:g} s is not inside the run of {time[0]:g} to {time[-1]:g} s")
     inside = (time >= event) & (time <= end)
     if inside.sum() < 10:
         raise MeasurementError(f"window {event:g} to {end:g} s holds too few samples")
@@ -47,8 +49,6 @@ def main():
 
     path, vectors, time = read_sweep(args)
     current = np.real(column(vectors, "iref", path))
-    if time[-1] < max(ends) * (1 - 1e-9):
-        raise MeasurementError(f"run ends at {time[-1]:g} s, before the last window")
 
     figures = {}
     for number, (event, end) in enumerate(zip(events, ends), start=1):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .model import CHECK_DBM, MODEL_DUT, RAMP, TWO_TONE, includes, run_ngspice
 from .spicedata import MeasurementError, main_guard, read_wrdata
-from .twotone import analyse
+from .twotone import analyse, deck_step
 
 CENTRES_MHZ = (50, 100, 200, 400, 600, 860)
 SPACING = 10e6
@@ -17,9 +17,9 @@ PERIOD = 200e-9          # every centre here is a multiple of 5 MHz, so both ton
 CONFIG = "signoff/rigtune.toml"
 
 
-def step_for(centre_hz):
-    """The deck's own 80 ps (R8), halved until the upper tone has 100 samples a cycle, as at 100 MHz."""
-    step = 80e-12
+def step_for(centre_hz, base=None):
+    """The two-tone deck's step, halved until the upper tone has 100 samples a cycle, as at 100 MHz."""
+    step = deck_step() if base is None else base
     while step * (centre_hz + SPACING / 2) > 0.01:
         step /= 2
     return step

@@ -1,11 +1,22 @@
 import os
+from pathlib import Path
 
 import numpy as np
 
-from .spicedata import MeasurementError, column, scale, sweep_parser
+from .spicedata import MeasurementError, column, deck_param, scale, sweep_parser
 
 SOURCE_OHMS = 100.0
 SETTLED_DB = 0.1
+TONES_DECK = Path(__file__).resolve().parents[1] / "benches" / "tones_main.spice"
+
+
+def deck_step(path=None):
+    """The time step of the two-tone benches, as their deck sets it."""
+    path = TONES_DECK if path is None else path
+    step = deck_param(path, "tstep")
+    if not 1e-12 <= step <= 1e-9:
+        raise MeasurementError(f"{path}: a step of {step:g} s is not a two-tone step")
+    return step
 
 
 def last_periods(time, period, number=2, shift=None):
@@ -51,6 +62,8 @@ def dbm_available(emf_peak):
 def one_period(vectors, window, count, period, out, pins, emf, tones, path):
     low, high = sorted(tones)
     spacing = high - low
+    if spacing <= 0:
+        raise MeasurementError(f"two different tones needed, got {low:g} Hz twice")
     products = (low - spacing, high + spacing)
 
     source = np.abs(phasors(column(vectors, emf, path)[window], count, period, (low, high)))
@@ -62,6 +75,12 @@ def one_period(vectors, window, count, period, out, pins, emf, tones, path):
     at_pins = np.abs(phasors(column(vectors, pins, path)[window], count, period, (low, high)))
     if min(output) <= 0 or min(at_pins) <= 0:
         raise MeasurementError("a tone or product is exactly zero")
+
+    # a resistive or capacitive input behind the 100 ohm source and its coupling capacitors always
+    # takes less than the emf, so a larger tone at the pins means that the two columns are swapped
+    if np.any(at_pins >= source):
+        raise MeasurementError(f"{path}: {pins} is larger than {emf} ({at_pins.max():.4g} against "
+                               f"{source.min():.4g} V); the columns are swapped")
 
     # 2f1-f2 is read against f1 and 2f2-f1 against f2
     im3_low = 20 * np.log10(output[2] / output[0])

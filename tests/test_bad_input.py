@@ -15,7 +15,7 @@ FILES = [
     ("loop", "loop.txt", "t", "never falls to 1"),
     ("loop", "reach.txt", "error", "never takes the OTA output"),
     ("loop", "op.txt", "cm_error", None),
-    ("startup", "startup.txt", "iref", "before the last window"),
+    ("startup", "startup.txt", "iref", "is not inside the run"),
     ("null", "null.txt", "null", "outside the sweep"),
 ]
 
@@ -41,6 +41,22 @@ def garble(text, how, vector):
         lines = edit_row(lines, lambda fields: fields[:1] + ["nan"] + fields[2:])
     elif how == "short row":
         lines = edit_row(lines, lambda fields: fields[:-1])
+    elif how == "long row":
+        lines = edit_row(lines, lambda fields: fields + fields[-1:])
+    elif how == "short header":
+        lines[0] = " ".join(lines[0].split()[:-1])
+    elif how == "scale letter":
+        lines = edit_row(lines, lambda fields: [fields[0].replace("e", "q", 1)] + fields[1:])
+    elif how == "scale nan":
+        lines = edit_row(lines, lambda fields: ["nan"] + fields[1:])
+    elif how == "scale order":
+        row = max(1, len(lines) // 2)
+        first, second = lines[row].split(), lines[row + 1].split()
+        first[0], second[0] = second[0], first[0]
+        lines[row], lines[row + 1] = " ".join(first), " ".join(second)
+    elif how == "scale repeat":
+        row = max(1, len(lines) // 2)
+        lines[row + 1] = " ".join(lines[row].split()[:1] + lines[row + 1].split()[1:])
     elif how == "cut":
         lines[-1] = lines[-1][:len(lines[-1]) // 2]
     elif how == "vector":
@@ -56,6 +72,13 @@ def garble(text, how, vector):
 
 REASONS = {"letter": "not a number", "nan": "NaN or infinity", "short row": "fields, header has",
            "cut": "fields, header has", "ngspice error": "no data rows", "empty": "no data rows"}
+# every file goes through one reader, so the garbles of the scale and of the row width are tried
+# on a time sweep, a frequency sweep and an operating point only, to keep the suite short
+WIDE = {"long row": "fields, header has", "short header": "fields, header has", "scale letter": "not a number",
+        "scale nan": "NaN or infinity"}
+WIDE_FILES = {("iip3", "iip3.txt"), ("sparam", "sp.txt"), ("loop", "op.txt"), ("startup", "startup.txt")}
+# the sweeps whose scale is time or frequency, which must rise from row to row
+RISING = {"iip3.txt", "cancel.txt", "sp.txt", "noise.txt", "loop.txt", "startup.txt", "null.txt"}
 
 
 @pytest.mark.parametrize("post", POSTS)
@@ -67,7 +90,9 @@ def test_clean_run_passes(tmp_path, run, post):
 
 
 GARBLED = [pytest.param(*case, how, id=f"{case[0]}-{case[1]}-{how}")
-           for case in FILES for how in [*REASONS, "vector", "short run"] if how != "short run" or case[3]]
+           for case in FILES for how in [*REASONS, *WIDE, "vector", "short run", "scale order", "scale repeat"]
+           if (how != "short run" or case[3]) and (how not in ("scale order", "scale repeat") or case[1] in RISING)
+           and (how not in (*WIDE, "scale repeat") or case[:2] in WIDE_FILES)]
 
 
 @pytest.mark.parametrize("post, name, vector, short_reason, how", GARBLED)
@@ -82,8 +107,10 @@ def test_garbled_copy_fails(tmp_path, run, post, name, vector, short_reason, how
         assert f"{name}: no vector {vector} " in error
     elif how == "short run":
         assert short_reason in error
+    elif how in ("scale order", "scale repeat"):
+        assert name in error and "does not rise" in error
     else:
-        assert name in error and REASONS[how] in error
+        assert name in error and {**REASONS, **WIDE}[how] in error
 
 
 @pytest.mark.parametrize("post", POSTS)

@@ -110,3 +110,20 @@ def test_ota_sweep_that_never_limits_fails(tmp_path, run):
     code, _, error = run("loop", tmp_path)
     assert code == 2
     assert "never takes" in error
+
+
+@pytest.mark.parametrize("sections, passes", [(1, True), (2, False)])
+def test_lead_that_falls_away_before_the_crossing(tmp_path, run, sections, passes):
+    # lead sections at 1 kHz taken back by lag sections at 100 kHz: two of each lead by more than
+    # 180 degrees near 10 kHz and almost nothing at the crossing
+    turn = (all_pass(FREQUENCY, 1e3, sign=-1) * all_pass(FREQUENCY, 1e5)) ** sections
+    runs.loop(tmp_path, gain=runs.two_pole_loop(FREQUENCY) * turn)
+    code, figures, error = run("loop", tmp_path)
+    if passes:
+        assert code == 0, error
+        unity, margin = two_pole_crossing()
+        lead = 2 * sections * math.degrees(math.atan(unity / 1e3) - math.atan(unity / 1e5))
+        assert figures["phase_margin_deg"] == pytest.approx(margin + lead, abs=0.05)
+    else:
+        assert code == 2
+        assert "leads by more than 180 degrees" in error

@@ -7,11 +7,12 @@ import subprocess
 import numpy as np
 import pytest
 
-from cases import synth
+from cases import runs, synth
 from cases.tools import fake_tool
 from conftest import ROOT
-from rigtune import model
+from rigtune import model, twotone
 from rigtune.spicedata import MeasurementError, read_wrdata
+from rigtune.twotone import deck_step
 
 A1 = -6.9
 RIN = 109.0
@@ -79,6 +80,63 @@ def test_fit_refuses_a_slope_off_three(tmp_path):
     fit_files(tmp_path, a3=-1.0, a5=4000.0)
     with pytest.raises(MeasurementError, match="dB per dB"):
         model.fit(tmp_path, 100e6)
+
+
+@pytest.mark.parametrize("ratio_high, passes", [(1.0, False), (-0.5, False), (0.2, True), (-0.2, True)])
+def test_slope_bound_holds_on_either_side(tmp_path, ratio_high, passes):
+    # the fifth order's share of the product at the upper level is ratio_high, a quarter of it 6 dB lower;
+    # a negative share is a fifth order that compresses the product
+    amplitude = 0.0126
+    a3 = -6.9
+    fit_files(tmp_path, a3=a3, a5=ratio_high * 6 / 25 * a3 / amplitude**2)
+    slope = 3 + 20 * math.log10((1 + ratio_high) / (1 + ratio_high / 4)) / (20 * math.log10(2))
+    if passes:
+        _, figures = model.fit(tmp_path, 100e6)
+        assert figures["fit_slope"] == pytest.approx(slope, abs=0.02)
+    else:
+        assert abs(slope - 3) > model.SLOPE_BOUND
+        with pytest.raises(MeasurementError, match="dB per dB"):
+            model.fit(tmp_path, 100e6)
+
+
+@pytest.mark.parametrize("products", [(-2e-6, -1e-6), (-1e-6, -2e-6), (2e-6, 1e-6)])
+def test_cubic_fit_takes_the_worse_product(tmp_path, products):
+    amplitude = 0.0063
+    synth.product_record(tmp_path / "r.txt", A1, products, amplitude,
+                         length=model.RAMP + model.FIT_PERIOD + model.FIT_SHIFT)
+    result = model.cubic_fit(read_wrdata(tmp_path / "r.txt"), A1, model.FIT_TONES, model.FIT_PERIOD,
+                             model.FIT_SHIFT, "r.txt")
+    worse = int(abs(products[1]) > abs(products[0]))
+    assert result["side"] == worse
+    assert result["a3"] == pytest.approx(4 / 3 * products[worse] / amplitude**3, rel=1e-3)
+    assert result["product_dbv"] == pytest.approx(20 * math.log10(abs(products[worse])), abs=0.01)
+
+
+@pytest.mark.parametrize("offset_db", [-5.0, 5.0, 0.5])
+def test_comparison_gives_the_iip3_error_either_way(tmp_path, offset_db):
+    runs.model_comparison(tmp_path, offset_db)
+    figures = model.compare(tmp_path)
+    assert figures["iip3_model_dbm"] - figures["iip3_transistor_dbm"] == pytest.approx(offset_db, abs=0.01)
+    assert figures["iip3_error_db"] == pytest.approx(abs(offset_db), abs=0.01)
+    assert figures["gain_transistor_db"] == pytest.approx(20 * math.log10(5.0), abs=0.01)
+    assert figures["gain_model_db"] == pytest.approx(20 * math.log10(4.0), abs=0.01)
+    assert figures["nf_model_db"] == pytest.approx(10 * math.log10(2.0), abs=1e-3)
+
+
+@pytest.mark.parametrize("name, short", [("check.txt", "fewer than 2 whole periods"),
+                                         ("model_check.txt", "fewer than 2 whole periods"),
+                                         ("model_noise.txt", "model_noise.txt: no data rows")])
+@pytest.mark.parametrize("how", ["missing", "short"])
+def test_comparison_fails_with_either_side(tmp_path, name, short, how):
+    runs.model_comparison(tmp_path, 0.5)
+    path = tmp_path / name
+    lines = path.read_text().splitlines()
+    if how == "missing":
+        path.unlink()
+    else:
+        path.write_text("\n".join(lines[:1 + (len(lines) - 1) // 2]) + "\n")
+    with pytest.raises(MeasurementError, match=f"{name}: no such file" if how == "missing" else short):
+        model.compare(tmp_path)
 
 
 def test_fit_needs_the_load_in_the_noise_summary(tmp_path):
@@ -149,3 +207,39 @@ def test_verilog_a_model_is_its_equations(tmp_path):
     # open output: a1 v + a3 v^3; input: v / rin, the common-mode halves carrying none of it
     assert np.allclose(np.real(data["vout"]), -6 * v + 2.5 * v**3, atol=1e-9)
     assert np.allclose(np.real(data["iin"]), v / 110, atol=1e-12)
+
+
+@pytest.mark.parametrize("line, step", [(".param tstep=80p", 80e-12), (".param tstep=40p", 40e-12),
+                                        (".PARAM tstep = 0.16n", 160e-12)])
+def test_step_is_read_from_the_deck(tmp_path, line, step):
+    assert deck_step(runs.tones_deck(tmp_path, line)) == pytest.approx(step)
+
+
+@pytest.mark.parametrize("line", ["", "* .param tstep=80p", ".param tstep=80q", ".param tstep=80p 40p",
+                                  ".param tstep=80", ".param tstep={80p}", ".param tstep=80p\n.param tstep=40p"])
+def test_missing_or_garbled_step_fails(tmp_path, line):
+    with pytest.raises(MeasurementError, match="tones_main.spice"):
+        deck_step(runs.tones_deck(tmp_path, line))
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        deck_step(tmp_path / "tones_main.spice")
+
+
+def test_the_benches_own_deck_gives_the_step():
+    assert 1e-12 <= deck_step() <= 1e-9
+
+
+def test_model_bench_runs_at_the_decks_step(tmp_path, monkeypatch):
+    # ngspice that writes nothing: the bench writes its decks and then fails on the first missing record
+    monkeypatch.setattr(twotone, "TONES_DECK", runs.tones_deck(tmp_path, ".param tstep=40p"))
+    fake_tool(tmp_path, monkeypatch, "ngspice", "", 0)
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", tmp_path / "netlist.spice"), ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr("sys.argv", ["rigtune.model", "--jobs", "1"])
+    with pytest.raises(MeasurementError, match="ac.txt: no such file"):
+        model.main()
+    for name in ("fit_low", "fit_high", "check"):
+        assert ".param tstep=4e-11" in (tmp_path / f"{name}.sp").read_text().splitlines()

@@ -94,3 +94,21 @@ def test_primitive_resistors_of_one_cell_stay_apart(tmp_path, run):
     assert figures["share_xcancel_rfloat0"] == pytest.approx(4 / 6, abs=1e-4)
     assert figures["share_xcancel_rfloat1"] == pytest.approx(1 / 6, abs=1e-4)
     assert figures["share_xcancel_xm3p"] == pytest.approx(1 / 6, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_device_name_that_prefixes_others_stays_apart(tmp_path, run, order):
+    # rfloat1 must neither swallow rfloat10 to rfloat12 as its sources nor lose its own
+    volts = {"rfloat1": 3e-9, "rfloat10": 1e-9, "rfloat11": 1e-9, "rfloat12": 2e-9}
+    floating = []
+    for name, value in list(volts.items())[::order]:
+        floating += [(f"onoise_r.xdut.xmatch.{name}", [value]), (f"onoise_r.xdut.xmatch.{name}_thermal", [value])]
+    write_case(tmp_path, {"xcancel.xm3p": {"idid": 1e-9}}, extra=floating)
+    code, figures, error = run("noise", tmp_path, "--contrib", "contrib.raw", "--group", "float=rfloat1$")
+    assert code == 0, error
+    total = 16e-18
+    assert figures["share_xmatch_rfloat1"] == pytest.approx(9 / 16, abs=1e-4)
+    assert figures["share_xmatch_rfloat12"] == pytest.approx(4 / 16, abs=1e-4)
+    assert figures["share_xmatch_rfloat10"] == pytest.approx(1e-18 / total, abs=1e-4)
+    assert figures["share_xmatch_rfloat11"] == pytest.approx(1 / 16, abs=1e-4)
+    assert figures["share_float"] == pytest.approx(9 / 16, abs=1e-4)

@@ -122,3 +122,20 @@ def test_figure_that_is_not_finite_fails(tmp_path, run):
     code, figures, error = run("null", tmp_path)
     assert code == 2
     assert "null_db_100mhz is not finite" in error
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 0, 1)])
+@pytest.mark.parametrize("stop, passes", [(220e-6, True), (205e-6, False)])
+def test_record_cut_inside_its_last_window_fails(tmp_path, run, order, stop, passes):
+    time = np.arange(int(round(stop / 20e-9)) + 1) * 20e-9
+    synth.write_wrdata(tmp_path / "startup.txt", "time", time, {"iref": runs.startup_current(time)})
+    events, ends = (100e-6, 151e-6, 190e-6), (140e-6, 180e-6, 220e-6)
+    code, figures, error = run("startup", tmp_path, "--events", ",".join(str(events[k]) for k in order),
+                               "--ends", ",".join(str(ends[k]) for k in order), "--design", "22.7e-6")
+    if passes:
+        assert code == 0, error
+        assert figures["start_us"] == pytest.approx(3.0, abs=0.021)
+    else:
+        assert code == 2
+        assert figures == {}
+        assert "window 0.00019 to 0.00022 s is not inside the run" in error

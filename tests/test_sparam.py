@@ -83,9 +83,9 @@ def test_hand_built_single_ended_ports(tmp_path, run):
     assert figures["s11_max_db"] == pytest.approx(20 * np.log10(reflection), abs=0.01)
 
 
-def dips(frequency, centres, depths):
-    """s21 of 2 with a bump of the given height at each centre, a tenth of a decade wide."""
-    s21 = np.full(len(frequency), 2.0)
+def dips(frequency, centres, depths, base=2.0):
+    """s21 of base with a bump of the given height at each centre, a tenth of a decade wide."""
+    s21 = np.full(len(frequency), base)
     for centre, depth in zip(centres, depths):
         s21 += depth * np.exp(-((np.log10(frequency) - np.log10(centre)) / 0.1) ** 2)
     return s21
@@ -130,3 +130,18 @@ def test_pin_capacitance_of_a_known_input(tmp_path, run):
     code, figures, error = run("sparam", tmp_path)
     assert code == 0, error
     assert figures["cx_pf_860mhz"] == pytest.approx(0.30, rel=1e-3)
+
+
+@pytest.mark.parametrize("heights", [(3.0, 1.0), (1.0, 3.0)])
+def test_common_mode_k_is_taken_over_the_whole_sweep(tmp_path, run, heights):
+    # a shallow dip in the band, the two to find at 20 MHz and 5 GHz, and deeper ones outside 10 MHz to 10 GHz
+    frequency = np.logspace(6, 10.5, 181)
+    inside, early, late, below, above = frequency[[100, 52, 148, 20, 175]]
+    s21 = dips(frequency, (inside, early, late, below, above), (0.5, *heights, 6.0, 6.0), base=0.1)
+    common = synth.constant_two_port(frequency, 0.2, 0.01, s21, 0.2)
+    synth.sparam_files(tmp_path, frequency, synth.constant_two_port(frequency, 0.1, 0.01, 2.0, 0.3),
+                       synth.constant_two_port(frequency, 0.5, 0.1, 2.0, 0.5), common)
+    code, figures, error = run("sparam", tmp_path)
+    assert code == 0, error
+    assert 50e6 < inside < 860e6 and 10e6 < early < 50e6 and 860e6 < late < 10e9 and below < 10e6 < 10e9 < above
+    assert figures["k_cm_min"] == pytest.approx(synth.rollet_k(0.2, 0.01, 0.1 + max(heights), 0.2), rel=1e-3)

@@ -1,7 +1,9 @@
 import pytest
 
+from cases import runs
 from cases.tools import fake_tool
-from rigtune import sweep
+from rigtune import sweep, twotone
+from rigtune.spicedata import MeasurementError
 
 
 def test_point_reads_the_figures(tmp_path, monkeypatch):
@@ -28,6 +30,20 @@ def test_silent_failure_is_a_failed_point(tmp_path, monkeypatch):
     assert "exited with 3" in row["reason"]
 
 
-@pytest.mark.parametrize("centre_mhz, step_ps", [(50, 80), (100, 80), (200, 40), (400, 20), (600, 10), (860, 10)])
+# at 125 MHz the upper tone (130 MHz) gets 96 samples a cycle at 80 ps, and the lower one 104
+@pytest.mark.parametrize("centre_mhz, step_ps", [(50, 80), (100, 80), (125, 40), (200, 40), (400, 20), (600, 10),
+                                                 (860, 10)])
 def test_step_keeps_a_hundred_samples_a_cycle(centre_mhz, step_ps):
-    assert sweep.step_for(centre_mhz * 1e6) == pytest.approx(step_ps * 1e-12)
+    assert sweep.step_for(centre_mhz * 1e6, base=80e-12) == pytest.approx(step_ps * 1e-12)
+
+
+def test_step_starts_from_the_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(twotone, "TONES_DECK", runs.tones_deck(tmp_path, ".param tstep=40p"))
+    assert sweep.step_for(50e6) == pytest.approx(40e-12)
+    assert sweep.step_for(400e6) == pytest.approx(20e-12)
+
+
+def test_garbled_deck_fails_the_sweep(tmp_path, monkeypatch):
+    monkeypatch.setattr(twotone, "TONES_DECK", runs.tones_deck(tmp_path, ".param tstep=80x"))
+    with pytest.raises(MeasurementError, match="not a SPICE number"):
+        sweep.step_for(100e6)

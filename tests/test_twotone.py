@@ -199,3 +199,42 @@ def test_iip3_on_the_bench_record(tmp_path, run):
     assert figures["iip3_dbm"] == pytest.approx(closed_form_iip3_dbm(runs.A1, runs.A3), abs=0.1)
     assert figures["gain_db"] == pytest.approx(gain, abs=0.002)
     assert figures["pin_dbm"] == pytest.approx(-25.0, abs=0.01)
+
+
+@pytest.mark.parametrize("tones, passes", [((95e6, 105e6), True), ((95e6, 95e6), False), ((105e6, 105e6), False)])
+def test_equal_tones_fail(tmp_path, tones, passes):
+    runs.iip3(tmp_path)
+    vectors = read_wrdata(tmp_path / "iip3.txt")
+    if passes:
+        iip3 = exact_cubic_figures(runs.A1, runs.A3)[0]
+        assert analyse(vectors, tones=tones)["iip3_dbm"] == pytest.approx(iip3, abs=0.002)
+    else:
+        with pytest.raises(MeasurementError, match="two different tones"):
+            analyse(vectors, tones=tones)
+
+
+@pytest.mark.parametrize("text", ["95e6,95e6", "95e6", "95e6,1x5e6"])
+def test_bad_tone_list_fails(tmp_path, run, text):
+    runs.iip3(tmp_path)
+    code, figures, error = run("iip3", tmp_path, "--tones", text)
+    assert code == 2
+    assert figures == {}
+    assert text in error
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_swapped_emf_and_pin_columns_fail(tmp_path, run, swapped):
+    runs.iip3(tmp_path)
+    path = tmp_path / "iip3.txt"
+    if swapped:
+        lines = path.read_text().splitlines()
+        lines[0] = lines[0].replace("vin", "@").replace("emf", "vin").replace("@", "emf")
+        path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run("iip3", tmp_path)
+    if swapped:
+        assert code == 2
+        assert "columns are swapped" in error
+    else:
+        assert code == 0, error
+        assert figures["pin_dbm"] == pytest.approx(-25.0, abs=0.01)
+        assert figures["iip3_dbm"] == pytest.approx(exact_cubic_figures(runs.A1, runs.A3)[0], abs=0.002)

@@ -107,3 +107,29 @@ def null(folder, depth=0.02):
     synth.write_wrdata(folder / "null.txt", "frequency", NULL_FREQUENCY, {
         "null": null, "ratio": np.full(len(NULL_FREQUENCY), 7.0 - 1.5j)})
     return []
+
+
+TONES_DECK = """\
+* two tones for the test of the step reader
+.param pin_dbm=-25
+.param f1=95e6
+.param f2=105e6
+{step}
+.param tstop=600n
+"""
+
+
+def tones_deck(folder, step=".param tstep=80p"):
+    path = folder / "tones_main.spice"
+    path.write_text(TONES_DECK.format(step=step))
+    return path
+
+
+def model_comparison(folder, iip3_offset_db, gain=5.0, model_gain=4.0, product=1e-5, excess=1.0):
+    """The model bench's check, model_check and model_noise runs, with the model's IIP3 iip3_offset_db
+    above the transistors' and a noise factor of 1 + excess."""
+    synth.phasor_two_tone(folder / "check.txt", gain, gain, product, product)
+    model_product = product * model_gain / gain * 10 ** (-iip3_offset_db / 10)
+    synth.phasor_two_tone(folder / "model_check.txt", model_gain, model_gain, model_product, model_product)
+    inoise = math.sqrt(excess * 4 * synth.BOLTZMANN * 290 * 100)
+    synth.write_wrdata(folder / "model_noise.txt", "frequency", [100e6], {"inoise_spectrum": [inoise]})

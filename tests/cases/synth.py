@@ -112,3 +112,14 @@ def noise_summary(devices, frequency=100e6):
         for source, value in sources.items():
             pairs.append((f"onoise_n.xdut.{device}.{model}_{source}", [value]))
     return pairs
+
+
+def product_record(path, a1, products, amplitude, tones=(97e6, 103e6), length=1.4e-6, source_ratio=2.0):
+    """Tones of amplitude on the pins, a1 times them at the output and the given IM3 amplitudes (volts,
+    signed) at 2 f1 - f2 and 2 f2 - f1, with no other distortion."""
+    time = time_axis(step=100e-12, length=length)
+    low, high = tones
+    x = sum(amplitude * np.cos(2 * np.pi * f * time) for f in tones)
+    vout = a1 * x + products[0] * np.cos(2 * np.pi * (2 * low - high) * time) \
+        + products[1] * np.cos(2 * np.pi * (2 * high - low) * time)
+    write_wrdata(path, "time", time, {"vout": vout, "vin": x, "emf": source_ratio * x})
