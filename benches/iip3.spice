@@ -16,12 +16,22 @@ xload outp outn 0 mixer_load
 .options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-8
 
 .control
-save v(outp) v(outn) v(inp) v(inn) v(emf) v(vdd) v(xdut.xcancel.g3p) v(xdut.xcancel.g5p)
+save v(outp) v(outn) v(inp) v(inn) v(emf) v(vdd) v(xdut.xcancel.g3p) v(xdut.xcancel.g5p) v(xdut.vbn4)
++ @n.xdut.xreplica.xm3r.nsg13_lv_nmos[vdss] @n.xdut.xreplica.xm5r.nsg13_lv_pmos[vdss]
 op
 let vgs3 = v(xdut.xcancel.g3p)
 let vsg5 = v(vdd) - v(xdut.xcancel.g5p)
 echo "vgs3_v = $&vgs3"
 echo "vsg5_v = $&vsg5"
+
+* headroom of the output stack; the replica runs m3 and m5 at their own current density and gate
+* voltage, so its saturation voltages stand for those of the core, which is renumbered when extracted
+let vds3_margin = v(outp) - @n.xdut.xreplica.xm3r.nsg13_lv_nmos[vdss]
+let vsd5_margin = v(vdd) - v(outp) - @n.xdut.xreplica.xm5r.nsg13_lv_pmos[vdss]
+let vg4 = v(xdut.vbn4)
+echo "vds3_margin_v = $&vds3_margin"
+echo "vsd5_margin_v = $&vsd5_margin"
+echo "vg4_v = $&vg4"
 
 tran $&tstep $&tstop 0 $&tstep
 linearize v(outp) v(outn) v(inp) v(inn) v(emf)

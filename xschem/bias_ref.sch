@@ -76,7 +76,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {ibn3 fixed leg, 80 %} 1720 -555 0 0 0.15 0.15 {}
+T {ibn3 fixed leg, 80 %, from the threshold-referenced source} 1720 -555 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -600 0 0 {name=MP5
 l=0.13u
 w=19.2u
@@ -148,7 +148,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {ibp5 fixed leg, 80 %} 1720 -355 0 0 0.15 0.15 {}
+T {ibp5 fixed leg, 80 %, from the threshold-referenced source} 1720 -355 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -400 0 0 {name=MN5
 l=0.13u
 w=12.8u
@@ -571,7 +571,7 @@ C {lab_pin.sym} 1480 -600 0 0 {name=l22 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1520 -570 2 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -600 2 0 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 -630 2 0 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 -600 0 0 {name=l26 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1740 -600 0 0 {name=l26 sig_type=std_logic lab=vty}
 C {lab_pin.sym} 1780 -570 2 0 {name=l27 sig_type=std_logic lab=pn3f}
 C {lab_pin.sym} 1780 -600 2 0 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2040 -630 2 0 {name=l29 sig_type=std_logic lab=pn3f}
@@ -579,7 +579,7 @@ C {lab_pin.sym} 2000 -600 0 0 {name=l30 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2040 -570 2 0 {name=l31 sig_type=std_logic lab=ibn3}
 C {lab_pin.sym} 2040 -600 2 0 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -430 2 0 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 -400 0 0 {name=l34 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 180 -400 0 0 {name=l34 sig_type=std_logic lab=vty}
 C {lab_pin.sym} 220 -370 2 0 {name=l35 sig_type=std_logic lab=pn3t0}
 C {lab_pin.sym} 220 -400 2 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 -430 2 0 {name=l37 sig_type=std_logic lab=pn3t0}
@@ -587,7 +587,7 @@ C {lab_pin.sym} 440 -400 0 0 {name=l38 sig_type=std_logic lab=tp0}
 C {lab_pin.sym} 480 -370 2 0 {name=l39 sig_type=std_logic lab=ibn3}
 C {lab_pin.sym} 480 -400 2 0 {name=l40 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 -430 2 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 -400 0 0 {name=l42 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 700 -400 0 0 {name=l42 sig_type=std_logic lab=vty}
 C {lab_pin.sym} 740 -370 2 0 {name=l43 sig_type=std_logic lab=pn3t1}
 C {lab_pin.sym} 740 -400 2 0 {name=l44 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 -430 2 0 {name=l45 sig_type=std_logic lab=pn3t1}
@@ -595,7 +595,7 @@ C {lab_pin.sym} 960 -400 0 0 {name=l46 sig_type=std_logic lab=tp1}
 C {lab_pin.sym} 1000 -370 2 0 {name=l47 sig_type=std_logic lab=ibn3}
 C {lab_pin.sym} 1000 -400 2 0 {name=l48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 -430 2 0 {name=l49 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 -400 0 0 {name=l50 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1220 -400 0 0 {name=l50 sig_type=std_logic lab=vty}
 C {lab_pin.sym} 1260 -370 2 0 {name=l51 sig_type=std_logic lab=pn3t2}
 C {lab_pin.sym} 1260 -400 2 0 {name=l52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -430 2 0 {name=l53 sig_type=std_logic lab=pn3t2}
@@ -603,7 +603,7 @@ C {lab_pin.sym} 1480 -400 0 0 {name=l54 sig_type=std_logic lab=tp2}
 C {lab_pin.sym} 1520 -370 2 0 {name=l55 sig_type=std_logic lab=ibn3}
 C {lab_pin.sym} 1520 -400 2 0 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 -430 2 0 {name=l57 sig_type=std_logic lab=nn5f}
-C {lab_pin.sym} 1740 -400 0 0 {name=l58 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1740 -400 0 0 {name=l58 sig_type=std_logic lab=vbn5}
 C {lab_pin.sym} 1780 -370 2 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 -400 2 0 {name=l60 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2040 -430 2 0 {name=l61 sig_type=std_logic lab=ibp5}
@@ -611,7 +611,7 @@ C {lab_pin.sym} 2000 -400 0 0 {name=l62 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2040 -370 2 0 {name=l63 sig_type=std_logic lab=nn5f}
 C {lab_pin.sym} 2040 -400 2 0 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -230 2 0 {name=l65 sig_type=std_logic lab=nn5t0}
-C {lab_pin.sym} 180 -200 0 0 {name=l66 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 180 -200 0 0 {name=l66 sig_type=std_logic lab=vbn5}
 C {lab_pin.sym} 220 -170 2 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -200 2 0 {name=l68 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 -230 2 0 {name=l69 sig_type=std_logic lab=ibp5}
@@ -619,7 +619,7 @@ C {lab_pin.sym} 440 -200 0 0 {name=l70 sig_type=std_logic lab=tn0}
 C {lab_pin.sym} 480 -170 2 0 {name=l71 sig_type=std_logic lab=nn5t0}
 C {lab_pin.sym} 480 -200 2 0 {name=l72 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 -230 2 0 {name=l73 sig_type=std_logic lab=nn5t1}
-C {lab_pin.sym} 700 -200 0 0 {name=l74 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 700 -200 0 0 {name=l74 sig_type=std_logic lab=vbn5}
 C {lab_pin.sym} 740 -170 2 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 -200 2 0 {name=l76 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 -230 2 0 {name=l77 sig_type=std_logic lab=ibp5}
@@ -627,7 +627,7 @@ C {lab_pin.sym} 960 -200 0 0 {name=l78 sig_type=std_logic lab=tn1}
 C {lab_pin.sym} 1000 -170 2 0 {name=l79 sig_type=std_logic lab=nn5t1}
 C {lab_pin.sym} 1000 -200 2 0 {name=l80 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 -230 2 0 {name=l81 sig_type=std_logic lab=nn5t2}
-C {lab_pin.sym} 1220 -200 0 0 {name=l82 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1220 -200 0 0 {name=l82 sig_type=std_logic lab=vbn5}
 C {lab_pin.sym} 1260 -170 2 0 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 -200 2 0 {name=l84 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -230 2 0 {name=l85 sig_type=std_logic lab=ibp5}
@@ -776,3 +776,166 @@ C {lab_pin.sym} 1100 770 2 0 {name=l227 sig_type=std_logic lab=nst}
 C {lab_pin.sym} 1100 830 2 0 {name=l228 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 770 2 0 {name=l229 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1260 830 2 0 {name=l230 sig_type=std_logic lab=vss}
+T {threshold-referenced source for the cancelling stage: I = V_GS(mna) / rvt less the ptat injection} 160 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=MNA
+l=0.13u
+w=20u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {m3 type and length, sets V_GS} 160 1145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 220 1070 2 0 {name=lt1 sig_type=std_logic lab=vtx}
+C {lab_pin.sym} 180 1100 0 0 {name=lt2 sig_type=std_logic lab=vtg}
+C {lab_pin.sym} 220 1130 2 0 {name=lt3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1100 2 0 {name=lt4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1100 0 0 {name=MNB
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {follower into rvt} 420 1145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 480 1070 2 0 {name=lt5 sig_type=std_logic lab=vty}
+C {lab_pin.sym} 440 1100 0 0 {name=lt6 sig_type=std_logic lab=vtx}
+C {lab_pin.sym} 480 1130 2 0 {name=lt7 sig_type=std_logic lab=vtg}
+C {lab_pin.sym} 480 1100 2 0 {name=lt8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 720 1100 0 0 {name=RVT
+w=0.5u
+l=35u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {18 kohm, V_GS / rvt near 25 ua} 680 1145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 720 1070 0 0 {name=lt9 sig_type=std_logic lab=vtg}
+C {lab_pin.sym} 720 1130 0 0 {name=lt10 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 1100 0 0 {name=MPY
+l=1u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {loop diode, 2/3 of a leg unit} 940 1145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 1130 2 0 {name=lt11 sig_type=std_logic lab=vty}
+C {lab_pin.sym} 960 1100 0 0 {name=lt12 sig_type=std_logic lab=vty}
+C {lab_pin.sym} 1000 1070 2 0 {name=lt13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 1100 2 0 {name=lt14 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1100 0 0 {name=MPX
+l=1u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {feeds mna} 1200 1145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1260 1130 2 0 {name=lt15 sig_type=std_logic lab=vtx}
+C {lab_pin.sym} 1220 1100 0 0 {name=lt16 sig_type=std_logic lab=vty}
+C {lab_pin.sym} 1260 1070 2 0 {name=lt17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 1100 2 0 {name=lt18 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1100 0 0 {name=MPINJ
+l=1u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {ptat share taken from rvt, also starts the loop} 1460 1145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1520 1130 2 0 {name=lt19 sig_type=std_logic lab=vtg}
+C {lab_pin.sym} 1480 1100 0 0 {name=lt20 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1520 1070 2 0 {name=lt21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 1100 2 0 {name=lt22 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1100 0 0 {name=MPU
+l=10u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {weak pull-up, leaves the zero state} 1720 1145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1780 1130 2 0 {name=lt23 sig_type=std_logic lab=vtx}
+C {lab_pin.sym} 1740 1100 0 0 {name=lt24 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1780 1070 2 0 {name=lt25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1780 1100 2 0 {name=lt26 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MP3T
+l=1u
+w=12u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {copy for the ibp5 legs} 160 1445 0 0 0.15 0.15 {}
+C {lab_pin.sym} 220 1430 2 0 {name=lt27 sig_type=std_logic lab=vbn5}
+C {lab_pin.sym} 180 1400 0 0 {name=lt28 sig_type=std_logic lab=vty}
+C {lab_pin.sym} 220 1370 2 0 {name=lt29 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 1400 2 0 {name=lt30 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1400 0 0 {name=MN3T
+l=2u
+w=25.2u
+ng=6
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {ibp5 mirror diode} 420 1445 0 0 0.15 0.15 {}
+C {lab_pin.sym} 480 1370 2 0 {name=lt31 sig_type=std_logic lab=vbn5}
+C {lab_pin.sym} 440 1400 0 0 {name=lt32 sig_type=std_logic lab=vbn5}
+C {lab_pin.sym} 480 1430 2 0 {name=lt33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 1400 2 0 {name=lt34 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1400 0 0 {name=MPEY
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {off when disabled} 680 1445 0 0 0.15 0.15 {}
+C {lab_pin.sym} 740 1430 2 0 {name=lt35 sig_type=std_logic lab=vty}
+C {lab_pin.sym} 700 1400 0 0 {name=lt36 sig_type=std_logic lab=en}
+C {lab_pin.sym} 740 1370 2 0 {name=lt37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 1400 2 0 {name=lt38 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 1400 0 0 {name=MNEX
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {off when disabled} 940 1445 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 1370 2 0 {name=lt39 sig_type=std_logic lab=vtx}
+C {lab_pin.sym} 960 1400 0 0 {name=lt40 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1000 1430 2 0 {name=lt41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 1400 2 0 {name=lt42 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1400 0 0 {name=MNE5
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {off when disabled} 1200 1445 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1260 1370 2 0 {name=lt43 sig_type=std_logic lab=vbn5}
+C {lab_pin.sym} 1220 1400 0 0 {name=lt44 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1260 1430 2 0 {name=lt45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 1400 2 0 {name=lt46 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 1400 0 0 {name=C7
+model=cparasitic
+C=20f
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 1370 0 0 {name=lt99 sig_type=std_logic lab=vty}
+C {lab_pin.sym} 1500 1430 0 0 {name=lt100 sig_type=std_logic lab=vss}

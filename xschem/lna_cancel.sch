@@ -25,12 +25,12 @@ C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=outp}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=g3p}
 C {lab_pin.sym} 120 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 120 0 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C3P model=cap_cmim w=70u l=70u m=2 spiceprefix=X}
-T {14.7 pF, over 10x the m3 gate with miller} 260 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C3P model=cap_cmim w=45u l=45u m=2 spiceprefix=X}
+T {6.1 pF, 4.9x the m3 gate with miller} 260 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=g3p}
 C {lab_pin.sym} 300 30 0 1 {name=l6 lab=inp}
-C {sg13g2_pr/rhigh.sym} 460 0 0 0 {name=R3P w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {48k, corner 0.23 MHz} 420 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 460 0 0 0 {name=R3P w=0.5u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {31k, corner 0.64 MHz at the m3 gate} 420 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 460 -30 0 1 {name=l7 lab=g3p}
 C {lab_pin.sym} 460 30 0 1 {name=l8 lab=vbn3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 0 0 0 {name=M5P l=0.13u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -39,12 +39,12 @@ C {lab_pin.sym} 700 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 660 0 0 0 {name=l10 lab=g5p}
 C {lab_pin.sym} 700 30 0 1 {name=l11 lab=outp}
 C {lab_pin.sym} 700 0 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 880 0 0 0 {name=C5P model=cap_cmim w=70u l=70u m=3 spiceprefix=X}
-T {22 pF, over 60x the m5 gate with miller} 840 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 880 0 0 0 {name=C5P model=cap_cmim w=45u l=45u m=2 spiceprefix=X}
+T {6.1 pF, 5.7x the m5 gate with miller} 840 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 -30 0 1 {name=l13 lab=g5p}
 C {lab_pin.sym} 880 30 0 1 {name=l14 lab=drvp}
-C {sg13g2_pr/rhigh.sym} 1040 0 0 0 {name=R5P w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {48k, corner 0.15 MHz} 1000 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1040 0 0 0 {name=R5P w=0.5u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {31k, corner 0.66 MHz at the m5 gate} 1000 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 -30 0 1 {name=l15 lab=g5p}
 C {lab_pin.sym} 1040 30 0 1 {name=l16 lab=vbp5}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=M4P l=1u w=172u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -53,12 +53,12 @@ C {lab_pin.sym} 1280 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1240 0 0 0 {name=l18 lab=g4p}
 C {lab_pin.sym} 1280 30 0 1 {name=l19 lab=outp}
 C {lab_pin.sym} 1280 0 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1460 0 0 0 {name=C4P model=cap_cmim w=60u l=60u m=2 spiceprefix=X}
-T {10.8 pF, 9x the m4 gate} 1420 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 0 0 0 {name=C4P model=cap_cmim w=45u l=45u m=2 spiceprefix=X}
+T {6.1 pF, 5.4x the m4 cgs} 1420 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 -30 0 1 {name=l21 lab=g4p}
 C {lab_pin.sym} 1460 30 0 1 {name=l22 lab=yp}
-C {sg13g2_pr/rhigh.sym} 1620 0 0 0 {name=R4P w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {48k, corner 0.3 MHz} 1580 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1620 0 0 0 {name=R4P w=0.5u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {31k, corner 0.73 MHz at the m4 gate} 1580 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -30 0 1 {name=l23 lab=g4p}
 C {lab_pin.sym} 1620 30 0 1 {name=l24 lab=vbn4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=M3N l=0.13u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -67,12 +67,12 @@ C {lab_pin.sym} 120 470 0 1 {name=l33 lab=outn}
 C {lab_pin.sym} 80 500 0 0 {name=l34 lab=g3n}
 C {lab_pin.sym} 120 530 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 120 500 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=C3N model=cap_cmim w=70u l=70u m=2 spiceprefix=X}
-T {14.7 pF, over 10x the m3 gate with miller} 260 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=C3N model=cap_cmim w=45u l=45u m=2 spiceprefix=X}
+T {6.1 pF, 4.9x the m3 gate with miller} 260 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 470 0 1 {name=l37 lab=g3n}
 C {lab_pin.sym} 300 530 0 1 {name=l38 lab=inn}
-C {sg13g2_pr/rhigh.sym} 460 500 0 0 {name=R3N w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {48k, corner 0.23 MHz} 420 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 460 500 0 0 {name=R3N w=0.5u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {31k, corner 0.64 MHz at the m3 gate} 420 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 460 470 0 1 {name=l39 lab=g3n}
 C {lab_pin.sym} 460 530 0 1 {name=l40 lab=vbn3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 500 0 0 {name=M5N l=0.13u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -81,12 +81,12 @@ C {lab_pin.sym} 700 470 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 660 500 0 0 {name=l42 lab=g5n}
 C {lab_pin.sym} 700 530 0 1 {name=l43 lab=outn}
 C {lab_pin.sym} 700 500 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 880 500 0 0 {name=C5N model=cap_cmim w=70u l=70u m=3 spiceprefix=X}
-T {22 pF, over 60x the m5 gate with miller} 840 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 880 500 0 0 {name=C5N model=cap_cmim w=45u l=45u m=2 spiceprefix=X}
+T {6.1 pF, 5.7x the m5 gate with miller} 840 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 470 0 1 {name=l45 lab=g5n}
 C {lab_pin.sym} 880 530 0 1 {name=l46 lab=drvn}
-C {sg13g2_pr/rhigh.sym} 1040 500 0 0 {name=R5N w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {48k, corner 0.15 MHz} 1000 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1040 500 0 0 {name=R5N w=0.5u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {31k, corner 0.66 MHz at the m5 gate} 1000 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1040 470 0 1 {name=l47 lab=g5n}
 C {lab_pin.sym} 1040 530 0 1 {name=l48 lab=vbp5}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 500 0 0 {name=M4N l=1u w=172u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -95,12 +95,12 @@ C {lab_pin.sym} 1280 470 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1240 500 0 0 {name=l50 lab=g4n}
 C {lab_pin.sym} 1280 530 0 1 {name=l51 lab=outn}
 C {lab_pin.sym} 1280 500 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1460 500 0 0 {name=C4N model=cap_cmim w=60u l=60u m=2 spiceprefix=X}
-T {10.8 pF, 9x the m4 gate} 1420 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 500 0 0 {name=C4N model=cap_cmim w=45u l=45u m=2 spiceprefix=X}
+T {6.1 pF, 5.4x the m4 cgs} 1420 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 470 0 1 {name=l53 lab=g4n}
 C {lab_pin.sym} 1460 530 0 1 {name=l54 lab=yn}
-C {sg13g2_pr/rhigh.sym} 1620 500 0 0 {name=R4N w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {48k, corner 0.3 MHz} 1580 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1620 500 0 0 {name=R4N w=0.5u l=10u model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {31k, corner 0.73 MHz at the m4 gate} 1580 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 470 0 1 {name=l55 lab=g4n}
 C {lab_pin.sym} 1620 530 0 1 {name=l56 lab=vbn4}
 T {cross-coupled neutralisation} 0 860 0 0 0.4 0.4 {}

@@ -29,12 +29,12 @@ C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=RFP w=4u l=4.4u model=rppd body=vss spice
 T {r_f 303 ohm, 4u wide for matching} 520 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 -30 0 1 {name=l9 lab=yp}
 C {lab_pin.sym} 560 30 0 1 {name=l10 lab=inp}
-C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=C2P model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-T {7.3 pF, 15x the m2 gate} 720 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 760 0 0 0 {name=C2P model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+T {3.0 pF, 5.2x the m2 gate with miller} 720 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 760 -30 0 1 {name=l11 lab=g2p}
 C {lab_pin.sym} 760 30 0 1 {name=l12 lab=inp}
 C {sg13g2_pr/rhigh.sym} 960 0 0 0 {name=R2P w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {48k, corner 0.45 MHz with c2p} 920 50 0 0 0.2 0.2 {}
+T {48k, corner 0.87 MHz with c2p} 920 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 960 -30 0 1 {name=l13 lab=g2p}
 C {lab_pin.sym} 960 30 0 1 {name=l14 lab=vbp2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=M1N l=0.2u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -53,8 +53,8 @@ C {sg13g2_pr/rppd.sym} 560 500 0 0 {name=RFN w=4u l=4.4u model=rppd body=vss spi
 T {r_f 303 ohm, 4u wide for matching} 520 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 470 0 1 {name=l29 lab=yn}
 C {lab_pin.sym} 560 530 0 1 {name=l30 lab=inn}
-C {sg13g2_pr/cap_cmim.sym} 760 500 0 0 {name=C2N model=cap_cmim w=70u l=70u m=1 spiceprefix=X}
-T {7.3 pF, 15x the m2 gate} 720 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 760 500 0 0 {name=C2N model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
+T {3.0 pF, 5.2x the m2 gate with miller} 720 550 0 0 0.2 0.2 {}
 C {lab_pin.sym} 760 470 0 1 {name=l31 lab=g2n}
 C {lab_pin.sym} 760 530 0 1 {name=l32 lab=inn}
 C {sg13g2_pr/rhigh.sym} 960 500 0 0 {name=R2N w=0.5u l=16u model=rhigh body=vss spiceprefix=X b=0 m=1}

@@ -70,7 +70,7 @@ C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {ota bias diode, 20 ua, long for matching} 1140 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1600 0 0 0 {name=R2
 w=0.5e-6
-l=50e-6
+l=5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -79,7 +79,7 @@ m=1
 }
 C {lab_pin.sym} 1600 -30 0 0 {name=l17 sig_type=std_logic lab=ibp2}
 C {lab_pin.sym} 1600 30 0 0 {name=l18 sig_type=std_logic lab=vbp2}
-T {150k with 2 pf, corner near 0.5 mhz} 1540 60 0 0 0.2 0.2 {}
+T {18k, so that the gates behind it settle in 0.25 us} 1540 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=C2
 model=cap_cmim
 w=36e-6
@@ -92,7 +92,7 @@ C {lab_pin.sym} 2000 30 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {about 2 pf to vdd} 1940 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2400 0 0 0 {name=R3
 w=0.5e-6
-l=50e-6
+l=5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -101,7 +101,7 @@ m=1
 }
 C {lab_pin.sym} 2400 -30 0 0 {name=l21 sig_type=std_logic lab=ibn3}
 C {lab_pin.sym} 2400 30 0 0 {name=l22 sig_type=std_logic lab=vbn3}
-T {150k with 2 pf, corner near 0.5 mhz} 2340 60 0 0 0.2 0.2 {}
+T {18k, so that the gates behind it settle in 0.25 us} 2340 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=C3
 model=cap_cmim
 w=36e-6
@@ -114,7 +114,7 @@ C {lab_pin.sym} 2800 30 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {about 2 pf to vss} 2740 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 250 0 0 {name=R5
 w=0.5e-6
-l=50e-6
+l=5e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -123,7 +123,7 @@ m=1
 }
 C {lab_pin.sym} 0 220 0 0 {name=l25 sig_type=std_logic lab=ibp5}
 C {lab_pin.sym} 0 280 0 0 {name=l26 sig_type=std_logic lab=vbp5}
-T {150k with 2 pf, corner near 0.5 mhz} -60 310 0 0 0.2 0.2 {}
+T {18k, so that the gates behind it settle in 0.25 us} -60 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 250 0 0 {name=C5
 model=cap_cmim
 w=36e-6

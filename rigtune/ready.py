@@ -1,0 +1,71 @@
+import numpy as np
+
+from .spicedata import MeasurementError, column, main_guard, print_figures, read_sweep, sweep_parser
+
+CM_BAND = 5e-3
+GAIN_BAND_DB = 0.5
+TONE_HZ = 100e6
+FINAL = 0.5e-6
+
+
+def last_entry(time, inside):
+    """Time at which a flag last turns true and stays true to the end, or None where it ends false."""
+    if not inside[-1]:
+        return None
+    outside = np.flatnonzero(~inside)
+    return time[0] if len(outside) == 0 else time[outside[-1] + 1]
+
+
+def period_gain_db(time, vout, vin):
+    """Gain at the tone over each whole period, with the time at each period's end."""
+    step = np.diff(time)
+    if len(step) < 8 or np.ptp(step) > 1e-6 * step.mean():
+        raise MeasurementError("samples are not uniform; the deck must linearize")
+    count = int(round(1 / (TONE_HZ * step.mean())))
+    if abs(1 / (TONE_HZ * step.mean()) - count) > 1e-3:
+        raise MeasurementError("a tone period is not a whole number of samples")
+    periods = len(time) // count
+    phasor = np.exp(-2j * np.pi * TONE_HZ * time[:periods * count]).reshape(periods, count)
+    out = np.abs((vout[:periods * count].reshape(periods, count) * phasor).sum(axis=1))
+    pins = np.abs((vin[:periods * count].reshape(periods, count) * phasor).sum(axis=1))
+    if np.any(pins <= 0):
+        raise MeasurementError("no tone at the pins")
+    with np.errstate(divide="ignore"):
+        gain = 20 * np.log10(out / pins)
+    return time[count - 1:periods * count:count], gain
+
+
+def ready_time(time, cm, vout, vin, event):
+    """Time after event at which the output common mode and the tone's gain are both within their
+    bands of their final values for good; the run's length where either never is."""
+    if not time[0] <= event < time[-1] - 2 * FINAL:
+        raise MeasurementError(f"enable at {event:g} s leaves no settled tail in a run to {time[-1]:g} s")
+    run_length = time[-1] - event
+    tail = time >= time[-1] - FINAL
+    cm_final = cm[tail].mean()
+    after = time >= event
+    cm_time = last_entry(time[after], np.abs(cm[after] - cm_final) <= CM_BAND)
+    ends, gain = period_gain_db(time, vout, vin)
+    gain_final = gain[ends >= time[-1] - FINAL].mean()
+    if not np.isfinite(gain_final):
+        return run_length, cm_final, gain_final
+    later = ends >= event
+    gain_time = last_entry(ends[later], np.abs(gain[later] - gain_final) <= GAIN_BAND_DB)
+    if cm_time is None or gain_time is None:
+        return run_length, cm_final, gain_final
+    return max(cm_time, gain_time) - event, cm_final, gain_final
+
+
+def main():
+    parser = sweep_parser("readiness after enable", "ready.txt")
+    parser.add_argument("--event", type=float, required=True)
+    args = parser.parse_args()
+    path, vectors, time = read_sweep(args)
+    ready, cm_final, gain_final = ready_time(time, np.real(column(vectors, "cm", path)),
+                                             np.real(column(vectors, "vout", path)),
+                                             np.real(column(vectors, "vin", path)), args.event)
+    print_figures({"ready_us": ready * 1e6, "ready_cm_v": cm_final, "ready_gain_db": gain_final})
+
+
+if __name__ == "__main__":
+    main_guard(main)
