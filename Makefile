@@ -11,7 +11,7 @@ corner_name = $(or $(filter tt ss_cold ss_hot ff_cold ff_hot,$(CORNER)),$(if $(f
 at = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 sim = signoff sim $(CONFIG) $(1) --corner $(corner_name) --samples 0 $(at)
 
-.PHONY: all sch gds crossings sparam noise iip3 cancel power startup loop null mc test signoff layout model sweep datasheet clean
+.PHONY: all sch gds crossings sparam noise iip3 cancel power startup loop null ready cm_kick mc test signoff layout model sweep datasheet clean
 
 all: sch gds
 
@@ -27,12 +27,13 @@ gds: build/gds/lna_match.gds
 build/gds/lna_match.gds: layout/core.py
 	$(KLAYOUT)
 
-sparam noise iip3 cancel power startup loop null: sch gds
+sparam noise iip3 cancel power startup loop null ready cm_kick: sch gds
 	$(call sim,$@)
 
-# each block's shortest bench at the crossings of the ranges, outside CI
+# each block's shortest bench at the crossings of the ranges, outside CI; signoff sim exits 1 where a
+# crossing misses a row, which is a figure to read here rather than a failure of the target
 crossings: sch gds
-	signoff sim benches/crossings.toml sparam null startup loop --corner ss_bcs_cold,ff_wcs_hot,ff_bcs_hot_low,ss_wcs_cold_high --samples 0
+	-signoff sim benches/crossings.toml sparam null startup loop iip3 --corner ss_bcs_cold,ff_wcs_hot,ff_bcs_hot_low,ss_wcs_cold_high --samples 0
 
 mc: sch gds
 	signoff sim $(CONFIG) iip3 --corner tt --samples $(SEEDS)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work began. Each finding below is restated in the project's terms with the case that breaks it, how serious it is, what was done, and the run or test that covers it. Figures quoted here are from tt, on the extracted core unless the schematic is named. Findings R16 to R25 come from the review of the first circuit, by operating-point and two-tone runs of its own decks and by mutations of its measurement code.
+The architecture was reviewed before design work began. Each finding below is restated in the project's terms with the case that breaks it, how serious it is, what was done, and the run or test that covers it. Figures quoted here are from tt, on the extracted core unless the schematic is named. Findings R16 to R25 come from the review of the first circuit, by operating-point and two-tone runs of its own decks and by mutations of its measurement code. Findings R26 to R34 come from the review of the drawn core, and R35 to R39 from the review of the plan's revision that adds the held sweet spot, the gain step and the loop-through.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +163,87 @@ The architecture was reviewed before design work began. Each finding below is re
      - Minor
      - The slope is taken from -31 to -25 dBm (2.92 dB per dB for the worse product), and the row ota_margin holds the OTA's reach past vbn4 at 50 mV or more.
      - doc/notes, R8 run; ota_margin at every corner.
+   * - R26
+     - IIP3 is held at one temperature only.
+     - tt at -40 and 125 C gives +1.8 and +3.0 dBm against +8.0 dBm at 27 C, because the reference's T/R current carries M3 and M5 through a sweet spot that sits at a falling current.
+     - Serious
+     - The sweet spot was found over process and temperature with fixed gate voltages (it sits at 7.7, 5.0 and 2.1 to 2.6 mA of M3 at -40, 27 and 125 C, nearly independent of process). M3 and M5 are fed from a threshold-referenced source in bias_ref less a PTAT share. IIP3 at +6 dBm at every corner was not reached in three attempts with the NF row held; the closest keeps ss_hot at +3.87 dBm on the schematic.
+     - doc/notes, R26 sweet spot; stretch row iip3_corners at every corner; iip3 and iip3_mismatch rows.
+   * - R27
+     - The follower's branch runs out of headroom at ss_hot.
+     - M3 had 176 mV of V_DS - V_DSAT and the OTA 62 mV of margin at ss_hot.
+     - Serious
+     - The lower hot current of the new bias gives back the headroom. V_CM stays at 0.35 vdd, and M4 keeps its 1 um channel.
+     - iip3 bench prints vds3_margin_v, vsd5_margin_v and vg4_v at every corner (188 mV and 482 mV at ss_hot, schematic); ota_margin row (at least 101 mV, schematic).
+   * - R28
+     - The common mode is shown only by an unconditional K that no inductorless network reaches.
+     - K_cm is 0.43 to 0.51 at every corner, and a centre tap grounded through 1 nH gives |Gamma_out,cm| of 1.45 at 2.82 GHz.
+     - Serious
+     - The cm_kick bench shows the stage stable with a tuner's terminations. stability_cm is printed at every corner and carries out_of_reach with five recorded attempts, the last being partial neutralisation, which takes the differential K below 1.
+     - cm_damping row at tt, ff_cold and ff_hot; doc/notes, common-mode stability and R28 cm_kick.
+   * - R29
+     - The coupling capacitors are 10 to 60 times their gates, and the bias settles slowly.
+     - C3 14.7 pF, C5 22 pF and C4 10.8 pF a side, lna_cancel 138,200 um2, gate time constants of 0.7 to 1.06 us.
+     - Serious
+     - Every coupling is two (C2 one) 45 um cap_cmim, 4.9 to 5.7 times its gate with the Miller term, with rhigh corners of 0.64 to 0.87 MHz at tt. The replica filters were cut from 150 to 18 kohm. The readiness row is still missed (1.7 to 3.9 us), because the pins' dc follows the input coupling after enable.
+     - lna_cancel.area_um2 row; readiness row (pending); doc/notes, readiness after enable.
+   * - R30
+     - The core is common-centroid in one dimension, with unequal routing.
+     - Half A's drain strap and gate bus are about twice half B's, and the neutralising cross-overs use different layers.
+     - Serious
+     - layout/core.py draws both cells in ABBA over BAAB with dummies, mirrored routing on the same layers, guard rings and straps sized for ff_hot.
+     - DRC and LVS of both cells; the parasitics bench prints the outp/outn and g3p/g3n capacitances and their balance; doc/notes, R30 core layout.
+   * - R31
+     - The measurement tests miss realistic slips.
+     - 28 of 43 fresh one-line mutations were caught.
+     - Serious
+     - A clean and a bad case for each slip of the list, with the product code mended where it let the slip through.
+     - The test suite; doc/notes, R31 measurement tests (30 fresh mutations, 28 caught at first, both misses then covered).
+   * - R32
+     - The noise figure rests on the kit's channel noise.
+     - The kit's tracker reports a channel-noise factor below 0.1.
+     - Minor
+     - One M3 was checked: the kit gives gamma near 0.90 at its bias, above 2/3, so the NF stands as simulated. A 1 dB, 10 degree balun imbalance moves IIP3 by about 0.5 dB.
+     - doc/notes, R32 channel noise.
+   * - R33
+     - Supply power at ff_hot is 1.8 times typical.
+     - 30.3 mW on the schematic at ff_hot.
+     - Minor
+     - The new bias lowers the hot current.
+     - power bench at every corner through the stretch row power_corners; power row at tt.
+   * - R34
+     - Small repeats.
+     - The two-tone step was written in three places, and make crossings exited 1 on a row.
+     - Minor
+     - The step is read from benches/tones_main.spice, and make crossings ignores missed rows.
+     - tests/test_model.py, tests/test_sweep.py.
+   * - R35
+     - A gain step that halves M3, M5 and M4 moves the gain by about 1 dB.
+     - The follower sets most of the output conductance.
+     - Serious
+     - Not built yet; the gain step is listed in signoff/pending.
+     - signoff/pending.
+   * - R36
+     - A quarter-scale loop-through cannot reach 3.5 dB NF.
+     - The 50 ohm load a side alone gives 3.6 dB.
+     - Serious
+     - Not built yet; the loop-through is listed in signoff/pending.
+     - signoff/pending.
+   * - R37
+     - The two-tone benches of the modes would not fit CI.
+     - Thirty-seven two-tone runs and the model bench come near 20 minutes.
+     - Minor
+     - The modes are not built yet. cm_kick runs at three corners only.
+     - CI run time in the closing record.
+   * - R38
+     - A ring that falls to 0.1 of its peak in 20 ns may have a damping ratio of 0.004.
+     - Q up to 27 at 1 GHz passes such a test.
+     - Serious
+     - cm_kick fits frequency and decay and requires a damping ratio of at least 0.1, with the bond wires stepped by 0.25 nH.
+     - cm_damping row; tests/test_cm_kick.py.
+   * - R39
+     - A shorter M4 raises V_GS4.
+     - At 0.5 um the threshold rises and takes headroom away.
+     - Minor
+     - M4 stays at 1 um.
+     - ota_margin row; vg4_v printed at every corner.

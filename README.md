@@ -13,47 +13,35 @@ inp --X--+-> M1, M2 inverter, R_F Y-X --Y--> C4 -> M4 follower (drain on vdd) --
 en, trim2..0 --> bias_ref --ibp2, ibn3, ibp5, ibota--> replica_cm --vbp2, vbn3, vbp5, vbn4--> both stages
 ```
 
-The cancelling stage is centred on Bae's condition (R_F + R_S)/R_S = (k3 gm3 + k5 gm5)/(k4 gm4), where k is each gate's share of its drive, and M3 sits at the inversion level where its third order and M5's cancel. bias_ref is a constant-gm beta multiplier with its core in weak inversion, a start-up injector, enable and a binary trim of the cancelling-stage currents. replica_cm holds the mirror diodes, a 1:10 replica of the output stack and a two-stage OTA that sets the M4 gate bias (vbn4) so that the outputs sit at 0.35 vdd.
+The cancelling stage is centred on Bae's condition (R_F + R_S)/R_S = (k3 gm3 + k5 gm5)/(k4 gm4), where k is each gate's share of its drive. bias_ref is a constant-gm beta multiplier with its core in weak inversion, a start-up injector and enable, which feeds the matching stage and the OTA, and a threshold-referenced source less a PTAT share, which feeds M3 and M5 through a binary trim. Their sweet spot sits at a current that falls with temperature as about T^-2 and hardly moves with process (doc/notes, R26 sweet spot), which the reference's T/R current could not follow. replica_cm holds the mirror diodes, a 1:10 replica of the output stack and a two-stage OTA that sets the M4 gate bias (vbn4) so that the outputs sit at 0.35 vdd. Each coupling capacitor is about five times its gate, with an rhigh corner between 0.64 and 0.87 MHz at tt.
 
 ## Results
 
-The core (lna_match and lna_cancel, both halves, R_F and the coupling capacitors) is drawn by layout/core.py and signed off from its C-only extraction, with bias_ref and replica_cm as schematics. doc/datasheet.md holds every row at every corner with its limit and margin, the schematic and model figures beside the extracted ones, the plots, the pins and the model's parameters. The figures below come from `signoff run signoff/rigtune.toml --release` of commit d7bb122 (extracted), from `signoff sim ... --schematic` of the same benches (schematic), and from the model bench of that run (model). All are at tt (1.2 V, 27 C) with trim at mid code.
+The core (lna_match and lna_cancel, both halves, R_F and the coupling capacitors) is drawn by layout/core.py in ABBA over BAAB rows with dummies, mirrored routing and guard rings, and signed off from its C-only extraction, with bias_ref and replica_cm as schematics. signoff's table says "met on the schematic" for the whole-circuit rows because those two blocks are still schematic. The extracted figures of every row at every corner are printed by CI (`signoff run signoff/rigtune.toml`) and gathered by `make datasheet` into doc/datasheet.md. The schematic figures below come from `signoff sim signoff/rigtune.toml BENCH --corner NAME --samples 0 --schematic` of the committed design, with trim at mid code.
 
-| row | specification | schematic, tt | extracted, tt | model, tt |
-|---|---|---|---|---|
-| gain, lowest from 50 to 860 MHz | at least 10 dB | 15.94 dB | 14.86 dB | |
-| S11, highest from 50 to 860 MHz | at most -8 dB | -20.06 dB | -18.96 dB | |
-| Rollet K, 10 MHz to 10 GHz | above 1 | 1.61 | 1.74 | |
-| NF, highest from 100 to 860 MHz | at most 4.5 dB (stretch 2.5 dB) | 2.10 dB | 2.14 dB | 2.11 dB at 100 MHz |
-| IIP3, 95 and 105 MHz at -25 dBm a tone | at least -4 dBm (stretch +6 dBm) | +7.68 dBm | +7.99 dBm | +7.89 dBm |
-| IIP3 over the AC-grounded M5 copy | at least 3 dB | 3.23 dB | 3.44 dB | |
-| gain of the two tones in transient | at least 10 dB | 16.09 dB | 16.01 dB | 16.03 dB |
-| supply power | at most 24 mW | 16.88 mW | 16.85 mW | |
-| replica loop phase margin | at least 45 deg | 61.8 deg | 61.8 deg | |
-| reference start-up | at most 10 us | 0.08 us | 0.08 us | |
-| model IIP3 against the transistors | within 2 dB | | 0.11 dB | |
-
-Over the five corners, on the extracted core:
-
-| row | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit |
+| row | specification | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| gain | 14.86 dB | 13.43 dB | 13.86 dB | 15.76 dB | 15.74 dB | at least 10 dB |
-| S11 | -18.96 dB | -12.76 dB | -13.35 dB | -18.51 dB | -17.78 dB | at most -8 dB |
-| NF | 2.14 dB | 2.00 dB | 2.74 dB | 1.78 dB | 2.76 dB | at most 4.5 dB |
-| IIP3 | +7.99 dBm | +0.83 dBm | +1.67 dBm | +2.45 dBm | +4.29 dBm | at least -4 dBm |
-| model IIP3 error | 0.11 dB | 0.32 dB | 0.93 dB | 0.25 dB | 0.63 dB | at most 2 dB |
-| Rollet K | 1.74 | 1.86 | 1.86 | 1.42 | 1.48 | above 1 |
-| gain of the two tones | 16.01 dB | 15.21 dB | 15.44 dB | 16.60 dB | 16.32 dB | at least 10 dB |
-| replica loop phase margin | 61.8 deg | 64.0 deg | 72.8 deg | 58.4 deg | 60.0 deg | at least 45 deg |
-| reference start-up | 0.08 us | 0.12 us | 0.14 us | 0.08 us | 0.10 us | at most 10 us |
-| OTA margin | 246 mV | 180 mV | 62 mV | 401 mV | 191 mV | at least 50 mV |
-| common-mode K | 0.47 | 0.51 | 0.47 | 0.46 | 0.43 | above 1, not met |
+| gain, lowest from 50 to 860 MHz | at least 10 dB | 15.25 dB | 14.78 dB | 13.69 dB | 15.81 dB | 13.63 dB |
+| S11, highest from 50 to 860 MHz | at most -8 dB | -20.21 dB | -15.63 dB | -16.03 dB | -16.22 dB | -23.14 dB |
+| NF, highest from 100 to 860 MHz | at most 4.5 dB | 2.25 dB | 1.67 dB | 3.09 dB | 1.82 dB | 4.20 dB |
+| IIP3, 95 and 105 MHz at -25 dBm a tone | at least -4 dBm (aim +6 dBm) | +8.96 dBm | +7.72 dBm | +3.87 dBm | +7.43 dBm | +9.17 dBm |
+| Rollet K, 10 MHz to 10 GHz | above 1 | 1.72 | 1.72 | 1.77 | 1.60 | 1.73 |
+| common-mode Rollet K | above 1, out of reach | 0.50 | 0.49 | 0.53 | 0.48 | 0.56 |
+| supply power | at most 24 mW at tt | 17.69 mW | 15.65 mW | 12.60 mW | 23.03 mW | 14.71 mW |
+| replica loop phase margin | at least 45 deg | 61.5 deg | 66.7 deg | 67.2 deg | 58.2 deg | 56.2 deg |
+| OTA margin | at least 50 mV | 231 mV | 96 mV | 116 mV | 356 mV | 405 mV |
+| reference start-up | at most 10 us | 0.06 us | 0.08 us | 0.12 us | 0.06 us | 0.08 us |
+| cancellation condition error | within 15% at tt | +3.9% | -24% | +2.4% | +12% | +52% |
+| least common-mode damping ratio | at least 0.1 | 0.152 | | | 0.123 | 0.174 |
+| readiness after enable | at most 2 us | 2.78 us | 3.90 us | 2.81 us | 2.45 us | 1.66 us |
 
-The worst IIP3 is +0.83 dBm at ss_cold, 4.8 dB inside the row, and the worst of 20 mismatch samples at tt is +5.30 dBm (row: -6 dBm). signoff's own table says "met on the schematic" for these rows because bias_ref and replica_cm are still schematic. The drawn cells take 20,228 um2 (lna_match) and 138,199 um2 (lna_cancel), and both pass the kit's DRC and LVS. The two-tone decks run at an 80 ps step, which moves IIP3 by 0.003 dB against 40 ps (doc/notes, R8 run).
+The hot corners now draw less than typical (14.7 mW at ff_hot against 30.3 mW before, R33), and the most is 23.0 mW at ff_cold, where the sweet spot wants the most current.
 
-The model (model/rigtune_lna.va) is fitted by the model bench at every corner from the extracted core: a1 from .ac with the output open, the input and output resistances, the input noise current from .noise, and a3 from a settled two-tone run at 97 and 103 MHz whose third-order product must rise 3 dB per dB to -25 dBm (2.91 to 3.30 over the corners). It is flat with frequency, and `make sweep` shows it within 2 dB of the transistors from 50 to 400 MHz, while the transistors' IIP3 falls from +8.46 dBm at 50 MHz to +5.23 dBm at 860 MHz (doc/iip3_sweep.csv).
+IIP3 at +6 dBm at every corner was not reached. The stronger the PTAT share, the closer ss_hot comes to its sweet spot, but the cancelling stage's current at ff_hot then falls so far that the NF row is missed (5.42 dB with 2.5 um). The design keeps the share that holds the NF row with 0.3 dB to spare at ff_hot, and its worst IIP3 is +3.87 dBm at ss_hot, 7.9 dB inside the specification's row (doc/notes, R26 sweet spot, three attempts). Readiness after enable is not met, because the pins' dc follows the application's input coupling after enable (doc/notes, readiness after enable), and the row stands in signoff/pending. The common-mode Rollet K stays near 0.5 and is carried as out of reach with five recorded attempts, while cm_kick shows every tuner termination damped (doc/notes, common-mode stability and R28 cm_kick).
 
-The common-mode K is not met. A damper that met it on the first circuit cost the iip3_cancel row its margin on the centred design, and the row stands in signoff/pending with the attempts (doc/notes, common-mode stability), so the --release run fails on it. Rigtune has no logic, so the specification's planted logic fault has nothing to act on and is not built. The planted circuit faults remove the reference's start-up injector (caught by the startup row at ss_cold) and draw the M3 coupling capacitors at 7 um, which moves the model's a1 from -6.95 to -2.84 and is caught by the gain row (doc/notes, model-moving circuit fault).
+The model (model/rigtune_lna.va) is fitted by the model bench at every corner from the extracted core: a1 from .ac with the output open, the input and output resistances, the input noise current from .noise, and a3 from a settled two-tone run at 97 and 103 MHz whose third-order product must rise 3 dB per dB to -25 dBm. It is flat with frequency, and `make sweep` records it beside the transistors from 50 to 860 MHz (doc/iip3_sweep.csv, from the design before this bias).
+
+Rigtune has no logic, so the specification's planted logic fault has nothing to act on and is not built. The planted circuit faults remove the reference's start-up injector (caught by the startup row at ss_cold) and draw the M3 coupling capacitors ten times too small in side, which moves the model's a1 and is caught by the gain row (doc/notes, model-moving circuit fault). The gain step and the loop-through are not built yet and stand in signoff/pending.
 
 ## Running it
 
@@ -72,12 +60,13 @@ Run the tests:
 | `make sch` | netlists the four leaf cells into build/sch |
 | `make gds` | draws lna_match and lna_cancel into build/gds |
 | `make layout` | draws the core and its pictures in doc/, then signs off both drawn cells (DRC, LVS, extraction, their rows) and the whole LNA on the extracted core |
-| `make crossings` | each block's shortest bench at the four crossings of the ranges, outside CI |
+| `make crossings` | each block's shortest bench and the iip3 bench at the four crossings of the ranges, outside CI; missed rows are printed, not failed |
 | `make sparam CORNER=ss VDD=1.08 T=125` | S11, gain into the mixer load and K from 10 MHz to 10 GHz |
 | `make iip3 CORNER=ff T=-40` | two-tone transient with ramped tones, FFT and IIP3 over each of the last two 200 ns common periods |
 | `make noise` | NF from .noise, referred to 290 K, and the largest contributors |
 | `make cancel` | the iip3 run on the product and on a copy with the M5 gates AC-grounded |
 | `make power`, `make startup`, `make loop`, `make null` | supply power, reference start-up, replica loop and OTA margin, noise-cancelling null and cancellation ratio |
+| `make ready`, `make cm_kick` | readiness after enable, and the least-damped common-mode ring with a tuner's terminations |
 | `make mc SEEDS=20` | fixed-seed mismatch of IIP3 at tt |
 | `make signoff` | the whole sign-off of the three configurations, as CI runs it |
 | `make model CORNER=ss_cold` | fits the Verilog-A model to the transistors at one corner and compares their IIP3; leaves the compiled model, its .model card and the corner's header in build/model |

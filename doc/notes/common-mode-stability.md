@@ -147,3 +147,15 @@ The centred design (M3 300 um, M4 172 um, neutralising capacitors at 14 um sides
 | IIP3 over the grounded copy, tt | 3.30 dB | 2.50 dB |
 
 The larger neutralising capacitors add to Cgd in common mode, so K_cm falls, and the output pair's shunt capacitance costs the product 0.8 dB of IIP3 while the grounded copy loses 0.04 dB, which breaks the locked iip3_cancel row. A larger damper would raise K_cm at the cost of more of both. Without inductors no network loads 1 to 10 GHz and leaves 100 and 860 MHz alone, so the damper was removed and the row stays open with the four attempts above, the best being the first circuit's final sizes (1.075 at ff_hot). The centred product's own figures are in the README.
+
+## Partial neutralisation
+
+On the threshold-referenced design with the 45 um couplings, the neutralising capacitors were shrunk from 14 to 10 and 8 um a side in a copy of the netlist (schematic, `signoff sim signoff/rigtune.toml sparam --corner NAME --samples 0 --schematic`). They are what adds to Cgd3 + Cgd5 in common mode, so less of them should raise K_cm, but the differential K needs them.
+
+| neutralising capacitors | k_cm_min over the corners | k_min over the corners | s11_max_db at ff_cold |
+|---|---|---|---|
+| 14 um, 0.30 pF (kept) | 0.488 to 0.613 | 1.61 to 1.87 | -16.6 dB |
+| 10 um, 0.15 pF | 0.505 to 0.585 | 0.77 to 1.03 | -12.6 dB |
+| 8 um, 0.10 pF | 0.520 to 0.602 | 0.66 to 0.80 | -11.6 dB |
+
+The common-mode K moves by under 0.04 while the differential K falls below 1 at every corner. The row is therefore carried as out of reach in signoff/rigtune.toml with these five attempts, and the stage is shown stable with a tuner's terminations by the cm_kick row (design note on R28 and R38).
