@@ -1,27 +1,33 @@
+import math
 import os
 
 import pya
 
-# sizes per half: mos (w um, l um, ng, units), resistor (w um, l um), cap_cmim (w um, l um, m)
+# sizes per half: mos (w um, l um, ng, fingers a unit), resistor (w um, l um), cap_cmim (w um, l um, m)
 SIZES = {
-    'm1': (60, 0.2, 6, 2),
-    'm2': (160, 0.2, 16, 2),
-    'm3': (300, 0.13, 30, 2),
-    'm4': (172, 1.0, 20, 2),
-    'm5': (300, 0.13, 30, 2),
+    'm1': (60, 0.2, 6, 1),
+    'm2': (160, 0.2, 16, 4),
+    'm3': (300, 0.13, 30, 5),
+    'm4': (172, 1.0, 20, 5),
+    'm5': (300, 0.13, 30, 5),
     'rf': (4, 4.4),
     'rd': (4, 0.5),
-    'rb': (0.5, 16),
-    'c2': (70, 70, 1),
+    'r2': (0.5, 16),
+    'rb': (0.5, 10),
+    'c2': (45, 45, 1),
     'cd': (14, 14, 1),
-    'c3': (70, 70, 2),
-    'c4': (60, 60, 2),
-    'c5': (70, 70, 3),
+    'c3': (45, 45, 2),
+    'c4': (45, 45, 2),
+    'c5': (45, 45, 2),
     'cn': (14, 14, 1),
 }
 
+# drain current per half at ff_hot, mA
+CURRENT = {'m1': 2.5, 'm2': 2.5, 'm3': 9, 'm4': 3.5, 'm5': 6}
+DENSITY = 2.0   # mA/um, Metal2 to Metal5 lines over 0.3 um wide
+
 LAYERS = {
-    'activ': (1, 0), 'poly': (5, 0), 'cont': (6, 0), 'nwell': (31, 0),
+    'activ': (1, 0), 'psd': (14, 0), 'poly': (5, 0), 'cont': (6, 0), 'nwell': (31, 0),
     'm1': (8, 0), 'v1': (19, 0), 'm2': (10, 0), 'v2': (29, 0), 'm3': (30, 0),
     'v3': (49, 0), 'm4': (50, 0), 'v4': (66, 0), 'm5': (67, 0), 'tv1': (125, 0),
     'tm1': (126, 0),
@@ -50,6 +56,8 @@ def box(cell, layer, x1, y1, x2, y2):
 
 def cuts(cell, layer, x1, y1, x2, y2, enclosure=None):
     """an array of cuts centred in the box; enclosure narrows the sides, the ends keep 0.05"""
+    x1, x2 = sorted((x1, x2))
+    y1, y2 = sorted((y1, y2))
     size, space, default = CUTS[layer]
     enclosures = (default, default) if enclosure is None else (enclosure, 0.05)
     for space in (space, ARRAYS[layer][1]):
@@ -97,90 +105,9 @@ def um(value):
     return f'{value:g}u'
 
 
-# mos rows
-
-GAP = 0.8        # active to active between units
-RAIL_GAP = 1.6   # active bottom to rail top
-STRAP = 2.6      # drain strap width, for 2.5 mA at 1 mA/um
-
-
-def mos_row(cell, kind, l, wf, units, xc, y0, rail_width, tap='rail'):
-    """units: list of (tag, ng), tag 'a', 'b' or 'dummy'; tap 'rail' ties the wells to the rail,
-    'apart' draws the substrate tie on its own below the rail"""
-    variants = [ly.create_cell(kind, 'SG13_dev', {'w': um(wf * ng), 'l': um(l), 'ng': str(ng)}) for _, ng in units]
-    widths = [extent(v, 'activ')[0].width() for v in variants]
-    x = g(xc - (sum(widths) + GAP * (len(units) - 1)) / 2)
-    left = x
-    rail = (y0 - RAIL_GAP - rail_width, y0 - RAIL_GAP)
-    # straps no wider than the current needs, because each one crosses every source stripe of the row
-    strap = min(STRAP, wf / 2 - 1)
-    straps = {'a': (y0 + 0.6, y0 + 0.6 + strap), 'b': (y0 + wf - 0.6 - strap, y0 + wf - 0.6)}
-    buses = {'a': (y0 + wf + 0.3, y0 + wf + 0.9), 'b': (y0 + wf + 1.4, y0 + wf + 2.0)}
-    spans = {}
-    for (tag, ng), variant, width in zip(units, variants, widths):
-        # units right of the centre are mirrored, so that an odd finger count keeps the halves symmetric
-        stripes = [(b.left + b.right) / 2 for b in extent(variant, 'm1')]
-        fingers = extent(variant, 'poly')
-        gx1, gx2 = fingers[0].left, fingers[-1].right
-        if x + width / 2 > xc:
-            cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(2, True, x + width, y0)))
-            stripes = [x + width - sx for sx in stripes]
-            gx1, gx2 = x + width - gx2, x + width - gx1
-        else:
-            cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(x, y0)))
-            stripes = [x + sx for sx in stripes]
-            gx1, gx2 = x + gx1, x + gx2
-        for k, sx in enumerate(stripes):
-            box(cell, 'm1', sx - 0.105, y0, sx + 0.105, y0 + wf)
-            cuts(cell, 'v1', sx - 0.105, y0, sx + 0.105, y0 + wf, 0.01)
-            if k % 2 == 0 or tag == 'dummy':
-                box(cell, 'm2', sx - 0.105, rail[1] - 0.3, sx + 0.105, y0 + wf)
-            else:
-                box(cell, 'm2', sx - 0.105, y0, sx + 0.105, y0 + wf)
-                cuts(cell, 'v2', sx - 0.105, straps[tag][0], sx + 0.105, straps[tag][1], 0.01)
-        if gx2 - gx1 < 0.4:
-            gx1, gx2 = (gx1 + gx2) / 2 - 0.2, (gx1 + gx2) / 2 + 0.2
-        if tag == 'dummy':
-            box(cell, 'poly', gx1, y0 - 0.9, gx2, y0 - 0.1)
-            box(cell, 'm1', min(stripes) - 0.15, y0 - 0.73, max(stripes) + 0.15, y0 - 0.47)
-            cuts(cell, 'cont', gx1, y0 - 0.75, gx2, y0 - 0.45)
-            for sx in stripes:
-                cuts(cell, 'v1', sx - 0.105, y0 - 0.78, sx + 0.105, y0 - 0.42, 0.01)
-        else:
-            box(cell, 'poly', gx1, y0 + wf + 0.1, gx2, y0 + wf + 0.9)
-            box(cell, 'm1', gx1, y0 + wf + 0.47, gx2, y0 + wf + 0.73)
-            cuts(cell, 'cont', gx1, y0 + wf + 0.45, gx2, y0 + wf + 0.75)
-            if tag == 'b':
-                box(cell, 'm1', gx1, y0 + wf + 0.47, gx2, buses['b'][1])
-            cuts(cell, 'v1', gx1, buses[tag][0], gx2, buses[tag][1])
-            lo, hi = spans.get(tag, (x, x + width))
-            spans[tag] = (min(lo, x), max(hi, x + width))
-        x = g(x + width + GAP)
-    right = x - GAP
-    box(cell, 'm2', left - 1, rail[0], right + 1, rail[1])
-    box(cell, 'm3', left - 1, rail[0], right + 1, rail[1])
-    cuts(cell, 'v2', left - 1, rail[0], right + 1, rail[1])
-    tap_y = (rail[0] + rail[1]) / 2 - 0.5 if tap == 'rail' else rail[0] - 2.6
-    pcell(cell, 'ptap1' if kind == 'nmos' else 'ntap1', {'w': um(g(right - left + 2)), 'l': '1u'}, left - 1, tap_y)
-    if tap == 'rail':
-        cuts(cell, 'v1', left - 0.8, tap_y + 0.03, right + 0.8, tap_y + 0.97)
-    if kind == 'pmos':
-        box(cell, 'nwell', left - 1.5, rail[0] - 0.5, right + 1.5, y0 + wf + 2.5)
-    for tag, (lo, hi) in spans.items():
-        box(cell, 'm3', lo, straps[tag][0], hi, straps[tag][1])
-        box(cell, 'm2', lo, buses[tag][0], hi, buses[tag][1])
-    return {'left': left, 'right': right, 'rail': rail, 'straps': straps, 'buses': buses, 'spans': spans,
-            'tap': (tap_y, tap_y + 1)}
-
-
-def row_units(device):
-    w, l, ng, units = SIZES[device]
-    unit_ng = ng // units
-    if unit_ng * units != ng:
-        raise ValueError(f'{device}: {ng} fingers do not split into {units} units')
-    half = units // 2
-    order = [('a', unit_ng)] * (units - half) + [('b', unit_ng)] * units + [('a', unit_ng)] * half
-    return w / ng, l, [('dummy', 1)] + order + [('dummy', 1)]
+def width_for(current):
+    """Metal2 to Metal5 width for a current in mA, on a 0.2 um step; 1 um holds two Via2 on each stripe"""
+    return max(1.0, math.ceil(current / DENSITY / 0.2 - 1e-6) * 0.2)
 
 
 def mirrored(cell, s):
@@ -194,18 +121,185 @@ def mirrored(cell, s):
     return b, st
 
 
-def bias_pair(cell, inner, y, name):
-    """rhigh pair across the axis, joined at the inner ends; returns the gate column's distance"""
-    w, l = SIZES['rb']
-    column = inner + l + 0.56
-    for s in (-1, 1):
+# mos rows
+
+GAP = 0.8        # active to active between units
+RAIL = 2.0       # source rail width, Metal2 and Metal3
+RAIL_GAP = 1.6   # active bottom to rail top
+
+
+def mos_row(parent, name, kind, l, wf, tags, unit_ng, y_place, flip, strap, columns, tap):
+    """units centred on the axis, tags 'a', 'b' or 'dummy' from left to right, in a cell of their own with
+    the active from 0 to wf, placed at y_place and upside down if flip, which also puts half a's strap and
+    bus on the far side. columns holds the x ranges right of the axis of the supply, output and gate columns."""
+    cell = ly.create_cell(name)
+    parent.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, flip, 0, y_place)))
+    units = [(tag, 1 if tag == 'dummy' else unit_ng) for tag in tags]
+    variants = [ly.create_cell(kind, 'SG13_dev', {'w': um(wf * ng), 'l': um(l), 'ng': str(ng)}) for _, ng in units]
+    widths = [extent(v, 'activ')[0].width() for v in variants]
+    x = g(-(sum(widths) + GAP * (len(units) - 1)) / 2)
+    left = x
+    rail = (-RAIL_GAP - RAIL, -RAIL_GAP)
+    near, far = (0.5, 0.5 + strap), (wf - 0.5 - strap, wf - 0.5)
+    straps = {'a': far, 'b': near} if flip else {'a': near, 'b': far}
+    near, far = (wf + 0.3, wf + 0.9), (wf + 1.4, wf + 2.0)
+    buses = {'a': far, 'b': near} if flip else {'a': near, 'b': far}
+    for (tag, ng), variant, width in zip(units, variants, widths):
+        # units right of the axis are mirrored, so that the halves of the row are mirror images
+        stripes = [(b.left + b.right) / 2 for b in extent(variant, 'm1')]
+        fingers = extent(variant, 'poly')
+        gx1, gx2 = fingers[0].left, fingers[-1].right
+        if x + width / 2 > 0:
+            cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(2, True, x + width, 0)))
+            stripes = [x + width - sx for sx in stripes]
+            gx1, gx2 = x + width - gx2, x + width - gx1
+        else:
+            cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(x, 0)))
+            stripes = [x + sx for sx in stripes]
+            gx1, gx2 = x + gx1, x + gx2
+        for k, sx in enumerate(stripes):
+            if tag == 'dummy':
+                box(cell, 'm1', sx - 0.105, 0, sx + 0.105, wf)
+                cuts(cell, 'v1', sx - 0.105, 0, sx + 0.105, wf, 0.01)
+                box(cell, 'm2', sx - 0.105, rail[1] - 0.3, sx + 0.105, wf)
+            elif k % 2 == 0:
+                # sources leave through a wider Metal2 below the active, with Metal1 alongside
+                box(cell, 'm1', sx - 0.105, -0.6, sx + 0.105, wf)
+                cuts(cell, 'v1', sx - 0.105, -0.6, sx + 0.105, wf, 0.01)
+                box(cell, 'm2', sx - 0.105, -0.6, sx + 0.105, wf)
+                box(cell, 'm2', sx - 0.25, rail[1] - 0.3, sx + 0.25, -0.2)
+            else:
+                box(cell, 'm1', sx - 0.105, 0, sx + 0.105, wf)
+                cuts(cell, 'v1', sx - 0.105, 0, sx + 0.105, wf, 0.01)
+                box(cell, 'm2', sx - 0.105, 0, sx + 0.105, wf)
+                cuts(cell, 'v2', sx - 0.105, straps[tag][0], sx + 0.105, straps[tag][1], 0.01)
+        if gx2 - gx1 < 0.4:
+            gx1, gx2 = (gx1 + gx2) / 2 - 0.2, (gx1 + gx2) / 2 + 0.2
+        if tag == 'dummy':
+            box(cell, 'poly', gx1, -0.9, gx2, -0.1)
+            box(cell, 'm1', min(stripes) - 0.15, -0.73, max(stripes) + 0.15, -0.47)
+            cuts(cell, 'cont', gx1, -0.75, gx2, -0.45)
+            for sx in stripes:
+                cuts(cell, 'v1', sx - 0.105, -0.78, sx + 0.105, -0.42, 0.01)
+        else:
+            box(cell, 'poly', gx1, wf + 0.1, gx2, wf + 0.9)
+            box(cell, 'm1', gx1, wf + 0.47, gx2, max(wf + 0.73, buses[tag][1]))
+            cuts(cell, 'cont', gx1, wf + 0.45, gx2, wf + 0.75)
+            cuts(cell, 'v1', gx1, buses[tag][0], gx2, buses[tag][1])
+        x = g(x + width + GAP)
+    right = x - GAP
+
+    supply, out, gate = columns['supply'], columns['out'], columns['gate']
+    box(cell, 'm2', -supply[1], rail[0], supply[1], rail[1])
+    box(cell, 'm3', -supply[1], rail[0], supply[1], rail[1])
+    cuts(cell, 'v2', -supply[1], rail[0], supply[1], rail[1])
+    if tap:
+        tap_y = (rail[0] + rail[1]) / 2 - 0.5
+        pcell(cell, tap, {'w': um(g(right - left + 2)), 'l': '1u'}, left - 1, tap_y)
+        cuts(cell, 'v1', left - 0.8, tap_y + 0.03, right + 0.8, tap_y + 0.97)
+    # each strap and bus runs from its own column to the far end of the row
+    for s, tag in ((-1, 'a'), (1, 'b')):
         b, st = mirrored(cell, s)
-        pcell(cell, 'rhigh', {'w': um(w), 'l': um(l), 'b': '0'}, s * inner, y, 1, s > 0)
-        st(column - 0.3, y - 0.2, column + 0.35, y + w + 0.2, 'm1', 'm4')
-        b('m1', column - 0.3, y - 0.2, inner + l + 0.41, y + w + 0.2)
+        st(supply[0], rail[0], supply[1], rail[1], 'm3', 'm4')
+        b('m3', out[1], straps[tag][0], left, straps[tag][1])
+        st(out[0], straps[tag][0], out[1], straps[tag][1], 'm3', 'm4')
+        b('m2', gate[1], buses[tag][0], left, buses[tag][1])
+        st(gate[0], buses[tag][0], gate[1], buses[tag][1], 'm2', 'm4')
+
+    def placed(span):
+        return (y_place - span[1], y_place - span[0]) if flip else (y_place + span[0], y_place + span[1])
+    return {'left': left, 'right': right, 'rail': placed(rail), 'active': placed((0, wf)),
+            'straps': {tag: placed(span) for tag, span in straps.items()},
+            'buses': {tag: placed(span) for tag, span in buses.items()}, 'edge': placed((wf + 2.0, wf + 2.0))[0]}
+
+
+def units_of(name):
+    w, l, ng, unit_ng = SIZES[name]
+    units = ng // unit_ng
+    if units * unit_ng != ng or units % 2:
+        raise ValueError(f'{name}: {ng} fingers do not split into pairs of {unit_ng}-finger units')
+    return units
+
+
+def device(cell, name, kind, y0, columns, tap=None, bias=None):
+    """both halves of a device in two rows from y0, ABBA over BAAB (ABBAAB over BAABBA with three units
+    a half in a row) with a dummy at each row end. The upper row is the lower one upside down with the
+    halves exchanged, so that the gate buses face each other, and the bias pair lies between them."""
+    w, l, ng, unit_ng = SIZES[name]
+    wf = w / ng
+    units = units_of(name)
+    order = ['a' if (i + 1) // 2 % 2 == 0 else 'b' for i in range(units)]
+    other = ['b' if tag == 'a' else 'a' for tag in order]
+    strap = width_for(CURRENT[name] / 2)
+    middle = 2.5 if bias else 0.8
+    y0 = g(y0 + RAIL + RAIL_GAP)
+    lower = mos_row(cell, f'{cell.name}_{name}_lower', kind, l, wf, ['dummy'] + order + ['dummy'], unit_ng, y0,
+                    False, strap, columns, tap)
+    upper = mos_row(cell, f'{cell.name}_{name}_upper', kind, l, wf, ['dummy'] + other + ['dummy'], unit_ng,
+                    g(lower['edge'] + middle + wf + 2.0), True, strap, columns, tap)
+    if bias:
+        bias_pair(cell, bias[0], bias[1], g(lower['edge'] + 1.0), lower['right'],
+                  {'a': upper['buses']['a'], 'b': lower['buses']['b']})
+    return [lower, upper]
+
+
+def half_width(name):
+    """distance from the axis to the row end, as mos_row places the units"""
+    w, l, ng, unit_ng = SIZES[name]
+    kind = 'pmos' if name in ('m2', 'm5') else 'nmos'
+    units = units_of(name)
+    widths = [extent(ly.create_cell(kind, 'SG13_dev', {'w': um(w / ng * n), 'l': um(l), 'ng': str(n)}), 'activ')[0].width()
+              for n in (1, unit_ng)]
+    return g((2 * widths[0] + units * widths[1] + (units + 1) * GAP) / 2)
+
+
+def ring(cell, tap, x1, y1, x2, y2, ties=()):
+    """a 1 um tap ring on the box's edge, with Via1 where the rails of ties (y ranges) cross its sides"""
+    for y in (y1, y2 - 1):
+        pcell(cell, tap, {'w': um(g(x2 - x1)), 'l': '1u'}, x1, y)
+    # the sides stop short of the corners, whose contacts would be too close, and the gaps are filled
+    for x in (x1 + 1, x2):
+        pcell(cell, tap, {'w': um(g(y2 - y1 - 2.5)), 'l': '1u'}, x, y1 + 1.25, 1)
+    for x in (x1, x2 - 1):
+        box(cell, 'activ', x, y1, x + 1, y2)
+        if tap == 'ptap1':
+            box(cell, 'psd', x - 0.03, y1, x + 1.03, y2)
+    box(cell, 'm1', x1 + 0.03, y1 + 0.03, x2 - 0.03, y1 + 0.97)
+    box(cell, 'm1', x1 + 0.03, y2 - 0.97, x2 - 0.03, y2 - 0.03)
+    box(cell, 'm1', x1 + 0.03, y1 + 0.03, x1 + 0.97, y2 - 0.03)
+    box(cell, 'm1', x2 - 0.97, y1 + 0.03, x2 - 0.03, y2 - 0.03)
+    for lo, hi in ties:
+        for x in (x1, x2 - 1):
+            cuts(cell, 'v1', x + 0.03, lo, x + 0.97, hi)
+
+
+def wells(cell, rows, x1, x2, y1, y2):
+    """n-well over each pmos row out to its ring (x1 to x2, y1 to y2), open between the rows for the bias pair"""
+    lower, upper = rows
+    box(cell, 'nwell', x1, y1, x2, lower['active'][1] + 0.5)
+    box(cell, 'nwell', x1, upper['active'][0] - 0.5, x2, y2)
+
+
+def bias_reach(size, clear):
+    """inner end and Metal2 riser of a bias pair whose risers clear the row ends at clear"""
+    length = SIZES[size][1]
+    inner = max(1.5, g(clear + 0.8 - length - 0.5))
+    return inner, inner + length + 0.5
+
+
+def bias_pair(cell, name, size, y, clear, buses):
+    """rhigh pair across the axis, joined on the axis; each outer end runs on Metal2 to its half's
+    gate bus beyond clear, where only that half's bus runs"""
+    w, length = SIZES[size]
+    inner, drop = bias_reach(size, clear)
+    for s, tag in ((-1, 'a'), (1, 'b')):
+        b, _ = mirrored(cell, s)
+        pcell(cell, 'rhigh', {'w': um(w), 'l': um(length), 'b': '0'}, s * inner, y, 1, s > 0)
+        b('m1', inner + length + 0.1, y - 0.1, drop + 0.3, y + w + 0.1)
+        cuts(cell, 'v1', s * (drop - 0.3), y - 0.1, s * (drop + 0.3), y + w + 0.1)
+        b('m2', drop - 0.3, min(buses[tag][0], y - 0.1), drop + 0.3, max(buses[tag][1], y + w + 0.1))
     box(cell, 'm1', -inner + 0.15, y, inner - 0.15, y + w)
     label(cell, 'm1', name, 0, y + w / 2)
-    return column
 
 
 def cap_group(cell, s, size, inner, y):
@@ -217,167 +311,204 @@ def cap_group(cell, s, size, inner, y):
         pcell(cell, 'cmim', {'w': um(w), 'l': um(l)}, s * x if s > 0 else -(x + w), y)
         if k:
             b('m5', x - 3, y - 0.6, x, y + l + 0.6)
-            b('tm1', x - 4, y + l / 2 - 5, x + 1, y + l / 2 + 5)
+            join = min(10, l - 1)
+            b('tm1', x - 4, y + (l - join) / 2, x + 1, y + (l + join) / 2)
+    return inner + m * (w + 3) - 3
 
 
-def landing(cell, s, column, y_cap):
-    """gate column up to a top plate, from below the plate's edge"""
+def landing(cell, s, column, y, plate):
+    """gate column up to TopMetal1 and across to the top plate whose edge is at plate"""
     b, st = mirrored(cell, s)
-    st(column - 1.5, y_cap - 4.1, column + 1.5, y_cap - 1.1, 'm4', 'tm1')
-    b('tm1', column - 1.5, y_cap - 4.1, column + 1.5, y_cap + 1)
+    st(column[0] - 0.8, y - 1.3, column[1] + 0.8, y + 1.3, 'm4', 'tm1')
+    b('tm1', column[0] - 0.8, y - 1.3, plate + 1, y + 1.3)
+
+
+def span(rows, key):
+    """lowest and highest edge of the straps or buses over rows, both halves, so that the columns are mirror images"""
+    edges = [edge for row in rows for edge in row[key].values()]
+    return min(lo for lo, _ in edges), max(hi for _, hi in edges)
+
+
+def place_columns(inner, widths):
+    """x ranges right of the axis for the named columns, outward from inner, with room for a landing"""
+    columns, x = {}, inner
+    for name, width in widths:
+        columns[name] = (g(x), g(x + width))
+        x += width + 1.5
+    return columns
 
 
 def draw_match():
     cell = ly.create_cell('lna_match')
-    wf1, l1, units1 = row_units('m1')
-    wf2, l2, units2 = row_units('m2')
-    n_row = mos_row(cell, 'nmos', l1, wf1, units1, 0, 0, 4)
-    p_row = mos_row(cell, 'pmos', l2, wf2, units2, 0, 20, 4)
     rf_w, rf_l = SIZES['rf']
     rd_w, rd_l = SIZES['rd']
     cd_w, cd_l, _ = SIZES['cd']
-    cap_y = p_row['buses']['b'][1] + 10
-    rf_y = n_row['rail'][0] - 10.4 - rf_l
-    column_g = bias_pair(cell, max(2.5, p_row['right'] - 10.25), p_row['buses']['b'][1] + 2.3, 'vbp2')
-    column_y, column_x = column_g - 3, column_g + 3
 
-    for s, tag, (x, y) in ((-1, 'a', ('inp', 'yp')), (1, 'b', ('inn', 'yn'))):
+    # supply, y, pmos gate and x columns, outside the n-well ring that holds the vbp2 pair
+    half2 = half_width('m2')
+    ring_half = g(max(half2 + 1.3, bias_reach('r2', half2)[1] + 1.0))
+    base = place_columns(ring_half + 2.2, [('supply', width_for(CURRENT['m1'])), ('y', width_for(CURRENT['m1'])),
+                                           ('g2', 1.0), ('x', 1.0)])
+    n_columns = {'supply': base['supply'], 'out': base['y'], 'gate': base['x']}
+    p_columns = {'supply': base['supply'], 'out': base['y'], 'gate': base['g2']}
+
+    # feedback resistors side by side on the axis, then the rows
+    rf_y = 2.5
+    n_rows = device(cell, 'm1', 'nmos', g(rf_y + rf_l + 2.3), n_columns, 'ptap1')
+    ring_y = g(n_rows[-1]['rail'][1] + 1.0)
+    p_rows = device(cell, 'm2', 'pmos', g(ring_y + 1.6), p_columns, bias=('vbp2', 'r2'))
+    ring_top = g(p_rows[-1]['rail'][1] + 1.6)
+    ring(cell, 'ntap1', -ring_half - 1, ring_y, ring_half + 1, ring_top, [row['rail'] for row in p_rows])
+    wells(cell, p_rows, -ring_half - 1, ring_half + 1, ring_y, ring_top)
+
+    c2_x = base['x'][1] + 2.5
+    c2_y = g(max(p_rows[0]['rail'][0], ring_top - SIZES['c2'][1]))
+    cd_x = c2_x + 2
+    cd_y = g(n_rows[0]['rail'][0] + 0.6)
+    rd_x, rd_y = cd_x + 3, g(cd_y + cd_l + 3)
+
+    for s, x, y in ((-1, 'inp', 'yp'), (1, 'inn', 'yn')):
         b, st = mirrored(cell, s)
 
-        # drains to the y column
-        for row in (n_row, p_row):
-            lo, hi = row['straps'][tag]
-            b('m3', 0, lo, column_y + 0.7, hi)
-            st(column_y - 0.7, lo, column_y + 0.7, hi, 'm3', 'm4')
+        # supply column, down to the guard ring
+        lo, hi = base['supply']
+        b('m4', lo, 0, hi, n_rows[-1]['rail'][1])
+        st(lo, 0.03, hi, 0.97, 'm1', 'm4')
+        b('m4', lo, p_rows[0]['rail'][0], hi, p_rows[-1]['rail'][1])
+
+        # y column: both drains and the feedback resistor's top
+        lo, hi = base['y']
         top_y = rf_y + rf_l + 0.13
-        b('m4', column_y - 0.7, top_y, column_y + 0.7, p_row['straps'][tag][1])
-        label(cell, 'm4', y, s * column_y, 10)
-
-        # feedback resistor, body from y to x
+        b('m4', lo, top_y, hi, span(p_rows, 'straps')[1])
+        st(1.1, top_y, rf_w + 0.9, top_y + 0.3, 'm1', 'm3')
+        b('m3', 1.1, top_y, hi, top_y + 0.6)
+        st(lo, top_y, hi, top_y + 0.6, 'm3', 'm4')
+        label(cell, 'm4', y, s * (lo + hi) / 2, top_y + 1)
         pcell(cell, 'rppd', {'w': um(rf_w), 'l': um(rf_l), 'b': '0'}, -rf_w - 1 if s < 0 else 1, rf_y)
-        st(1.1, top_y, rf_w + 0.9, top_y + 0.3, 'm1', 'm4')
-        b('m4', 1.1, top_y - 0.3, column_y + 0.7, top_y + 0.3)
-        st(1.1, rf_y - 0.43, rf_w + 0.9, rf_y - 0.13, 'm1', 'm4')
-        b('m4', 1.1, rf_y - 0.78, column_x + 0.7, rf_y + 0.22)
 
-        # input column: matching gate bus, coupling capacitor bottom plate
-        lo, hi = n_row['buses'][tag]
-        b('m2', 0, lo, column_x + 0.7, hi)
-        st(column_x - 0.7, lo, column_x + 0.7, hi, 'm2', 'm4')
-        b('m4', column_x - 0.7, rf_y - 0.78, column_x + 0.7, cap_y + 3)
-        st(column_x - 0.7, cap_y, column_x + 0.7, cap_y + 3, 'm4', 'm5')
-        label(cell, 'm4', x, s * column_x, 0)
-        cap_group(cell, s, SIZES['c2'], 5, cap_y)
+        # x column: matching gates, feedback resistor's foot, coupling cap's bottom plate, damping
+        lo, hi = base['x']
+        st(1.1, rf_y - 0.43, rf_w + 0.9, rf_y - 0.13, 'm1', 'm2')
+        b('m2', 1.1, rf_y - 0.73, hi, rf_y - 0.13)
+        st(lo, rf_y - 0.73, hi, rf_y - 0.13, 'm2', 'm4')
+        b('m4', lo, rf_y - 0.73, hi, c2_y + 3)
+        b('m5', lo, c2_y, c2_x, c2_y + 3)
+        st(lo, c2_y, hi, c2_y + 3, 'm4', 'm5')
+        label(cell, 'm4', x, s * (lo + hi) / 2, rf_y + 1)
 
-        # pmos gate column to the top plate
-        lo, hi = p_row['buses'][tag]
-        b('m2', 0, lo, column_g + 0.7, hi)
-        st(column_g - 0.7, lo, column_g + 0.7, hi, 'm2', 'm4')
-        b('m4', column_g - 0.7, lo, column_g + 0.7, cap_y - 1.1)
-        landing(cell, s, column_g, cap_y)
+        # pmos gate column to the coupling cap's top plate
+        lo, hi = base['g2']
+        landing_y = c2_y + SIZES['c2'][1] / 2
+        b('m4', lo, span(p_rows, 'buses')[0], hi, max(landing_y + 1.3, span(p_rows, 'buses')[1]))
+        landing(cell, s, base['g2'], landing_y, c2_x)
+        cap_group(cell, s, SIZES['c2'], c2_x, c2_y)
 
-        # damping network beside the input column
-        cd_x = column_x + 4
-        cd_y = n_row['rail'][0] - 10
+        # damping network beside the nmos rows, its cap on the lowest vss rail
+        rail = n_rows[0]['rail']
         pcell(cell, 'cmim', {'w': um(cd_w), 'l': um(cd_l)}, -(cd_x + cd_w) if s < 0 else cd_x, cd_y)
-        b('m2', n_row['right'], n_row['rail'][0], cd_x + cd_w, n_row['rail'][1])
-        b('m3', n_row['right'], n_row['rail'][0], cd_x + cd_w, n_row['rail'][1])
-        st(cd_x, n_row['rail'][0], cd_x + cd_w, n_row['rail'][1], 'm3', 'm5')
-        rd_x, rd_y = cd_x + 2, cd_y + cd_l + 4
+        b('m2', base['supply'][1], rail[0], cd_x + cd_w, rail[1])
+        b('m3', base['supply'][1], rail[0], cd_x + cd_w, rail[1])
+        st(cd_x, rail[0], cd_x + cd_w, rail[1], 'm3', 'm5')
         pcell(cell, 'rppd', {'w': um(rd_w), 'l': um(rd_l), 'b': '0'}, -(rd_x + rd_w) if s < 0 else rd_x, rd_y)
         st(rd_x + 0.1, rd_y - 0.43, rd_x + rd_w - 0.1, rd_y - 0.13, 'm1', 'm4')
         b('m4', rd_x + 0.1, cd_y + cd_l + 0.9, rd_x + rd_w - 0.1, rd_y - 0.13)
         st(rd_x + 0.1, cd_y + cd_l + 0.9, rd_x + rd_w - 0.1, cd_y + cd_l + 2.9, 'm4', 'tm1')
         b('tm1', rd_x + 0.1, cd_y + cd_l - 3, rd_x + rd_w - 0.1, cd_y + cd_l + 2.9)
         st(rd_x + 0.1, rd_y + rd_l + 0.13, rd_x + rd_w - 0.1, rd_y + rd_l + 0.43, 'm1', 'm4')
-        b('m4', column_x - 0.7, rd_y + rd_l + 0.13, rd_x + rd_w - 0.1, rd_y + rd_l + 0.73)
+        b('m4', base['x'][0], rd_y + rd_l + 0.13, rd_x + rd_w - 0.1, rd_y + rd_l + 0.73)
 
-    label(cell, 'm2', 'vdd', 0, sum(p_row['rail']) / 2)
-    label(cell, 'm2', 'vss', 0, sum(n_row['rail']) / 2)
+    # substrate guard ring round the cell
+    outer = c2_x + SIZES['c2'][0] + 2.1
+    ring(cell, 'ptap1', -outer, 0, outer, g(max(ring_top + 1.5, c2_y + SIZES['c2'][1] + 2.1)))
+    label(cell, 'm4', 'vss', -sum(base['supply']) / 2, sum(n_rows[0]['rail']) / 2)
+    label(cell, 'm4', 'vdd', -sum(base['supply']) / 2, sum(p_rows[0]['rail']) / 2)
     return cell
 
 
 def draw_cancel():
     cell = ly.create_cell('lna_cancel')
-    rb_w = SIZES['rb'][0]
-    wf3, l3, units3 = row_units('m3')
-    wf4, l4, units4 = row_units('m4')
-    wf5, l5, units5 = row_units('m5')
+    half = {name: half_width(name) for name in ('m3', 'm4', 'm5')}
 
-    # rows from vss up: m3, m4 (drains on the vdd rail), m5, each with its bias pair above
-    n3 = mos_row(cell, 'nmos', l3, wf3, units3, 0, 0, 4)
-    band3 = n3['buses']['b'][1] + 2.3
-    n4 = mos_row(cell, 'nmos', l4, wf4, units4, 0, g(band3 + rb_w + 9.7), 4, tap='apart')
-    band4 = n4['buses']['b'][1] + 2.3
-    p5 = mos_row(cell, 'pmos', l5, wf5, units5, 0, g(band4 + rb_w + 7.7), 4)
-    band5 = p5['buses']['b'][1] + 2.3
-    columns = {'3': bias_pair(cell, 2.5, band3, 'vbn3'), '4': bias_pair(cell, 6.5, band4, 'vbn4'),
-               '5': bias_pair(cell, 10.5, band5, 'vbp5')}
-    rows = {'3': n3, '4': n4, '5': p5}
+    # supply, output and gate columns, outside the rings that hold the bias pairs
+    n_half = g(max(half['m3'], half['m4'], bias_reach('rb', half['m3'])[1] + 0.3,
+                   bias_reach('rb', half['m4'])[1] + 0.3) + 0.6)
+    p_half = g(max(half['m5'] + 1.3, bias_reach('rb', half['m5'])[1] + 1.0))
+    out_w = width_for(max(CURRENT['m3'], CURRENT['m4'] + CURRENT['m5']))
+    columns = place_columns(n_half + 2, [('supply', out_w), ('out', out_w), ('gate', 1.0)])
 
-    # caps: neutralising pair, then the m3, m4 and m5 couplings
+    # neutralising caps under the output columns, cross-overs above them
     cn_w, cn_l, _ = SIZES['cn']
-    y_cn = band5 + rb_w + 3
-    y_inn = y_cn + cn_l + 4
-    y_inp = y_inn + 3
-    y_caps = {'3': y_inp + 5.5}
-    y_caps['4'] = y_caps['3'] + SIZES['c3'][1] + 10
-    y_caps['5'] = y_caps['4'] + SIZES['c4'][1] + 10
-    tie = max([row['right'] for row in rows.values()] + [columns['5'] + 2]) + 4
+    cn_x = g(sum(columns['out']) / 2 - cn_w / 2)
+    cn_y = 2.6
+    y_inn = g(cn_y + cn_l + 2.6)
+    y_inp = y_inn + 3.5
+    y_ring = y_inp + 5.5
+
+    # nmos ring round m3 and m4, n-well ring round m5
+    n3 = device(cell, 'm3', 'nmos', g(y_ring + 1.5), columns, 'ptap1', ('vbn3', 'rb'))
+    n4 = device(cell, 'm4', 'nmos', g(n3[-1]['rail'][1] + 1.0), columns, None, ('vbn4', 'rb'))
+    n_top = g(n4[-1]['rail'][1] + 1.6)
+    ring(cell, 'ptap1', -n_half - 1, y_ring, n_half + 1, n_top, [row['rail'] for row in n3])
+    p_bottom = n_top + 1
+    p5 = device(cell, 'm5', 'pmos', g(p_bottom + 1.6), columns, None, ('vbp5', 'rb'))
+    p_top = g(p5[-1]['rail'][1] + 1.6)
+    ring(cell, 'ntap1', -p_half - 1, p_bottom, p_half + 1, p_top, [row['rail'] for row in p5])
+    wells(cell, p5, -p_half - 1, p_half + 1, p_bottom, p_top)
+
+    # caps level with their devices, in rows outward from the gate columns
+    cap_x = columns['gate'][1] + 2.9
+    rows = {'3': n3, '4': n4, '5': p5}
+    sizes = {'3': SIZES['c3'], '4': SIZES['c4'], '5': SIZES['c5']}
+    y_caps, floor = {}, y_ring
+    for key in '345':
+        lo, hi = span(rows[key], 'buses')
+        y_caps[key] = g(max(floor, (lo + hi) / 2 - sizes[key][1] / 2))
+        floor = y_caps[key] + sizes[key][1] + 3
+    cap_edge = 0
 
     for s, tag, (out, x, y, drv) in ((-1, 'a', ('outp', 'inp', 'yp', 'drvp')), (1, 'b', ('outn', 'inn', 'yn', 'drvn'))):
         b, st = mirrored(cell, s)
 
-        # output column through the three rows' drain straps, up to the neutralising cap
-        for row in rows.values():
-            lo, hi = row['straps'][tag]
-            st(1, lo, 6, hi, 'm3', 'm4')
-        b('m4', 1, n3['straps'][tag][0], 6, y_cn + cn_l / 2 + 1.5)
-        st(1, y_cn + cn_l / 2 - 1.5, 6, y_cn + cn_l / 2 + 1.5, 'm4', 'tm1')
-        b('tm1', 1, y_cn + cn_l / 2 - 1.5, 9, y_cn + cn_l / 2 + 1.5)
-        label(cell, 'm4', out, s * 3.5, sum(n3['straps'][tag]) / 2)
-        cap_group(cell, s, SIZES['cn'], 8, y_cn)
+        # supply columns, vss over m3 and vdd over m4 and m5
+        lo, hi = columns['supply']
+        b('m4', lo, n3[0]['rail'][0], hi, n3[-1]['rail'][1])
+        b('m4', lo, n4[0]['rail'][0], hi, p5[-1]['rail'][1])
 
-        # gate columns from the buses to the top plates
-        for key, size, net in (('3', SIZES['c3'], x), ('4', SIZES['c4'], y), ('5', SIZES['c5'], drv)):
-            column = columns[key]
-            lo, hi = rows[key]['buses'][tag]
-            b('m2', 0, lo, column + 0.7, hi)
-            st(column - 0.7, lo, column + 0.7, hi, 'm2', 'm4')
-            b('m4', column - 0.7, lo, column + 0.7, y_caps[key] - 1.1)
-            landing(cell, s, column, y_caps[key])
-            cap_group(cell, s, size, 2, y_caps[key])
-            label(cell, 'm5', net, s * (2 + size[0] / 2), y_caps[key] + size[1] / 2)
+        # output column from every row's strap down to the neutralising cap's top plate
+        lo, hi = columns['out']
+        b('m4', lo, y_inp + 2.5, hi, span(p5, 'straps')[1])
+        st(lo, y_inp + 2.5, hi, y_inp + 5, 'm4', 'tm1')
+        b('tm1', lo, cn_y + cn_l / 2, hi, y_inp + 5)
+        label(cell, 'm4', out, s * (lo + hi) / 2, sum(n3[0]['straps'][tag]) / 2)
+        pcell(cell, 'cmim', {'w': um(cn_w), 'l': um(cn_l)}, -(cn_x + cn_w) if s < 0 else cn_x, cn_y)
 
-        # supply ties at the ends of the rows
-        for layer in ('m2', 'm3'):
-            b(layer, n3['right'], n3['rail'][0], tie + 2, n3['rail'][1])
-            b(layer, p5['right'], p5['rail'][0], tie + 2, p5['rail'][1])
-            b(layer, n4['right'], n4['rail'][0], tie + 2, n4['rail'][1])
-        b('m1', n4['right'], n4['tap'][0] + 0.03, tie + 2, n4['tap'][1] - 0.03)
-        st(tie - 2, n3['rail'][0], tie + 2, n3['rail'][1], 'm3', 'm4')
-        st(tie - 2, n4['tap'][0] + 0.03, tie + 2, n4['tap'][1] - 0.03, 'm1', 'm4')
-        b('m4', tie - 2, n3['rail'][0], tie + 2, n4['tap'][1])
-        st(tie - 2, n4['rail'][0], tie + 2, n4['rail'][1], 'm3', 'm4')
-        st(tie - 2, p5['rail'][0], tie + 2, p5['rail'][1], 'm3', 'm4')
-        b('m4', tie - 2, n4['rail'][0], tie + 2, p5['rail'][1])
+        # gate columns to the top plates
+        for key, net in (('3', x), ('4', y), ('5', drv)):
+            lo, hi = span(rows[key], 'buses')
+            landing_y = g(min(max((lo + hi) / 2, y_caps[key] + 2), y_caps[key] + sizes[key][1] - 2))
+            b('m4', columns['gate'][0], min(lo, landing_y - 1.3), columns['gate'][1], max(hi, landing_y + 1.3))
+            landing(cell, s, columns['gate'], landing_y, cap_x)
+            cap_edge = max(cap_edge, cap_group(cell, s, sizes[key], cap_x, y_caps[key]))
+            label(cell, 'm5', net, s * (cap_x + sizes[key][0] / 2), y_caps[key] + sizes[key][1] / 2)
 
-    # neutralising caps cross over: x+ to the right cap on Metal4, x- to the left one on Metal3
-    cn_top = y_cn + cn_l + 0.6
-    plate = y_caps['3'] - 0.6
-    box(cell, 'm5', -13, y_inp - 0.75, -11, plate)
-    stack(cell, -13, y_inp - 0.75, -11, y_inp + 0.75, 'm4', 'm5')
-    box(cell, 'm4', -13, y_inp - 0.75, 17, y_inp + 0.75)
-    stack(cell, 15, y_inp - 0.75, 17, y_inp + 0.75, 'm4', 'm5')
-    box(cell, 'm5', 15, cn_top - 1, 17, y_inp + 0.75)
-    box(cell, 'm5', 11, y_inn - 0.75, 13, plate)
-    stack(cell, 11, y_inn - 0.75, 13, y_inn + 0.75, 'm3', 'm5')
-    box(cell, 'm3', -17, y_inn - 0.75, 13, y_inn + 0.75)
-    stack(cell, -17, y_inn - 0.75, -15, y_inn + 0.75, 'm3', 'm5')
-    box(cell, 'm5', -17, cn_top - 1, -15, y_inn + 0.75)
+    # cross-overs on Metal4 with Metal5 risers, inp to the right cap and inn to the left one
+    rise = cap_x + 2
+    land = cn_x + cn_w - 1
+    for s, y_cross in ((-1, y_inp), (1, y_inn)):
+        b, st = mirrored(cell, s)
+        b('m5', rise - 1, y_cross, rise + 1, y_caps['3'])
+        st(rise - 1, y_cross, rise + 1, y_cross + 2, 'm4', 'm5')
+        b('m4', rise + 1, y_cross, -land - 1, y_cross + 2)
+        st(-land - 1, y_cross, -land + 1, y_cross + 2, 'm4', 'm5')
+        b('m5', -land - 1, cn_y + cn_l, -land + 1, y_cross + 2)
 
-    label(cell, 'm2', 'vdd', 0, sum(n4['rail']) / 2)
-    label(cell, 'm2', 'vss', 0, sum(n3['rail']) / 2)
+    # substrate guard ring round the cell, tied to the nmos ring on the axis
+    outer = g(cap_edge + 2.1)
+    top = g(max(p_top + 1.5, y_caps['5'] + sizes['5'][1] + 2.1))
+    ring(cell, 'ptap1', -outer, 0, outer, top)
+    box(cell, 'm1', -0.5, 0.5, 0.5, y_ring + 0.5)
+    label(cell, 'm4', 'vss', -sum(columns['supply']) / 2, sum(n3[0]['rail']) / 2)
+    label(cell, 'm4', 'vdd', -sum(columns['supply']) / 2, sum(p5[0]['rail']) / 2)
     return cell
 
 
@@ -409,6 +540,7 @@ def main():
         cell = draw()
         gds = os.path.join(out, cell.name + '.gds')
         cell.write(gds)
+        print(f'{cell.name}: {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um')
         # klayout -rd png=FOLDER also writes FOLDER/layout_CELL.png
         if globals().get('png'):
             picture(gds, os.path.join(png, f'layout_{cell.name}.png'))

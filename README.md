@@ -17,7 +17,7 @@ The cancelling stage is centred on Bae's condition (R_F + R_S)/R_S = (k3 gm3 + k
 
 ## Results
 
-The core (lna_match and lna_cancel, both halves, R_F and the coupling capacitors) is drawn by layout/core.py in ABBA over BAAB rows with dummies, mirrored routing and guard rings, and signed off from its C-only extraction, with bias_ref and replica_cm as schematics. signoff's table says "met on the schematic" for the whole-circuit rows because those two blocks are still schematic. The extracted figures of every row at every corner are printed by CI (`signoff run signoff/rigtune.toml`) and gathered by `make datasheet` into doc/datasheet.md. The schematic figures below come from `signoff sim signoff/rigtune.toml BENCH --corner NAME --samples 0 --schematic` of the committed design, with trim at mid code.
+The core (lna_match and lna_cancel, both halves, R_F and the coupling capacitors) is drawn by layout/core.py in ABBA over BAAB rows with dummies, mirrored routing and guard rings (lna_match 14,577 um2, lna_cancel 45,722 um2 against 138,199 um2 before), and signed off from its C-only extraction, with bias_ref and replica_cm as schematics. signoff's table says "met on the schematic" for the whole-circuit rows because those two blocks are still schematic. The extracted figures of every row at every corner are printed by CI (`signoff run signoff/rigtune.toml`) and gathered by `make datasheet` into doc/datasheet.md. The schematic figures below come from `signoff sim signoff/rigtune.toml BENCH --corner NAME --samples 0 --schematic` of the committed design, with trim at mid code.
 
 | row | specification | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ IIP3 at +6 dBm at every corner was not reached. The stronger the PTAT share, the
 
 The model (model/rigtune_lna.va) is fitted by the model bench at every corner from the extracted core: a1 from .ac with the output open, the input and output resistances, the input noise current from .noise, and a3 from a settled two-tone run at 97 and 103 MHz whose third-order product must rise 3 dB per dB to -25 dBm. It is flat with frequency, and `make sweep` records it beside the transistors from 50 to 860 MHz (doc/iip3_sweep.csv, from the design before this bias).
 
-Rigtune has no logic, so the specification's planted logic fault has nothing to act on and is not built. The planted circuit faults remove the reference's start-up injector (caught by the startup row at ss_cold) and draw the M3 coupling capacitors ten times too small in side, which moves the model's a1 and is caught by the gain row (doc/notes, model-moving circuit fault). The gain step and the loop-through are not built yet and stand in signoff/pending.
+Rigtune has no logic, so the specification's planted logic fault has nothing to act on and is not built. The planted circuit faults remove the reference's start-up injector (caught by the startup row at ss_cold) and draw the M3 coupling capacitors ten times too small in side (4.5 against 45 um), which moves the model's a1 and is caught by the gain row (doc/notes, model-moving circuit fault). The gain step and the loop-through are not built yet and stand in signoff/pending.
 
 ## Running it
 

@@ -1,6 +1,6 @@
 # The model-moving circuit fault
 
-tests/faults/small_m3_coupling.patch draws the M3 gate coupling capacitors C3P and C3N at 7 by 7 um where the design has 70 by 70 um, in both the schematic and layout/core.py, as a dropped digit in the sizes would. The drawn cell stays LVS-clean; only the figures move. The fault in signoff/rigtune.toml is aimed at the gain row, whose sparam bench is the shortest at every corner.
+tests/faults/small_m3_coupling.patch draws the M3 gate coupling capacitors C3P and C3N at 7 by 7 um where the design then had 70 by 70 um (now 4.5 against 45 um, two a side), in both the schematic and layout/core.py, as a dropped digit in the sizes would. The drawn cell stays LVS-clean; only the figures move. The fault in signoff/rigtune.toml is aimed at the gain row, whose sparam bench is the shortest at every corner.
 
 Runs on a patched copy of the project (make sch gds, then `signoff sim` of the model bench and of the sparam bench), core extracted (C only), bias_ref and replica_cm schematic:
 
