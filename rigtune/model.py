@@ -11,9 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from .noise import device_noise, noise_factor
-from .spicedata import (MeasurementError, column, complex_column, env_float, main_guard, print_figures,
+from .spicedata import (MeasurementError, column, complex_column, deck_param, env_float, main_guard, print_figures,
                         read_raw, read_wrdata, run_dir, scale)
-from .twotone import analyse, deck_step, last_periods, phasors
+from .twotone import TONES_DECK, analyse, deck_step, last_periods, phasors
 
 FIT_HZ = 100e6
 SOURCE_OHMS = 100.0
@@ -329,7 +329,7 @@ def main():
                                model=model, dut=dut, osdi=osdi, name=name)
 
     fit_stop = RAMP + FIT_PERIOD + FIT_SHIFT
-    check_stop = RAMP + 2 * CHECK_PERIOD
+    check_stop = deck_param(TONES_DECK, "tstop")
     write(folder, "fit_low", two_tone("a3 from 97 and 103 MHz at -31 dBm", FIT_DBM, FIT_TONES, fit_stop, name="fit_low"))
     write(folder, "fit_high", two_tone("slope at -25 dBm", SLOPE_DBM, FIT_TONES, fit_stop, name="fit_high"))
     write(folder, "check", two_tone("95 and 105 MHz on the transistors", CHECK_DBM, CHECK_TONES, check_stop, name="check"))
