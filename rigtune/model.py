@@ -24,6 +24,8 @@ RAMP = 200e-9
 FIT_TONES = (97e6, 103e6)
 FIT_PERIOD = 1e-6
 FIT_SHIFT = 200e-9
+# at ff_hot the cancelling pair runs at its lowest current and its gates settle more slowly
+FIT_SETTLE = 400e-9
 FIT_DBM = -31.0
 SLOPE_DBM = -25.0
 SLOPE_BOUND = 0.5          # dB per dB either side of 3
@@ -328,7 +330,7 @@ def main():
                                dbm=dbm, f1=tones[0], f2=tones[1], step=step, stop=stop, root=root,
                                model=model, dut=dut, osdi=osdi, name=name)
 
-    fit_stop = RAMP + FIT_PERIOD + FIT_SHIFT
+    fit_stop = RAMP + FIT_SETTLE + FIT_PERIOD + FIT_SHIFT
     check_stop = deck_param(TONES_DECK, "tstop")
     write(folder, "fit_low", two_tone("a3 from 97 and 103 MHz at -31 dBm", FIT_DBM, FIT_TONES, fit_stop, name="fit_low"))
     write(folder, "fit_high", two_tone("slope at -25 dBm", SLOPE_DBM, FIT_TONES, fit_stop, name="fit_high"))
