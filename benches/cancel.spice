@@ -6,10 +6,10 @@ rigtune IIP3 against the same circuit with the cancelling pmos gate AC-grounded
 
 * same cells, same currents and sizes; the far plates of the m5 couplings sit on vdd
 .subckt rigtune_gnd inp inn outp outn en trim2 trim1 trim0 vdd vss
-xmatch inp inn yp yn vbp2 vdd vss lna_match
-xcancel inp inn yp yn vdd vdd outp outn vbn3 vbp5 vbn4 vdd vss lna_cancel
-xbias en trim0 trim1 trim2 ibp2 ibn3 ibp5 ibota vdd vss bias_ref
-xreplica ibp2 ibn3 ibp5 ibota en vbp2 vbn3 vbp5 vbn4 vbn4 vdd vss replica_cm
+xmatch inp inn yp yn vbp2 win winb vdd vss lna_match
+xcancel inp inn yp yn vdd vdd outp outn vbn3 vbp5 vbn4 win winb vdd vss lna_cancel
+xbias en trim0 trim1 trim2 ibp2 ibn3 vbn4 ibota vdd vss bias_ref
+xreplica ibp2 ibn3 vbn4 ibota en vbp2 vbn3 vbp5 vbp5 win winb vdd vss replica_cm
 .ends rigtune_gnd
 
 .include benches/supply.spice

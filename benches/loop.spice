@@ -1,4 +1,4 @@
-rigtune replica common-mode loop, broken at vbn4
+rigtune replica common-mode loop, broken at vbp5
 
 .include benches/mixer_load.spice
 .include benches/source.spice
@@ -7,18 +7,18 @@ rigtune replica common-mode loop, broken at vbn4
 
 vsource emf 0 0
 xsource emf inp inn diff_source
-xmatch inp inn yp yn vbp2 vdd 0 lna_match
-xcancel inp inn yp yn inp inn outp outn vbn3 vbp5 vbn4 vdd 0 lna_cancel
-xbias en trim0 trim1 trim2 ibp2 ibn3 ibp5 ibota vdd 0 bias_ref
-xreplica ibp2 ibn3 ibp5 ibota en vbp2 vbn3 vbp5 vota vbn4 vdd 0 replica_cm
+xmatch inp inn yp yn vbp2 win winb vdd 0 lna_match
+xcancel inp inn yp yn inp inn outp outn vbn3 vbp5 vbn4 win winb vdd 0 lna_cancel
+xbias en trim0 trim1 trim2 ibp2 ibn3 vbn4 ibota vdd 0 bias_ref
+xreplica ibp2 ibn3 vbn4 ibota en vbp2 vbn3 vota vbp5 win winb vdd 0 replica_cm
 xload outp outn 0 mixer_load
 
-* broken at the ota output with every m4 gate on the driven side. the main outputs couple back
+* broken at the ota output with every m5 gate on the driven side. the main outputs couple back
 * into the replica through vbn3 and vbp5, and a break at the replica gate alone leaves that path
 * closed, which turns the phase by a whole cycle below 1 MHz.
 * voltage and current injection combined as Middlebrook's double injection, because the gates'
 * capacitance is not small against the ota output at high frequency
-vinject vbn4 vota dc 0 ac 1
+vinject vbp5 vota dc 0 ac 1
 iinject 0 vota dc 0 ac 0
 
 .control
@@ -28,19 +28,38 @@ set wr_vecnames
 op
 let headroom = v(vdd) - v(vbn4)
 let cm_error = (v(outp) + v(outn)) / 2 - 0.35 * v(vdd)
-let vbn4_op = v(vbn4)
+let vbp5_op = v(vbp5)
 echo "vbn4_headroom_v = $&headroom"
+echo "vbp5_v = $&vbp5_op"
 echo "cm_error_v = $&cm_error"
-wrdata op.txt vbn4_op cm_error
+wrdata op.txt vbp5_op cm_error
 
-* an offset between the ota output and the gates makes the ota drive its output up until it runs out of range
-dc vinject 0 -0.6 -5m
+* the threshold-referenced loop in bias_ref, v_ds - v_dsat of each device
+let tl_mna = v(xbias.vtx) - @n.xbias.xmna.nsg13_lv_nmos[vdss]
+let tl_mnb = v(xbias.vty) - @n.xbias.xmnb.nsg13_lv_nmos[vdss]
+let tl_mpx = v(vdd) - v(xbias.vtx) - @n.xbias.xmpx.nsg13_lv_pmos[vdss]
+let tl_mpy = v(vdd) - v(xbias.vty) - @n.xbias.xmpy.nsg13_lv_pmos[vdss]
+let tl_mpr = v(vdd) - v(xbias.vtg) - @n.xbias.xmpr.nsg13_lv_pmos[vdss]
+let tl_min = tl_mna
+let tl_min = (tl_min + tl_mnb - abs(tl_min - tl_mnb)) / 2
+let tl_min = (tl_min + tl_mpx - abs(tl_min - tl_mpx)) / 2
+let tl_min = (tl_min + tl_mpy - abs(tl_min - tl_mpy)) / 2
+let tl_min = (tl_min + tl_mpr - abs(tl_min - tl_mpr)) / 2
+echo "tl_mna_v = $&tl_mna"
+echo "tl_mnb_v = $&tl_mnb"
+echo "tl_mpx_v = $&tl_mpx"
+echo "tl_mpy_v = $&tl_mpy"
+echo "tl_mpr_v = $&tl_mpr"
+echo "tl_margin_v = $&tl_min"
+
+* an offset between the ota output and the gates drives the ota output to either end of its range
+dc vinject -0.9 0.9 5m
 let vota = v(vota)
 let error = v(xreplica.orep) - v(xreplica.vcm)
 wrdata reach.txt vota error
 
 ac dec 20 10 10e9
-let tv = -v(vota) / v(vbn4)
+let tv = -v(vota) / v(vbp5)
 
 alter vinject acmag = 0
 alter iinject acmag = 1

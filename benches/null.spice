@@ -7,10 +7,10 @@ rigtune noise-cancelling null, drain current of the matching stage against the s
 
 vsource emf 0 0
 xsource emf inp inn diff_source
-xmatch inp inn yp yn vbp2 vdd 0 lna_match
-xcancel inp inn yp yn inp inn outp outn vbn3 vbp5 vbn4 vdd 0 lna_cancel
-xbias en trim0 trim1 trim2 ibp2 ibn3 ibp5 ibota vdd 0 bias_ref
-xreplica ibp2 ibn3 ibp5 ibota en vbp2 vbn3 vbp5 vbn4 vbn4 vdd 0 replica_cm
+xmatch inp inn yp yn vbp2 win winb vdd 0 lna_match
+xcancel inp inn yp yn inp inn outp outn vbn3 vbp5 vbn4 win winb vdd 0 lna_cancel
+xbias en trim0 trim1 trim2 ibp2 ibn3 vbn4 ibota vdd 0 bias_ref
+xreplica ibp2 ibn3 vbn4 ibota en vbp2 vbn3 vbp5 vbp5 win winb vdd 0 replica_cm
 xload outp outn 0 mixer_load
 
 * a differential drain current of m1 enters y and flows back to x through r_f;
@@ -21,6 +21,26 @@ ixp 0 inp dc 0 ac 0
 ixn 0 inn dc 0 ac 0
 
 .control
+* currents and transconductances from the 1:10 replica, which runs at the core's own gate
+* voltages and output level; the extracted core renumbers its devices
+op
+let i3_ma = 10e3 * @n.xreplica.xm3r.nsg13_lv_nmos[ids]
+let i5_ma = 10e3 * @n.xreplica.xm5r.nsg13_lv_pmos[ids]
+let i4_ma = 10e3 * (@n.xreplica.xm4r.nsg13_lv_nmos[ids] + @n.xreplica.xm4d.nsg13_lv_nmos[ids])
+let share = i4_ma / i3_ma
+let gm3_ms = 10e3 * @n.xreplica.xm3r.nsg13_lv_nmos[gm]
+let gm5_ms = 10e3 * @n.xreplica.xm5r.nsg13_lv_pmos[gm]
+let gm4_ms = 10e3 * (@n.xreplica.xm4r.nsg13_lv_nmos[gm] + @n.xreplica.xm4d.nsg13_lv_nmos[gm])
+let gmb4_ms = 10e3 * (@n.xreplica.xm4r.nsg13_lv_nmos[gmb] + @n.xreplica.xm4d.nsg13_lv_nmos[gmb])
+echo "i3_ma = $&i3_ma"
+echo "i5_ma = $&i5_ma"
+echo "i4_ma = $&i4_ma"
+echo "i4_share = $&share"
+echo "gm3_ms = $&gm3_ms"
+echo "gm5_ms = $&gm5_ms"
+echo "gm4_ms = $&gm4_ms"
+echo "gmb4_ms = $&gmb4_ms"
+
 ac lin 87 50e6 910e6
 let out_y = v(outp) - v(outn)
 let y_y = v(yp) - v(yn)
@@ -36,6 +56,9 @@ let out_x = v(outp) - v(outn)
 let x_x = v(inp) - v(inn)
 let o_x = out_x / x_x
 let y_x = (v(yp) - v(yn)) / x_x
+let k3 = mag((v(xcancel.g3p) - v(xcancel.g3n)) / x_x)
+let k5 = mag((v(xcancel.g5p) - v(xcancel.g5n)) / x_x)
+let k4 = mag((v(xcancel.g4p) - v(xcancel.g4n)) / (v(yp) - v(yn)))
 
 * the output is gx v_x + gy v_y in both runs, so the two runs give the effective
 * (k3 gm3 + k5 gm5) / (k4 gm4) as -gx / gy, with the coupling losses and gmb included
@@ -46,7 +69,13 @@ let rf_ratio = mag(ac1.y_y / ac1.x_y)
 let at_mhz = real(frequency[5]) / 1e6
 let condition_at = condition[5]
 let rf_ratio_at = rf_ratio[5]
+let k3_at = k3[5]
+let k5_at = k5[5]
+let k4_at = k4[5]
 echo "condition_mhz = $&at_mhz"
+echo "k3 = $&k3_at"
+echo "k5 = $&k5_at"
+echo "k4 = $&k4_at"
 echo "cancel_ratio = $&condition_at"
 let condition_error = condition_at / rf_ratio_at - 1
 echo "rf_rs_ratio = $&rf_ratio_at"

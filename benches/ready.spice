@@ -20,14 +20,15 @@ xload outp outn 0 mixer_load
 .options method=gear reltol=1e-4
 
 .control
-save v(outp) v(outn) v(inp) v(inn)
-tran 0.25n 4u 0 0.25n
-linearize v(outp) v(outn) v(inp) v(inn)
+save v(outp) v(outn) v(inp) v(inn) i(vdd)
+tran 0.5n 4u 0 0.5n
+linearize v(outp) v(outn) v(inp) v(inn) i(vdd)
 let cm = (v(outp) + v(outn)) / 2
 let vout = v(outp) - v(outn)
 let vin = v(inp) - v(inn)
+let idd = -i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata ready.txt cm vout vin
+wrdata ready.txt cm vout vin idd
 .endc
 .end

@@ -1,4 +1,4 @@
-rigtune reference start-up: slow ramp, fast ramp, enable toggle
+rigtune reference and loop start-up: slow ramp, fast ramp, enable toggle
 
 .include spice/rigtune.spice
 .include benches/mixer_load.spice
@@ -19,13 +19,15 @@ xload outp outn 0 mixer_load
 .options method=gear reltol=1e-4
 
 .control
-* the body current of the reference resistor itself, so that its corner value does not enter
-save @n.xdut.xbias.xr1.nr1[ibody]
+* the body currents of the reference resistor and of the threshold loop's resistor, so that
+* their corner values do not enter
+save @n.xdut.xbias.xr1.nr1[ibody] @n.xdut.xbias.xrvt.nr1[ibody]
 tran 20n 220u 0 50n
 let iref = -@n.xdut.xbias.xr1.nr1[ibody]
-linearize iref
+let iloop = -@n.xdut.xbias.xrvt.nr1[ibody]
+linearize iref iloop
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt iref
+wrdata startup.txt iref iloop
 .endc
 .end

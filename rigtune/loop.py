@@ -39,14 +39,14 @@ def phase_margin(frequency, gain):
     return 180.0 + phase_at, crossing
 
 
-def ota_top(vota, error, tolerance=REGULATED):
-    """Highest OTA output at which the loop still holds its error within tolerance."""
+def ota_range(vota, error, tolerance=REGULATED):
+    """Lowest and highest OTA output at which the loop still holds its error within tolerance."""
     regulated = np.abs(error) < tolerance
     if not regulated.any():
         raise MeasurementError("the loop holds its error at no point of the sweep")
-    if regulated.all():
-        raise MeasurementError("the sweep never takes the OTA output to its limit")
-    return float(vota[regulated].max())
+    if regulated[0] or regulated[-1]:
+        raise MeasurementError("the sweep does not take the OTA output to both ends of its range")
+    return float(vota[regulated].min()), float(vota[regulated].max())
 
 
 def check_common_mode(error):
@@ -57,13 +57,13 @@ def check_common_mode(error):
 def main():
     parser = sweep_parser("phase margin of a broken loop and the OTA's reach", "loop.txt")
     parser.add_argument("--reach", default="reach.txt", help="DC sweep of the OTA output against the loop error")
-    parser.add_argument("--op", default="op.txt", help="operating point: vbn4_op and cm_error")
+    parser.add_argument("--op", default="op.txt", help="operating point: vbp5_op and cm_error")
     args = parser.parse_args()
 
     op_path = run_dir() / args.op
     op = read_wrdata(op_path)
     check_common_mode(float(np.real(column(op, "cm_error", op_path)[0])))
-    vbn4 = float(np.real(column(op, "vbn4_op", op_path)[0]))
+    vbp5 = float(np.real(column(op, "vbp5_op", op_path)[0]))
 
     path, vectors, frequency = read_sweep(args)
     gain = complex_column(vectors, "t", path)
@@ -71,14 +71,15 @@ def main():
 
     reach_path = run_dir() / args.reach
     sweep = read_wrdata(reach_path)
-    top = ota_top(np.real(column(sweep, "vota", reach_path)), np.real(column(sweep, "error", reach_path)))
+    bottom, top = ota_range(np.real(column(sweep, "vota", reach_path)), np.real(column(sweep, "error", reach_path)))
 
     print_figures({
         "phase_margin_deg": margin,
         "unity_mhz": crossing / 1e6,
         "dc_gain_db": float(20 * np.log10(np.abs(gain[0]))),
-        "ota_reach_v": env_float("SIGNOFF_VDD") - top,
-        "ota_margin_v": top - vbn4,
+        "ota_bottom_v": bottom,
+        "ota_top_v": top,
+        "ota_margin_v": min(vbp5 - bottom, top - vbp5),
     })
 
 

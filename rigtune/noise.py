@@ -10,6 +10,7 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 SOURCE_OHMS = 100.0
 BAND = (100e6, 860e6)
+FINGER = re.compile(r"_\d+$")
 
 
 def noise_factor(inoise):
@@ -17,7 +18,8 @@ def noise_factor(inoise):
 
 
 def device_noise(pairs, point=0):
-    """Output noise power of each device at one point, from an ngspice summary.
+    """Output noise power of each device at one point, from an ngspice summary, with the fingers
+    of a device summed into it.
 
     A device's own total is the vector whose name prefixes its sources
     (onoise_n.xdut.xmatch.xm1p.nsg13_lv_nmos and ..._flicker); summing the
@@ -25,6 +27,7 @@ def device_noise(pairs, point=0):
     """
     names = [name for name, _ in pairs if name.startswith("onoise_") and name != "onoise_spectrum"]
     parts = {name for name in names if any(name != other and name.startswith(other + "_") for other in names)}
+    labels = set()
     powers = {}
     for name, values in pairs:
         if name not in names or name in parts:
@@ -37,9 +40,13 @@ def device_noise(pairs, point=0):
         # (the extraction's rfloat resistors) is named by itself
         if kind == "n.":
             label = re.sub(r"\.[^.]*$", "", label)
-        if label in powers:
+        if label in labels:
             raise MeasurementError(f"device {label} appears twice")
-        powers[label] = float(np.real(values[point])) ** 2
+        labels.add(label)
+        # sum the fingers of an extracted device (xm3p_0, xm3p_1, ...) into it, because each finger
+        # alone would rank below R_F
+        device = FINGER.sub("", label)
+        powers[device] = powers.get(device, 0.0) + float(np.real(values[point])) ** 2
     if not powers or sum(powers.values()) <= 0:
         raise MeasurementError("no noise contributions")
     return powers

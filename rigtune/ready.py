@@ -6,6 +6,8 @@ CM_BAND = 5e-3
 GAIN_BAND_DB = 0.5
 TONE_HZ = 100e6
 FINAL = 0.5e-6
+IDLE_WINDOW = (50e-9, 95e-9)
+IDLE_SAMPLES = 20
 
 
 def last_entry(time, inside):
@@ -56,6 +58,18 @@ def ready_time(time, cm, vout, vin, event):
     return max(cm_time, gain_time) - event, cm_final, gain_final
 
 
+def idle_current(time, supply, event):
+    """Mean supply current with enable low, over a window after the run's own start-up and before the edge."""
+    start, end = IDLE_WINDOW
+    if end >= event:
+        raise MeasurementError(f"the idle window ends at {end:g} s, not before enable at {event:g} s")
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < IDLE_SAMPLES:
+        raise MeasurementError(f"the idle window {start:g} to {end:g} s holds {inside.sum()} samples, "
+                               f"fewer than {IDLE_SAMPLES}")
+    return float(supply[inside].mean())
+
+
 def main():
     parser = sweep_parser("readiness after enable", "ready.txt")
     parser.add_argument("--event", type=float, required=True)
@@ -64,7 +78,9 @@ def main():
     ready, cm_final, gain_final = ready_time(time, np.real(column(vectors, "cm", path)),
                                              np.real(column(vectors, "vout", path)),
                                              np.real(column(vectors, "vin", path)), args.event)
-    print_figures({"ready_us": ready * 1e6, "ready_cm_v": cm_final, "ready_gain_db": gain_final})
+    idle = idle_current(time, np.real(column(vectors, "idd", path)), args.event)
+    print_figures({"ready_us": ready * 1e6, "ready_cm_v": cm_final, "ready_gain_db": gain_final,
+                   "idle_ua": idle * 1e6})
 
 
 if __name__ == "__main__":

@@ -1,3 +1,6 @@
+import math
+import os
+
 import numpy as np
 
 from .spicedata import MeasurementError, column, main_guard, print_figures, read_sweep, sweep_parser
@@ -11,6 +14,29 @@ def parse_times(text):
         return [float(item) for item in text.split(",")]
     except ValueError:
         raise MeasurementError(f"bad time list {text!r}") from None
+
+
+def corner_value(text, corner):
+    """The design current at corner, from NAME=AMPS pairs or from a bare number that holds at every corner."""
+    try:
+        values = {corner: float(text)}
+    except ValueError:
+        values = {}
+        for item in text.split(","):
+            name, separator, value = (part.strip() for part in item.partition("="))
+            if not separator or not name or name in values:
+                raise MeasurementError(f"bad design list {text!r}")
+            try:
+                values[name] = float(value)
+            except ValueError:
+                raise MeasurementError(f"bad design list {text!r}") from None
+        if corner is None:
+            raise MeasurementError(f"SIGNOFF_CORNER is not set, so {text!r} gives no design current")
+    if not all(math.isfinite(value) and value > 0 for value in values.values()):
+        raise MeasurementError(f"design currents must be positive: {text!r}")
+    if corner not in values:
+        raise MeasurementError(f"no design current for corner {corner} in {text!r}")
+    return values[corner]
 
 
 def start_time(time, current, event, end, design):
@@ -37,24 +63,29 @@ def start_time(time, current, event, end, design):
 
 
 def main():
-    parser = sweep_parser("reference start-up time after each event", "startup.txt")
+    parser = sweep_parser("start-up time of the reference and loop currents after each event", "startup.txt")
     parser.add_argument("--events", required=True)
     parser.add_argument("--ends", required=True)
-    parser.add_argument("--design", type=float, required=True)
+    parser.add_argument("--design", required=True, metavar="CORNER=AMPS,...")
+    parser.add_argument("--loop-design", required=True, metavar="CORNER=AMPS,...")
     args = parser.parse_args()
+    corner = os.environ.get("SIGNOFF_CORNER")
+    design = corner_value(args.design, corner)
+    loop_design = corner_value(args.loop_design, corner)
     events = parse_times(args.events)
     ends = parse_times(args.ends)
     if len(events) != len(ends) or not events:
         raise MeasurementError("--events and --ends differ in length")
 
     path, vectors, time = read_sweep(args)
-    current = np.real(column(vectors, "iref", path))
+    reference = np.real(column(vectors, "iref", path))
+    loop = np.real(column(vectors, "iloop", path))
 
-    figures = {}
+    starts, loops = {}, {}
     for number, (event, end) in enumerate(zip(events, ends), start=1):
-        figures[f"start_us_{number}"] = start_time(time, current, event, end, args.design) * 1e6
-    figures = {"start_us": max(figures.values()), **figures}
-    print_figures(figures)
+        starts[f"start_us_{number}"] = start_time(time, reference, event, end, design) * 1e6
+        loops[f"loop_us_{number}"] = start_time(time, loop, event, end, loop_design) * 1e6
+    print_figures({"start_us": max(*starts.values(), *loops.values()), **starts, **loops})
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import pytest
 from cases import runs
 
 POSTS = {"iip3": runs.iip3, "cancel": runs.cancel, "sparam": runs.sparam, "noise": runs.noise, "loop": runs.loop,
-         "startup": runs.startup, "null": runs.null}
+         "startup": runs.startup, "null": runs.null, "ready": runs.ready}
 
 # post, file, a vector the post needs, and what a run cut short must be read as
 FILES = [
@@ -13,10 +13,11 @@ FILES = [
     ("sparam", "op.txt", "outn_u_dc", None),
     ("noise", "noise.txt", "inoise_spectrum", "does not cover"),
     ("loop", "loop.txt", "t", "never falls to 1"),
-    ("loop", "reach.txt", "error", "never takes the OTA output"),
+    ("loop", "reach.txt", "error", "both ends"),
     ("loop", "op.txt", "cm_error", None),
     ("startup", "startup.txt", "iref", "is not inside the run"),
     ("null", "null.txt", "null", "outside the sweep"),
+    ("ready", "ready.txt", "idd", "leaves no settled tail"),
 ]
 
 
@@ -78,7 +79,7 @@ WIDE = {"long row": "fields, header has", "short header": "fields, header has", 
         "scale nan": "NaN or infinity"}
 WIDE_FILES = {("iip3", "iip3.txt"), ("sparam", "sp.txt"), ("loop", "op.txt"), ("startup", "startup.txt")}
 # the sweeps whose scale is time or frequency, which must rise from row to row
-RISING = {"iip3.txt", "cancel.txt", "sp.txt", "noise.txt", "loop.txt", "startup.txt", "null.txt"}
+RISING = {"iip3.txt", "cancel.txt", "sp.txt", "noise.txt", "loop.txt", "startup.txt", "null.txt", "ready.txt"}
 
 
 @pytest.mark.parametrize("post", POSTS)

@@ -96,20 +96,22 @@ def test_common_mode_error_is_bounded(tmp_path, run, cm_error, passes):
         assert "common-mode error" in error
 
 
-@pytest.mark.parametrize("rail", [1.135, 1.05])
-def test_ota_reach_and_margin(tmp_path, run, rail):
-    runs.loop(tmp_path, vbn4=0.87, rail=rail)
+@pytest.mark.parametrize("bottom, top, margin", [(0.12, 1.135, 0.5), (0.45, 1.135, 0.17), (0.12, 0.75, 0.13)])
+def test_ota_range_and_margin(tmp_path, run, bottom, top, margin):
+    runs.loop(tmp_path, vbp5=0.62, bottom=bottom, top=top)
     code, figures, error = run("loop", tmp_path)
     assert code == 0, error
-    assert figures["ota_reach_v"] == pytest.approx(1.2 - rail, abs=1e-6)
-    assert figures["ota_margin_v"] == pytest.approx(rail - 0.87, abs=1e-6)
+    assert figures["ota_bottom_v"] == pytest.approx(bottom, abs=1e-6)
+    assert figures["ota_top_v"] == pytest.approx(top, abs=1e-6)
+    assert figures["ota_margin_v"] == pytest.approx(margin, abs=1e-6)
 
 
-def test_ota_sweep_that_never_limits_fails(tmp_path, run):
-    runs.loop(tmp_path, rail=2.0)
+@pytest.mark.parametrize("bottom, top", [(-2.0, 1.135), (0.12, 2.0)])
+def test_ota_sweep_that_misses_a_limit_fails(tmp_path, run, bottom, top):
+    runs.loop(tmp_path, bottom=bottom, top=top)
     code, _, error = run("loop", tmp_path)
     assert code == 2
-    assert "never takes" in error
+    assert "both ends" in error
 
 
 @pytest.mark.parametrize("sections, passes", [(1, True), (2, False)])

@@ -70,7 +70,8 @@ def test_fit_gives_the_parameters(tmp_path):
     assert parameters["a3"] == pytest.approx(-6.9, rel=0.01)
     assert parameters["rin"] == pytest.approx(RIN)
     assert parameters["rout"] == pytest.approx(ROUT)
-    assert parameters["in_noise"] == pytest.approx(1e-9 * math.sqrt(1 - 0.012) / 100, rel=1e-6)
+    # pytest's default absolute tolerance of 1e-12 would pass anything within 10% of a current near 1e-11 A
+    assert parameters["in_noise"] == pytest.approx(1e-9 * math.sqrt(1 - 0.012) / 100, rel=1e-6, abs=0)
     assert parameters["vcm_in"] == pytest.approx(0.508)
     assert figures["fit_slope"] == pytest.approx(3.0, abs=0.01)
 

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from cases import synth
+from rigtune.spicedata import MeasurementError, read_raw
 
 KT0R = 4 * synth.BOLTZMANN * 290 * 100
 
@@ -83,6 +84,35 @@ def test_truncated_raw_fails(tmp_path, run):
     code, _, error = run("noise", tmp_path, "--contrib", "contrib.raw")
     assert code != 0
     assert "values" in error
+
+
+@pytest.mark.parametrize("points, passes", [(2, True), (1, False), (3, False), (0, False)])
+def test_point_count_off_the_header_fails(tmp_path, points, passes):
+    path = tmp_path / "two.raw"
+    synth.write_raw(path, [("frequency", [1e8, 2e8]), ("onoise_spectrum", [3e-9, 4e-9])])
+    path.write_text(path.read_text().replace("No. Points: 2", f"No. Points: {points}"))
+    if passes:
+        assert [list(values) for _, values in read_raw(path)] == [[1e8, 2e8], [3e-9, 4e-9]]
+    else:
+        with pytest.raises(MeasurementError, match="values, header wants"):
+            read_raw(path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fingers_are_summed_into_their_device(tmp_path, run, order):
+    # ten fingers of 1 nV each make M3 the largest at 10e-18 V^2, ahead of R_F at 9e-18 V^2
+    fingers = {f"xcancel.xm3p_{index}": {"idid": 1e-9} for index in range(10)}
+    fingers.update({f"xcancel.xm5p_{index}": {"idid": 0.5e-9} for index in range(4)})
+    devices = dict(list({**fingers, "xmatch.xrfp": {"body thermal noise": 3e-9}}.items())[::order])
+    write_case(tmp_path, devices)
+    code, figures, error = run("noise", tmp_path, "--contrib", "contrib.raw", "--group", "m3=^xcancel[.]xm3p$")
+    assert code == 0, error
+    assert list(figures)[2:5] == ["share_xcancel_xm3p", "share_xmatch_xrfp", "share_xcancel_xm5p"]
+    assert figures["share_xcancel_xm3p"] == pytest.approx(10 / 20, abs=1e-4)
+    assert figures["share_xmatch_xrfp"] == pytest.approx(9 / 20, abs=1e-4)
+    assert figures["share_xcancel_xm5p"] == pytest.approx(1 / 20, abs=1e-4)
+    assert figures["share_m3"] == pytest.approx(10 / 20, abs=1e-4)
+    assert not any("xm3p_" in name for name in figures)
 
 
 def test_primitive_resistors_of_one_cell_stay_apart(tmp_path, run):

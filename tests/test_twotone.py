@@ -162,6 +162,24 @@ def test_record_of_one_period_fails(tmp_path):
         analyse(vectors)
 
 
+@pytest.mark.parametrize("samples, passes", [(8001, True), (8000, False)])
+def test_record_of_exactly_two_periods(tmp_path, samples, passes):
+    # 8001 samples at 50 ps span exactly two 200 ns periods and leave the first sample out of both,
+    # where a volt must not move the figures. One sample fewer spans less than two periods.
+    synth.cubic_two_tone(tmp_path / "iip3.txt", 4.0, -0.8, amplitude=0.004)
+    vectors = {name: values[:samples].copy() for name, values in read_wrdata(tmp_path / "iip3.txt").items()}
+    vectors["vout"][0] += 1.0
+    if passes:
+        iip3, gain = exact_cubic_figures(4.0, -0.8, amplitude=0.004)
+        figures = analyse(vectors)
+        assert figures["iip3_dbm"] == pytest.approx(iip3, abs=0.002)
+        assert figures["iip3_prev_dbm"] == pytest.approx(iip3, abs=0.002)
+        assert figures["gain_db"] == pytest.approx(gain, abs=0.002)
+    else:
+        with pytest.raises(MeasurementError, match="fewer than 2 whole periods"):
+            analyse(vectors)
+
+
 @pytest.mark.parametrize("gains, products", [((3.0, 6.0), (1e-4, 1.5e-4)), ((6.0, 3.0), (1.5e-4, 1e-4))])
 def test_each_product_is_read_against_its_own_tone(tmp_path, gains, products):
     amplitude = 0.025

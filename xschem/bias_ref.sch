@@ -10,7 +10,7 @@ C {ipin.sym} -400 -540 0 1 {name=p3 lab=trim1}
 C {ipin.sym} -400 -510 0 1 {name=p4 lab=trim2}
 C {iopin.sym} -400 -480 0 1 {name=p5 lab=ibp2}
 C {iopin.sym} -400 -450 0 1 {name=p6 lab=ibn3}
-C {iopin.sym} -400 -420 0 1 {name=p7 lab=ibp5}
+C {iopin.sym} -400 -420 0 1 {name=p7 lab=ibn4}
 C {iopin.sym} -400 -390 0 1 {name=p8 lab=ibota}
 C {iopin.sym} -400 -360 0 1 {name=p9 lab=vdd}
 C {iopin.sym} -400 -330 0 1 {name=p10 lab=vss}
@@ -140,78 +140,6 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 T {switch scaled to leg} 1460 -355 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -400 0 0 {name=MN4
-l=2u
-w=128u
-ng=32
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-T {ibp5 fixed leg, 80 %, from the threshold-referenced source} 1720 -355 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -400 0 0 {name=MN5
-l=0.13u
-w=12.8u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-T {switch, drop under 30 mv} 1980 -355 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MN6
-l=2u
-w=8u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-T {ibp5 trim0 leg, 5 %} 160 -155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -200 0 0 {name=MN7
-l=0.13u
-w=0.8u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-T {switch scaled to leg} 420 -155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 -200 0 0 {name=MN8
-l=2u
-w=16u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-T {ibp5 trim1 leg, 10 %} 680 -155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 -200 0 0 {name=MN9
-l=0.13u
-w=1.6u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-T {switch scaled to leg} 940 -155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -200 0 0 {name=MN10
-l=2u
-w=32u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-T {ibp5 trim2 leg, 20 %} 1200 -155 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -200 0 0 {name=MN11
-l=0.13u
-w=3.2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-T {switch scaled to leg} 1460 -155 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 -200 0 0 {name=MN12
 l=2u
 w=60u
@@ -374,24 +302,6 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 T {trim0 and en, nand} 1980 245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MPC0
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-T {nmos switch gate} 160 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 400 0 0 {name=MNC0
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-T {nmos switch gate} 420 445 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 400 0 0 {name=MPA1
 l=0.13u
 w=1u
@@ -428,24 +338,6 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 T {trim1 and en, nand} 1460 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 400 0 0 {name=MPC1
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-T {nmos switch gate} 1720 445 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 400 0 0 {name=MNC1
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-T {nmos switch gate} 1980 445 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 600 0 0 {name=MPA2
 l=0.13u
 w=1u
@@ -482,24 +374,6 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 T {trim2 and en, nand} 940 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 600 0 0 {name=MPC2
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-T {nmos switch gate} 1200 645 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MNC2
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-T {nmos switch gate} 1460 645 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=R1
 w=1u
 l=13.95u
@@ -602,38 +476,6 @@ C {lab_pin.sym} 1520 -430 2 0 {name=l53 sig_type=std_logic lab=pn3t2}
 C {lab_pin.sym} 1480 -400 0 0 {name=l54 sig_type=std_logic lab=tp2}
 C {lab_pin.sym} 1520 -370 2 0 {name=l55 sig_type=std_logic lab=ibn3}
 C {lab_pin.sym} 1520 -400 2 0 {name=l56 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 -430 2 0 {name=l57 sig_type=std_logic lab=nn5f}
-C {lab_pin.sym} 1740 -400 0 0 {name=l58 sig_type=std_logic lab=vbn5}
-C {lab_pin.sym} 1780 -370 2 0 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1780 -400 2 0 {name=l60 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2040 -430 2 0 {name=l61 sig_type=std_logic lab=ibp5}
-C {lab_pin.sym} 2000 -400 0 0 {name=l62 sig_type=std_logic lab=en}
-C {lab_pin.sym} 2040 -370 2 0 {name=l63 sig_type=std_logic lab=nn5f}
-C {lab_pin.sym} 2040 -400 2 0 {name=l64 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 -230 2 0 {name=l65 sig_type=std_logic lab=nn5t0}
-C {lab_pin.sym} 180 -200 0 0 {name=l66 sig_type=std_logic lab=vbn5}
-C {lab_pin.sym} 220 -170 2 0 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 -200 2 0 {name=l68 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 -230 2 0 {name=l69 sig_type=std_logic lab=ibp5}
-C {lab_pin.sym} 440 -200 0 0 {name=l70 sig_type=std_logic lab=tn0}
-C {lab_pin.sym} 480 -170 2 0 {name=l71 sig_type=std_logic lab=nn5t0}
-C {lab_pin.sym} 480 -200 2 0 {name=l72 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 -230 2 0 {name=l73 sig_type=std_logic lab=nn5t1}
-C {lab_pin.sym} 700 -200 0 0 {name=l74 sig_type=std_logic lab=vbn5}
-C {lab_pin.sym} 740 -170 2 0 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 -200 2 0 {name=l76 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1000 -230 2 0 {name=l77 sig_type=std_logic lab=ibp5}
-C {lab_pin.sym} 960 -200 0 0 {name=l78 sig_type=std_logic lab=tn1}
-C {lab_pin.sym} 1000 -170 2 0 {name=l79 sig_type=std_logic lab=nn5t1}
-C {lab_pin.sym} 1000 -200 2 0 {name=l80 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1260 -230 2 0 {name=l81 sig_type=std_logic lab=nn5t2}
-C {lab_pin.sym} 1220 -200 0 0 {name=l82 sig_type=std_logic lab=vbn5}
-C {lab_pin.sym} 1260 -170 2 0 {name=l83 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1260 -200 2 0 {name=l84 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 -230 2 0 {name=l85 sig_type=std_logic lab=ibp5}
-C {lab_pin.sym} 1480 -200 0 0 {name=l86 sig_type=std_logic lab=tn2}
-C {lab_pin.sym} 1520 -170 2 0 {name=l87 sig_type=std_logic lab=nn5t2}
-C {lab_pin.sym} 1520 -200 2 0 {name=l88 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1780 -230 2 0 {name=l89 sig_type=std_logic lab=nn2}
 C {lab_pin.sym} 1740 -200 0 0 {name=l90 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1780 -170 2 0 {name=l91 sig_type=std_logic lab=vss}
@@ -706,14 +548,6 @@ C {lab_pin.sym} 2040 170 2 0 {name=l157 sig_type=std_logic lab=ns0}
 C {lab_pin.sym} 2000 200 0 0 {name=l158 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2040 230 2 0 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2040 200 2 0 {name=l160 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 370 2 0 {name=l161 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 180 400 0 0 {name=l162 sig_type=std_logic lab=tp0}
-C {lab_pin.sym} 220 430 2 0 {name=l163 sig_type=std_logic lab=tn0}
-C {lab_pin.sym} 220 400 2 0 {name=l164 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 480 370 2 0 {name=l165 sig_type=std_logic lab=tn0}
-C {lab_pin.sym} 440 400 0 0 {name=l166 sig_type=std_logic lab=tp0}
-C {lab_pin.sym} 480 430 2 0 {name=l167 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 400 2 0 {name=l168 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 370 2 0 {name=l169 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 400 0 0 {name=l170 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 740 430 2 0 {name=l171 sig_type=std_logic lab=tp1}
@@ -730,14 +564,6 @@ C {lab_pin.sym} 1520 370 2 0 {name=l181 sig_type=std_logic lab=ns1}
 C {lab_pin.sym} 1480 400 0 0 {name=l182 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1520 430 2 0 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 400 2 0 {name=l184 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1780 370 2 0 {name=l185 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1740 400 0 0 {name=l186 sig_type=std_logic lab=tp1}
-C {lab_pin.sym} 1780 430 2 0 {name=l187 sig_type=std_logic lab=tn1}
-C {lab_pin.sym} 1780 400 2 0 {name=l188 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2040 370 2 0 {name=l189 sig_type=std_logic lab=tn1}
-C {lab_pin.sym} 2000 400 0 0 {name=l190 sig_type=std_logic lab=tp1}
-C {lab_pin.sym} 2040 430 2 0 {name=l191 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2040 400 2 0 {name=l192 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 570 2 0 {name=l193 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 600 0 0 {name=l194 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 220 630 2 0 {name=l195 sig_type=std_logic lab=tp2}
@@ -754,14 +580,6 @@ C {lab_pin.sym} 1000 570 2 0 {name=l205 sig_type=std_logic lab=ns2}
 C {lab_pin.sym} 960 600 0 0 {name=l206 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1000 630 2 0 {name=l207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 600 2 0 {name=l208 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1260 570 2 0 {name=l209 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 600 0 0 {name=l210 sig_type=std_logic lab=tp2}
-C {lab_pin.sym} 1260 630 2 0 {name=l211 sig_type=std_logic lab=tn2}
-C {lab_pin.sym} 1260 600 2 0 {name=l212 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1520 570 2 0 {name=l213 sig_type=std_logic lab=tn2}
-C {lab_pin.sym} 1480 600 0 0 {name=l214 sig_type=std_logic lab=tp2}
-C {lab_pin.sym} 1520 630 2 0 {name=l215 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1520 600 2 0 {name=l216 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 770 2 0 {name=l217 sig_type=std_logic lab=rsrc}
 C {lab_pin.sym} 200 830 2 0 {name=l218 sig_type=std_logic lab=rtail}
 C {lab_pin.sym} 460 770 2 0 {name=l219 sig_type=std_logic lab=vbp}
@@ -791,17 +609,17 @@ C {lab_pin.sym} 180 1100 0 0 {name=lt2 sig_type=std_logic lab=vtg}
 C {lab_pin.sym} 220 1130 2 0 {name=lt3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1100 2 0 {name=lt4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 1100 0 0 {name=MNB
-l=1u
-w=20u
-ng=2
+l=2u
+w=4u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {follower into rvt} 420 1145 0 0 0.15 0.15 {}
+T {second stage, drives the loop diode; its v_gs leaves mna 0.3 v at ss_cold} 420 1145 0 0 0.15 0.15 {}
 C {lab_pin.sym} 480 1070 2 0 {name=lt5 sig_type=std_logic lab=vty}
 C {lab_pin.sym} 440 1100 0 0 {name=lt6 sig_type=std_logic lab=vtx}
-C {lab_pin.sym} 480 1130 2 0 {name=lt7 sig_type=std_logic lab=vtg}
+C {lab_pin.sym} 480 1130 2 0 {name=lt7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 480 1100 2 0 {name=lt8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 720 1100 0 0 {name=RVT
 w=0.5u
@@ -836,63 +654,37 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {feeds mna} 1200 1145 0 0 0.15 0.15 {}
+T {feeds mna, same unit as mpy} 1200 1145 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1260 1130 2 0 {name=lt15 sig_type=std_logic lab=vtx}
 C {lab_pin.sym} 1220 1100 0 0 {name=lt16 sig_type=std_logic lab=vty}
 C {lab_pin.sym} 1260 1070 2 0 {name=lt17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 1100 2 0 {name=lt18 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1100 0 0 {name=MPINJ
 l=1u
-w=1.5u
+w=2.25u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {ptat share taken from rvt, also starts the loop} 1460 1145 0 0 0.15 0.15 {}
+T {ptat share taken from rvt, sized for iip3 at ss_hot against nf at ff_hot} 1460 1145 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1520 1130 2 0 {name=lt19 sig_type=std_logic lab=vtg}
 C {lab_pin.sym} 1480 1100 0 0 {name=lt20 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1520 1070 2 0 {name=lt21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 1100 2 0 {name=lt22 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 1100 0 0 {name=MPU
-l=10u
+l=3u
 w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {weak pull-up, leaves the zero state} 1720 1145 0 0 0.15 0.15 {}
+T {pull-up, lifts the loop from its zero state within 0.2 us of en} 1720 1145 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1780 1130 2 0 {name=lt23 sig_type=std_logic lab=vtx}
 C {lab_pin.sym} 1740 1100 0 0 {name=lt24 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1780 1070 2 0 {name=lt25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 1100 2 0 {name=lt26 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1400 0 0 {name=MP3T
-l=1u
-w=12u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-T {copy for the ibp5 legs} 160 1445 0 0 0.15 0.15 {}
-C {lab_pin.sym} 220 1430 2 0 {name=lt27 sig_type=std_logic lab=vbn5}
-C {lab_pin.sym} 180 1400 0 0 {name=lt28 sig_type=std_logic lab=vty}
-C {lab_pin.sym} 220 1370 2 0 {name=lt29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 1400 2 0 {name=lt30 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1400 0 0 {name=MN3T
-l=2u
-w=25.2u
-ng=6
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-T {ibp5 mirror diode} 420 1445 0 0 0.15 0.15 {}
-C {lab_pin.sym} 480 1370 2 0 {name=lt31 sig_type=std_logic lab=vbn5}
-C {lab_pin.sym} 440 1400 0 0 {name=lt32 sig_type=std_logic lab=vbn5}
-C {lab_pin.sym} 480 1430 2 0 {name=lt33 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 480 1400 2 0 {name=lt34 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 1400 0 0 {name=MPEY
 l=0.13u
 w=1u
@@ -919,19 +711,6 @@ C {lab_pin.sym} 1000 1370 2 0 {name=lt39 sig_type=std_logic lab=vtx}
 C {lab_pin.sym} 960 1400 0 0 {name=lt40 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1000 1430 2 0 {name=lt41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 1400 2 0 {name=lt42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 1400 0 0 {name=MNE5
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-T {off when disabled} 1200 1445 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1260 1370 2 0 {name=lt43 sig_type=std_logic lab=vbn5}
-C {lab_pin.sym} 1220 1400 0 0 {name=lt44 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1260 1430 2 0 {name=lt45 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1260 1400 2 0 {name=lt46 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1500 1400 0 0 {name=C7
 model=cparasitic
 C=20f
@@ -939,3 +718,91 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1500 1370 0 0 {name=lt99 sig_type=std_logic lab=vty}
 C {lab_pin.sym} 1500 1430 0 0 {name=lt100 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=MPR
+l=1u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {feeds rvt, same unit as mpy} 160 1345 0 0 0.15 0.15 {}
+C {lab_pin.sym} 220 1330 0 1 {name=le1 sig_type=std_logic lab=vtg}
+C {lab_pin.sym} 180 1300 0 0 {name=le2 sig_type=std_logic lab=vty}
+C {lab_pin.sym} 220 1270 0 1 {name=le3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 1300 0 1 {name=le4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 460 1300 0 0 {name=CM
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X
+}
+T {1.35 pf miller across mna, loop settles in 0.3 us} 420 1345 0 0 0.15 0.15 {}
+C {lab_pin.sym} 460 1270 0 1 {name=le5 sig_type=std_logic lab=vtx}
+C {lab_pin.sym} 460 1330 0 1 {name=le6 sig_type=std_logic lab=vtg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MNS1
+l=2u
+w=9.6u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {2.4x the loop current into the m4 share} 160 1645 0 0 0.15 0.15 {}
+C {lab_pin.sym} 220 1570 0 1 {name=le7 sig_type=std_logic lab=pd4}
+C {lab_pin.sym} 180 1600 0 0 {name=le8 sig_type=std_logic lab=vtx}
+C {lab_pin.sym} 220 1630 0 1 {name=le9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 1600 0 1 {name=le10 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 1600 0 0 {name=MNS2
+l=2u
+w=16u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {0.27x the reference current, raises the share at ff and hot} 420 1645 0 0 0.15 0.15 {}
+C {lab_pin.sym} 480 1570 0 1 {name=le11 sig_type=std_logic lab=pd4}
+C {lab_pin.sym} 440 1600 0 0 {name=le12 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 480 1630 0 1 {name=le13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 1600 0 1 {name=le14 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1600 0 0 {name=MPD4
+l=1u
+w=200u
+ng=20
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {weak inversion, so ibn4 runs 0.13 v under vdd} 680 1645 0 0 0.15 0.15 {}
+C {lab_pin.sym} 740 1630 0 1 {name=le15 sig_type=std_logic lab=pd4}
+C {lab_pin.sym} 700 1600 0 0 {name=le16 sig_type=std_logic lab=pd4}
+C {lab_pin.sym} 740 1570 0 1 {name=le17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 1600 0 1 {name=le18 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 1600 0 0 {name=MP4N
+l=1u
+w=400u
+ng=40
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {ibn4 into the m4 diode, 2x mpd4} 940 1645 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1000 1630 0 1 {name=le19 sig_type=std_logic lab=ibn4}
+C {lab_pin.sym} 960 1600 0 0 {name=le20 sig_type=std_logic lab=pd4}
+C {lab_pin.sym} 1000 1570 0 1 {name=le21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 1600 0 1 {name=le22 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 1600 0 0 {name=MPE4
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {off with en low} 1200 1645 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1260 1630 0 1 {name=le23 sig_type=std_logic lab=pd4}
+C {lab_pin.sym} 1220 1600 0 0 {name=le24 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1260 1570 0 1 {name=le25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 1600 0 1 {name=le26 sig_type=std_logic lab=vdd}

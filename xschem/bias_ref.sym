@@ -31,9 +31,9 @@ T {ibp2} 115 74 0 1 0.2 0.2 {}
 B 5 137.5 97.5 142.5 102.5 {name=ibn3 dir=inout}
 L 4 120 100 140 100 {}
 T {ibn3} 115 94 0 1 0.2 0.2 {}
-B 5 137.5 117.5 142.5 122.5 {name=ibp5 dir=inout}
+B 5 137.5 117.5 142.5 122.5 {name=ibn4 dir=inout}
 L 4 120 120 140 120 {}
-T {ibp5} 115 114 0 1 0.2 0.2 {}
+T {ibn4} 115 114 0 1 0.2 0.2 {}
 B 5 137.5 137.5 142.5 142.5 {name=ibota dir=inout}
 L 4 120 140 140 140 {}
 T {ibota} 115 134 0 1 0.2 0.2 {}

@@ -6,14 +6,15 @@ S {}
 E {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=ibp2}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=ibn3}
-C {iopin.sym} -400 -540 0 0 {name=p3 lab=ibp5}
+C {iopin.sym} -400 -540 0 0 {name=p3 lab=ibn4}
 C {iopin.sym} -400 -510 0 0 {name=p4 lab=ibota}
 C {ipin.sym} -400 -480 0 0 {name=p5 lab=en}
 C {opin.sym} -400 -450 0 0 {name=p6 lab=vbp2}
 C {opin.sym} -400 -420 0 0 {name=p7 lab=vbn3}
-C {opin.sym} -400 -390 0 0 {name=p8 lab=vbp5}
+C {opin.sym} -400 -390 0 0 {name=p8 lab=win}
 C {opin.sym} -400 -360 0 0 {name=p9 lab=vota}
-C {ipin.sym} -400 -330 0 0 {name=p10 lab=vg4r}
+C {ipin.sym} -400 -330 0 0 {name=p10 lab=vg5r}
+C {opin.sym} -400 -240 0 0 {name=p13 lab=winb}
 C {iopin.sym} -400 -300 0 0 {name=p11 lab=vdd}
 C {iopin.sym} -400 -270 0 0 {name=p12 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M2D
@@ -42,18 +43,6 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ibn3}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {m3 diode, 1:21.7 of 300u/0.13u, narrow because it sits at higher vds than m3} 340 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M5D
-w=17.2u
-l=0.13u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 820 30 0 1 {name=l9 sig_type=std_logic lab=ibp5}
-C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=ibp5}
-C {lab_pin.sym} 820 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {m5 diode, 1:17.4 of 300u/0.13u, width set by run so that m4 keeps 1.8 ma of m3's 5 ma} 740 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MBIAS
 w=20u
@@ -112,27 +101,7 @@ spiceprefix=X
 C {lab_pin.sym} 2800 -30 0 0 {name=l23 sig_type=std_logic lab=vbn3}
 C {lab_pin.sym} 2800 30 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {about 2 pf to vss} 2740 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 250 0 0 {name=R5
-w=0.5e-6
-l=5e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 0 220 0 0 {name=l25 sig_type=std_logic lab=ibp5}
-C {lab_pin.sym} 0 280 0 0 {name=l26 sig_type=std_logic lab=vbp5}
 T {18k, so that the gates behind it settle in 0.25 us} -60 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 250 0 0 {name=C5
-model=cap_cmim
-w=36e-6
-l=36e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 400 220 0 0 {name=l27 sig_type=std_logic lab=vbp5}
-C {lab_pin.sym} 400 280 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {about 2 pf to vdd} 340 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 250 0 0 {name=M3R
 w=30u
@@ -156,20 +125,20 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 280 0 1 {name=l33 sig_type=std_logic lab=orep}
-C {lab_pin.sym} 1180 250 0 0 {name=l34 sig_type=std_logic lab=vbp5}
+C {lab_pin.sym} 1180 250 0 0 {name=l34 sig_type=std_logic lab=vg5r}
 C {lab_pin.sym} 1220 220 0 1 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 250 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {m5 replica, 1:10 of 300u/0.13u, 320 ua} 1140 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 250 0 0 {name=M4R
-w=17.2u
+w=8.6u
 l=1u
-ng=2
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1620 220 0 1 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1580 250 0 0 {name=l38 sig_type=std_logic lab=vg4r}
+C {lab_pin.sym} 1580 250 0 0 {name=l38 sig_type=std_logic lab=g4r}
 C {lab_pin.sym} 1620 280 0 1 {name=l39 sig_type=std_logic lab=orep}
 C {lab_pin.sym} 1620 250 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {m4 replica, 1:10 of 172u/1u, 8.6u fingers as in m4} 1540 310 0 0 0.2 0.2 {}
@@ -448,7 +417,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 1030 0 1 {name=l89 sig_type=std_logic lab=x0}
-C {lab_pin.sym} 1180 1000 0 0 {name=l90 sig_type=std_logic lab=orep}
+C {lab_pin.sym} 1180 1000 0 0 {name=l90 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1220 970 0 1 {name=l91 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1220 1000 0 1 {name=l92 sig_type=std_logic lab=tail}
 T {input pair, weak inversion, own well, long for first-stage gain} 1140 1060 0 0 0.2 0.2 {}
@@ -461,7 +430,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1620 1030 0 1 {name=l93 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1580 1000 0 0 {name=l94 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1580 1000 0 0 {name=l94 sig_type=std_logic lab=orep}
 C {lab_pin.sym} 1620 970 0 1 {name=l95 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1620 1000 0 1 {name=l96 sig_type=std_logic lab=tail}
 T {input pair, weak inversion, own well, long for first-stage gain} 1540 1060 0 0 0.2 0.2 {}
@@ -519,7 +488,7 @@ C {lab_pin.sym} 20 1250 0 1 {name=l112 sig_type=std_logic lab=vdd}
 T {20 ua source, low vdsat for swing} -60 1310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 1250 0 0 {name=RZ
 w=1e-6
-l=20e-6
+l=40e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -586,7 +555,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 1280 0 1 {name=l129 sig_type=std_logic lab=vbp5}
+C {lab_pin.sym} 2420 1280 0 1 {name=l129 sig_type=std_logic lab=vota}
 C {lab_pin.sym} 2380 1250 0 0 {name=l130 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2420 1220 0 1 {name=l131 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 1250 0 1 {name=l132 sig_type=std_logic lab=vdd}
@@ -617,18 +586,6 @@ C {lab_pin.sym} -20 1500 0 0 {name=l138 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 20 1530 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1500 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {off pull-down} -60 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MOFFO
-w=1u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 420 1470 0 1 {name=l141 sig_type=std_logic lab=vota}
-C {lab_pin.sym} 380 1500 0 0 {name=l142 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 420 1530 0 1 {name=l143 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 1500 0 1 {name=l144 sig_type=std_logic lab=vss}
 T {off pull-down} 340 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 1500 0 0 {name=CW_orep
 model=cparasitic
@@ -686,13 +643,6 @@ spiceprefix=X
 C {lab_pin.sym} 0 1720 0 0 {name=l157 sig_type=std_logic lab=ibn3}
 C {lab_pin.sym} 0 1780 0 0 {name=l158 sig_type=std_logic lab=vss}
 T {wire load} -60 1810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1750 0 0 {name=CW_ibp5
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 400 1720 0 0 {name=l159 sig_type=std_logic lab=ibp5}
-C {lab_pin.sym} 400 1780 0 0 {name=l160 sig_type=std_logic lab=vss}
 T {wire load} 340 1810 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 1750 0 0 {name=CW_ibota
 model=cparasitic
@@ -702,3 +652,248 @@ spiceprefix=X
 C {lab_pin.sym} 800 1720 0 0 {name=l161 sig_type=std_logic lab=ibota}
 C {lab_pin.sym} 800 1780 0 0 {name=l162 sig_type=std_logic lab=vss}
 T {wire load} 740 1810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=M4D
+l=1u
+w=8.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {m4 diode, other half of the 1:10 replica, sets i4 = 20 ibn4} -40 2645 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 2570 0 1 {name=le1 sig_type=std_logic lab=ibn4}
+C {lab_pin.sym} -20 2600 0 0 {name=le2 sig_type=std_logic lab=ibn4}
+C {lab_pin.sym} 20 2630 0 1 {name=le3 sig_type=std_logic lab=orep}
+C {lab_pin.sym} 20 2600 0 1 {name=le4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 400 2600 0 0 {name=R4F
+w=0.5e-6
+l=40e-6
+model=rhigh
+body=vss
+b=0
+m=1
+spiceprefix=X
+}
+T {109k} 360 2645 0 0 0.15 0.15 {}
+C {lab_pin.sym} 400 2570 0 1 {name=le5 sig_type=std_logic lab=ibn4}
+C {lab_pin.sym} 400 2630 0 1 {name=le6 sig_type=std_logic lab=g4r}
+C {sg13g2_pr/cap_cmim.sym} 800 2600 0 0 {name=C4F
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X
+}
+T {1.35 pf, holds the follower gate above 1 mhz} 760 2645 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 2570 0 1 {name=le7 sig_type=std_logic lab=g4r}
+C {lab_pin.sym} 800 2630 0 1 {name=le8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1200 2600 0 0 {name=RK1
+w=0.5e-6
+l=81e-6
+model=rhigh
+body=vss
+b=0
+m=1
+spiceprefix=X
+}
+T {220k, parks vbn4 near 0.78 vdd with en low} 1160 2645 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1200 2570 0 1 {name=le9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 2630 0 1 {name=le10 sig_type=std_logic lab=ibn4}
+C {sg13g2_pr/rhigh.sym} 1600 2600 0 0 {name=RK2
+w=0.5e-6
+l=287e-6
+model=rhigh
+body=vss
+b=0
+m=1
+spiceprefix=X
+}
+T {780k} 1560 2645 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1600 2570 0 1 {name=le11 sig_type=std_logic lab=ibn4}
+C {lab_pin.sym} 1600 2630 0 1 {name=le12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2000 2600 0 0 {name=CW_ibn4
+model=cparasitic
+C=20f
+spiceprefix=X
+}
+T {wire load} 1960 2645 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2000 2570 0 1 {name=le13 sig_type=std_logic lab=ibn4}
+C {lab_pin.sym} 2000 2630 0 1 {name=le14 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2850 0 0 {name=MW2N
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {window switch across the filter} -40 2895 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 2820 0 1 {name=le15 sig_type=std_logic lab=ibp2}
+C {lab_pin.sym} -20 2850 0 0 {name=le16 sig_type=std_logic lab=win}
+C {lab_pin.sym} 20 2880 0 1 {name=le17 sig_type=std_logic lab=vbp2}
+C {lab_pin.sym} 20 2850 0 1 {name=le18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2850 0 0 {name=MW2P
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {window switch across the filter} 360 2895 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 2880 0 1 {name=le19 sig_type=std_logic lab=ibp2}
+C {lab_pin.sym} 380 2850 0 0 {name=le20 sig_type=std_logic lab=winb}
+C {lab_pin.sym} 420 2820 0 1 {name=le21 sig_type=std_logic lab=vbp2}
+C {lab_pin.sym} 420 2850 0 1 {name=le22 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2850 0 0 {name=MW3N
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {window switch across the filter} 760 2895 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 2820 0 1 {name=le23 sig_type=std_logic lab=ibn3}
+C {lab_pin.sym} 780 2850 0 0 {name=le24 sig_type=std_logic lab=win}
+C {lab_pin.sym} 820 2880 0 1 {name=le25 sig_type=std_logic lab=vbn3}
+C {lab_pin.sym} 820 2850 0 1 {name=le26 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2850 0 0 {name=MW3P
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {window switch across the filter} 1160 2895 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 2880 0 1 {name=le27 sig_type=std_logic lab=ibn3}
+C {lab_pin.sym} 1180 2850 0 0 {name=le28 sig_type=std_logic lab=winb}
+C {lab_pin.sym} 1220 2820 0 1 {name=le29 sig_type=std_logic lab=vbn3}
+C {lab_pin.sym} 1220 2850 0 1 {name=le30 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rhigh.sym} 0 3100 0 0 {name=RW
+w=0.5e-6
+l=320e-6
+model=rhigh
+body=vss
+b=0
+m=1
+spiceprefix=X
+}
+T {870k} -40 3145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 3070 0 1 {name=le31 sig_type=std_logic lab=en}
+C {lab_pin.sym} 0 3130 0 1 {name=le32 sig_type=std_logic lab=wd}
+C {sg13g2_pr/cap_cmim.sym} 400 3100 0 0 {name=CWD
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X
+}
+T {1.35 pf, window near 0.8 us at tt and 1.1 us at ss_cold} 360 3145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 400 3070 0 1 {name=le33 sig_type=std_logic lab=wd}
+C {lab_pin.sym} 400 3130 0 1 {name=le34 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 3100 0 0 {name=MWDP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {window timer} 760 3145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 3130 0 1 {name=le35 sig_type=std_logic lab=wdb}
+C {lab_pin.sym} 780 3100 0 0 {name=le36 sig_type=std_logic lab=wd}
+C {lab_pin.sym} 820 3070 0 1 {name=le37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 3100 0 1 {name=le38 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 3100 0 0 {name=MWDN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {window timer} 1060 3145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1120 3070 0 1 {name=le39 sig_type=std_logic lab=wdb}
+C {lab_pin.sym} 1080 3100 0 0 {name=le40 sig_type=std_logic lab=wd}
+C {lab_pin.sym} 1120 3130 0 1 {name=le41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 3100 0 1 {name=le42 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3100 0 0 {name=MWAP1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {en and not delayed en} 1360 3145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1420 3130 0 1 {name=le43 sig_type=std_logic lab=winb}
+C {lab_pin.sym} 1380 3100 0 0 {name=le44 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1420 3070 0 1 {name=le45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 3100 0 1 {name=le46 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 3100 0 0 {name=MWAP2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {nand} 1660 3145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1720 3130 0 1 {name=le47 sig_type=std_logic lab=winb}
+C {lab_pin.sym} 1680 3100 0 0 {name=le48 sig_type=std_logic lab=wdb}
+C {lab_pin.sym} 1720 3070 0 1 {name=le49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1720 3100 0 1 {name=le50 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3100 0 0 {name=MWAN1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {nand} 1960 3145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2020 3070 0 1 {name=le51 sig_type=std_logic lab=winb}
+C {lab_pin.sym} 1980 3100 0 0 {name=le52 sig_type=std_logic lab=en}
+C {lab_pin.sym} 2020 3130 0 1 {name=le53 sig_type=std_logic lab=nw}
+C {lab_pin.sym} 2020 3100 0 1 {name=le54 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 3100 0 0 {name=MWAN2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {nand} 2260 3145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2320 3070 0 1 {name=le55 sig_type=std_logic lab=nw}
+C {lab_pin.sym} 2280 3100 0 0 {name=le56 sig_type=std_logic lab=wdb}
+C {lab_pin.sym} 2320 3130 0 1 {name=le57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2320 3100 0 1 {name=le58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 3100 0 0 {name=MWIP
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {window driver} 2560 3145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2620 3130 0 1 {name=le59 sig_type=std_logic lab=win}
+C {lab_pin.sym} 2580 3100 0 0 {name=le60 sig_type=std_logic lab=winb}
+C {lab_pin.sym} 2620 3070 0 1 {name=le61 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 3100 0 1 {name=le62 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 3100 0 0 {name=MWIN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {window driver} 2860 3145 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2920 3070 0 1 {name=le63 sig_type=std_logic lab=win}
+C {lab_pin.sym} 2880 3100 0 0 {name=le64 sig_type=std_logic lab=winb}
+C {lab_pin.sym} 2920 3130 0 1 {name=le65 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2920 3100 0 1 {name=le66 sig_type=std_logic lab=vss}

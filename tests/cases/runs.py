@@ -60,25 +60,28 @@ def noise(folder):
 
 
 LOOP_FREQUENCY = np.logspace(1, 10, 181)
-REACH_OFFSET = np.arange(121) * -5e-3
+REACH_OFFSET = np.arange(-180, 181) * 5e-3
 
 
 def two_pole_loop(frequency, gain=1000.0, pole1=1e4, pole2=2e7):
     return gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
 
 
-def loop(folder, gain=None, vbn4=0.87, cm_error=0.15e-3, rail=1.135, vdd=1.2):
+def loop(folder, gain=None, vbp5=0.62, cm_error=0.15e-3, bottom=0.12, top=1.135, vdd=1.2):
     gain = two_pole_loop(LOOP_FREQUENCY) if gain is None else gain
     synth.write_wrdata(folder / "loop.txt", "frequency", LOOP_FREQUENCY, {"t": gain})
-    # past its rail the ota output still creeps up, by a tenth of what the loop asks
-    wanted = vbn4 - REACH_OFFSET
-    vota = np.where(wanted > rail, rail + 0.1 * (wanted - rail), wanted)
+    # past either rail the ota output still creeps on, by a tenth of what the loop asks
+    wanted = vbp5 - REACH_OFFSET
+    vota = np.where(wanted > top, top + 0.1 * (wanted - top), wanted)
+    vota = np.where(wanted < bottom, bottom + 0.1 * (wanted - bottom), vota)
     synth.write_wrdata(folder / "reach.txt", "v-sweep", REACH_OFFSET, {"vota": vota, "error": 0.5 * (vota - wanted)})
-    synth.write_wrdata(folder / "op.txt", "vdd", [vdd], {"vbn4_op": [vbn4], "cm_error": [cm_error]})
+    synth.write_wrdata(folder / "op.txt", "vdd", [vdd], {"vbp5_op": [vbp5], "cm_error": [cm_error]})
     return []
 
 
-STARTUP_EVENTS = ["--events", "100e-6,151e-6,190e-6", "--ends", "140e-6,180e-6,220e-6", "--design", "22.7e-6"]
+LOOP_DESIGN = 9.6e-6
+STARTUP_EVENTS = ["--events", "100e-6,151e-6,190e-6", "--ends", "140e-6,180e-6,220e-6",
+                  "--design", "tt=22.7e-6,ss_hot=26.1e-6", "--loop-design", f"ss_hot=12e-6,tt={LOOP_DESIGN}"]
 
 
 def startup_current(time, settle=(2e-6, 3e-6), level=22.7e-6):
@@ -93,10 +96,28 @@ def startup_current(time, settle=(2e-6, 3e-6), level=22.7e-6):
     return current
 
 
-def startup(folder, **options):
+def startup(folder, settle=(2e-6, 3e-6), loop_settle=(1.01e-6, 2.01e-6), loop_level=LOOP_DESIGN):
     time = np.arange(11001) * 20e-9
-    synth.write_wrdata(folder / "startup.txt", "time", time, {"iref": startup_current(time, **options)})
-    return STARTUP_EVENTS
+    synth.write_wrdata(folder / "startup.txt", "time", time, {
+        "iref": startup_current(time, settle), "iloop": startup_current(time, loop_settle, loop_level)})
+    return list(STARTUP_EVENTS)
+
+
+READY_EVENT = ["--event", "101e-9"]
+
+
+def ready(folder, cm_at=599.75e-9, gain_at=899.75e-9, start=0.0, idle=3.2e-6, supply=True):
+    """The ready bench's record at 0.5 ns, with the common mode 60 mV low until cm_at, the tone's gain
+    20 dB low until gain_at, and the supply at 1 mA for the first 40 ns, at idle until enable and at
+    5 mA after it."""
+    time = start + np.arange(int(round((2e-6 - start) / 0.5e-9)) + 1) * 0.5e-9
+    vin = 5e-3 * np.sin(2 * np.pi * 100e6 * time)
+    columns = {"cm": np.where(time >= cm_at, 0.42, 0.36), "vout": np.where(time >= gain_at, 4.0, 0.4) * vin,
+               "vin": vin}
+    if supply:
+        columns["idd"] = np.select([time < 40e-9, time < 100e-9], [1e-3, idle], 5e-3)
+    synth.write_wrdata(folder / "ready.txt", "time", time, columns)
+    return list(READY_EVENT)
 
 
 NULL_FREQUENCY = np.linspace(50e6, 910e6, 87)
