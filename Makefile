@@ -71,7 +71,7 @@ sweep: sch gds
 # run of the benches; a missed schematic row leaves its figure in the table, so its status is ignored
 datasheet: sch gds
 	rm -rf build/signoff/schematic
-	-signoff sim $(CONFIG) sparam noise iip3 cancel power startup loop null --schematic \
+	-signoff sim $(CONFIG) sparam noise iip3 cancel power startup loop null ready --schematic \
 		--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --out build/signoff/schematic
 	python3 -m rigtune.datasheet
 

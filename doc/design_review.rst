@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work began. Each finding below is restated in the project's terms with the case that breaks it, how serious it is, what was done, and the run or test that covers it. Figures quoted here are from tt, on the extracted core unless the schematic is named. Findings R16 to R25 come from the review of the first circuit, by operating-point and two-tone runs of its own decks and by mutations of its measurement code. Findings R26 to R34 come from the review of the drawn core, and R35 to R39 from the review of the plan's revision that adds the held sweet spot, the gain step and the loop-through.
+The architecture was reviewed before design work began. Each finding below is restated in the project's terms with the case that breaks it, how serious it is, what was done, and the run or test that covers it. Figures quoted here are from tt, on the extracted core unless the schematic is named. Findings R16 to R25 come from the review of the first circuit, by operating-point and two-tone runs of its own decks and by mutations of its measurement code. Findings R26 to R34 come from the review of the drawn core, and R35 to R39 from the review of the plan's revision that adds the held sweet spot, the gain step and the loop-through. Findings R40 to R52 come from the review of the held sweet spot and of its revision.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,81 @@ The architecture was reviewed before design work began. Each finding below is re
      - Minor
      - M4 stays at 1 um.
      - ota_margin row; vg4_v printed at every corner.
+   * - R40
+     - The cancellation condition holds at tt only, and the NF at ff_hot follows it.
+     - I4 was the difference I3 - I5 of two mirrored currents, so the condition ran from -24% at ss_cold to +54% at ff_hot, with NF 4.24 dB at ff_hot.
+     - Serious
+     - I4 is set directly: ibn4 flows into M4D, a diode of the M4 replica, so I4 is 20 ibn4, and the replica loop sets the M5 gates. The condition is -9.1% to +4.6% on the schematic and NF at ff_hot 3.90 dB (doc/notes, R40 condition at every corner).
+     - cancel_condition_corners row at every corner (binding); the null bench prints I3, I5, I4, gm3, gm5, gm4, gmb4, k3, k5 and k4.
+   * - R41
+     - The threshold-referenced loop leaves regulation at ss_cold.
+     - MPX had 37 mV across it against a V_DSAT of 194 mV, because the loop stacked two V_GS under it.
+     - Serious
+     - A two-stage loop with MNB on vss and MPR feeding RVT, compensated by CM across MNA (doc/notes, threshold loop oscillation). Its devices keep 0.10 V or more beyond V_DSAT at every corner.
+     - loop_headroom row (at least 50 mV, tl_margin_v from the loop bench) at every corner.
+   * - R42
+     - The start-up row judges only the beta multiplier.
+     - A dead threshold-referenced loop, which sources ibn3 and ibn4, passed.
+     - Serious
+     - The startup post judges the loop's resistor current at each event against its design value at each corner, as it does the reference's. The loop is lifted from its zero state by MPU, not by MPINJ (design note on R26 corrected).
+     - startup row; fault tests/faults/no_loop_pullup.patch (MPU removed) caught by spec:startup.
+   * - R43
+     - Readiness after enable is held back by the bias, and the pending reason named the input coupling.
+     - 2.78 us at tt and 3.90 us at ss_cold, with the output common mode at 0.16 V 0.5 us after enable.
+     - Serious
+     - A window of about 0.8 us after enable shorts the rhigh of the M2, M3 and M5 gates and the replica's filters through transmission gates. Readiness is 0.83 to 1.75 us on the schematic (doc/notes, readiness after enable).
+     - readiness row at every corner.
+   * - R44
+     - The disabled state floats.
+     - The ready bench's operating point with en low converged only through the transient fallback.
+     - Minor
+     - Every gate line sits at a rail with en low, and vbn4 and the M4 gates are parked by a 1 Mohm divider.
+     - idle_current row (at most 10 uA at tt; 1.06 uA on the schematic), idle_ua printed at every corner.
+   * - R45
+     - The tests missed slips in the newest code.
+     - 45 of 53 one-line mutations were caught.
+     - Minor
+     - A known-answer case, with its clean case, for each slip: the later of the two settling times and the period-end stamp in rigtune/ready.py, two rings and the amplitude floor in cm_kick, a raw file whose point count disagrees with its header, a record exactly two periods long, and the noise-current assertion with no absolute tolerance.
+     - tests/test_ready.py, tests/test_cm_kick.py, tests/test_noise_shares.py, tests/test_twotone.py, tests/test_model.py.
+   * - R46
+     - Documents trailed the design.
+     - The datasheet described the T/R reference, the README R_F drawn in ABBA rows that the script did not draw, and the sweep was from the design before the threshold bias with two periods.
+     - Minor
+     - R_F is drawn as interleaved units with end dummies, the noise post groups extracted fingers by device, the sweep's model decks run the benches' own five periods, and the README and datasheet were regenerated.
+     - README, doc/datasheet.md, doc/iip3_sweep.csv.
+   * - R47
+     - CI's cost grew with the five-period two-tone runs.
+     - 142 CPU-minutes in a fresh clone.
+     - Minor
+     - .ci/run prints its wall time and CPU-minutes.
+     - The closing record of each change.
+   * - R48
+     - A fixed current share cannot hold the condition within 15% at both ss_cold and ff_hot.
+     - The best fixed share gives -15% at ss_cold and +19% at ff_hot, because M4 sits in moderate inversion.
+     - Serious
+     - ibn4 is 2.4 times the threshold loop's current plus 0.27 times the beta multiplier's, so the share rises at fast process and heat (0.35 at ss_cold, 0.49 at ff_hot).
+     - cancel_condition_corners row; the null bench's printed shares.
+   * - R49
+     - A window that shorts every rhigh leaves readiness over 2 us at ss_cold, and switches on the OTA's output take the loop's margin.
+     - With switches on the OTA's output the loop runs near 30 deg while the window is closed.
+     - Serious
+     - vbn4 and the M4 gates stay out of the window and are parked. In this design the OTA drives vbp5, and the window does short the M5 gates: the loop bench with every switch held closed gives 14 deg at tt and 21 deg at ss_cold, a ring that dies inside the window (doc/notes, window switches and the replica loop).
+     - readiness row at every corner; loop bench run once with the switches closed.
+   * - R50
+     - Parking the bias near its operating values conflicts with an off state.
+     - An M2 gate near its operating value leaves about 0.6 mA a half flowing with en low.
+     - Serious
+     - The M2, M3 and M5 gate lines sit at the rails that turn them off, and only vbn4 and the M4 gates are parked.
+     - idle_current row.
+   * - R51
+     - CI is near its ceiling before the modes.
+     - 142 CPU-minutes against 160 on 8 cores.
+     - Minor
+     - The ready bench runs at a 0.5 ns step, and .ci/run prints wall time and CPU-minutes.
+     - The closing record of each change.
+   * - R52
+     - A clone with the shared folder beside it can hide a configuration that reads the lock directly.
+     - CI passes only with the lock beside it.
+     - Minor
+     - CI runs in a fresh clone with nothing beside it, and `signoff lock` is run once with the lock beside it.
+     - The closing record of each change.

@@ -43,7 +43,7 @@ inp --X--+-> M1, M2 inverter, R_F Y-X --Y--> C4 -> M4 follower (drain on vdd) --
          +-----------------------------> C5 -> M5 common source from vdd -------+
                                           (mirror image for inn, outn)
 
-en, trim2..0 --> bias_ref --ibp2, ibn3, ibp5, ibota--> replica_cm --vbp2, vbn3, vbp5, vbn4--> both stages"""
+en, trim2..0 --> bias_ref --ibp2, ibn3, ibn4, ibota--> replica_cm --vbp2, vbn3, vbp5, vbn4, win--> both stages"""
 
 
 def spec_rows(root):
@@ -394,7 +394,7 @@ The corners of every table are tt (1.2 V, 27 C), ss_cold and ss_hot (ss MOS, wor
 
 ## Bias and enable
 
-The amplifier draws its bias from bias_ref, a beta multiplier whose core runs in weak inversion so that its current goes as T/R and the cancelling devices keep their inversion level over temperature. A start-up injector pulls the core out of its zero-current state and turns itself off once the core conducts. With en low the reference and every mirror are off and the pMOS gates are held at vdd. After vdd is up, raise en; the reference current settles within 10% in {values[('startup', 'tt')]:.2f} us at tt and in at most {max(values[('startup', corner)] for corner in CORNERS):.2f} us at any corner (limit {rows['startup']['max']:g} us), measured from the end of a supply ramp and from en rising. The replica loop then sets vbn4; its phase margin is {values[('loop_stability', 'tt')]:.1f} deg at tt. The trim pins are static and every figure here is at mid code.
+The amplifier draws its bias from bias_ref. A beta multiplier with its core in weak inversion feeds the matching stage and the OTA, and a start-up injector pulls it out of its zero-current state. A threshold-referenced loop less a PTAT share feeds M3, which holds the IIP3 sweet spot over temperature, and a weak pull-up lifts that loop out of its own zero state. M4 takes a fixed share of M3's current, a weighted sum of the loop's current and the reference's, through matched mirrors into a diode of the M4 replica, and the replica loop sets the M5 gates so that the outputs sit at 0.35 vdd. That holds the cancellation condition at every corner. With en low every branch is off, the M2, M3 and M5 gates sit at the rails that turn them off, and the M4 gates are parked near their operating value by a 1 Mohm divider. After vdd is up, raise en. The reference current settles within 10% in {values[('startup', 'tt')]:.2f} us at tt and in at most {max(values[('startup', corner)] for corner in CORNERS):.2f} us at any corner (limit {rows['startup']['max']:g} us), measured from the end of a supply ramp and from en rising. A window of about 0.8 us after en rises shorts the bias resistors of the M2, M3 and M5 gates and the replica's filters, so the amplifier is ready within {values[('readiness', 'tt')]:.2f} us at tt. The replica loop's phase margin is {values[('loop_stability', 'tt')]:.1f} deg at tt. The trim pins are static and every figure here is at mid code.
 
 ## Results at every corner
 
@@ -402,7 +402,7 @@ Margins are the extracted figure's distance inside its limit. Model figures are 
 
 {corner_table(rows, values, schematic, extracted)}
 
-Rows of the project's own (cancel_condition, ota_margin, stability_cm) are in the same table. {missed_text(rows, values)}
+Rows of the project's own (cancellation condition, OTA margin, loop headroom, readiness, idle current, common-mode stability and damping) are in the same table. {missed_text(rows, values)}
 
 ## Typical curves
 

@@ -7,9 +7,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .model import CHECK_DBM, MODEL_DUT, RAMP, TWO_TONE, includes, run_ngspice
-from .spicedata import MeasurementError, main_guard, read_wrdata
-from .twotone import analyse, deck_step
+from .model import CHECK_DBM, MODEL_DUT, TWO_TONE, includes, run_ngspice
+from .spicedata import MeasurementError, deck_param, main_guard, read_wrdata
+from .twotone import TONES_DECK, analyse, deck_step
 
 CENTRES_MHZ = (50, 100, 200, 400, 600, 860)
 SPACING = 10e6
@@ -55,7 +55,8 @@ def model_point(centre_mhz, model, folder):
     name = f"model_{centre_mhz}"
     card = (model / "rigtune_lna.params").read_text().replace("rigtune_lna_fit", "lna")
     deck = TWO_TONE.format(what=f"{centre_mhz} MHz on the model", includes=includes(Path.cwd(), model / "header.spice"),
-                           dbm=CHECK_DBM, f1=f1, f2=f2, step=step_for(centre_mhz * 1e6), stop=RAMP + 2 * PERIOD,
+                           dbm=CHECK_DBM, f1=f1, f2=f2, step=step_for(centre_mhz * 1e6),
+                           stop=deck_param(TONES_DECK, "tstop"),
                            root=Path.cwd(), model=card, dut=MODEL_DUT,
                            osdi=f"pre_osdi {(model / 'rigtune_lna.osdi').resolve()}", name=name)
     (folder / f"{name}.sp").write_text(deck)

@@ -24,7 +24,7 @@ A diode of M3's type and length driven with the reference current cannot follow 
 
 ## The bias
 
-The cancelling pair is therefore fed from a second, threshold-referenced source in bias_ref, a weighted sum of a threshold-tracking and a PTAT current. MNA (M3's type and length, 20/0.13 um) sets V_GS across RVT (rppd, 18 kohm) through the follower MNB, and the pMOS pair MPY and MPX closes the loop. MPINJ takes a small PTAT current from the beta multiplier's gate into RVT, which subtracts it from the loop current and also lifts the loop out of its zero state, helped by the weak pull-up MPU. The loop's gate (vty) drives the ibn3 legs, and through MP3T and MN3T the ibp5 legs, with the trim legs unchanged. The constant-gm reference still feeds ibp2 and ibota. The new loop's current falls with temperature, and the subtraction steepens it.
+The cancelling pair is therefore fed from a second, threshold-referenced source in bias_ref, a weighted sum of a threshold-tracking and a PTAT current. MNA (M3's type and length, 20/0.13 um) sets V_GS across RVT (rppd, 18 kohm) through the follower MNB, and the pMOS pair MPY and MPX closes the loop. MPINJ takes a small PTAT current from the beta multiplier's gate into RVT, which subtracts it from the loop current. It does not start the loop: in the zero state it only holds MNB's source up, so the weak pull-up MPU on MNA's drain is what leaves that state. The loop's gate (vty) drives the ibn3 legs, and in this first cut also the ibp5 legs through MP3T and MN3T, with the trim legs unchanged. The loop was later rebuilt as a two-stage loop with a pMOS feed into RVT, and M5's reference was replaced by the M4 share (design note on the condition at every corner). The constant-gm reference still feeds ibp2 and ibota. The new loop's current falls with temperature, and the subtraction steepens it.
 
 Currents of the legs at the nine points, from an op of bias_ref alone, first cut (MPINJ 2 um):
 
