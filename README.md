@@ -13,11 +13,11 @@ inp --X--+-> M1, M2 inverter, R_F Y-X --Y--> C4 -> M4 follower (drain on vdd) --
 en, trim2..0 --> bias_ref --ibp2, ibn3, ibp5, ibota--> replica_cm --vbp2, vbn3, vbp5, vbn4--> both stages
 ```
 
-The cancelling stage is centred on Bae's condition (R_F + R_S)/R_S = (k3 gm3 + k5 gm5)/(k4 gm4), where k is each gate's share of its drive. bias_ref is a constant-gm beta multiplier with its core in weak inversion, a start-up injector and enable, which feeds the matching stage and the OTA, and a threshold-referenced source less a PTAT share, which feeds M3 and M5 through a binary trim. Their sweet spot sits at a current that falls with temperature as about T^-2 and hardly moves with process (doc/notes, R26 sweet spot), which the reference's T/R current could not follow. replica_cm holds the mirror diodes, a 1:10 replica of the output stack and a two-stage OTA that sets the M4 gate bias (vbn4) so that the outputs sit at 0.35 vdd. Each coupling capacitor is about five times its gate, with an rhigh corner between 0.64 and 0.87 MHz at tt.
+The cancelling stage is centred on Bae's condition (R_F + R_S)/R_S = (k3 gm3 + k5 gm5)/(k4 gm4), where k is each gate's share of its drive, and the bias holds it at every corner. bias_ref contains a constant-gm beta multiplier with its core in weak inversion, a start-up injector and enable, which feeds the matching stage and the OTA, and a two-stage threshold-referenced loop less a PTAT share, which feeds M3 through a binary trim. The IIP3 sweet spot of M3 and M5 sits at a current that falls with temperature as about T^-2, which the reference's T/R current could not follow. It also moves with process at the hot end, where it wants 2.1 mA at tt, 2.6 mA at ss and at least 3.8 mA at ff (doc/notes, R26 sweet spot). M4 takes a fixed share of M3's current: bias_ref sums 2.4 times the loop's current and 0.27 times the beta multiplier's into ibn4, which sets M4's replica through a diode, so the share rises at fast process and heat as the condition needs (doc/notes, R40 condition at every corner). replica_cm holds the mirror diodes, a 1:10 replica of the output stack and a two-stage OTA that sets the M5 gate bias (vbp5) so that the outputs sit at 0.35 vdd, and the timer of the enable window. Each coupling capacitor is about five times its gate, with an rhigh corner between 0.64 and 0.87 MHz at tt. With en low every branch is off, and for about 0.8 us after en rises transmission gates short the rhigh of the M2, M3 and M5 gates and the replica's filters, so the amplifier is ready within 2 us (doc/notes, readiness after enable).
 
 ## Results
 
-The core (lna_match and lna_cancel, both halves, R_F and the coupling capacitors) is drawn by layout/core.py in ABBA over BAAB rows with dummies, mirrored routing and guard rings (lna_match 14,577 um2, lna_cancel 45,722 um2 against 138,199 um2 before), and signed off from its C-only extraction, with bias_ref and replica_cm as schematics. signoff's table says "met on the schematic" for the whole-circuit rows because those two blocks are still schematic. The extracted figures of every row at every corner are printed by CI (`signoff run signoff/rigtune.toml`) and gathered by `make datasheet` into doc/datasheet.md. The schematic figures below come from `signoff sim signoff/rigtune.toml BENCH --corner NAME --samples 0 --schematic` of the committed design, with trim at mid code.
+The core (lna_match and lna_cancel, both halves, R_F and the coupling capacitors) is drawn by layout/core.py in ABBA over BAAB rows with dummies, mirrored routing and guard rings, R_F as interleaved units with end dummies, and signed off from its C-only extraction, with bias_ref and replica_cm as schematics. signoff's table says "met on the schematic" for the whole-circuit rows because those two blocks are still schematic. The extracted figures of every row at every corner are printed by CI (`signoff run signoff/rigtune.toml`) and gathered by `make datasheet` into doc/datasheet.md. The schematic figures below come from `signoff sim signoff/rigtune.toml BENCH --corner NAME --samples 0 --schematic` of the committed design, with trim at mid code.
 
 | row | specification | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
