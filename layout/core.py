@@ -3,14 +3,15 @@ import os
 
 import pya
 
-# sizes per half: mos (w um, l um, ng, fingers a unit), resistor (w um, l um), cap_cmim (w um, l um, m)
+# sizes per half: mos (w um, l um, ng, fingers a unit), resistor (w um, l um), cap_cmim (w um, l um, m);
+# r_f also gives its units in parallel
 SIZES = {
     'm1': (60, 0.2, 6, 1),
     'm2': (160, 0.2, 16, 4),
     'm3': (300, 0.13, 30, 5),
     'm4': (172, 1.0, 20, 5),
     'm5': (300, 0.13, 30, 5),
-    'rf': (4, 4.4),
+    'rf': (2, 4.4, 2),
     'rd': (4, 0.5),
     'r2': (0.5, 16),
     'rb': (0.5, 10),
@@ -20,7 +21,15 @@ SIZES = {
     'c4': (45, 45, 2),
     'c5': (45, 45, 2),
     'cn': (14, 14, 1),
+    'sn2': (2, 0.13, 2, 2),
+    'sp2': (4, 0.13, 2, 2),
+    'sn': (1, 0.13, 2, 2),
+    'sp': (2, 0.13, 2, 2),
 }
+
+# gates whose bias resistor has a readiness switch across it, with the switch's nmos and pmos; the m2
+# switches are wider because they set readiness at ss_cold
+SWITCHED = {'m2': ('sn2', 'sp2'), 'm3': ('sn', 'sp'), 'm5': ('sn', 'sp')}
 
 # drain current per half at ff_hot, mA
 CURRENT = {'m1': 2.5, 'm2': 2.5, 'm3': 9, 'm4': 3.5, 'm5': 6}
@@ -126,6 +135,7 @@ def mirrored(cell, s):
 GAP = 0.8        # active to active between units
 RAIL = 2.0       # source rail width, Metal2 and Metal3
 RAIL_GAP = 1.6   # active bottom to rail top
+SWITCH_GAP = 7.0  # bus to bus across a bias pair with readiness switches
 
 
 def mos_row(parent, name, kind, l, wf, tags, unit_ng, y_place, flip, strap, columns, tap):
@@ -221,25 +231,35 @@ def units_of(name):
     return units
 
 
+def abba(count):
+    """tags a and b for count units, ABBA (ABBAAB for three of each)"""
+    return ['a' if (i + 1) // 2 % 2 == 0 else 'b' for i in range(count)]
+
+
 def device(cell, name, kind, y0, columns, tap=None, bias=None):
     """both halves of a device in two rows from y0, ABBA over BAAB (ABBAAB over BAABBA with three units
     a half in a row) with a dummy at each row end. The upper row is the lower one upside down with the
-    halves exchanged, so that the gate buses face each other, and the bias pair lies between them."""
+    halves exchanged, so that the gate buses face each other, and the bias pair lies between them with
+    its readiness switches, if the gate has them."""
     w, l, ng, unit_ng = SIZES[name]
     wf = w / ng
     units = units_of(name)
-    order = ['a' if (i + 1) // 2 % 2 == 0 else 'b' for i in range(units)]
+    order = abba(units)
     other = ['b' if tag == 'a' else 'a' for tag in order]
     strap = width_for(CURRENT[name] / 2)
-    middle = 2.5 if bias else 0.8
+    middle = SWITCH_GAP if name in SWITCHED else 2.5 if bias else 0.8
     y0 = g(y0 + RAIL + RAIL_GAP)
     lower = mos_row(cell, f'{cell.name}_{name}_lower', kind, l, wf, ['dummy'] + order + ['dummy'], unit_ng, y0,
                     False, strap, columns, tap)
     upper = mos_row(cell, f'{cell.name}_{name}_upper', kind, l, wf, ['dummy'] + other + ['dummy'], unit_ng,
                     g(lower['edge'] + middle + wf + 2.0), True, strap, columns, tap)
     if bias:
-        bias_pair(cell, bias[0], bias[1], g(lower['edge'] + 1.0), lower['right'],
-                  {'a': upper['buses']['a'], 'b': lower['buses']['b']})
+        # a pair with switches sits higher, which centres the switches between the rows
+        y = g(lower['edge'] + (1.5 if name in SWITCHED else 1.0))
+        bias_pair(cell, bias[0], bias[1], y, lower['right'], {'a': upper['buses']['a'], 'b': lower['buses']['b']})
+        if name in SWITCHED:
+            lower['switch'] = switch_pair(cell, bias[0], bias[1], y, lower['right'], kind, upper['active'][0],
+                                          SWITCHED[name])
     return [lower, upper]
 
 
@@ -287,19 +307,102 @@ def bias_reach(size, clear):
     return inner, inner + length + 0.5
 
 
+# readiness switches beyond each bias resistor's outer end, as distances from its Metal2 riser. The device
+# that suits the rows' well comes first, then the other one and its tap, then the ring.
+SWITCH_PLACE = {'pmos': {'sp': 1.0, 'sn': 3.0}, 'nmos': {'sn': 1.0, 'sp': 3.0}}
+SWITCH_TAP = 4.7
+SWITCH_REACH = 6.3
+
+
+def switch_reach(size, clear):
+    """inner edge of the ring round a bias pair with its readiness switches"""
+    return bias_reach(size, clear)[1] + SWITCH_REACH
+
+
 def bias_pair(cell, name, size, y, clear, buses):
     """rhigh pair across the axis, joined on the axis; each outer end runs on Metal2 to its half's
-    gate bus beyond clear, where only that half's bus runs"""
+    gate bus beyond clear, where only that half's bus runs. Both risers span the heights of both buses
+    to stay alike however tall the gap between the rows."""
     w, length = SIZES[size]
     inner, drop = bias_reach(size, clear)
-    for s, tag in ((-1, 'a'), (1, 'b')):
+    for s in (-1, 1):
         b, _ = mirrored(cell, s)
         pcell(cell, 'rhigh', {'w': um(w), 'l': um(length), 'b': '0'}, s * inner, y, 1, s > 0)
         b('m1', inner + length + 0.1, y - 0.1, drop + 0.3, y + w + 0.1)
         cuts(cell, 'v1', s * (drop - 0.3), y - 0.1, s * (drop + 0.3), y + w + 0.1)
-        b('m2', drop - 0.3, min(buses[tag][0], y - 0.1), drop + 0.3, max(buses[tag][1], y + w + 0.1))
+        b('m2', drop - 0.3, buses['b'][0], drop + 0.3, buses['a'][1])
     box(cell, 'm1', -inner + 0.15, y, inner - 0.15, y + w)
     label(cell, 'm1', name, 0, y + w / 2)
+
+
+def switch_pair(cell, name, size, y, clear, kind, well, sizes):
+    """a transmission gate across each resistor of the bias pair at y, beyond its outer end, drawn for half b
+    and mirrored for half a. The drains meet the resistor's Metal2 riser, and the bias net and the window
+    pair cross the axis on Metal3 lanes. A pmos among pmos rows shares their well, which starts at well.
+    The other device gets a tap of its own, fed on Metal4 from below (ptap) or above (ntap)."""
+    _, drop = bias_reach(size, clear)
+    block = ly.create_cell(f'{cell.name}_{name}_switch')
+    for trans in (pya.DTrans(), pya.DTrans(2, True, 0, 0)):
+        cell.insert(pya.DCellInstArray(block.cell_index(), trans))
+    lanes = {'bias': y + 1.2, 'win': y + 2.2, 'winb': y + 3.2}
+    ends, drains = {}, []
+    top = y + 3.5
+    for part, offset in SWITCH_PLACE[kind].items():
+        w, l, ng, _ = SIZES[sizes[0] if part == 'sn' else sizes[1]]
+        x = drop + offset
+        variant = pcell(block, 'pmos' if part == 'sp' else 'nmos', {'w': um(w), 'l': um(l), 'ng': str(ng)}, x, y - 0.5)
+        stripes = [x + (b.left + b.right) / 2 for b in extent(variant, 'm1')]
+        fingers = extent(variant, 'poly')
+        gx1, gx2 = x + fingers[0].left, x + fingers[-1].right
+
+        # drains to the riser's height, sources up to the bias lane
+        for k, sx in enumerate(stripes):
+            box(block, 'm1', sx - 0.105, y - 0.5, sx + 0.105, top)
+            if k % 2:
+                cuts(block, 'v1', sx - 0.105, y - 0.1, sx + 0.105, y + 0.6, 0.01)
+                drains.append(sx)
+            else:
+                lane = lanes['bias']
+                cuts(block, 'v1', sx - 0.105, lane, sx + 0.105, lane + 0.6, 0.01)
+                box(block, 'm2', sx - 0.105, lane - 0.1, sx + 0.105, lane + 0.7)
+                cuts(block, 'v2', sx - 0.105, lane, sx + 0.105, lane + 0.6, 0.01)
+                ends['bias'] = max(ends.get('bias', 0), sx + 0.3)
+
+        # gate contacts above the active, down to the lane on Metal2; short fingers reach them on poly
+        for finger in fingers:
+            box(block, 'poly', x + finger.left, y - 0.5 + finger.top - 0.05, x + finger.right, top + 0.15)
+        if gx2 - gx1 < 0.4:
+            gx1, gx2 = (gx1 + gx2) / 2 - 0.2, (gx1 + gx2) / 2 + 0.2
+        box(block, 'poly', gx1, top + 0.1, gx2, top + 0.9)
+        cuts(block, 'cont', gx1, top + 0.45, gx2, top + 0.75)
+        box(block, 'm1', gx1, top + 0.47, gx2, top + 1.1)
+        net = 'win' if part == 'sn' else 'winb'
+        rx = (gx1 + gx2) / 2
+        cuts(block, 'v1', rx - 0.15, top + 0.8, rx + 0.15, top + 1.1)
+        box(block, 'm2', rx - 0.15, lanes[net], rx + 0.15, top + 1.1)
+        cuts(block, 'v2', rx - 0.15, lanes[net], rx + 0.15, lanes[net] + 0.6)
+        ends[net] = rx + 0.3
+    box(block, 'm2', drop - 0.3, y - 0.1, max(drains) + 0.105, y + 0.6)
+
+    # wells and the tap of the device foreign to the rows
+    tap_x = drop + SWITCH_TAP
+    x = drop + SWITCH_PLACE[kind]['sp']
+    if kind == 'pmos':
+        box(block, 'nwell', x - 0.31, y - 0.81, x + 1.63, well)
+        pcell(block, 'ptap1', {'w': '1u', 'l': '4u'}, tap_x, y - 0.5)
+        tap_y = (y - 0.5, y + 0.5)
+    else:
+        box(block, 'nwell', x - 0.31, y - 0.81, tap_x + 1.24, top + 0.31)
+        pcell(block, 'ntap1', {'w': '1u', 'l': '4u'}, tap_x, y - 0.5)
+        tap_y = (top - 1, top)
+    stack(block, tap_x, tap_y[0], tap_x + 1, tap_y[1], 'm1', 'm4')
+
+    # lanes across the axis, where the bias net rises to its own
+    for net, end in ends.items():
+        box(cell, 'm3', -end, lanes[net], end, lanes[net] + 0.6)
+    box(cell, 'm1', -0.3, y, 0.3, lanes['bias'] + 0.6)
+    stack(cell, -0.3, lanes['bias'], 0.3, lanes['bias'] + 0.6, 'm1', 'm3')
+    return {'tap': (tap_x, tap_x + 1), 'tap_y': tap_y, 'win': lanes['win'], 'winb': lanes['winb']}
 
 
 def cap_group(cell, s, size, inner, y):
@@ -338,23 +441,56 @@ def place_columns(inner, widths):
     return columns
 
 
+def feedback_row(cell, y):
+    """the r_f units of both halves in one row at y, ABBA between a dummy at each end, the dummies tied to
+    the guard ring below. Heads join on Metal3 lines above the row and feet on lines below it. Half a's
+    line is the nearer at the head and half b's at the foot. The caller runs each line from its own
+    column to the far end of the row."""
+    w, l, units = SIZES['rf']
+    tags = ['dummy'] + abba(2 * units) + ['dummy']
+    pitch = w + 1.0
+    x0 = -(len(tags) * pitch - 1.0) / 2
+    lines = {'head': {'a': (y + l + 0.7, y + l + 1.3), 'b': (y + l + 1.6, y + l + 2.2)},
+             'foot': {'a': (y - 2.2, y - 1.6), 'b': (y - 1.3, y - 0.7)}, 'end': -x0 - pitch}
+    contacts = {'head': (y + l + 0.13, y + l + 0.43), 'foot': (y - 0.43, y - 0.13)}
+    for k, tag in enumerate(tags):
+        x = g(x0 + k * pitch)
+        pcell(cell, 'rppd', {'w': um(w), 'l': um(l), 'b': '0'}, x, y)
+        if tag == 'dummy':
+            strap = x - 0.7 if x < 0 else x + w + 0.4
+            box(cell, 'm1', strap, 0.5, strap + 0.3, contacts['head'][1])
+            for lo, hi in contacts.values():
+                box(cell, 'm1', min(strap, x + 0.1), lo, max(strap + 0.3, x + w - 0.1), hi)
+            continue
+
+        # every riser reaches the farther line to keep the units' Metal2 alike
+        for end, (lo, hi) in contacts.items():
+            line = lines[end][tag]
+            reach = [edge for level in lines[end].values() for edge in level]
+            cuts(cell, 'v1', x + 0.1, lo, x + w - 0.1, hi)
+            box(cell, 'm2', x + 0.1, min(lo, *reach), x + w - 0.1, max(hi, *reach))
+            cuts(cell, 'v2', x + 0.1, line[0], x + w - 0.1, line[1])
+    return lines
+
+
 def draw_match():
     cell = ly.create_cell('lna_match')
-    rf_w, rf_l = SIZES['rf']
+    rf_l = SIZES['rf'][1]
     rd_w, rd_l = SIZES['rd']
     cd_w, cd_l, _ = SIZES['cd']
 
     # supply, y, pmos gate and x columns, outside the n-well ring that holds the vbp2 pair
     half2 = half_width('m2')
-    ring_half = g(max(half2 + 1.3, bias_reach('r2', half2)[1] + 1.0))
+    ring_half = g(max(half2 + 1.3, switch_reach('r2', half2)))
     base = place_columns(ring_half + 2.2, [('supply', width_for(CURRENT['m1'])), ('y', width_for(CURRENT['m1'])),
                                            ('g2', 1.0), ('x', 1.0)])
     n_columns = {'supply': base['supply'], 'out': base['y'], 'gate': base['x']}
     p_columns = {'supply': base['supply'], 'out': base['y'], 'gate': base['g2']}
 
-    # feedback resistors side by side on the axis, then the rows
-    rf_y = 2.5
-    n_rows = device(cell, 'm1', 'nmos', g(rf_y + rf_l + 2.3), n_columns, 'ptap1')
+    # feedback resistors in one row on the axis, then the rows
+    rf_y = 5.0
+    rf = feedback_row(cell, rf_y)
+    n_rows = device(cell, 'm1', 'nmos', g(rf_y + rf_l + 4.0), n_columns, 'ptap1')
     ring_y = g(n_rows[-1]['rail'][1] + 1.0)
     p_rows = device(cell, 'm2', 'pmos', g(ring_y + 1.6), p_columns, bias=('vbp2', 'r2'))
     ring_top = g(p_rows[-1]['rail'][1] + 1.6)
@@ -367,7 +503,8 @@ def draw_match():
     cd_y = g(n_rows[0]['rail'][0] + 0.6)
     rd_x, rd_y = cd_x + 3, g(cd_y + cd_l + 3)
 
-    for s, x, y in ((-1, 'inp', 'yp'), (1, 'inn', 'yn')):
+    switch = p_rows[0]['switch']
+    for s, tag, x, y in ((-1, 'a', 'inp', 'yp'), (1, 'b', 'inn', 'yn')):
         b, st = mirrored(cell, s)
 
         # supply column, down to the guard ring
@@ -376,22 +513,26 @@ def draw_match():
         st(lo, 0.03, hi, 0.97, 'm1', 'm4')
         b('m4', lo, p_rows[0]['rail'][0], hi, p_rows[-1]['rail'][1])
 
-        # y column: both drains and the feedback resistor's top
+        # vss to the switches' substrate taps, from the upper m1 rail
+        lo, hi = switch['tap']
+        rail = n_rows[-1]['rail']
+        st(lo, rail[0], hi, rail[1], 'm3', 'm4')
+        b('m4', lo, rail[0], hi, switch['tap_y'][1])
+
+        # y column: both drains and the feedback resistor's head
         lo, hi = base['y']
-        top_y = rf_y + rf_l + 0.13
-        b('m4', lo, top_y, hi, span(p_rows, 'straps')[1])
-        st(1.1, top_y, rf_w + 0.9, top_y + 0.3, 'm1', 'm3')
-        b('m3', 1.1, top_y, hi, top_y + 0.6)
-        st(lo, top_y, hi, top_y + 0.6, 'm3', 'm4')
-        label(cell, 'm4', y, s * (lo + hi) / 2, top_y + 1)
-        pcell(cell, 'rppd', {'w': um(rf_w), 'l': um(rf_l), 'b': '0'}, -rf_w - 1 if s < 0 else 1, rf_y)
+        head = rf['head'][tag]
+        b('m4', lo, min(rf['head']['a'][0], rf['head']['b'][0]), hi, span(p_rows, 'straps')[1])
+        b('m3', -rf['end'], head[0], hi, head[1])
+        st(lo, head[0], hi, head[1], 'm3', 'm4')
+        label(cell, 'm4', y, s * (lo + hi) / 2, head[1] + 1)
 
         # x column: matching gates, feedback resistor's foot, coupling cap's bottom plate, damping
         lo, hi = base['x']
-        st(1.1, rf_y - 0.43, rf_w + 0.9, rf_y - 0.13, 'm1', 'm2')
-        b('m2', 1.1, rf_y - 0.73, hi, rf_y - 0.13)
-        st(lo, rf_y - 0.73, hi, rf_y - 0.13, 'm2', 'm4')
-        b('m4', lo, rf_y - 0.73, hi, c2_y + 3)
+        foot = rf['foot'][tag]
+        b('m3', -rf['end'], foot[0], hi, foot[1])
+        st(lo, foot[0], hi, foot[1], 'm3', 'm4')
+        b('m4', lo, min(rf['foot']['a'][0], rf['foot']['b'][0]), hi, c2_y + 3)
         b('m5', lo, c2_y, c2_x, c2_y + 3)
         st(lo, c2_y, hi, c2_y + 3, 'm4', 'm5')
         label(cell, 'm4', x, s * (lo + hi) / 2, rf_y + 1)
@@ -422,6 +563,8 @@ def draw_match():
     ring(cell, 'ptap1', -outer, 0, outer, g(max(ring_top + 1.5, c2_y + SIZES['c2'][1] + 2.1)))
     label(cell, 'm4', 'vss', -sum(base['supply']) / 2, sum(n_rows[0]['rail']) / 2)
     label(cell, 'm4', 'vdd', -sum(base['supply']) / 2, sum(p_rows[0]['rail']) / 2)
+    label(cell, 'm3', 'win', -1.5, switch['win'] + 0.3)
+    label(cell, 'm3', 'winb', 1.5, switch['winb'] + 0.3)
     return cell
 
 
@@ -430,9 +573,9 @@ def draw_cancel():
     half = {name: half_width(name) for name in ('m3', 'm4', 'm5')}
 
     # supply, output and gate columns, outside the rings that hold the bias pairs
-    n_half = g(max(half['m3'], half['m4'], bias_reach('rb', half['m3'])[1] + 0.3,
-                   bias_reach('rb', half['m4'])[1] + 0.3) + 0.6)
-    p_half = g(max(half['m5'] + 1.3, bias_reach('rb', half['m5'])[1] + 1.0))
+    n_half = g(max(half['m3'] + 0.6, half['m4'] + 0.6, switch_reach('rb', half['m3']),
+                   bias_reach('rb', half['m4'])[1] + 0.9))
+    p_half = g(max(half['m5'] + 1.3, switch_reach('rb', half['m5'])))
     out_w = width_for(max(CURRENT['m3'], CURRENT['m4'] + CURRENT['m5']))
     columns = place_columns(n_half + 2, [('supply', out_w), ('out', out_w), ('gate', 1.0)])
 
@@ -490,6 +633,26 @@ def draw_cancel():
             landing(cell, s, columns['gate'], landing_y, cap_x)
             cap_edge = max(cap_edge, cap_group(cell, s, sizes[key], cap_x, y_caps[key]))
             label(cell, 'm5', net, s * (cap_x + sizes[key][0] / 2), y_caps[key] + sizes[key][1] / 2)
+
+    # vdd to the m3 switches' well from the lower m4 rail, vss to the m5 switches' tap from the nmos ring
+    switch3, switch5 = n3[0]['switch'], p5[0]['switch']
+    for s in (-1, 1):
+        b, st = mirrored(cell, s)
+        lo, hi = switch3['tap']
+        rail = n4[0]['rail']
+        st(lo, rail[0], hi, rail[1], 'm3', 'm4')
+        b('m4', lo, switch3['tap_y'][0], hi, rail[1])
+        lo, hi = switch5['tap']
+        st(lo, n_top - 0.97, hi, n_top - 0.03, 'm1', 'm4')
+        b('m4', lo, n_top - 0.97, hi, switch5['tap_y'][1])
+
+    # window pair on Metal4 beside the axis, win left and winb right, from the m3 lanes to the m5 lanes
+    for s, net in ((-1, 'win'), (1, 'winb')):
+        b, st = mirrored(cell, s)
+        b('m4', 1.2, switch3[net], 1.8, switch5[net] + 0.6)
+        st(1.2, switch3[net], 1.8, switch3[net] + 0.6, 'm3', 'm4')
+        st(1.2, switch5[net], 1.8, switch5[net] + 0.6, 'm3', 'm4')
+        label(cell, 'm4', net, s * 1.5, switch5[net] + 0.3)
 
     # cross-overs on Metal4 with Metal5 risers, inp to the right cap and inn to the left one
     rise = cap_x + 2

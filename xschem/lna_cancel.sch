@@ -17,8 +17,10 @@ C {iopin.sym} -300 110 0 0 {name=p8 lab=outn}
 C {iopin.sym} -300 140 0 0 {name=p9 lab=vbn3}
 C {iopin.sym} -300 170 0 0 {name=p10 lab=vbp5}
 C {iopin.sym} -300 200 0 0 {name=p11 lab=vbn4}
-C {iopin.sym} -300 230 0 0 {name=p12 lab=vdd}
-C {iopin.sym} -300 260 0 0 {name=p13 lab=vss}
+C {iopin.sym} -300 230 0 0 {name=p12 lab=win}
+C {iopin.sym} -300 260 0 0 {name=p13 lab=winb}
+C {iopin.sym} -300 290 0 0 {name=p14 lab=vdd}
+C {iopin.sym} -300 320 0 0 {name=p15 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M3P l=0.13u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {gm3 57 mS at 5 mA, vov 134 mV for the third-order sweet spot} 40 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=outp}
@@ -112,3 +114,52 @@ C {sg13g2_pr/cap_cmim.sym} 400 1000 0 0 {name=CNN model=cap_cmim w=14u l=14u m=1
 T {0.3 pF, near cgd3 + cgd5, k at least 1.5 from 13 to 15u sides} 360 1050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 970 0 1 {name=l123 lab=outp}
 C {lab_pin.sym} 400 1030 0 1 {name=l124 lab=inn}
+T {readiness switches} 0 1360 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1500 0 0 {name=MW3PN l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {window switch, small to keep s11 within 0.05 db} 40 1550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 1470 0 1 {name=l201 lab=g3p}
+C {lab_pin.sym} 80 1500 0 0 {name=l202 lab=win}
+C {lab_pin.sym} 120 1530 0 1 {name=l203 lab=vbn3}
+C {lab_pin.sym} 120 1500 0 1 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1500 0 0 {name=MW3PP l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos side, gate node on the middle drain} 340 1550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1470 0 1 {name=l205 lab=vbn3}
+C {lab_pin.sym} 380 1500 0 0 {name=l206 lab=winb}
+C {lab_pin.sym} 420 1530 0 1 {name=l207 lab=g3p}
+C {lab_pin.sym} 420 1500 0 1 {name=l208 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1500 0 0 {name=MW3NN l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {window switch, small to keep s11 within 0.05 db} 640 1550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 1470 0 1 {name=l211 lab=g3n}
+C {lab_pin.sym} 680 1500 0 0 {name=l212 lab=win}
+C {lab_pin.sym} 720 1530 0 1 {name=l213 lab=vbn3}
+C {lab_pin.sym} 720 1500 0 1 {name=l214 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1500 0 0 {name=MW3NP l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos side, gate node on the middle drain} 940 1550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 1470 0 1 {name=l215 lab=vbn3}
+C {lab_pin.sym} 980 1500 0 0 {name=l216 lab=winb}
+C {lab_pin.sym} 1020 1530 0 1 {name=l217 lab=g3n}
+C {lab_pin.sym} 1020 1500 0 1 {name=l218 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1700 0 0 {name=MW5PN l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {window switch, small to keep s11 within 0.05 db} 40 1750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 1670 0 1 {name=l221 lab=g5p}
+C {lab_pin.sym} 80 1700 0 0 {name=l222 lab=win}
+C {lab_pin.sym} 120 1730 0 1 {name=l223 lab=vbp5}
+C {lab_pin.sym} 120 1700 0 1 {name=l224 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1700 0 0 {name=MW5PP l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos side, gate node on the middle drain} 340 1750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 1670 0 1 {name=l225 lab=vbp5}
+C {lab_pin.sym} 380 1700 0 0 {name=l226 lab=winb}
+C {lab_pin.sym} 420 1730 0 1 {name=l227 lab=g5p}
+C {lab_pin.sym} 420 1700 0 1 {name=l228 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1700 0 0 {name=MW5NN l=0.13u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {window switch, small to keep s11 within 0.05 db} 640 1750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 1670 0 1 {name=l231 lab=g5n}
+C {lab_pin.sym} 680 1700 0 0 {name=l232 lab=win}
+C {lab_pin.sym} 720 1730 0 1 {name=l233 lab=vbp5}
+C {lab_pin.sym} 720 1700 0 1 {name=l234 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1700 0 0 {name=MW5NP l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos side, gate node on the middle drain} 940 1750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 1670 0 1 {name=l235 lab=vbp5}
+C {lab_pin.sym} 980 1700 0 0 {name=l236 lab=winb}
+C {lab_pin.sym} 1020 1730 0 1 {name=l237 lab=g5n}
+C {lab_pin.sym} 1020 1700 0 1 {name=l238 lab=vdd}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -60 80 -60 {}
-L 4 -80 60 80 60 {}
-L 4 -80 -60 -80 60 {}
-L 4 80 -60 80 60 {}
+L 4 -80 100 80 100 {}
+L 4 -80 -60 -80 100 {}
+L 4 80 -60 80 100 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=inp dir=inout}
 L 7 -100 -40 -80 -40 {}
 T {inp} -75 -46 0 0 0.2 0.2 {}
@@ -26,11 +26,17 @@ T {yn} 75 -26 0 1 0.2 0.2 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vbp2 dir=inout}
 L 7 -100 0 -80 0 {}
 T {vbp2} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=vdd dir=inout}
+B 5 -102.5 17.5 -97.5 22.5 {name=win dir=inout}
 L 7 -100 20 -80 20 {}
-T {vdd} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=vss dir=inout}
+T {win} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=winb dir=inout}
 L 7 -100 40 -80 40 {}
-T {vss} -75 34 0 0 0.2 0.2 {}
+T {winb} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=vdd dir=inout}
+L 7 -100 60 -80 60 {}
+T {vdd} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=vss dir=inout}
+L 7 -100 80 -80 80 {}
+T {vss} -75 74 0 0 0.2 0.2 {}
 T {@symname} -40 -10 0 0 0.25 0.25 {}
 T {@name} -40 10 0 0 0.2 0.2 {}
