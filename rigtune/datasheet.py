@@ -450,7 +450,7 @@ a1 comes from .ac with the output open, rin and rout from the input and output i
 
 ## Layout
 
-layout/core.py draws lna_match and lna_cancel common-centroid: each half's devices interleaved in ABBA rows with dummies at the ends, the R_F pair side by side at the axis, and the MIM capacitors mirrored about it. Both cells pass the kit's DRC and LVS (`make layout`).
+layout/core.py draws lna_match and lna_cancel common-centroid: each half's devices interleaved in ABBA rows with dummies at the ends, R_F as two units a half interleaved ABBA between end dummies, the readiness switches mirrored beyond their bias resistors, and the MIM capacitors mirrored about the axis. Both cells pass the kit's DRC and LVS (`make layout`).
 
 | cell | area | ports |
 |---|---|---|
