@@ -11,13 +11,65 @@ T0 = 290.0
 SOURCE_OHMS = 100.0
 BAND = (100e6, 860e6)
 FINGER = re.compile(r"_\d+$")
+# the drawn cells, whose extracted devices are renumbered and split into fingers and units
+DRAWN = ("lna_match", "lna_cancel")
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
 def noise_factor(inoise):
     return 1.0 + inoise**2 / (4 * BOLTZMANN * T0 * SOURCE_OHMS)
 
 
-def device_noise(pairs, point=0):
+def netlist_devices(text, cells=DRAWN):
+    """A name for each device of the drawn cells from its model and nets, so that the fingers and units of
+    one device share it whatever the extraction numbered them: {(instance of the cell, device): name}."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cell, devices, owners, names = None, {}, {}, {}
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            cell = words[1].lower()
+            continue
+        if head == ".ends":
+            cell = None
+            continue
+        if not head.startswith("x"):
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        if not plain:
+            continue
+        model, nets = plain[-1].lower(), [net.lower() for net in plain[:-1]]
+        if model in cells:
+            owners[head] = model
+        elif cell in cells and model in MOS and len(nets) == 4:
+            drain, gate, source = nets[0], nets[1], nets[2]
+            devices[(cell, head)] = f"{model[-4:]}_{gate}_{'_'.join(sorted((drain, source)))}"
+        elif cell in cells and len(nets) >= 2:
+            devices[(cell, head)] = f"{model}_{'_'.join(sorted(nets[:2]))}"
+    for instance, cell in owners.items():
+        for (owner, device), name in devices.items():
+            if owner == cell:
+                names[(instance, device)] = name
+    return names
+
+
+def by_nets(label, names):
+    """The device's name from its nets where the label is a device of a drawn cell, else the label."""
+    parts = label.split(".")
+    if len(parts) == 2 and (parts[0], parts[1]) in names:
+        return f"{parts[0]}.{names[(parts[0], parts[1])]}"
+    return label
+
+
+def device_noise(pairs, point=0, devices=None):
     """Output noise power of each device at one point, from an ngspice summary, with the fingers
     of a device summed into it.
 
@@ -44,8 +96,8 @@ def device_noise(pairs, point=0):
             raise MeasurementError(f"device {label} appears twice")
         labels.add(label)
         # sum the fingers of an extracted device (xm3p_0, xm3p_1, ...) into it, because each finger
-        # alone would rank below R_F
-        device = FINGER.sub("", label)
+        # alone would rank below R_F; a renumbered one is named by its nets
+        device = FINGER.sub("", by_nets(label, devices or {}))
         powers[device] = powers.get(device, 0.0) + float(np.real(values[point])) ** 2
     if not powers or sum(powers.values()) <= 0:
         raise MeasurementError("no noise contributions")
@@ -86,7 +138,10 @@ def main():
         "nf_db_100mhz": at(frequency, nf_db, 100e6),
     }
     if args.contrib:
-        figures.update(shares(device_noise(read_raw(run_dir() / args.contrib)), args.group))
+        netlist = "".join(path.read_text() for path in (run_dir() / "run.sp", run_dir() / "cells.spice")
+                          if path.is_file())
+        devices = netlist_devices(netlist)
+        figures.update(shares(device_noise(read_raw(run_dir() / args.contrib), devices=devices), args.group))
     print_figures(figures)
 
 

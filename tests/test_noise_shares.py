@@ -142,3 +142,28 @@ def test_device_name_that_prefixes_others_stays_apart(tmp_path, run, order):
     assert figures["share_xmatch_rfloat10"] == pytest.approx(1e-18 / total, abs=1e-4)
     assert figures["share_xmatch_rfloat11"] == pytest.approx(1 / 16, abs=1e-4)
     assert figures["share_float"] == pytest.approx(9 / 16, abs=1e-4)
+
+
+RENUMBERED = """\
+.subckt lna_cancel inp outp g3p vbn3 vss
+X9 vss g3p outp vss sg13_lv_nmos w=10u l=0.13u
+X22 outp g3p vss vss sg13_lv_nmos w=10u l=0.13u
+X34 vbn3 g3p vss rhigh l=10u w=0.5u b=0
+.ends
+.subckt rigtune inp outp vss
+xcancel inp outp g3p vbn3 vss lna_cancel
+.ends
+"""
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_renumbered_fingers_are_named_by_their_nets(tmp_path, run, order):
+    # two extracted fingers of M3 at 2 nV each outrank its bias resistor at 2.5 nV once summed
+    (tmp_path / "cells.spice").write_text(RENUMBERED)
+    devices = {"xcancel.x9": {"idid": 2e-9}, "xcancel.x22": {"idid": 2e-9}, "xcancel.x34": {"body thermal noise": 2.5e-9}}
+    write_case(tmp_path, dict(list(devices.items())[::order]))
+    code, figures, error = run("noise", tmp_path, "--contrib", "contrib.raw")
+    assert code == 0, error
+    assert list(figures)[2:4] == ["share_xcancel_nmos_g3p_outp_vss", "share_xcancel_rhigh_g3p_vbn3"]
+    assert figures["share_xcancel_nmos_g3p_outp_vss"] == pytest.approx(8 / 14.25, abs=1e-4)
+    assert figures["share_xcancel_rhigh_g3p_vbn3"] == pytest.approx(6.25 / 14.25, abs=1e-4)
