@@ -1,5 +1,20 @@
 # Corner crossings
 
+## Held share and threshold loop
+
+`make crossings` was run again on the design with the M4 share set by matched mirrors, the replica loop on the M5 gates and the two-stage threshold loop (extracted core, bias_ref and replica_cm schematic, 2 min 47 s wall). It now also runs the iip3 bench, and missed rows are printed rather than failed.
+
+| crossing | gain_min_db | s11_max_db | k_min | k_cm_min | cancel_ratio against (R_F + R_S)/R_S | null at 100 MHz | IIP3 | start_us | phase margin | ota_margin_v | loop headroom |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, bcs, 1.08 V, -40 C | 14.61 | -15.71 | 1.70 | 0.44 | 7.36 / 6.46 (+13.9%) | -20.6 dB | +7.80 dBm | 0.18 | 57.8 deg | 0.265 | 0.185 V |
+| ff, wcs, 1.32 V, 125 C | 10.81 | -11.93 | 2.13 | 0.61 | 6.15 / 7.72 (-20.3%) | -18.3 dB | +9.26 dBm | 0.12 | 64.0 deg | 0.254 | 0.075 V |
+| ff, bcs, 1.08 V, 125 C | 10.80 | -17.21 | 1.95 | 0.64 | 6.24 / 6.57 (-5.1%) | -22.5 dB | +9.02 dBm | 0.14 | 51.9 deg | 0.269 | 0.101 V |
+| ss, wcs, 1.32 V, -40 C | 15.31 | -17.56 | 1.85 | 0.44 | 7.02 / 7.58 (-7.3%) | -22.3 dB | +5.67 dBm | 0.08 | 69.2 deg | 0.540 | 0.411 V |
+
+Every block works at every crossing, and every binding row with a bench here holds. Two things are listed rather than mended. The condition misses its 15% at ff with wcs passives (-20.3%), because the share law follows the resistors only through the beta multiplier's part of ibn4 while (R_F + R_S)/R_S rises with R_F, and the null is still -18.3 dB deep there. The gain at the hot fast crossings is 10.8 dB, 0.8 dB inside the specification's row, because the PTAT share leaves M3 2.2 to 2.4 mA there. The common-mode K is below 1 at every crossing, as at every locked corner.
+
+## Threshold-referenced bias, first cut
+
 The locked corners pair slow transistors with wcs passives and fast ones with bcs, at the supply and temperature that go with them. The crossings of the ranges were run once, outside CI, with `make crossings`: each block's shortest bench (sparam for the matching stage, null for the cancelling stage, startup for the reference, loop for the replica loop) at the four corners of benches/crossings.toml, on the extracted core with bias_ref and replica_cm as schematic.
 
 | crossing | gain_min_db | s11_max_db | k_min | k_cm_min | cancel_ratio against (R_F + R_S)/R_S | null at 100 MHz | start_us | phase margin | ota_margin_v |
