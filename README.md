@@ -17,29 +17,36 @@ The cancelling stage is centred on Bae's condition (R_F + R_S)/R_S = (k3 gm3 + k
 
 ## Results
 
-The core (lna_match and lna_cancel, both halves, R_F and the coupling capacitors) is drawn by layout/core.py in ABBA over BAAB rows with dummies, mirrored routing and guard rings, R_F as interleaved units with end dummies, and signed off from its C-only extraction, with bias_ref and replica_cm as schematics. signoff's table says "met on the schematic" for the whole-circuit rows because those two blocks are still schematic. The extracted figures of every row at every corner are printed by CI (`signoff run signoff/rigtune.toml`) and gathered by `make datasheet` into doc/datasheet.md. The schematic figures below come from `signoff sim signoff/rigtune.toml BENCH --corner NAME --samples 0 --schematic` of the committed design, with trim at mid code.
+The core (lna_match and lna_cancel, both halves, R_F and the coupling capacitors) is drawn by layout/core.py in ABBA over BAAB rows with dummies, mirrored routing and guard rings, R_F as interleaved units with end dummies, and signed off from its C-only extraction, with bias_ref and replica_cm as schematics. signoff's table says "met on the schematic" for the whole-circuit rows because those two blocks are still schematic. The extracted figures of every row at every corner are printed by CI (`signoff run signoff/rigtune.toml`) and gathered by `make datasheet` into doc/datasheet.md. The figures below are that run's, in a fresh clone of commit 5f8cf54, on the extracted core with trim at mid code.
 
 | row | specification | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| gain, lowest from 50 to 860 MHz | at least 10 dB | 15.25 dB | 14.78 dB | 13.69 dB | 15.81 dB | 13.63 dB |
-| S11, highest from 50 to 860 MHz | at most -8 dB | -20.21 dB | -15.63 dB | -16.03 dB | -16.22 dB | -23.14 dB |
-| NF, highest from 100 to 860 MHz | at most 4.5 dB | 2.25 dB | 1.67 dB | 3.09 dB | 1.82 dB | 4.20 dB |
-| IIP3, 95 and 105 MHz at -25 dBm a tone | at least -4 dBm (aim +6 dBm) | +8.96 dBm | +7.72 dBm | +3.87 dBm | +7.43 dBm | +9.17 dBm |
-| Rollet K, 10 MHz to 10 GHz | above 1 | 1.72 | 1.72 | 1.77 | 1.60 | 1.73 |
-| common-mode Rollet K | above 1, out of reach | 0.50 | 0.49 | 0.53 | 0.48 | 0.56 |
-| supply power | at most 24 mW at tt | 17.69 mW | 15.65 mW | 12.60 mW | 23.03 mW | 14.71 mW |
-| replica loop phase margin | at least 45 deg | 61.5 deg | 66.7 deg | 67.2 deg | 58.2 deg | 56.2 deg |
-| OTA margin | at least 50 mV | 231 mV | 96 mV | 116 mV | 356 mV | 405 mV |
-| reference start-up | at most 10 us | 0.06 us | 0.08 us | 0.12 us | 0.06 us | 0.08 us |
-| cancellation condition error | within 15% at tt | +3.9% | -24% | +2.4% | +12% | +52% |
-| least common-mode damping ratio | at least 0.1 | 0.152 | | | 0.123 | 0.174 |
-| readiness after enable | at most 2 us | 2.78 us | 3.90 us | 2.81 us | 2.45 us | 1.66 us |
+| gain, lowest from 50 to 860 MHz | at least 10 dB | 14.19 dB | 14.62 dB | 12.26 dB | 15.05 dB | 11.63 dB |
+| S11, highest from 50 to 860 MHz | at most -8 dB | -18.58 dB | -14.54 dB | -11.86 dB | -19.45 dB | -20.71 dB |
+| NF, highest from 100 to 860 MHz | at most 4.5 dB | 2.28 dB | 1.59 dB | 3.17 dB | 1.81 dB | 3.94 dB |
+| IIP3, 95 and 105 MHz at -25 dBm a tone | at least -4 dBm (aim +6 dBm) | +9.59 dBm | +5.94 dBm | +4.68 dBm | +8.84 dBm | +11.69 dBm |
+| Rollet K, 10 MHz to 10 GHz | above 1 | 1.88 | 1.86 | 1.99 | 1.73 | 1.93 |
+| common-mode Rollet K | above 1, out of reach | 0.48 | 0.44 | 0.52 | 0.47 | 0.61 |
+| supply power | at most 24 mW at tt | 17.15 mW | 17.04 mW | 11.83 mW | 22.54 mW | 13.41 mW |
+| replica loop phase margin | at least 45 deg | 61.6 deg | 68.0 deg | 67.2 deg | 58.8 deg | 51.0 deg |
+| OTA margin | at least 50 mV | 510 mV | 300 mV | 250 mV | 540 mV | 259 mV |
+| reference and loop start-up | at most 10 us | 0.08 us | 0.20 us | 0.18 us | 0.06 us | 0.12 us |
+| cancellation condition error | within 15% | +4.3% | -8.0% | +1.1% | +6.0% | -2.3% |
+| noise null at 100 MHz | | -23.3 dB | -21.4 dB | -22.3 dB | -23.9 dB | -23.4 dB |
+| I3, and M4's share of it | | 5.37 mA, 0.375 | 6.58 mA, 0.348 | 3.80 mA, 0.405 | 6.60 mA, 0.361 | 2.62 mA, 0.492 |
+| threshold loop, least V_DS - V_DSAT | at least 50 mV | 306 mV | 228 mV | 278 mV | 298 mV | 97 mV |
+| least common-mode damping ratio | at least 0.1 | 0.133 | | | 0.116 | 0.141 |
+| readiness after enable | at most 2 us | 0.92 us | 1.74 us | 1.04 us | 0.85 us | 0.83 us |
+| supply current with en low | at most 10 uA at tt | 1.06 uA | 0.62 uA | 1.48 uA | 1.28 uA | 11.7 uA |
+| model IIP3 against the transistors | at most 2 dB | 0.65 dB | 0.52 dB | 1.05 dB | 0.22 dB | 0.03 dB |
+
+The worst of 20 mismatch samples at tt gives +8.46 dBm, and IIP3 over the copy with the M5 gates AC-grounded is 4.49 dB.
 
 The cancellation condition is held within 15% at every corner by a row of the project's own, where it was -24% at ss_cold and +54% at ff_hot before the M4 share was set by matched mirrors (doc/notes, R40 condition at every corner). With the matching stage's noise cancelled at the hot corners too, NF at ff_hot stays under 4 dB while the PTAT share is raised for ss_hot's IIP3. Readiness after enable is held at most 2 us at every corner by the enable window (doc/notes, readiness after enable), and the supply current with en low is about 1 uA at tt.
 
 IIP3 at +6 dBm at every corner was not reached. The PTAT share trades IIP3 at ss_hot, whose sweet spot wants less current, against NF and gain at ff_hot, where the current is lowest, and the design keeps the share that gives both aims on the schematic (five attempts in the design note on the condition). At the crossings of the ranges the condition is -20% at ff with wcs passives and the gain 10.8 dB at the fast hot crossings (doc/notes, corner crossings). The common-mode Rollet K stays near 0.5 and is carried as out of reach with five recorded attempts, while cm_kick shows every tuner termination damped (doc/notes, common-mode stability and R28 cm_kick).
 
-The model (model/rigtune_lna.va) is fitted by the model bench at every corner from the extracted core: a1 from .ac with the output open, the input and output resistances, the input noise current from .noise, and a3 from a settled two-tone run at 97 and 103 MHz whose third-order product must rise 3 dB per dB to -25 dBm. It is flat with frequency, and `make sweep` records it beside the transistors from 50 to 860 MHz (doc/iip3_sweep.csv).
+The model (model/rigtune_lna.va) is fitted by the model bench at every corner from the extracted core: a1 from .ac with the output open, the input and output resistances, the input noise current from .noise, and a3 from a settled two-tone run at 97 and 103 MHz whose third-order product must rise 3 dB per dB to -25 dBm. It is flat with frequency, and `make sweep` records it beside the transistors from 50 to 860 MHz (doc/iip3_sweep.csv). There the transistors fall from +11.2 dBm at 50 MHz to +5.6 dBm at 860 MHz while the model reads +10.2 dBm throughout, so it holds within 2 dB at 50 and 100 MHz only.
 
 Rigtune has no logic, so the specification's planted logic fault has nothing to act on and is not built. The planted circuit faults remove the reference's start-up injector (caught by the startup row at ss_cold), remove the threshold loop's pull-up MPU (caught by the startup row, whose post judges the loop's current too) and draw the M3 coupling capacitors ten times too small in side (4.5 against 45 um), which moves the model's a1 and is caught by the gain row (doc/notes, model-moving circuit fault). The gain step and the loop-through are not built yet and stand in signoff/pending.
 

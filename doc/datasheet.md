@@ -12,10 +12,10 @@ inp --X--+-> M1, M2 inverter, R_F Y-X --Y--> C4 -> M4 follower (drain on vdd) --
          +-----------------------------> C5 -> M5 common source from vdd -------+
                                           (mirror image for inn, outn)
 
-en, trim2..0 --> bias_ref --ibp2, ibn3, ibp5, ibota--> replica_cm --vbp2, vbn3, vbp5, vbn4--> both stages
+en, trim2..0 --> bias_ref --ibp2, ibn3, ibn4, ibota--> replica_cm --vbp2, vbn3, vbp5, vbn4, win--> both stages
 ```
 
-Every figure below names its source. "Extracted" is the last `signoff run signoff/rigtune.toml` of the tree at commit d7bb122 (verdict FAIL, run with --release, on the open items listed at the end), with lna_match and lna_cancel simulated from their C-only extraction and bias_ref and replica_cm as schematics. "Schematic" is `signoff sim signoff/rigtune.toml ... --schematic` of the same benches, made by `make datasheet`. "Model" is the rigtune_lna Verilog-A model fitted by the model bench of the extracted run at each corner. Trim is at mid code throughout and no figure is trimmed.
+Every figure below names its source. "Extracted" is the last `signoff run signoff/rigtune.toml` of the tree at commit 5f8cf54 (verdict OPEN, on the open items listed at the end), with lna_match and lna_cancel simulated from their C-only extraction and bias_ref and replica_cm as schematics. "Schematic" is `signoff sim signoff/rigtune.toml ... --schematic` of the same benches, made by `make datasheet`. "Model" is the rigtune_lna Verilog-A model fitted by the model bench of the extracted run at each corner. Trim is at mid code throughout and no figure is trimmed.
 
 ## Typical figures
 
@@ -23,16 +23,16 @@ Extracted core, tt (1.2 V, 27 C).
 
 | parameter | value | limit |
 |---|---|---|
-| gain into the mixer load, 50 to 860 MHz (lowest) | 14.86 dB | at least 10 dB |
-| gain at 100 MHz | 16.01 dB | |
-| S11, 50 to 860 MHz (highest) | -18.96 dB | at most -8 dB |
-| NF, 100 to 860 MHz (highest) | 2.14 dB | at most 4.5 dB |
-| IIP3, 95 and 105 MHz at -25 dBm a tone | +7.99 dBm | at least -4 dBm |
-| IIP3, worst of 20 mismatch samples | +5.30 dBm | at least -6 dBm |
-| IIP3 over the copy with the M5 gates AC-grounded | 3.44 dB | at least 3 dB |
-| Rollet K, 10 MHz to 10 GHz (lowest) | 1.74 | at least 1 |
-| common-mode Rollet K, 10 MHz to 10 GHz (lowest) | 0.47 | at least 1, not met |
-| supply power | 16.85 mW | at most 24 mW |
+| gain into the mixer load, 50 to 860 MHz (lowest) | 14.19 dB | at least 10 dB |
+| gain at 100 MHz | 15.23 dB | |
+| S11, 50 to 860 MHz (highest) | -18.58 dB | at most -8 dB |
+| NF, 100 to 860 MHz (highest) | 2.28 dB | at most 4.5 dB |
+| IIP3, 95 and 105 MHz at -25 dBm a tone | +9.59 dBm | at least -4 dBm |
+| IIP3, worst of 20 mismatch samples | +8.46 dBm | at least -6 dBm |
+| IIP3 over the copy with the M5 gates AC-grounded | 4.49 dB | at least 3 dB |
+| Rollet K, 10 MHz to 10 GHz (lowest) | 1.88 | at least 1 |
+| common-mode Rollet K, 10 MHz to 10 GHz (lowest) | 0.48 | at least 1, not met |
+| supply power | 17.15 mW | at most 24 mW |
 
 ## Pins
 
@@ -60,7 +60,7 @@ The corners of every table are tt (1.2 V, 27 C), ss_cold and ss_hot (ss MOS, wor
 
 ## Bias and enable
 
-The amplifier draws its bias from bias_ref, a beta multiplier whose core runs in weak inversion so that its current goes as T/R and the cancelling devices keep their inversion level over temperature. A start-up injector pulls the core out of its zero-current state and turns itself off once the core conducts. With en low the reference and every mirror are off and the pMOS gates are held at vdd. After vdd is up, raise en; the reference current settles within 10% in 0.08 us at tt and in at most 0.14 us at any corner (limit 10 us), measured from the end of a supply ramp and from en rising. The replica loop then sets vbn4; its phase margin is 61.8 deg at tt. The trim pins are static and every figure here is at mid code.
+The amplifier draws its bias from bias_ref. A beta multiplier with its core in weak inversion feeds the matching stage and the OTA, and a start-up injector pulls it out of its zero-current state. A threshold-referenced loop less a PTAT share feeds M3, which holds the IIP3 sweet spot over temperature, and a weak pull-up lifts that loop out of its own zero state. M4 takes a fixed share of M3's current, a weighted sum of the loop's current and the reference's, through matched mirrors into a diode of the M4 replica, and the replica loop sets the M5 gates so that the outputs sit at 0.35 vdd. That holds the cancellation condition at every corner. With en low every branch is off, the M2, M3 and M5 gates sit at the rails that turn them off, and the M4 gates are parked near their operating value by a 1 Mohm divider. After vdd is up, raise en. The reference current settles within 10% in 0.08 us at tt and in at most 0.20 us at any corner (limit 10 us), measured from the end of a supply ramp and from en rising. A window of about 0.8 us after en rises shorts the bias resistors of the M2, M3 and M5 gates and the replica's filters, so the amplifier is ready within 0.92 us at tt. The replica loop's phase margin is 61.6 deg at tt. The trim pins are static and every figure here is at mid code.
 
 ## Results at every corner
 
@@ -68,67 +68,86 @@ Margins are the extracted figure's distance inside its limit. Model figures are 
 
 | row | corner | extracted | schematic | model | limit | margin, extracted |
 |---|---|---|---|---|---|---|
-| gain | tt | 14.86 | 15.94 |  | at least 10 dB | 4.863 |
-|  | ss_cold | 13.43 | 14.77 |  | at least 10 dB | 3.428 |
-|  | ss_hot | 13.86 | 14.97 |  | at least 10 dB | 3.861 |
-|  | ff_cold | 15.76 | 16.62 |  | at least 10 dB | 5.757 |
-|  | ff_hot | 15.74 | 16.44 |  | at least 10 dB | 5.737 |
-| noise_figure | tt | 2.139 | 2.102 | 2.11 (at 100 MHz only) | at most 4.5 dB | 2.361 |
-|  | ss_cold | 2.003 | 1.938 | 1.84 (at 100 MHz only) | at most 4.5 dB | 2.497 |
-|  | ss_hot | 2.738 | 2.66 | 2.67 (at 100 MHz only) | at most 4.5 dB | 1.762 |
-|  | ff_cold | 1.785 | 1.774 | 1.78 (at 100 MHz only) | at most 4.5 dB | 2.715 |
-|  | ff_hot | 2.762 | 2.745 | 2.76 (at 100 MHz only) | at most 4.5 dB | 1.738 |
-| input_match | tt | -18.96 | -20.06 |  | at most -8 dB | 10.96 |
-|  | ss_cold | -12.76 | -16.71 |  | at most -8 dB | 4.759 |
-|  | ss_hot | -13.35 | -17.15 |  | at most -8 dB | 5.354 |
-|  | ff_cold | -18.51 | -15.66 |  | at most -8 dB | 10.51 |
-|  | ff_hot | -17.78 | -16 |  | at most -8 dB | 9.782 |
-| iip3 | tt | 7.995 | 7.679 | 7.89 (95/105 MHz) | at least -4 dBm | 11.99 |
-|  | ss_cold | 0.8252 | 0.6548 | 1.15 (95/105 MHz) | at least -4 dBm | 4.825 |
-|  | ss_hot | 1.673 | 1.55 | 2.6 (95/105 MHz) | at least -4 dBm | 5.673 |
-|  | ff_cold | 2.455 | 2.279 | 2.7 (95/105 MHz) | at least -4 dBm | 6.455 |
-|  | ff_hot | 4.293 | 4.148 | 4.92 (95/105 MHz) | at least -4 dBm | 8.293 |
-| iip3_cancel | tt | 3.438 | 3.229 |  | at least 3 dB | 0.4383 |
-| power | tt | 16.85 | 16.88 |  | at most 24 mW | 7.154 |
-| stability | tt | 1.741 | 1.609 |  | at least 1 | 0.7411 |
-|  | ss_cold | 1.86 | 1.661 |  | at least 1 | 0.8596 |
-|  | ss_hot | 1.856 | 1.672 |  | at least 1 | 0.8557 |
-|  | ff_cold | 1.421 | 1.484 |  | at least 1 | 0.421 |
-|  | ff_hot | 1.477 | 1.512 |  | at least 1 | 0.4769 |
-| loop_stability | tt | 61.79 | 61.77 |  | at least 45 deg | 16.79 |
-|  | ss_cold | 64.04 | 64.04 |  | at least 45 deg | 19.04 |
-|  | ss_hot | 72.82 | 72.76 |  | at least 45 deg | 27.82 |
-|  | ff_cold | 58.42 | 58.4 |  | at least 45 deg | 13.42 |
-|  | ff_hot | 59.97 | 59.9 |  | at least 45 deg | 14.97 |
+| gain | tt | 14.19 | 15.19 |  | at least 10 dB | 4.188 |
+|  | ss_cold | 14.62 | 15.25 |  | at least 10 dB | 4.619 |
+|  | ss_hot | 12.26 | 13.46 |  | at least 10 dB | 2.256 |
+|  | ff_cold | 15.05 | 15.65 |  | at least 10 dB | 5.049 |
+|  | ff_hot | 11.63 | 12.82 |  | at least 10 dB | 1.631 |
+| noise_figure | tt | 2.28 | 2.264 | 2.3 (at 100 MHz only) | at most 4.5 dB | 2.22 |
+|  | ss_cold | 1.585 | 1.578 | 1.6 (at 100 MHz only) | at most 4.5 dB | 2.915 |
+|  | ss_hot | 3.17 | 3.146 | 3.19 (at 100 MHz only) | at most 4.5 dB | 1.33 |
+|  | ff_cold | 1.814 | 1.802 | 1.83 (at 100 MHz only) | at most 4.5 dB | 2.686 |
+|  | ff_hot | 3.941 | 3.907 | 3.96 (at 100 MHz only) | at most 4.5 dB | 0.5585 |
+| input_match | tt | -18.58 | -20.27 |  | at most -8 dB | 10.58 |
+|  | ss_cold | -14.54 | -15.63 |  | at most -8 dB | 6.542 |
+|  | ss_hot | -11.86 | -15.85 |  | at most -8 dB | 3.86 |
+|  | ff_cold | -19.45 | -16.32 |  | at most -8 dB | 11.45 |
+|  | ff_hot | -20.71 | -25.01 |  | at most -8 dB | 12.71 |
+| iip3 | tt | 9.59 | 9.165 | 10.2 (95/105 MHz) | at least -4 dBm | 13.59 |
+|  | ss_cold | 5.944 | 5.601 | 5.43 (95/105 MHz) | at least -4 dBm | 9.944 |
+|  | ss_hot | 4.682 | 4.393 | 5.73 (95/105 MHz) | at least -4 dBm | 8.682 |
+|  | ff_cold | 8.843 | 8.658 | 8.62 (95/105 MHz) | at least -4 dBm | 12.84 |
+|  | ff_hot | 11.69 | 11.49 | 11.7 (95/105 MHz) | at least -4 dBm | 15.69 |
+| iip3_cancel | tt | 4.493 | 4.315 |  | at least 3 dB | 1.493 |
+| power | tt | 17.15 | 17.15 |  | at most 24 mW | 6.852 |
+| stability | tt | 1.876 | 1.723 |  | at least 1 | 0.8761 |
+|  | ss_cold | 1.856 | 1.678 |  | at least 1 | 0.8556 |
+|  | ss_hot | 1.993 | 1.767 |  | at least 1 | 0.9935 |
+|  | ff_cold | 1.729 | 1.619 |  | at least 1 | 0.7289 |
+|  | ff_hot | 1.928 | 1.809 |  | at least 1 | 0.9282 |
+| loop_stability | tt | 61.58 | 61.66 |  | at least 45 deg | 16.58 |
+|  | ss_cold | 67.98 | 68.08 |  | at least 45 deg | 22.98 |
+|  | ss_hot | 67.24 | 67.27 |  | at least 45 deg | 22.24 |
+|  | ff_cold | 58.77 | 58.86 |  | at least 45 deg | 13.77 |
+|  | ff_hot | 50.96 | 50.93 |  | at least 45 deg | 5.959 |
 | startup | tt | 0.08 | 0.08 |  | at most 10 us | 9.92 |
-|  | ss_cold | 0.12 | 0.12 |  | at most 10 us | 9.88 |
-|  | ss_hot | 0.14 | 0.14 |  | at most 10 us | 9.86 |
-|  | ff_cold | 0.08 | 0.08 |  | at most 10 us | 9.92 |
-|  | ff_hot | 0.1 | 0.1 |  | at most 10 us | 9.9 |
-| function_typical | tt | 16.01 | 16.09 | 16 (two-tone gain) | at least 10 dB | 6.008 |
-| function | tt | 16.01 | 16.09 | 16 (two-tone gain) | at least 10 dB | 6.008 |
-|  | ss_cold | 15.21 | 15.29 | 15.2 (two-tone gain) | at least 10 dB | 5.21 |
-|  | ss_hot | 15.44 | 15.52 | 15.5 (two-tone gain) | at least 10 dB | 5.439 |
-|  | ff_cold | 16.6 | 16.68 | 16.6 (two-tone gain) | at least 10 dB | 6.597 |
-|  | ff_hot | 16.32 | 16.4 | 16.4 (two-tone gain) | at least 10 dB | 6.318 |
-| model | tt | 0.1092 | fitted to the extracted core |  | at most 2 dB | 1.891 |
-|  | ss_cold | 0.3248 | fitted to the extracted core |  | at most 2 dB | 1.675 |
-|  | ss_hot | 0.9269 | fitted to the extracted core |  | at most 2 dB | 1.073 |
-|  | ff_cold | 0.2499 | fitted to the extracted core |  | at most 2 dB | 1.75 |
-|  | ff_hot | 0.6283 | fitted to the extracted core |  | at most 2 dB | 1.372 |
-| cancel_condition | tt | 0.00198 | -0.004453 |  | at least -0.15, at most 0.15 | 0.148 |
-| ota_margin | tt | 0.2457 | 0.2457 |  | at least 0.05 V | 0.1957 |
-|  | ss_cold | 0.1805 | 0.1805 |  | at least 0.05 V | 0.1305 |
-|  | ss_hot | 0.06156 | 0.06156 |  | at least 0.05 V | 0.01156 |
-|  | ff_cold | 0.4009 | 0.4009 |  | at least 0.05 V | 0.3509 |
-|  | ff_hot | 0.1906 | 0.1906 |  | at least 0.05 V | 0.1406 |
-| stability_cm | tt | 0.4703 | 0.4901 |  | at least 1 | -0.5297 |
-|  | ss_cold | 0.5131 | 0.5312 |  | at least 1 | -0.4869 |
-|  | ss_hot | 0.4707 | 0.4907 |  | at least 1 | -0.5293 |
-|  | ff_cold | 0.4636 | 0.4848 |  | at least 1 | -0.5364 |
-|  | ff_hot | 0.4343 | 0.4559 |  | at least 1 | -0.5657 |
+|  | ss_cold | 0.2 | 0.2 |  | at most 10 us | 9.8 |
+|  | ss_hot | 0.18 | 0.18 |  | at most 10 us | 9.82 |
+|  | ff_cold | 0.06 | 0.06 |  | at most 10 us | 9.94 |
+|  | ff_hot | 0.12 | 0.12 |  | at most 10 us | 9.88 |
+| function_typical | tt | 15.22 | 15.36 | 15.2 (two-tone gain) | at least 10 dB | 5.22 |
+| function | tt | 15.22 | 15.36 | 15.2 (two-tone gain) | at least 10 dB | 5.22 |
+|  | ss_cold | 15.16 | 15.29 | 15.2 (two-tone gain) | at least 10 dB | 5.161 |
+|  | ss_hot | 14.57 | 14.72 | 14.6 (two-tone gain) | at least 10 dB | 4.573 |
+|  | ff_cold | 15.53 | 15.66 | 15.5 (two-tone gain) | at least 10 dB | 5.529 |
+|  | ff_hot | 13.99 | 14.15 | 14 (two-tone gain) | at least 10 dB | 3.988 |
+| model | tt | 0.6488 | fitted to the extracted core |  | at most 2 dB | 1.351 |
+|  | ss_cold | 0.5175 | fitted to the extracted core |  | at most 2 dB | 1.483 |
+|  | ss_hot | 1.047 | fitted to the extracted core |  | at most 2 dB | 0.9532 |
+|  | ff_cold | 0.2198 | fitted to the extracted core |  | at most 2 dB | 1.78 |
+|  | ff_hot | 0.02576 | fitted to the extracted core |  | at most 2 dB | 1.974 |
+| cancel_condition | tt | 0.04333 | 0.03339 |  | at least -0.15, at most 0.15 | 0.1067 |
+| ota_margin | tt | 0.5099 | 0.5099 |  | at least 0.05 V | 0.4599 |
+|  | ss_cold | 0.2999 | 0.2999 |  | at least 0.05 V | 0.2499 |
+|  | ss_hot | 0.2499 | 0.2499 |  | at least 0.05 V | 0.1999 |
+|  | ff_cold | 0.5395 | 0.5395 |  | at least 0.05 V | 0.4895 |
+|  | ff_hot | 0.2594 | 0.2594 |  | at least 0.05 V | 0.2094 |
+| stability_cm | tt | 0.4847 | 0.5024 |  | at least 1 | -0.5153 |
+|  | ss_cold | 0.441 | 0.4573 |  | at least 1 | -0.559 |
+|  | ss_hot | 0.5225 | 0.5404 |  | at least 1 | -0.4775 |
+|  | ff_cold | 0.4727 | 0.4904 |  | at least 1 | -0.5273 |
+|  | ff_hot | 0.6147 | 0.6294 |  | at least 1 | -0.3853 |
+| cancel_condition_corners | tt | 0.04333 | 0.03339 |  | at least -0.15, at most 0.15 | 0.1067 |
+|  | ss_cold | -0.07993 | -0.08841 |  | at least -0.15, at most 0.15 | 0.07007 |
+|  | ss_hot | 0.01124 | 0.003213 |  | at least -0.15, at most 0.15 | 0.1388 |
+|  | ff_cold | 0.06007 | 0.04822 |  | at least -0.15, at most 0.15 | 0.08993 |
+|  | ff_hot | -0.02291 | -0.03053 |  | at least -0.15, at most 0.15 | 0.1271 |
+| loop_headroom | tt | 0.3061 | 0.3061 |  | at least 0.05 V | 0.2561 |
+|  | ss_cold | 0.2277 | 0.2277 |  | at least 0.05 V | 0.1777 |
+|  | ss_hot | 0.2775 | 0.2775 |  | at least 0.05 V | 0.2275 |
+|  | ff_cold | 0.2976 | 0.2976 |  | at least 0.05 V | 0.2476 |
+|  | ff_hot | 0.0966 | 0.0966 |  | at least 0.05 V | 0.0466 |
+| idle_current | tt | 1.061 | 1.061 |  | at most 10 uA | 8.939 |
+| readiness | tt | 0.923 | 0.919 |  | at most 2 us | 1.077 |
+|  | ss_cold | 1.742 | 1.748 |  | at most 2 us | 0.258 |
+|  | ss_hot | 1.043 | 1.044 |  | at most 2 us | 0.957 |
+|  | ff_cold | 0.849 | 0.8295 |  | at most 2 us | 1.151 |
+|  | ff_hot | 0.827 | 0.8225 |  | at most 2 us | 1.173 |
+| cm_damping | tt | 0.1332 | failed |  | at least 0.1 | 0.03324 |
+|  | ff_cold | 0.1158 | failed |  | at least 0.1 | 0.01583 |
+|  | ff_hot | 0.1411 | failed |  | at least 0.1 | 0.04112 |
 
-Rows of the project's own (cancel_condition, ota_margin, stability_cm) are in the same table. stability_cm is missed at tt, ss_cold, ss_hot, ff_cold, ff_hot and stands as an open item.
+Rows of the project's own (cancellation condition, OTA margin, loop headroom, readiness, idle current, common-mode stability and damping) are in the same table. stability_cm is missed at tt, ss_cold, ss_hot, ff_cold, ff_hot and stands as an open item.
 
 ## Typical curves
 
@@ -150,20 +169,20 @@ Output spectrum of the two-tone run at tt, extracted, -25 dBm a tone at 95 and 1
 
 | centre | tones | transistors | model | gain, transistors |
 |---|---|---|---|---|
-| 50 MHz | 45 and 55 MHz | +8.46 dBm | +7.88 dBm | 16.00 dB |
-| 100 MHz | 95 and 105 MHz | +8.00 dBm | +7.89 dBm | 16.01 dB |
-| 200 MHz | 195 and 205 MHz | +7.13 dBm | +7.89 dBm | 16.03 dB |
-| 400 MHz | 395 and 405 MHz | +6.01 dBm | +7.89 dBm | 16.00 dB |
-| 600 MHz | 595 and 605 MHz | +5.47 dBm | +7.88 dBm | 15.68 dB |
-| 860 MHz | 855 and 865 MHz | +5.23 dBm | +7.88 dBm | 14.81 dB |
+| 50 MHz | 45 and 55 MHz | +11.23 dBm | +10.26 dBm | 15.21 dB |
+| 100 MHz | 95 and 105 MHz | +9.59 dBm | +10.24 dBm | 15.22 dB |
+| 200 MHz | 195 and 205 MHz | +7.76 dBm | +10.23 dBm | 15.23 dB |
+| 400 MHz | 395 and 405 MHz | +6.36 dBm | +10.23 dBm | 15.18 dB |
+| 600 MHz | 595 and 605 MHz | +5.85 dBm | +10.23 dBm | 14.89 dB |
+| 860 MHz | 855 and 865 MHz | +5.63 dBm | +10.23 dBm | 14.14 dB |
 
-The model is flat with frequency. It stays within 2 dB of the transistors from the lowest centre up to 400 MHz, and above that it reads IIP3 high by the transistors' own fall.
+The model is flat with frequency. It stays within 2 dB of the transistors from the lowest centre up to 100 MHz, and above that it reads IIP3 high by the transistors' own fall.
 
 ![IIP3 across the band](iip3_sweep.png)
 
 ## Mismatch
 
-IIP3 of 20 fixed-seed mismatch samples at tt, extracted core: worst +5.30 dBm, best +8.81 dBm.
+IIP3 of 20 fixed-seed mismatch samples at tt, extracted core: worst +8.46 dBm, best +9.82 dBm.
 
 ![mismatch](datasheet_mismatch.png)
 
@@ -174,7 +193,7 @@ model/rigtune_lna.va (Verilog-A, compiled with OpenVAF) holds a differential inp
 ```
 pre_osdi build/model/rigtune_lna.osdi
 * rigtune_lna fitted at corner tt by the model bench (rigtune.model); generated, do not edit
-.model rigtune_lna_fit rigtune_lna a1=-6.94826 a3=-6.94318 rin=109.089 rout=97.805 in_noise=9.95561e-12 vcm_in=0.507746 vcm_out=0.421579
+.model rigtune_lna_fit rigtune_lna a1=-6.31465 a3=3.51418 rin=114.272 rout=91.3591 in_noise=1.04574e-11 vcm_in=0.507777 vcm_out=0.421823
 nlna inp inn outp outn 0 rigtune_lna_fit
 ```
 
@@ -182,22 +201,22 @@ Fitted parameters and the model's IIP3 against the transistors (95 and 105 MHz a
 
 | corner | a1 | a3 (1/V^2) | rin (ohm) | rout (ohm) | in_noise (pA/rtHz) | vcm_in (V) | vcm_out (V) | IIP3, transistors | IIP3, model | error |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -6.948 | -6.94 | 109.1 | 97.8 | 9.96 | 0.508 | 0.422 | +7.99 dBm | +7.89 dBm | 0.11 dB |
-| ss_cold | -6.307 | -25.1 | 131.6 | 108.8 | 9.14 | 0.540 | 0.380 | +0.83 dBm | +1.15 dBm | 0.32 dB |
-| ss_hot | -6.556 | 18.7 | 129.7 | 107.9 | 11.58 | 0.525 | 0.379 | +1.67 dBm | +2.60 dBm | 0.93 dB |
-| ff_cold | -7.444 | -28.8 | 92.9 | 93.7 | 8.97 | 0.489 | 0.463 | +2.45 dBm | +2.70 dBm | 0.25 dB |
-| ff_hot | -7.224 | 15.8 | 97.9 | 87.2 | 11.87 | 0.485 | 0.463 | +4.29 dBm | +4.92 dBm | 0.63 dB |
+| tt | -6.315 | 3.51 | 114.3 | 91.4 | 10.46 | 0.508 | 0.422 | +9.59 dBm | +10.24 dBm | 0.65 dB |
+| ss_cold | -6.119 | -8.8 | 136.7 | 73.3 | 8.37 | 0.540 | 0.378 | +5.94 dBm | +5.43 dBm | 0.52 dB |
+| ss_hot | -6.036 | 8.14 | 135.2 | 131.1 | 13.01 | 0.525 | 0.379 | +4.68 dBm | +5.73 dBm | 1.05 dB |
+| ff_cold | -6.460 | -6.06 | 98.1 | 72.0 | 9.07 | 0.489 | 0.465 | +8.84 dBm | +8.62 dBm | 0.22 dB |
+| ff_hot | -5.898 | 2.6 | 103.3 | 156.1 | 15.17 | 0.485 | 0.467 | +11.69 dBm | +11.67 dBm | 0.03 dB |
 
 a1 comes from .ac with the output open, rin and rout from the input and output impedance, in_noise from .noise less the load's share, and a3 from a settled two-tone run at 97 and 103 MHz and -31 dBm a tone, whose product must rise 3 dB per dB (within 0.5) to -25 dBm.
 
 ## Layout
 
-layout/core.py draws lna_match and lna_cancel common-centroid: each half's devices interleaved in ABBA rows with dummies at the ends, the R_F pair side by side at the axis, and the MIM capacitors mirrored about it. Both cells pass the kit's DRC and LVS (`make layout`).
+layout/core.py draws lna_match and lna_cancel common-centroid: each half's devices interleaved in ABBA rows with dummies at the ends, R_F as two units a half interleaved ABBA between end dummies, the readiness switches mirrored beyond their bias resistors, and the MIM capacitors mirrored about the axis. Both cells pass the kit's DRC and LVS (`make layout`).
 
 | cell | area | ports |
 |---|---|---|
-| lna_match | 20,228 um2 | inp, inn, yp, yn, vbp2, vdd, vss |
-| lna_cancel | 138,199 um2 | inp, inn, yp, yn, drvp, drvn, outp, outn, vbn3, vbp5, vbn4, vdd, vss |
+| lna_match | 16,259 um2 | inp, inn, yp, yn, vbp2, win, winb, vdd, vss |
+| lna_cancel | 45,722 um2 | inp, inn, yp, yn, drvp, drvn, outp, outn, vbn3, vbp5, vbn4, win, winb, vdd, vss |
 
 ![lna_match](layout_lna_match.png)
 
@@ -209,4 +228,6 @@ These stand in signoff/pending with their reasons.
 
 | item | reason |
 |---|---|
-| rigtune:spec:stability_cm | common-mode K is 0.47 at tt on the extracted core; a centre-tapped MIM damper met the row on the first circuit but reaches only 0.945 on the centred design and takes iip3_cancel to 2.50 dB, so it was removed after four recorded attempts (doc/notes, common-mode stability) |
+| lna_through | the loop-through cell and pin lten are not built yet |
+| gain_step | the gain step (pin lg, the switched shunt in lna_cancel) is not built yet |
+| rigtune:spec:stability_cm | common-mode K 0.46 to 0.54 on the extracted core; out of reach after five recorded attempts (doc/notes, common-mode stability), and the stage is shown damped with a tuner's terminations by the cm_damping row |

@@ -40,3 +40,19 @@ Each attempt is the null bench at the five corners, and the iip3 and noise bench
 | 5, kept | MPINJ 2.25 um, MPU 0.5/3 um | +3.1 / -9.1 / +0.1 / +4.6 / -3.3% | +4.36 dBm at ss_hot | 3.90 dB |
 
 Attempt 1 missed because its legs were in triode (design note on the ibn4 source). The PTAT share again trades IIP3 at ss_hot against NF at ff_hot, as in R26, but with the condition held the noise at ff_hot is cancelled and the trade now leaves room for both aims on the schematic.
+
+## On the extracted core
+
+CI run of commit 5f8cf54 in a fresh clone (lna_match and lna_cancel extracted, bias_ref and replica_cm schematic):
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| I3 mA | 5.37 | 6.58 | 3.80 | 6.60 | 2.62 |
+| I4/I3 | 0.375 | 0.348 | 0.405 | 0.361 | 0.492 |
+| condition error | +4.3% | -8.0% | +1.1% | +6.0% | -2.3% |
+| null at 100 MHz dB | -23.3 | -21.4 | -22.3 | -23.9 | -23.4 |
+| NF dB | 2.28 | 1.59 | 3.17 | 1.81 | 3.94 |
+| IIP3 dBm | +9.59 | +5.94 | +4.68 | +8.84 | +11.69 |
+| gain dB, lowest in band | 14.19 | 14.62 | 12.26 | 15.05 | 11.63 |
+
+The condition holds within 15% at every corner and the row cancel_condition_corners gates CI. NF is at most 3.94 dB and IIP3 at least +4.68 dBm, both inside the aims. The gain at ff_hot fell from 12.58 to 11.63 dB, because the PTAT share lowers M3's current there.
