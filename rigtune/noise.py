@@ -4,7 +4,8 @@ import re
 import numpy as np
 
 from .bands import at, in_band
-from .spicedata import MeasurementError, column, main_guard, print_figures, read_raw, read_sweep, run_dir, sweep_parser
+from .spicedata import (MeasurementError, column, joined_lines, main_guard, print_figures, read_raw, read_sweep, run_dir,
+                        sweep_parser)
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -23,12 +24,7 @@ def noise_factor(inoise):
 def netlist_devices(text, cells=DRAWN):
     """A name for each device of the drawn cells from its model and nets, so that the fingers and units of
     one device share it whatever the extraction numbered them: {(instance of the cell, device): name}."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(text)
     cell, devices, owners, names = None, {}, {}, {}
     for line in lines:
         words = line.split()

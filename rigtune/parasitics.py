@@ -2,7 +2,7 @@ import argparse
 import os
 from pathlib import Path
 
-from .spicedata import MeasurementError, main_guard, print_figures, spice_number
+from .spicedata import MeasurementError, joined_lines, main_guard, print_figures, spice_number
 
 PAIRS = (("outp", "outn"), ("g3p", "g3n"))
 
@@ -12,12 +12,7 @@ def read_capacitors(path):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
-    lines = []
-    for line in path.read_text(errors="replace").splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = joined_lines(path.read_text(errors="replace"))
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MeasurementError(f"{path}: no .subckt line")
 
