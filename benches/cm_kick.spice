@@ -19,7 +19,7 @@ csn sn inn 1n
 * mixer stand-in behind a bond wire a side
 lop outp outpw {wire_henry}
 lon outn outnw {wire_henry}
-xdut inp inn outp outn en trim2 trim1 trim0 vdd 0 rigtune
+xdut inp inn outp outn en lg trim2 trim1 trim0 vdd 0 rigtune
 xload outpw outnw 0 mixer_load
 
 * equal current steps into both inputs at 1 ns and into both outputs at 8 ns, with 20 ps edges

@@ -8,7 +8,7 @@ rigtune replica common-mode loop, broken at vbp5
 vsource emf 0 0
 xsource emf inp inn diff_source
 xmatch inp inn yp yn vbp2 win winb vdd 0 lna_match
-xcancel inp inn yp yn inp inn outp outn vbn3 vbp5 vbn4 win winb vdd 0 lna_cancel
+xcancel inp inn yp yn inp inn outp outn vbn3 vbp5 vbn4 lg win winb vdd 0 lna_cancel
 xbias en trim0 trim1 trim2 ibp2 ibn3 vbn4 ibota vdd 0 bias_ref
 xreplica ibp2 ibn3 vbn4 ibota en vbp2 vbn3 vota vbp5 win winb vdd 0 replica_cm
 xload outp outn 0 mixer_load

@@ -9,10 +9,11 @@ ven en 0 pwl(0 0 1u {vdd})
 vtrim2 trim2 0 pwl(0 0 1u {vdd})
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
+vlg lg 0 0
 
 vsource emf 0 0
 xsource emf inp inn diff_source
-xdut inp inn outp outn en trim2 trim1 trim0 vdd 0 rigtune
+xdut inp inn outp outn en lg trim2 trim1 trim0 vdd 0 rigtune
 xload outp outn 0 mixer_load
 
 .options method=gear reltol=1e-4

@@ -14,7 +14,7 @@ cblock1 port1 inp 10n
 cblock2 port2 inn 10n
 cblock3 outp port3 10n
 cblock4 outn port4 10n
-xdut inp inn outp outn en trim2 trim1 trim0 vdd 0 rigtune
+xdut inp inn outp outn en lg trim2 trim1 trim0 vdd 0 rigtune
 xload outp outn 0 mixer_load
 
 * bare lna on ports 5 to 8
@@ -26,7 +26,7 @@ cblock5 port5 inp_u 10n
 cblock6 port6 inn_u 10n
 cblock7 outp_u port7 10n
 cblock8 outn_u port8 10n
-xbare inp_u inn_u outp_u outn_u en trim2 trim1 trim0 vdd 0 rigtune
+xbare inp_u inn_u outp_u outn_u en lg trim2 trim1 trim0 vdd 0 rigtune
 
 .control
 op

@@ -1,5 +1,5 @@
-from .spicedata import main_guard, print_figures, read_sweep
-from .twotone import analyse, parse_tones, two_tone_parser
+from .spicedata import main_guard, print_figures
+from .twotone import analyse_both
 
 
 def improvements(product, grounded):
@@ -10,11 +10,8 @@ def improvements(product, grounded):
 
 
 def main():
-    args = two_tone_parser("IIP3 of the LNA against its copy with the PMOS gate AC-grounded", "cancel.txt").parse_args()
-    path, vectors, _ = read_sweep(args)
-    tones = parse_tones(args.tones)
-    product = analyse(vectors, tones=tones, period=args.period, path=path)
-    grounded = analyse(vectors, out="vout_gnd", pins="vin_gnd", tones=tones, period=args.period, path=path)
+    product, grounded = analyse_both("IIP3 of the LNA against its copy with the PMOS gate AC-grounded", "cancel.txt",
+                                     "vout_gnd", "vin_gnd")
     at_input, at_output = improvements(product, grounded)
     print_figures({
         "iip3_dbm": product["iip3_dbm"],

@@ -34,7 +34,7 @@ CHECK_TONES = (95e6, 105e6)
 CHECK_PERIOD = 200e-9
 CHECK_DBM = -25.0
 
-DUT = "xdut inp inn outp outn en trim2 trim1 trim0 vdd 0 rigtune"
+DUT = "xdut inp inn outp outn en lg trim2 trim1 trim0 vdd 0 rigtune"
 MODEL_DUT = "nlna inp inn outp outn 0 lna"
 
 TWO_TONE = """\
@@ -74,14 +74,14 @@ rigtune model bench: operating point and small-signal figures at 100 MHz (writte
 vemf emf 0 dc 0 ac 1
 * loaded by the mixer stand-in: gain and input impedance
 xsrc1 emf inp1 inn1 diff_source
-xdut1 inp1 inn1 outp1 outn1 en trim2 trim1 trim0 vdd 0 rigtune
+xdut1 inp1 inn1 outp1 outn1 en lg trim2 trim1 trim0 vdd 0 rigtune
 xload1 outp1 outn1 0 mixer_load
 * output open: a1
 xsrc2 emf inp2 inn2 diff_source
-xdut2 inp2 inn2 outp2 outn2 en trim2 trim1 trim0 vdd 0 rigtune
+xdut2 inp2 inn2 outp2 outn2 en lg trim2 trim1 trim0 vdd 0 rigtune
 * source at rest, 1 A into outp3 and out of outn3: output impedance
 xsrc3 0 inp3 inn3 diff_source
-xdut3 inp3 inn3 outp3 outn3 en trim2 trim1 trim0 vdd 0 rigtune
+xdut3 inp3 inn3 outp3 outn3 en lg trim2 trim1 trim0 vdd 0 rigtune
 itest outn3 outp3 dc 0 ac 1
 
 .control

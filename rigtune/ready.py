@@ -37,25 +37,32 @@ def period_gain_db(time, vout, vin):
     return time[count - 1:periods * count:count], gain
 
 
-def ready_time(time, cm, vout, vin, event):
-    """Time after event at which the output common mode and the tone's gain are both within their
-    bands of their final values for good; the run's length where either never is."""
-    if not time[0] <= event < time[-1] - 2 * FINAL:
-        raise MeasurementError(f"enable at {event:g} s leaves no settled tail in a run to {time[-1]:g} s")
-    run_length = time[-1] - event
-    tail = time >= time[-1] - FINAL
+def settle_time(time, cm, vout, vin, event, end):
+    """Time after event at which the output common mode and the tone's gain are both within their bands
+    of the values that they hold over the last FINAL before end, and stay there until end; the span from
+    event to end where either never is."""
+    if not time[0] <= event < end - 2 * FINAL or end > time[-1]:
+        raise MeasurementError(f"an event at {event:g} s leaves no settled tail before {end:g} s "
+                               f"in a run to {time[-1]:g} s")
+    span = end - event
+    tail = (time >= end - FINAL) & (time <= end)
     cm_final = cm[tail].mean()
-    after = time >= event
+    after = (time >= event) & (time <= end)
     cm_time = last_entry(time[after], np.abs(cm[after] - cm_final) <= CM_BAND)
     ends, gain = period_gain_db(time, vout, vin)
-    gain_final = gain[ends >= time[-1] - FINAL].mean()
+    gain_final = gain[(ends >= end - FINAL) & (ends <= end)].mean()
     if not np.isfinite(gain_final):
-        return run_length, cm_final, gain_final
-    later = ends >= event
+        return span, cm_final, gain_final
+    later = (ends >= event) & (ends <= end)
     gain_time = last_entry(ends[later], np.abs(gain[later] - gain_final) <= GAIN_BAND_DB)
     if cm_time is None or gain_time is None:
-        return run_length, cm_final, gain_final
+        return span, cm_final, gain_final
     return max(cm_time, gain_time) - event, cm_final, gain_final
+
+
+def ready_time(time, cm, vout, vin, event):
+    """settle_time after enable, with the run's end as the end of the settled tail."""
+    return settle_time(time, cm, vout, vin, event, time[-1])
 
 
 def idle_current(time, supply, event):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .spicedata import MeasurementError, column, deck_param, scale, sweep_parser
+from .spicedata import MeasurementError, column, deck_param, read_sweep, scale, sweep_parser
 
 SOURCE_OHMS = 100.0
 SETTLED_DB = 0.1
@@ -135,3 +135,13 @@ def two_tone_parser(description, default_file):
     parser.add_argument("--tones", default=deck_tones())
     parser.add_argument("--period", type=float, default=200e-9)
     return parser
+
+
+def analyse_both(description, default_file, out, pins):
+    """Figures of the circuit under vout and vin and of a second one in the same record."""
+    args = two_tone_parser(description, default_file).parse_args()
+    path, vectors, _ = read_sweep(args)
+    tones = parse_tones(args.tones)
+    first = analyse(vectors, tones=tones, period=args.period, path=path)
+    second = analyse(vectors, out=out, pins=pins, tones=tones, period=args.period, path=path)
+    return first, second

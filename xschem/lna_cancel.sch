@@ -21,6 +21,7 @@ C {iopin.sym} -300 230 0 0 {name=p12 lab=win}
 C {iopin.sym} -300 260 0 0 {name=p13 lab=winb}
 C {iopin.sym} -300 290 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -300 320 0 0 {name=p15 lab=vss}
+C {iopin.sym} -300 350 0 0 {name=p16 lab=lg}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M3P l=0.13u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {gm3 57 mS at 5 mA, vov 134 mV for the third-order sweet spot} 40 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 lab=outp}
@@ -163,3 +164,90 @@ C {lab_pin.sym} 1020 1670 0 1 {name=l235 lab=vbp5}
 C {lab_pin.sym} 980 1700 0 0 {name=l236 lab=winb}
 C {lab_pin.sym} 1020 1730 0 1 {name=l237 lab=g5n}
 C {lab_pin.sym} 1020 1700 0 1 {name=l238 lab=vdd}
+T {gain step} 0 1860 0 0 0.4 0.4 {}
+C {sg13g2_pr/rppd.sym} 100 2000 0 0 {name=RSP
+w=20u
+l=0.8u
+model=rppd
+body=vss
+b=0
+m=1
+spiceprefix=X
+}
+T {ballast, keeps the shunt linear at the switch} 60 2045 0 0 0.15 0.15 {}
+C {lab_pin.sym} 100 1970 0 1 {name=le1 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 100 2030 0 1 {name=le2 sig_type=std_logic lab=shp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=MSW
+l=1u
+w=168u
+ng=20
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {at m4 gate bias and length, so its triode conductance tracks gm4} 360 2045 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 1970 0 1 {name=le3 sig_type=std_logic lab=shp}
+C {lab_pin.sym} 380 2000 0 0 {name=le4 sig_type=std_logic lab=lgd}
+C {lab_pin.sym} 420 2030 0 1 {name=le5 sig_type=std_logic lab=shn}
+C {lab_pin.sym} 420 2000 0 1 {name=le6 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 700 2000 0 0 {name=RSN
+w=20u
+l=0.8u
+model=rppd
+body=vss
+b=0
+m=1
+spiceprefix=X
+}
+T {ballast, keeps the shunt linear at the switch} 660 2045 0 0 0.15 0.15 {}
+C {lab_pin.sym} 700 1970 0 1 {name=le7 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 700 2030 0 1 {name=le8 sig_type=std_logic lab=shn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2200 0 0 {name=MIP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 2230 0 1 {name=le9 sig_type=std_logic lab=lgb}
+C {lab_pin.sym} 80 2200 0 0 {name=le10 sig_type=std_logic lab=lg}
+C {lab_pin.sym} 120 2170 0 1 {name=le11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 2200 0 1 {name=le12 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2200 0 0 {name=MIN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 2170 0 1 {name=le13 sig_type=std_logic lab=lgb}
+C {lab_pin.sym} 380 2200 0 0 {name=le14 sig_type=std_logic lab=lg}
+C {lab_pin.sym} 420 2230 0 1 {name=le15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 2200 0 1 {name=le16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 2200 0 0 {name=MDP
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {high level is vbn4, so the switch sees m4 gate-source voltage} 660 2245 0 0 0.15 0.15 {}
+C {lab_pin.sym} 720 2230 0 1 {name=le17 sig_type=std_logic lab=lgd}
+C {lab_pin.sym} 680 2200 0 0 {name=le18 sig_type=std_logic lab=lgb}
+C {lab_pin.sym} 720 2170 0 1 {name=le19 sig_type=std_logic lab=vbn4}
+C {lab_pin.sym} 720 2200 0 1 {name=le20 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2200 0 0 {name=MDN
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 2170 0 1 {name=le21 sig_type=std_logic lab=lgd}
+C {lab_pin.sym} 980 2200 0 0 {name=le22 sig_type=std_logic lab=lgb}
+C {lab_pin.sym} 1020 2230 0 1 {name=le23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 2200 0 1 {name=le24 sig_type=std_logic lab=vss}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -120 80 -120 {}
-L 4 -80 160 80 160 {}
-L 4 -80 -120 -80 160 {}
-L 4 80 -120 80 160 {}
+L 4 -80 180 80 180 {}
+L 4 -80 -120 -80 180 {}
+L 4 80 -120 80 180 {}
 B 5 -102.5 -102.5 -97.5 -97.5 {name=inp dir=inout}
 L 7 -100 -100 -80 -100 {}
 T {inp} -75 -106 0 0 0.2 0.2 {}
@@ -44,17 +44,20 @@ T {vbp5} -75 34 0 0 0.2 0.2 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=vbn4 dir=inout}
 L 7 -100 60 -80 60 {}
 T {vbn4} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=win dir=inout}
+B 5 -102.5 77.5 -97.5 82.5 {name=lg dir=inout}
 L 7 -100 80 -80 80 {}
-T {win} -75 74 0 0 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=winb dir=inout}
+T {lg} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=win dir=inout}
 L 7 -100 100 -80 100 {}
-T {winb} -75 94 0 0 0.2 0.2 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=vdd dir=inout}
+T {win} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=winb dir=inout}
 L 7 -100 120 -80 120 {}
-T {vdd} -75 114 0 0 0.2 0.2 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=vss dir=inout}
+T {winb} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vdd dir=inout}
 L 7 -100 140 -80 140 {}
-T {vss} -75 134 0 0 0.2 0.2 {}
+T {vdd} -75 134 0 0 0.2 0.2 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=vss dir=inout}
+L 7 -100 160 -80 160 {}
+T {vss} -75 154 0 0 0.2 0.2 {}
 T {@symname} -40 -10 0 0 0.25 0.25 {}
 T {@name} -40 10 0 0 0.2 0.2 {}
