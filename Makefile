@@ -53,11 +53,11 @@ layout: sch
 	signoff run signoff/lna_cancel.toml
 	signoff run $(CONFIG)
 
-# fits the model at CORNER and leaves in build/model the compiled model, its parameters as a
-# .model card and the header of the corner that it was fitted at
+# fits the model at CORNER (LG=1 with lg high) and leaves in build/model the compiled model, its
+# parameters as a .model card and the header of the corner that it was fitted at
 model: sch gds
 	rm -rf build/signoff/model build/model
-	$(call sim,model) --out build/signoff/model
+	RIGTUNE_LG=$(if $(filter 1,$(LG)),high,low) $(call sim,model) --out build/signoff/model
 	mkdir -p build/model
 	cp build/signoff/model/spec/model/*/rigtune_lna.osdi build/signoff/model/spec/model/*/rigtune_lna.params \
 		build/signoff/model/spec/model/*/header.spice build/model/

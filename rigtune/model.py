@@ -36,6 +36,7 @@ CHECK_DBM = -25.0
 
 DUT = "xdut inp inn outp outn en lg trim2 trim1 trim0 vdd 0 rigtune"
 MODEL_DUT = "nlna inp inn outp outn 0 lna"
+LG_LOW = "vlg lg 0 0"
 
 TWO_TONE = """\
 rigtune model bench: {what} (written by rigtune.model)
@@ -127,13 +128,24 @@ write {name}.raw
 """
 
 
-def includes(root, header, netlist=None):
+def supply(root, lg_high):
+    """The benches' supply, with lg raised for the low-gain fit."""
+    path = root / "benches" / "supply.spice"
+    if not lg_high:
+        return f".include {path}"
+    text = path.read_text()
+    if text.count(LG_LOW) != 1:
+        raise MeasurementError(f"{path}: no single line {LG_LOW!r} to raise")
+    return text.replace(LG_LOW, "vlg lg 0 {vdd}")
+
+
+def includes(root, header, netlist=None, lg_high=False):
     lines = [f".include {header}"]
     if netlist:
         lines.append(f".include {netlist}")
         lines.append(f".include {root}/spice/rigtune.spice")
     lines += [f".include {root}/benches/mixer_load.spice", f".include {root}/benches/source.spice",
-              f".include {root}/benches/supply.spice"]
+              supply(root, lg_high)]
     return "\n".join(lines)
 
 
@@ -312,7 +324,10 @@ def write(folder, name, text):
 def main():
     parser = argparse.ArgumentParser(description="fit rigtune_lna at this corner and compare its IIP3")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, one thread each")
+    parser.add_argument("--lg", choices=("low", "high"), default=os.environ.get("RIGTUNE_LG", "low"),
+                        help="state of lg in every deck (default from RIGTUNE_LG, else low)")
     args = parser.parse_args()
+    lg_high = args.lg == "high"
 
     root = Path.cwd().resolve()
     folder = run_dir().resolve()
@@ -322,11 +337,11 @@ def main():
         raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run by signoff)")
     env_float("SIGNOFF_VDD")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    transistors = includes(root, header, netlist)
+    transistors = includes(root, header, netlist, lg_high)
     step = deck_step()
 
     def two_tone(what, dbm, tones, stop, dut=DUT, model="", osdi="", name=""):
-        return TWO_TONE.format(what=what, includes=includes(root, header) if model else transistors,
+        return TWO_TONE.format(what=what, includes=includes(root, header, lg_high=lg_high) if model else transistors,
                                dbm=dbm, f1=tones[0], f2=tones[1], step=step, stop=stop, root=root,
                                model=model, dut=dut, osdi=osdi, name=name)
 
@@ -349,7 +364,7 @@ def main():
     pre = f"pre_osdi {osdi}"
     write(folder, "model_check", two_tone("95 and 105 MHz on the model", CHECK_DBM, CHECK_TONES, check_stop,
                                           dut=MODEL_DUT, model=card, osdi=pre, name="model_check"))
-    write(folder, "model_noise", NOISE.format(what="model", includes=includes(root, header), model=card,
+    write(folder, "model_noise", NOISE.format(what="model", includes=includes(root, header, lg_high=lg_high), model=card,
                                               dut=MODEL_DUT, osdi=pre, hz=FIT_HZ, name="model_noise"))
     run_all(folder, ["model_check", "model_noise"], args.jobs)
 
