@@ -21,6 +21,18 @@ xload outp outn 0 mixer_load
 vinject vbp5 vota dc 0 ac 1
 iinject 0 vota dc 0 ac 0
 
+* copies of the threshold-referenced loop's devices in bias_ref at their originals' terminal voltages,
+* for v_dsat, because a drawn bias_ref renumbers its devices
+etx tx 0 xbias.vtx 0 1
+ety ty 0 xbias.vty 0 1
+etg tg 0 xbias.vtg 0 1
+etd td 0 vdd 0 1
+xmna tx tg 0 0 sg13_lv_nmos w=20u l=0.13u ng=2 m=1
+xmnb ty tx 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=1
+xmpx tx ty td td sg13_lv_pmos w=8u l=1u ng=2 m=1
+xmpy ty ty td td sg13_lv_pmos w=8u l=1u ng=2 m=1
+xmpr tg ty td td sg13_lv_pmos w=8u l=1u ng=2 m=1
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -35,11 +47,11 @@ echo "cm_error_v = $&cm_error"
 wrdata op.txt vbp5_op cm_error
 
 * the threshold-referenced loop in bias_ref, v_ds - v_dsat of each device
-let tl_mna = v(xbias.vtx) - @n.xbias.xmna.nsg13_lv_nmos[vdss]
-let tl_mnb = v(xbias.vty) - @n.xbias.xmnb.nsg13_lv_nmos[vdss]
-let tl_mpx = v(vdd) - v(xbias.vtx) - @n.xbias.xmpx.nsg13_lv_pmos[vdss]
-let tl_mpy = v(vdd) - v(xbias.vty) - @n.xbias.xmpy.nsg13_lv_pmos[vdss]
-let tl_mpr = v(vdd) - v(xbias.vtg) - @n.xbias.xmpr.nsg13_lv_pmos[vdss]
+let tl_mna = v(xbias.vtx) - @n.xmna.nsg13_lv_nmos[vdss]
+let tl_mnb = v(xbias.vty) - @n.xmnb.nsg13_lv_nmos[vdss]
+let tl_mpx = v(vdd) - v(xbias.vtx) - @n.xmpx.nsg13_lv_pmos[vdss]
+let tl_mpy = v(vdd) - v(xbias.vty) - @n.xmpy.nsg13_lv_pmos[vdss]
+let tl_mpr = v(vdd) - v(xbias.vtg) - @n.xmpr.nsg13_lv_pmos[vdss]
 let tl_min = tl_mna
 let tl_min = (tl_min + tl_mnb - abs(tl_min - tl_mnb)) / 2
 let tl_min = (tl_min + tl_mpx - abs(tl_min - tl_mpx)) / 2

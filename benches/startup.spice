@@ -16,15 +16,23 @@ xsource emf inp inn diff_source
 xdut inp inn outp outn en trim2 trim1 trim0 vdd 0 rigtune
 xload outp outn 0 mixer_load
 
+* copies of the reference resistor and of the threshold loop's resistor, each held at its original's
+* voltage, carry their currents so that the corner values of the resistors do not enter; the copies
+* stand outside bias_ref because a drawn bias_ref renumbers its devices
+eref nref 0 xdut.xbias.rsrc xdut.xbias.rtail 1
+xrref nref sref 0 rppd w=1u l=13.95u m=1 b=0
+vref sref 0 0
+eloop nloop 0 xdut.xbias.vtg 0 1
+xrloop nloop sloop 0 rppd w=0.5u l=35u m=1 b=0
+vloop sloop 0 0
+
 .options method=gear reltol=1e-4
 
 .control
-* the body currents of the reference resistor and of the threshold loop's resistor, so that
-* their corner values do not enter
-save @n.xdut.xbias.xr1.nr1[ibody] @n.xdut.xbias.xrvt.nr1[ibody]
+save i(vref) i(vloop)
 tran 20n 220u 0 50n
-let iref = -@n.xdut.xbias.xr1.nr1[ibody]
-let iloop = -@n.xdut.xbias.xrvt.nr1[ibody]
+let iref = i(vref)
+let iloop = i(vloop)
 linearize iref iloop
 set wr_singlescale
 set wr_vecnames
