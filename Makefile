@@ -1,7 +1,7 @@
 CELLS := lna_match lna_cancel bias_ref replica_cm
 CONFIG := signoff/rigtune.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 CORNER ?= tt
 SEEDS ?= 20
@@ -22,10 +22,13 @@ build/sch/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
-gds: build/gds/lna_match.gds
+gds: build/gds/lna_match.gds build/gds/bias_ref.gds
 
-build/gds/lna_match.gds: layout/core.py
-	$(KLAYOUT)
+build/gds/lna_match.gds: layout/core.py layout/draw.py
+	$(KLAYOUT) layout/core.py
+
+build/gds/bias_ref.gds: layout/bias_ref.py layout/draw.py
+	$(KLAYOUT) layout/bias_ref.py
 
 sparam noise iip3 cancel power startup loop null ready cm_kick: sch gds
 	$(call sim,$@)
@@ -44,13 +47,16 @@ test:
 signoff: sch gds
 	signoff run signoff/lna_match.toml
 	signoff run signoff/lna_cancel.toml
+	signoff run signoff/bias_ref.toml
 	signoff run $(CONFIG)
 
 # draws the pictures in doc/ as well
 layout: sch
-	$(KLAYOUT) -rd png=doc
+	$(KLAYOUT) layout/core.py -rd png=doc
+	$(KLAYOUT) layout/bias_ref.py -rd png=doc
 	signoff run signoff/lna_match.toml
 	signoff run signoff/lna_cancel.toml
+	signoff run signoff/bias_ref.toml
 	signoff run $(CONFIG)
 
 # fits the model at CORNER and leaves in build/model the compiled model, its parameters as a

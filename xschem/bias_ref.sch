@@ -384,42 +384,6 @@ b=0
 m=1
 }
 T {3.7 kohm, sets gm = ln k / r} 160 845 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 460 800 0 0 {name=C1
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-T {wire load} 440 845 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 620 800 0 0 {name=C2
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-T {wire load} 600 845 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 780 800 0 0 {name=C3
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-T {wire load} 760 845 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 940 800 0 0 {name=C4
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-T {wire load} 920 845 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 800 0 0 {name=C5
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-T {wire load} 1080 845 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 800 0 0 {name=C6
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-T {wire load} 1240 845 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 -630 2 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 -600 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 220 -570 2 0 {name=l3 sig_type=std_logic lab=vbnc}
@@ -582,18 +546,6 @@ C {lab_pin.sym} 1000 630 2 0 {name=l207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 600 2 0 {name=l208 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 770 2 0 {name=l217 sig_type=std_logic lab=rsrc}
 C {lab_pin.sym} 200 830 2 0 {name=l218 sig_type=std_logic lab=rtail}
-C {lab_pin.sym} 460 770 2 0 {name=l219 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 460 830 2 0 {name=l220 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 770 2 0 {name=l221 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 620 830 2 0 {name=l222 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 780 770 2 0 {name=l223 sig_type=std_logic lab=rsrc}
-C {lab_pin.sym} 780 830 2 0 {name=l224 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 940 770 2 0 {name=l225 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 940 830 2 0 {name=l226 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1100 770 2 0 {name=l227 sig_type=std_logic lab=nst}
-C {lab_pin.sym} 1100 830 2 0 {name=l228 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1260 770 2 0 {name=l229 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1260 830 2 0 {name=l230 sig_type=std_logic lab=vss}
 T {threshold-referenced source for the cancelling stage: I = V_GS(mna) / rvt less the ptat injection} 160 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=MNA
 l=0.13u
@@ -711,13 +663,6 @@ C {lab_pin.sym} 1000 1370 2 0 {name=lt39 sig_type=std_logic lab=vtx}
 C {lab_pin.sym} 960 1400 0 0 {name=lt40 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1000 1430 2 0 {name=lt41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 1400 2 0 {name=lt42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 1400 0 0 {name=C7
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 1500 1370 0 0 {name=lt99 sig_type=std_logic lab=vty}
-C {lab_pin.sym} 1500 1430 0 0 {name=lt100 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1300 0 0 {name=MPR
 l=1u
 w=8u

@@ -1,0 +1,344 @@
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import box, cuts, extent, g, label, ly, pcell, ring, stack, um, write  # noqa: E402
+
+# as in xschem/bias_ref.sch: kind, w (um, all fingers), l (um), fingers, drain, gate, source
+DEVICES = {
+    'mn1': ('nmos', 60, 2, 6, 'vbnc', 'vbnc', 'vss'),
+    'mn2': ('nmos', 480, 2, 48, 'vbp', 'vbnc', 'rsrc'),
+    'ms2': ('nmos', 30, 2, 3, 'nst', 'vbnc', 'vss'),
+    'mns2': ('nmos', 16, 2, 2, 'pd4', 'vbnc', 'vss'),
+    'mn3': ('nmos', 25.2, 2, 6, 'vbn', 'vbn', 'vss'),
+    'mn12': ('nmos', 60, 2, 15, 'nn2', 'vbn', 'vss'),
+    'mn13': ('nmos', 20, 2, 5, 'nota', 'vbn', 'vss'),
+    'mnb': ('nmos', 4, 2, 1, 'vty', 'vtx', 'vss'),
+    'mns1': ('nmos', 9.6, 2, 2, 'pd4', 'vtx', 'vss'),
+    'mn14': ('nmos', 6, 0.13, 2, 'ibp2', 'en', 'nn2'),
+    'mn15': ('nmos', 2, 0.13, 1, 'ibota', 'en', 'nota'),
+    'mne4': ('nmos', 20, 0.13, 4, 'rtail', 'en', 'vss'),
+    'mna': ('nmos', 20, 0.13, 2, 'vtx', 'vtg', 'vss'),
+    'mni0': ('nmos', 0.5, 0.13, 1, 'enb', 'en', 'vss'),
+    'mne1': ('nmos', 1, 0.13, 1, 'vbnc', 'enb', 'vss'),
+    'mne2': ('nmos', 1, 0.13, 1, 'vbn', 'enb', 'vss'),
+    'mne3': ('nmos', 1, 0.13, 1, 'nst', 'enb', 'vss'),
+    'mnex': ('nmos', 1, 0.13, 1, 'vtx', 'enb', 'vss'),
+    'ms3': ('nmos', 0.5, 1, 1, 'vbp', 'nst', 'vss'),
+    'mna0': ('nmos', 1, 0.13, 1, 'tp0', 'trim0', 'ns0'),
+    'mnb0': ('nmos', 1, 0.13, 1, 'ns0', 'en', 'vss'),
+    'mna1': ('nmos', 1, 0.13, 1, 'tp1', 'trim1', 'ns1'),
+    'mnb1': ('nmos', 1, 0.13, 1, 'ns1', 'en', 'vss'),
+    'mna2': ('nmos', 1, 0.13, 1, 'tp2', 'trim2', 'ns2'),
+    'mnb2': ('nmos', 1, 0.13, 1, 'ns2', 'en', 'vss'),
+    'mpi0': ('pmos', 1, 0.13, 1, 'enb', 'en', 'vdd'),
+    'mpe1': ('pmos', 1, 0.13, 1, 'vbp', 'en', 'vdd'),
+    'mpey': ('pmos', 1, 0.13, 1, 'vty', 'en', 'vdd'),
+    'mpe4': ('pmos', 1, 0.13, 1, 'pd4', 'en', 'vdd'),
+    'mpa0': ('pmos', 1, 0.13, 1, 'tp0', 'trim0', 'vdd'),
+    'mpb0': ('pmos', 1, 0.13, 1, 'tp0', 'en', 'vdd'),
+    'mpa1': ('pmos', 1, 0.13, 1, 'tp1', 'trim1', 'vdd'),
+    'mpb1': ('pmos', 1, 0.13, 1, 'tp1', 'en', 'vdd'),
+    'mpa2': ('pmos', 1, 0.13, 1, 'tp2', 'trim2', 'vdd'),
+    'mpb2': ('pmos', 1, 0.13, 1, 'tp2', 'en', 'vdd'),
+    'ms1': ('pmos', 0.5, 12, 1, 'nst', 'enb', 'vdd'),
+    'mpu': ('pmos', 0.5, 3, 1, 'vtx', 'enb', 'vdd'),
+    'mp5': ('pmos', 19.2, 0.13, 4, 'ibn3', 'enb', 'pn3f'),
+    'mp7': ('pmos', 1.2, 0.13, 1, 'ibn3', 'tp0', 'pn3t0'),
+    'mp9': ('pmos', 2.4, 0.13, 1, 'ibn3', 'tp1', 'pn3t1'),
+    'mp11': ('pmos', 4.8, 0.13, 1, 'ibn3', 'tp2', 'pn3t2'),
+    'mp4': ('pmos', 96, 1, 16, 'pn3f', 'vty', 'vdd'),
+    'mp6': ('pmos', 6, 1, 1, 'pn3t0', 'vty', 'vdd'),
+    'mp8': ('pmos', 12, 1, 2, 'pn3t1', 'vty', 'vdd'),
+    'mp10': ('pmos', 24, 1, 4, 'pn3t2', 'vty', 'vdd'),
+    'mpy': ('pmos', 8, 1, 2, 'vty', 'vty', 'vdd'),
+    'mpx': ('pmos', 8, 1, 2, 'vtx', 'vty', 'vdd'),
+    'mpr': ('pmos', 8, 1, 2, 'vtg', 'vty', 'vdd'),
+    'mp1': ('pmos', 12, 1, 2, 'vbnc', 'vbp', 'vdd'),
+    'mp2': ('pmos', 12, 1, 2, 'vbp', 'vbp', 'vdd'),
+    'mp3': ('pmos', 12, 1, 2, 'vbn', 'vbp', 'vdd'),
+    'mpinj': ('pmos', 2.25, 1, 1, 'vtg', 'vbp', 'vdd'),
+    'mpd4': ('pmos', 200, 1, 20, 'pd4', 'pd4', 'vdd'),
+    'mp4n': ('pmos', 400, 1, 40, 'ibn4', 'pd4', 'vdd'),
+}
+# resistors (w um, l um, ends) and the miller cap (w um, l um, top plate, bottom plate)
+RESISTORS = {'r1': (1, 13.95, ('rsrc', 'rtail')), 'rvt': (0.5, 35, ('vtg', 'vss'))}
+CAP = (30, 30, 'vtx', 'vtg')
+
+# rows from the bottom up, units as DEVICE:FINGERS. a matched group is a palindrome: its half from the end
+# inwards, the centre unit if any, the half again mirrored, and a dummy at each end; plain units may stand
+# left and right of it.
+N_ROWS = [
+    ('core_outer', {'half': ['mn2:3', 'mn2:3'], 'centre': 'mn1:1'}),
+    ('core_inner', {'half': ['mn2:3', 'mn1:1', 'mn2:3']}),
+    ('core_mid', {'half': ['mns2:1', 'ms2:1'], 'centre': 'ms2:1', 'dummy': 'ms2'}),
+    ('core_inner', {'half': ['mn2:3', 'mn1:1', 'mn2:3']}),
+    ('core_outer', {'half': ['mn2:3', 'mn2:3'], 'centre': 'mn1:1'}),
+    ('vbn_a', {'half': ['mn12:1', 'mn3:1', 'mn13:1', 'mn12:1', 'mn3:1', 'mn12:1'], 'centre': 'mn12:1'}),
+    ('vbn_b', {'half': ['mn12:1', 'mn3:1', 'mn12:1', 'mn13:1', 'mn12:1', 'mn12:1'], 'centre': 'mn13:1'}),
+    ('switch_n', {'left': ['mn14:2', 'mn15:1', 'mne4:4'], 'half': ['mns1:1'], 'centre': 'mnb:1', 'right': ['mna:2']}),
+    ('logic_n', {'units': ['mni0:1', 'mne1:1', 'mne2:1', 'mne3:1', 'mnex:1', 'ms3:1', 'mna0:1', 'mnb0:1',
+                           'mna1:1', 'mnb1:1', 'mna2:1', 'mnb2:1']}),
+]
+P_ROWS = [
+    ('logic_p', {'units': ['mpi0:1', 'mpe1:1', 'mpey:1', 'mpe4:1', 'mpa0:1', 'mpb0:1', 'mpa1:1', 'mpb1:1',
+                           'mpa2:1', 'mpb2:1', 'mpu:1', 'ms1:1']}),
+    ('vty_a', {'left': ['mp5:4', 'mp7:1'], 'half': ['mp4:2', 'mp8:1', 'mp4:2', 'mp10:1'], 'centre': 'mp6:1',
+               'right': ['mp9:1', 'mp11:1']}),
+    ('vty_b', {'half': ['mp4:2', 'mpr:1', 'mp10:1', 'mpx:1', 'mp4:2', 'mpy:1']}),
+    ('vbp', {'half': ['mp3:1', 'mp1:1', 'mp2:1'], 'centre': 'mpinj:1'}),
+    ('pd4_a', {'half': ['mp4n:5', 'mpd4:5', 'mp4n:5']}),
+    ('pd4_b', {'half': ['mp4n:5', 'mpd4:5', 'mp4n:5']}),
+]
+PORTS = ['en', 'trim0', 'trim1', 'trim2', 'ibp2', 'ibn3', 'ibn4', 'ibota', 'vdd', 'vss']
+
+# vertical metal4 trunks from left to right; vtx and vtg lie two apart for their landings under the cap
+TRUNKS = ['vss', 'en', 'trim0', 'trim1', 'trim2', 'enb', 'tp0', 'tp1', 'tp2', 'nst', 'vbnc', 'rsrc', 'rtail',
+          'vbp', 'vbn', 'nn2', 'nota', 'pn3f', 'pn3t0', 'pn3t1', 'pn3t2', 'vty', 'vtx', 'ibn4', 'vtg', 'pd4',
+          'vdd']
+TRUNK_PITCH = 1.2
+TRUNK_W = 0.8    # two via3 across
+
+GAP = 0.8        # active to active between units
+PITCH = 0.7      # metal3 tracks
+TRACK = 0.4
+
+
+class Nets:
+    """metal3 track pieces of every net, for the trunks"""
+
+    def __init__(self):
+        self.tracks = {}
+
+    def add(self, net, x1, x2, y1, y2):
+        self.tracks.setdefault(net, []).append([x1, x2, y1, y2])
+
+
+def expand(spec):
+    """units (device, fingers, mirrored, device drawn) from left to right; a dummy is (None, 1, mirrored, the
+    device whose finger it copies)"""
+    def parse(text):
+        name, ng = text.split(':')
+        return name, int(ng)
+
+    def plain(key):
+        return [(name, ng, False, name) for name, ng in map(parse, spec.get(key, []))]
+    if 'half' not in spec:
+        return plain('units')
+    half = [parse(t) for t in spec['half']]
+    like = spec.get('dummy', half[0][0])
+    units = [(None, 1, False, like)] + [(n, ng, False, n) for n, ng in half]
+    if 'centre' in spec:
+        n, ng = parse(spec['centre'])
+        units.append((n, ng, False, n))
+    units += [(n, ng, True, n) for n, ng in reversed(half)] + [(None, 1, True, like)]
+    return plain('left') + units + plain('right')
+
+
+def variant_of(name, ng):
+    kind, w, l, total, *_ = DEVICES[name]
+    return ly.create_cell(kind, 'SG13_dev', {'w': um(g(w / total * ng)), 'l': um(l), 'ng': str(ng)})
+
+
+def mos_row(cell, nets, units, y0):
+    """units centred on x = 0 with their actives from y0, metal3 tracks of the sources and drains over the
+    actives and those of the gates above them; returns the row's top edge and x span"""
+    variants = [variant_of(like, ng) for _, ng, _, like in units]
+    widths = [extent(v, 'activ')[0].width() for v in variants]
+    heights = [DEVICES[like][1] / DEVICES[like][3] for _, _, _, like in units]
+    supply = 'vss' if DEVICES[units[0][3]][0] == 'nmos' else 'vdd'
+    sd, gates = [supply], []
+    for name, *_ in units:
+        if name:
+            d, gate, s = DEVICES[name][4:]
+            sd += [n for n in (s, d) if n not in sd]
+            gates += [gate] if gate not in gates else []
+    top = g(max(max(heights), 0.3 + len(sd) * PITCH))
+    y_sd = {net: y0 + 0.3 + i * PITCH for i, net in enumerate(sd)}
+    y_gate = {net: y0 + top + 1.5 + i * PITCH for i, net in enumerate(gates)}
+    reach = {}
+
+    x = g(-(sum(widths) + GAP * (len(units) - 1)) / 2)
+    left = x
+    for (name, ng, mirror, like), variant, width, wf in zip(units, variants, widths, heights):
+        if mirror:
+            cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(2, True, x + width, y0)))
+            place = lambda u: x + width - u  # noqa: E731
+        else:
+            cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(x, y0)))
+            place = lambda u: x + u  # noqa: E731
+        stripes = [place((b.left + b.right) / 2) for b in extent(variant, 'm1')]
+        fingers = [sorted((place(b.left), place(b.right))) for b in extent(variant, 'poly')]
+        d, gate, s = DEVICES[name][4:] if name else (supply, supply, supply)
+        for k, sx in enumerate(stripes):
+            net = s if k % 2 == 0 else d
+            ty = y_sd[net]
+            box(cell, 'm1', sx - 0.105, y0, sx + 0.105, y0 + wf)
+            cuts(cell, 'v1', sx - 0.105, y0, sx + 0.105, y0 + wf, 0.01)
+            box(cell, 'm2', sx - 0.105, y0, sx + 0.105, max(y0 + wf, ty + TRACK, y0 + 0.8))
+            cuts(cell, 'v2', sx - 0.105, ty, sx + 0.105, ty + TRACK, 0.01)
+            reach.setdefault(net, []).append(sx)
+
+        # gates joined on poly above the band, contacted, and up on metal2 to their track
+        for fx1, fx2 in fingers:
+            if wf < top:
+                box(cell, 'poly', fx1, y0 + wf, fx2, y0 + top + 0.2)
+        gx1, gx2 = min(f[0] for f in fingers), max(f[1] for f in fingers)
+        cx = (gx1 + gx2) / 2
+        gx1, gx2 = min(gx1, cx - 0.2), max(gx2, cx + 0.2)
+        yt = y0 + top
+        box(cell, 'poly', gx1, yt + 0.1, gx2, yt + 0.9)
+        cuts(cell, 'cont', gx1, yt + 0.45, gx2, yt + 0.75)
+        if name:
+            box(cell, 'm1', gx1, yt + 0.47, gx2, yt + 1.25)
+            box(cell, 'v1', cx - 0.095, yt + 0.95, cx + 0.095, yt + 1.14)
+            ty = y_gate[gate]
+            box(cell, 'm2', cx - 0.15, yt + 0.9, cx + 0.15, ty + TRACK)
+            box(cell, 'v2', cx - 0.095, ty + 0.105, cx + 0.095, ty + 0.295)
+            reach.setdefault(('gate', gate), []).append(cx)
+        else:
+            box(cell, 'm1', min(stripes) - 0.105, yt + 0.47, max(stripes) + 0.105, yt + 1.0)
+            for sx in stripes:
+                box(cell, 'm1', sx - 0.105, y0 + wf, sx + 0.105, yt + 0.6)
+        x = g(x + width + GAP)
+    right = x - GAP
+
+    for key, xs in reach.items():
+        net, y = (key[1], y_gate[key[1]]) if isinstance(key, tuple) else (key, y_sd[key])
+        box(cell, 'm3', min(xs) - 0.3, y, max(xs) + 0.3, y + TRACK)
+        nets.add(net, min(xs) - 0.3, max(xs) + 0.3, y, y + TRACK)
+    return (y0 + top + 1.5 + (len(gates) - 1) * PITCH + TRACK), left, right
+
+
+def resistor_band(cell, nets, y0):
+    """rvt and r1 laid flat, rvt below, each between two dummies 1 um longer at each end that are tied
+    together and to vss; the ends rise on metal2 to tracks above the band. Returns the band's top edge."""
+    rvt_w, rvt_l, _ = RESISTORS['rvt']
+    r1_w, r1_l, _ = RESISTORS['r1']
+    x_rvt = g(-rvt_l / 2)
+    x_r1 = g(x_rvt + 3)
+    blocks = [('rvt', x_rvt, y0), ('r1', x_r1, g(y0 + 3 * (rvt_w + 1.0) + 0.5))]
+    top = blocks[1][2] + 3 * (r1_w + 1.0)
+    ends = ['vss', 'vtg', 'rsrc', 'rtail']
+    y_track = {net: g(top + 0.6 + i * PITCH) for i, net in enumerate(ends)}
+    risers = []
+    for name, x, y in blocks:
+        w, length, (head, foot) = RESISTORS[name]
+        pitch = w + 1.0
+        for k in range(3):
+            yk = y + k * pitch
+            longer = 1.0 if k != 1 else 0.0
+            xa, xb = x - longer, x + length + longer
+            pcell(cell, 'rppd', {'w': um(w), 'l': um(length + 2 * longer), 'b': '0'}, xa, yk + w, 3)
+            for end, (p1, p2) in enumerate(((xa - 0.45, xa - 0.11), (xb + 0.11, xb + 0.45))):
+                box(cell, 'm1', p1, yk, p2, yk + w)
+                if k == 1:
+                    risers.append(((p1 + p2) / 2, yk, (foot, head)[end]))
+        # the dummies' ends joined by metal1 bars, each bar rising to vss
+        for p1, p2 in ((x - 1.45, x - 1.11), (x + length + 1.11, x + length + 1.45)):
+            box(cell, 'm1', p1, y, p2, y + 2 * pitch + w)
+            risers.append(((p1 + p2) / 2, y, 'vss'))
+    reach = {}
+    for rx, ry, net in risers:
+        ty = y_track[net]
+        box(cell, 'v1', rx - 0.095, ry + 0.1, rx + 0.095, ry + 0.29)
+        box(cell, 'm2', rx - 0.15, ry + 0.05, rx + 0.15, ty + TRACK)
+        box(cell, 'v2', rx - 0.095, ty + 0.105, rx + 0.095, ty + 0.295)
+        reach.setdefault(net, []).append(rx)
+    for net, xs in reach.items():
+        y = y_track[net]
+        box(cell, 'm3', min(xs) - 0.3, y, max(xs) + 0.3, y + TRACK)
+        nets.add(net, min(xs) - 0.3, max(xs) + 0.3, y, y + TRACK)
+    return y_track[ends[-1]] + TRACK
+
+
+def stack_rows(cell, nets, rows, y, tap, bay, ties):
+    """rows upwards from y, each above a tap strip that spans it and the trunks; returns the top and the
+    x spans of the strips"""
+    spans = []
+    for _, spec in rows:
+        top, left, right = mos_row(cell, nets, expand(spec), y + 2.0)
+        x1, x2 = min(left, bay[0]) - 0.5, max(right, bay[1]) + 0.5
+        pcell(cell, tap, {'w': um(g(x2 - x1)), 'l': '1u'}, x1, y)
+        ties.append(('vss' if tap == 'ptap1' else 'vdd', y, y + 1))
+        spans.append((x1, x2))
+        y = top + 0.6
+    return y, spans
+
+
+def draw_bias():
+    cell = ly.create_cell('bias_ref')
+    nets = Nets()
+    x_trunk = {net: g((i - (len(TRUNKS) - 1) / 2) * TRUNK_PITCH) for i, net in enumerate(TRUNKS)}
+    bay = (min(x_trunk.values()) - 1.5, max(x_trunk.values()) + 1.5)
+    ties = []   # (net, y1, y2) of the taps that the vss and vdd trunks cross
+
+    # resistors at the bottom, then the nmos rows and the pmos rows, each row above a tap
+    y = resistor_band(cell, nets, 3.0) + 1.0
+    y, spans = stack_rows(cell, nets, N_ROWS, y, 'ptap1', bay, ties)
+    y_ring = g(y + 1.5)
+    y, p_spans = stack_rows(cell, nets, P_ROWS, y_ring + 2.0, 'ntap1', bay, ties)
+    p_half = g(max(max(-a, b) for a, b in p_spans) + 1.5)
+    ring_top = g(y + 1.5)
+    ring(cell, 'ntap1', -p_half - 1, y_ring, p_half + 1, ring_top)
+    box(cell, 'nwell', -p_half - 1, y_ring, p_half + 1, ring_top)
+    ties += [('vdd', y_ring, y_ring + 1), ('vdd', ring_top - 1, ring_top)]
+
+    # the miller cap over the upper pmos rows, landing on the vtg and vtx trunks below it
+    w, l, top, bottom = CAP
+    cap_x = g(-w / 2)
+    cap_y = g(ring_top - 2.5 - l)
+    pcell(cell, 'cmim', {'w': um(w), 'l': um(l)}, cap_x, cap_y)
+    xb, xt = x_trunk[bottom], x_trunk[top]
+    box(cell, 'm5', xb - 0.5, cap_y - 3.0, xb + 0.5, cap_y)
+    cuts(cell, 'v4', xb - 0.4, cap_y - 2.9, xb + 0.4, cap_y - 1.6)
+    nets.add(bottom, xb, xb, cap_y - 2.9, cap_y - 1.6)
+    cuts(cell, 'v4', xt - 0.4, cap_y - 4.6, xt + 0.4, cap_y - 3.0)
+    box(cell, 'm5', xt - 0.85, cap_y - 4.7, xt + 0.85, cap_y - 2.9)
+    cuts(cell, 'tv1', xt - 0.85, cap_y - 4.7, xt + 0.85, cap_y - 2.9)
+    box(cell, 'tm1', xt - 1.0, cap_y - 4.8, xt + 1.0, cap_y + 2)
+    nets.add(top, xt, xt, cap_y - 4.6, cap_y - 3.0)
+
+    # trunks from each net's lowest to its highest track, with via3 where they cross
+    for net, pieces in nets.tracks.items():
+        bands = {round(p[2], 3) for p in pieces}
+        if net not in x_trunk:
+            if len(bands) > 1:
+                raise ValueError(f'{net} spans {len(bands)} tracks but has no trunk')
+            continue
+        xt = x_trunk[net]
+        lo = min(p[2] for p in pieces)
+        hi = max(p[3] for p in pieces)
+        if net in ('vss', 'vdd'):
+            tie = [t for t in ties if t[0] == net]
+            lo = min(lo, min(t[1] for t in tie)) if net == 'vdd' else 0
+            hi = max(hi, max(t[2] for t in tie))
+        box(cell, 'm4', xt - TRUNK_W / 2, lo, xt + TRUNK_W / 2, hi)
+        for x1, x2, y1, y2 in pieces:
+            if x1 == x2:
+                continue
+            box(cell, 'm3', min(x1, xt - 0.45), y1, max(x2, xt + 0.45), y2)
+            cuts(cell, 'v3', xt - TRUNK_W / 2, y1, xt + TRUNK_W / 2, y2)
+    for net, y1, y2 in ties:
+        stack(cell, x_trunk[net] - TRUNK_W / 2, y1 + 0.03, x_trunk[net] + TRUNK_W / 2, y2 - 0.03, 'm1', 'm4')
+
+    # substrate ring round the cell, tied to vss where its trunk meets it
+    half = g(max(max(-a, b) for a, b in spans + [(-p_half - 1, p_half + 1)]) + 1.5)
+    cell_top = g(ring_top + 1.5)
+    ring(cell, 'ptap1', -half - 1, 0, half + 1, cell_top)
+    stack(cell, x_trunk['vss'] - TRUNK_W / 2, 0.03, x_trunk['vss'] + TRUNK_W / 2, 0.97, 'm1', 'm4')
+
+    for net in PORTS:
+        pieces = nets.tracks[net]
+        if net in x_trunk:
+            label(cell, 'm4', net, x_trunk[net], (pieces[0][2] + pieces[0][3]) / 2)
+        else:
+            x1, x2, y1, y2 = pieces[0]
+            label(cell, 'm3', net, (x1 + x2) / 2, (y1 + y2) / 2)
+    return cell
+
+
+# klayout -rd png=FOLDER also writes FOLDER/layout_bias_ref.png
+write(draw_bias(), globals().get('png'))
