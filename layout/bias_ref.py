@@ -67,10 +67,10 @@ DEVICES = {
 RESISTORS = {'r1': (1, 13.95, ('rsrc', 'rtail')), 'rvt': (0.5, 35, ('vtg', 'vss'))}
 CAP = (30, 30, 'vtx', 'vtg')
 
-# rows from the bottom up, units as DEVICE:FINGERS. a matched group is a palindrome: its half from the end
-# inwards, the centre unit if any, the half again mirrored, and a dummy at each end; plain units may stand
-# left and right of it.
-N_ROWS = [
+# rows from the bottom up: the left column, then the right one below its n-well and in it. units are
+# DEVICE:FINGERS; a matched group is a palindrome: its half from the end inwards, the centre unit if any,
+# the half again mirrored, and a dummy at each end; plain units may stand left and right of it.
+LEFT_ROWS = [
     ('core_outer', {'half': ['mn2:3', 'mn2:3'], 'centre': 'mn1:1'}),
     ('core_inner', {'half': ['mn2:3', 'mn1:1', 'mn2:3']}),
     ('core_mid', {'half': ['mns2:1', 'ms2:1'], 'centre': 'ms2:1', 'dummy': 'ms2'}),
@@ -78,6 +78,8 @@ N_ROWS = [
     ('core_outer', {'half': ['mn2:3', 'mn2:3'], 'centre': 'mn1:1'}),
     ('vbn_a', {'half': ['mn12:1', 'mn3:1', 'mn13:1', 'mn12:1', 'mn3:1', 'mn12:1'], 'centre': 'mn12:1'}),
     ('vbn_b', {'half': ['mn12:1', 'mn3:1', 'mn12:1', 'mn13:1', 'mn12:1', 'mn12:1'], 'centre': 'mn13:1'}),
+]
+N_ROWS = [
     ('switch_n', {'left': ['mn14:2', 'mn15:1', 'mne4:4'], 'half': ['mns1:1'], 'centre': 'mnb:1', 'right': ['mna:2']}),
     ('logic_n', {'units': ['mni0:1', 'mne1:1', 'mne2:1', 'mne3:1', 'mnex:1', 'ms3:1', 'mna0:1', 'mnb0:1',
                            'mna1:1', 'mnb1:1', 'mna2:1', 'mnb2:1']}),
@@ -94,10 +96,11 @@ P_ROWS = [
 ]
 PORTS = ['en', 'trim0', 'trim1', 'trim2', 'ibp2', 'ibn3', 'ibn4', 'ibota', 'vdd', 'vss']
 
-# vertical metal4 trunks from left to right; vtx and vtg lie two apart for their landings under the cap
-TRUNKS = ['vss', 'en', 'trim0', 'trim1', 'trim2', 'enb', 'tp0', 'tp1', 'tp2', 'nst', 'vbnc', 'rsrc', 'rtail',
-          'vbp', 'vbn', 'nn2', 'nota', 'pn3f', 'pn3t0', 'pn3t1', 'pn3t2', 'vty', 'vtx', 'ibn4', 'vtg', 'pd4',
-          'vdd']
+# vertical metal4 trunks of each column from left to right; vtx and vtg lie two apart for their landings
+# under the cap
+LEFT_TRUNKS = ['vss', 'rsrc', 'rtail', 'vtg', 'vbnc', 'vbp', 'nst', 'pd4', 'vbn', 'nn2', 'nota']
+RIGHT_TRUNKS = ['vss', 'en', 'trim0', 'trim1', 'trim2', 'enb', 'tp0', 'tp1', 'tp2', 'nst', 'vbnc', 'rtail', 'vbp',
+                'vbn', 'nn2', 'nota', 'pn3f', 'pn3t0', 'pn3t1', 'pn3t2', 'vty', 'vtx', 'ibn4', 'vtg', 'pd4', 'vdd']
 TRUNK_PITCH = 1.2
 TRUNK_W = 0.8    # two via3 across
 
@@ -254,89 +257,119 @@ def resistor_band(cell, nets, y0):
     return y_track[ends[-1]] + TRACK
 
 
-def stack_rows(cell, nets, rows, y, tap, bay, ties):
-    """rows upwards from y, each above a tap strip that spans it and the trunks; returns the top and the
-    x spans of the strips"""
-    spans = []
-    for _, spec in rows:
-        top, left, right = mos_row(cell, nets, expand(spec), y + 2.0)
-        x1, x2 = min(left, bay[0]) - 0.5, max(right, bay[1]) + 0.5
-        pcell(cell, tap, {'w': um(g(x2 - x1)), 'l': '1u'}, x1, y)
-        ties.append(('vss' if tap == 'ptap1' else 'vdd', y, y + 1))
-        spans.append((x1, x2))
-        y = top + 0.6
-    return y, spans
+class Column:
+    """a cell of rows on its own axis, with its trunks"""
+
+    def __init__(self, name, trunks):
+        self.cell = ly.create_cell(name)
+        self.nets = Nets()
+        self.x = {net: g((i - (len(trunks) - 1) / 2) * TRUNK_PITCH) for i, net in enumerate(trunks)}
+        self.bay = (min(self.x.values()) - 1.5, max(self.x.values()) + 1.5)
+        self.ties = []   # (net, y1, y2) of the taps that the vss and vdd trunks cross
+        self.spans = []
+
+    def rows(self, rows, y, tap):
+        """rows upwards from y, each above a tap strip that spans it and the trunks; returns the top"""
+        for _, spec in rows:
+            top, left, right = mos_row(self.cell, self.nets, expand(spec), y + 2.0)
+            x1, x2 = min(left, self.bay[0]) - 0.5, max(right, self.bay[1]) + 0.5
+            pcell(self.cell, tap, {'w': um(g(x2 - x1)), 'l': '1u'}, x1, y)
+            self.ties.append(('vss' if tap == 'ptap1' else 'vdd', y, y + 1))
+            self.spans.append((x1, x2))
+            y = top + 0.6
+        return y
+
+    def half(self):
+        return max(max(-a, b) for a, b in self.spans)
+
+    def trunks(self):
+        """trunks from each net's lowest to its highest piece, with via3 where they cross a track"""
+        cell = self.cell
+        for net, pieces in self.nets.tracks.items():
+            if net not in self.x:
+                if len({round(p[2], 3) for p in pieces}) > 1:
+                    raise ValueError(f'{net} spans more than one track but has no trunk in {cell.name}')
+                continue
+            xt = self.x[net]
+            tie = [t for t in self.ties if t[0] == net]
+            lo = min([p[2] for p in pieces] + [t[1] for t in tie] + ([0] if net == 'vss' else []))
+            hi = max([p[3] for p in pieces] + [t[2] for t in tie])
+            box(cell, 'm4', xt - TRUNK_W / 2, lo, xt + TRUNK_W / 2, hi)
+            for x1, x2, y1, y2 in pieces:
+                if x1 != x2:
+                    box(cell, 'm3', min(x1, xt - 0.45), y1, max(x2, xt + 0.45), y2)
+                    cuts(cell, 'v3', xt - TRUNK_W / 2, y1, xt + TRUNK_W / 2, y2)
+        for net, y1, y2 in self.ties:
+            stack(cell, self.x[net] - TRUNK_W / 2, y1 + 0.03, self.x[net] + TRUNK_W / 2, y2 - 0.03, 'm1', 'm4')
 
 
-def draw_bias():
-    cell = ly.create_cell('bias_ref')
-    nets = Nets()
-    x_trunk = {net: g((i - (len(TRUNKS) - 1) / 2) * TRUNK_PITCH) for i, net in enumerate(TRUNKS)}
-    bay = (min(x_trunk.values()) - 1.5, max(x_trunk.values()) + 1.5)
-    ties = []   # (net, y1, y2) of the taps that the vss and vdd trunks cross
-
-    # resistors at the bottom, then the nmos rows and the pmos rows, each row above a tap
-    y = resistor_band(cell, nets, 3.0) + 1.0
-    y, spans = stack_rows(cell, nets, N_ROWS, y, 'ptap1', bay, ties)
-    y_ring = g(y + 1.5)
-    y, p_spans = stack_rows(cell, nets, P_ROWS, y_ring + 2.0, 'ntap1', bay, ties)
-    p_half = g(max(max(-a, b) for a, b in p_spans) + 1.5)
-    ring_top = g(y + 1.5)
-    ring(cell, 'ntap1', -p_half - 1, y_ring, p_half + 1, ring_top)
-    box(cell, 'nwell', -p_half - 1, y_ring, p_half + 1, ring_top)
-    ties += [('vdd', y_ring, y_ring + 1), ('vdd', ring_top - 1, ring_top)]
-
-    # the miller cap over the upper pmos rows, landing on the vtg and vtx trunks below it
+def cap_landing(col, cap_y):
+    """the miller cap with its lower edge at cap_y, landing on the vtg and vtx trunks below it"""
+    cell = col.cell
     w, l, top, bottom = CAP
-    cap_x = g(-w / 2)
-    cap_y = g(ring_top - 2.5 - l)
-    pcell(cell, 'cmim', {'w': um(w), 'l': um(l)}, cap_x, cap_y)
-    xb, xt = x_trunk[bottom], x_trunk[top]
+    pcell(cell, 'cmim', {'w': um(w), 'l': um(l)}, g(-w / 2), cap_y)
+    xb, xt = col.x[bottom], col.x[top]
     box(cell, 'm5', xb - 0.5, cap_y - 3.0, xb + 0.5, cap_y)
     cuts(cell, 'v4', xb - 0.4, cap_y - 2.9, xb + 0.4, cap_y - 1.6)
-    nets.add(bottom, xb, xb, cap_y - 2.9, cap_y - 1.6)
+    col.nets.add(bottom, xb, xb, cap_y - 2.9, cap_y - 1.6)
     cuts(cell, 'v4', xt - 0.4, cap_y - 4.6, xt + 0.4, cap_y - 3.0)
     box(cell, 'm5', xt - 0.85, cap_y - 4.7, xt + 0.85, cap_y - 2.9)
     cuts(cell, 'tv1', xt - 0.85, cap_y - 4.7, xt + 0.85, cap_y - 2.9)
     box(cell, 'tm1', xt - 1.0, cap_y - 4.8, xt + 1.0, cap_y + 2)
-    nets.add(top, xt, xt, cap_y - 4.6, cap_y - 3.0)
+    col.nets.add(top, xt, xt, cap_y - 4.6, cap_y - 3.0)
 
-    # trunks from each net's lowest to its highest track, with via3 where they cross
-    for net, pieces in nets.tracks.items():
-        bands = {round(p[2], 3) for p in pieces}
-        if net not in x_trunk:
-            if len(bands) > 1:
-                raise ValueError(f'{net} spans {len(bands)} tracks but has no trunk')
-            continue
-        xt = x_trunk[net]
-        lo = min(p[2] for p in pieces)
-        hi = max(p[3] for p in pieces)
-        if net in ('vss', 'vdd'):
-            tie = [t for t in ties if t[0] == net]
-            lo = min(lo, min(t[1] for t in tie)) if net == 'vdd' else 0
-            hi = max(hi, max(t[2] for t in tie))
-        box(cell, 'm4', xt - TRUNK_W / 2, lo, xt + TRUNK_W / 2, hi)
-        for x1, x2, y1, y2 in pieces:
-            if x1 == x2:
-                continue
-            box(cell, 'm3', min(x1, xt - 0.45), y1, max(x2, xt + 0.45), y2)
-            cuts(cell, 'v3', xt - TRUNK_W / 2, y1, xt + TRUNK_W / 2, y2)
-    for net, y1, y2 in ties:
-        stack(cell, x_trunk[net] - TRUNK_W / 2, y1 + 0.03, x_trunk[net] + TRUNK_W / 2, y2 - 0.03, 'm1', 'm4')
 
-    # substrate ring round the cell, tied to vss where its trunk meets it
-    half = g(max(max(-a, b) for a, b in spans + [(-p_half - 1, p_half + 1)]) + 1.5)
-    cell_top = g(ring_top + 1.5)
-    ring(cell, 'ptap1', -half - 1, 0, half + 1, cell_top)
-    stack(cell, x_trunk['vss'] - TRUNK_W / 2, 0.03, x_trunk['vss'] + TRUNK_W / 2, 0.97, 'm1', 'm4')
+def draw_bias():
+    cell = ly.create_cell('bias_ref')
+
+    # left: the resistors, then the core and the vbn mirror
+    left = Column('bias_ref_left', LEFT_TRUNKS)
+    y = resistor_band(left.cell, left.nets, 3.0) + 1.0
+    left_top = left.rows(LEFT_ROWS, y, 'ptap1')
+
+    # right: the switches and the logic, then the pmos rows in an n-well inside an ntap ring, the cap
+    # over the upper ones
+    right = Column('bias_ref_right', RIGHT_TRUNKS)
+    y_ring = g(right.rows(N_ROWS, 3.0, 'ptap1') + 1.5)
+    n_half = right.half()
+    right.spans = []
+    y = right.rows(P_ROWS, y_ring + 2.0, 'ntap1')
+    p_half = g(right.half() + 1.5)
+    ring_top = g(y + 1.5)
+    ring(right.cell, 'ntap1', -p_half - 1, y_ring, p_half + 1, ring_top)
+    box(right.cell, 'nwell', -p_half - 1, y_ring, p_half + 1, ring_top)
+    right.ties += [('vdd', y_ring, y_ring + 1), ('vdd', ring_top - 1, ring_top)]
+    cap_landing(right, g(ring_top - 2.5 - CAP[1]))
+
+    # the columns side by side; nets in both meet on metal5 bridges low in the cell
+    x_right = g(left.half() + 2.0 + max(n_half, p_half + 1))
+    shared = [net for net in LEFT_TRUNKS if net in left.nets.tracks and net in right.nets.tracks]
+    for i, net in enumerate(shared):
+        y1 = g(left_top / 4 + i * 1.4)
+        for col in (left, right):
+            col.nets.add(net, col.x[net], col.x[net], y1, y1 + 0.8)
+        xa, xb = left.x[net], x_right + right.x[net]
+        box(cell, 'm5', xa - 0.4, y1, xb + 0.4, y1 + 0.8)
+        for x in (xa, xb):
+            cuts(cell, 'v4', x - 0.4, y1, x + 0.4, y1 + 0.8)
+    for col, x in ((left, 0), (right, x_right)):
+        col.trunks()
+        cell.insert(pya.DCellInstArray(col.cell.cell_index(), pya.DTrans(x, 0)))
+
+    # substrate ring round the cell, tied to vss where each column's trunk meets it
+    x1 = g(-left.half() - 1.5)
+    x2 = g(x_right + max(n_half, p_half + 1) + 1.5)
+    ring(cell, 'ptap1', x1 - 1, 0, x2 + 1, g(max(left_top, ring_top) + 1.5))
+    for x in (left.x['vss'], x_right + right.x['vss']):
+        stack(cell, x - TRUNK_W / 2, 0.03, x + TRUNK_W / 2, 0.97, 'm1', 'm4')
 
     for net in PORTS:
-        pieces = nets.tracks[net]
-        if net in x_trunk:
-            label(cell, 'm4', net, x_trunk[net], (pieces[0][2] + pieces[0][3]) / 2)
+        col, x = (right, x_right) if net in right.nets.tracks else (left, 0)
+        x1, x2, y1, y2 = col.nets.tracks[net][0]
+        if net in col.x:
+            label(cell, 'm4', net, x + col.x[net], (y1 + y2) / 2)
         else:
-            x1, x2, y1, y2 = pieces[0]
-            label(cell, 'm3', net, (x1 + x2) / 2, (y1 + y2) / 2)
+            label(cell, 'm3', net, x + (x1 + x2) / 2, (y1 + y2) / 2)
     return cell
 
 
