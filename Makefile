@@ -11,7 +11,7 @@ corner_name = $(or $(filter tt ss_cold ss_hot ff_cold ff_hot,$(CORNER)),$(if $(f
 at = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 sim = signoff sim $(CONFIG) $(1) --corner $(corner_name) --samples 0 $(at)
 
-.PHONY: all sch gds crossings sparam noise iip3 cancel power startup loop null ready cm_kick mc test signoff layout model sweep datasheet clean
+.PHONY: all sch gds crossings sparam noise iip3 cancel power startup loop null ready cm_kick step step_iip3 mode mc test signoff layout model compression sweep datasheet clean
 
 all: sch gds
 
@@ -30,7 +30,7 @@ build/gds/lna_match.gds: layout/core.py layout/draw.py
 build/gds/bias_ref.gds: layout/bias_ref.py layout/draw.py
 	$(KLAYOUT) layout/bias_ref.py
 
-sparam noise iip3 cancel power startup loop null ready cm_kick: sch gds
+sparam noise iip3 cancel power startup loop null ready cm_kick step step_iip3 mode: sch gds
 	$(call sim,$@)
 
 # each block's shortest bench at the crossings of the ranges, outside CI; signoff sim exits 1 where a
@@ -59,25 +59,32 @@ layout: sch
 	signoff run signoff/bias_ref.toml
 	signoff run $(CONFIG)
 
-# fits the model at CORNER (LG=1 with lg high) and leaves in build/model the compiled model, its
-# parameters as a .model card and the header of the corner that it was fitted at
+# fits the model at CORNER and leaves in build/model the compiled model, its parameters as a .model
+# card and the header of the corner that it was fitted at; LG=1 fits it with lg high into build/model_lg
+model_dir = model$(if $(filter 1,$(LG)),_lg)
+
 model: sch gds
-	rm -rf build/signoff/model build/model
-	RIGTUNE_LG=$(if $(filter 1,$(LG)),high,low) $(call sim,model) --out build/signoff/model
-	mkdir -p build/model
-	cp build/signoff/model/spec/model/*/rigtune_lna.osdi build/signoff/model/spec/model/*/rigtune_lna.params \
-		build/signoff/model/spec/model/*/header.spice build/model/
+	rm -rf build/signoff/$(model_dir) build/$(model_dir)
+	RIGTUNE_LG=$(if $(filter 1,$(LG)),high,low) $(call sim,model) --out build/signoff/$(model_dir)
+	mkdir -p build/$(model_dir)
+	cp build/signoff/$(model_dir)/spec/model/*/rigtune_lna.osdi build/signoff/$(model_dir)/spec/model/*/rigtune_lna.params \
+		build/signoff/$(model_dir)/spec/model/*/header.spice build/$(model_dir)/
 
 # IIP3 from 50 to 860 MHz on the transistors and on the model fitted at tt; writes doc/iip3_sweep.*
 sweep: sch gds
 	$(MAKE) model CORNER=tt
 	python3 -m rigtune.sweep --model build/model --csv doc/iip3_sweep.csv --png doc/iip3_sweep.png
 
+# input 1 dB compression at 100 MHz with lg low and high, outside CI, for the datasheet
+compression: sch gds
+	rm -rf build/signoff/compression
+	$(call sim,compression) --at lgv=0,1 --out build/signoff/compression
+
 # doc/datasheet.md and its plots from the last signoff run (make signoff), the sweep and a schematic
 # run of the benches; a missed schematic row leaves its figure in the table, so its status is ignored
 datasheet: sch gds
 	rm -rf build/signoff/schematic
-	-signoff sim $(CONFIG) sparam noise iip3 cancel power startup loop null ready --schematic \
+	-signoff sim $(CONFIG) sparam noise iip3 cancel power startup loop null ready step mode --schematic \
 		--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --out build/signoff/schematic
 	python3 -m rigtune.datasheet
 

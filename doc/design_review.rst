@@ -221,8 +221,8 @@ The architecture was reviewed before design work began. Each finding below is re
      - A gain step that halves M3, M5 and M4 moves the gain by about 1 dB.
      - The follower sets most of the output conductance.
      - Serious
-     - Not built yet; the gain step is listed in signoff/pending.
-     - signoff/pending.
+     - A differential shunt across the outputs, two rppd resistors with an nMOS switch at the centre where it sits at V_CM. A fixed shunt gave a step of 4.5 to 8.5 dB over the corners, because the node's conductance follows gm4 and so temperature, so the switch is at M4's length with its gate driven to vbn4, and its conductance tracks gm4. The switch's body-effect cubic term costs IIP3 with lg high at ff_hot, which stays open (doc/notes, gain step shunt).
+     - gain_step_100, gain_step_860, low_gain_match, low_gain_stability, low_gain_noise, low_gain_iip3 and mode_change rows; the step_switch_polarity fault.
    * - R36
      - A quarter-scale loop-through cannot reach 3.5 dB NF.
      - The 50 ohm load a side alone gives 3.6 dB.
@@ -233,7 +233,7 @@ The architecture was reviewed before design work began. Each finding below is re
      - The two-tone benches of the modes would not fit CI.
      - Thirty-seven two-tone runs and the model bench come near 20 minutes.
      - Minor
-     - The modes are not built yet. cm_kick runs at three corners only.
+     - The two-state two-tone row runs at tt, ss_cold and ff_hot, and the step's sparam, noise and mode rows at every corner. A three-period record (600 ns) drifts by 0.42 dB at ff_hot and one with a 400 ns ramp by 0.28 dB, so the five-period record stays. The drawn cells' own configurations run side by side in CI.
      - CI run time in the closing record.
    * - R38
      - A ring that falls to 0.1 of its peak in 20 ns may have a damping ratio of 0.004.

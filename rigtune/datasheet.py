@@ -29,6 +29,7 @@ PINS = [
     ("outp, outn", "output", "RF output, differential, into the passive mixer (1 kohm and 1 pF a side on the bench). "
                              "Common mode {vcm_out} (0.35 vdd), held by the replica loop"),
     ("en", "input", "enable, static CMOS level: vdd on, 0 V off"),
+    ("lg", "input", "low gain, static CMOS level: vdd switches in the gain step's shunt (about 6 dB less gain), 0 V is the main mode of every other figure"),
     ("trim2, trim1, trim0", "input", "bias trim of the cancelling stage (M3 and M5 currents), static CMOS levels. "
                                       "Code 0 gives 80% and each LSB adds 5%; mid code 4 (trim2 high) gives 100% and is the code of every figure here"),
     ("vdd", "supply", "1.2 V, 1.08 to 1.32 V"),
@@ -124,7 +125,8 @@ def corner_table(rows, values, schematic, extracted):
         for corner in row.get("corners", CORNERS):
             value = values.get((name, corner))
             sch = schematic.get((bench, corner), {}).get(figure) if schematic is not None else None
-            if schematic is not None and sch is None and bench != "model":
+            ran = schematic is not None and any(key[0] == bench for key in schematic)
+            if ran and sch is None:
                 sch = "failed"
             model = None
             if model_figure:
@@ -180,6 +182,87 @@ def plot_gain_s11(extracted_run, schematic_run, path):
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
+
+
+def step_gains(run):
+    """Frequency, gain and S11 of the step bench at tt with lg low and with lg high."""
+    curves = {}
+    for state, name in (("low", "step_low.txt"), ("high", "step_high.txt")):
+        path = run / "spec" / "step" / "tt" / name
+        vectors = read_wrdata(path)
+        frequency = np.real(scale(vectors))
+        loaded, _ = mixed_mode(frequency, four_port(vectors, 1, path))
+        gain_db, s11_db, _ = loaded_figures(loaded)
+        curves[state] = (frequency, gain_db, s11_db)
+    return curves
+
+
+def plot_step(extracted_run, path):
+    plt = plot_setup()
+    fig, (gain_axis, s11_axis) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    for state, (frequency, gain_db, s11_db) in step_gains(extracted_run).items():
+        shown = (frequency >= 10e6) & (frequency <= 3e9)
+        gain_axis.semilogx(frequency[shown] / 1e6, gain_db[shown], label=f"lg {state}")
+        s11_axis.semilogx(frequency[shown] / 1e6, s11_db[shown], label=f"lg {state}")
+    for axis, title in ((gain_axis, "gain into the mixer load (dB)"), (s11_axis, "S11 (dB)")):
+        axis.axvspan(50, 860, color="grey", alpha=0.1)
+        axis.set_xlabel("frequency (MHz)")
+        axis.set_title(title, fontsize=9)
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(fontsize=8)
+    s11_axis.axhline(-8, color="grey", linestyle="-.")
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def step_table(extracted):
+    names = [("step_db_50mhz", "step", "step at 50 MHz (dB)"), ("step_db_100mhz", "step", "step at 100 MHz (dB)"),
+             ("step_db_860mhz", "step", "step at 860 MHz (dB)"), ("s11_high_max_db", "step", "S11 with lg high (dB)"),
+             ("k_high_min", "step", "K with lg high"), ("nf_high_max_db", "step", "NF with lg high (dB)"),
+             ("condition_error_high", "step", "condition error with lg high"),
+             ("iip3_low_dbm", "step_iip3", "IIP3, lg low (dBm)"), ("iip3_high_dbm", "step_iip3", "IIP3, lg high (dBm)"),
+             ("iip3_drop_db", "step_iip3", "IIP3 drop (dB)"), ("mode_us", "mode", "mode change (us)")]
+    lines = ["| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for figure, bench, label in names:
+        cells = []
+        for corner in CORNERS:
+            value = extracted.get((bench, corner), {}).get(figure)
+            cells.append("not run" if value is None and bench == "step_iip3" and corner not in ("tt", "ss_cold", "ff_hot")
+                         else number(value) if value is not None else "failed")
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def compression_lines(run):
+    """The compression record of make compression, or a line saying that it is missing."""
+    if not (run / "spec").is_dir():
+        return ["The compression record is missing from this tree's build; run `make compression`."]
+    figures = run_figures(run)
+    lines = ["| lg | input P1dB | compression at Y at that input | gain at -27 dBm |", "|---|---|---|---|"]
+    for state, folder in (("low", "tt_lgv_0.0"), ("high", "tt_lgv_1.0")):
+        found = figures.get(("compression", folder), {})
+        if "p1db_dbm" not in found:
+            lines.append(f"| {state} | failed | | |")
+            continue
+        lines.append(f"| {state} | {found['p1db_dbm']:+.2f} dBm | {found['y_compression_db']:.2f} dB | {found['gain_db']:.2f} dB |")
+    return lines
+
+
+def low_gain_model(run):
+    """Parameters of the model fitted with lg high by make model LG=1, or a line saying that they are missing."""
+    folder = run / "spec" / "model" / "tt"
+    if not (folder / "rigtune_lna.params").is_file():
+        return ["The low-gain fit is missing from this tree's build; run `make model LG=1`."]
+    found = run_figures(run).get(("model", "tt"), {})
+    keys = ("a1", "a3", "rin_ohm", "rout_ohm", "in_noise_pa", "iip3_transistor_dbm", "iip3_model_dbm", "iip3_error_db")
+    if any(key not in found for key in keys):
+        return ["The low-gain fit at tt printed no figures; see its run folder."]
+    return ["| a1 | a3 (1/V^2) | rin (ohm) | rout (ohm) | in_noise (pA/rtHz) | IIP3, transistors | IIP3, model | error |",
+            "|---|---|---|---|---|---|---|---|",
+            f"| {found['a1']:.3f} | {found['a3']:.3g} | {found['rin_ohm']:.1f} | {found['rout_ohm']:.1f} | "
+            f"{found['in_noise_pa']:.2f} | {found['iip3_transistor_dbm']:+.2f} dBm | {found['iip3_model_dbm']:+.2f} dBm | "
+            f"{found['iip3_error_db']:.2f} dB |"]
 
 
 def plot_nf(extracted_run, path):
@@ -289,6 +372,8 @@ def main():
     parser.add_argument("--signoff", default="build/signoff", help="folder of the last signoff run")
     parser.add_argument("--schematic", default="build/signoff/schematic", help="signoff sim --schematic of the benches")
     parser.add_argument("--sweep", default="doc/iip3_sweep.csv")
+    parser.add_argument("--compression", default="build/signoff/compression", help="folder of make compression")
+    parser.add_argument("--low-gain-model", default="build/signoff/model_lg", help="folder of make model LG=1")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
 
@@ -317,19 +402,20 @@ def main():
     plot_gain_s11(run, schematic_run if schematic is not None else None, out / "datasheet_gain_s11.png")
     plot_nf(run, out / "datasheet_nf.png")
     plot_spectrum(run, out / "datasheet_spectrum.png")
+    plot_step(run, out / "datasheet_step.png")
     samples = [values[key] for key in sorted((key for key in values if key[0] == "iip3_mismatch"),
                                              key=lambda key: int(key[1].split()[-1]))]
     if len(samples) != rows["iip3_mismatch"]["samples"]:
         raise MeasurementError(f"{len(samples)} mismatch samples in the signoff run, the row wants {rows['iip3_mismatch']['samples']}")
     plot_mismatch(samples, out / "datasheet_mismatch.png", rows["iip3_mismatch"]["min"])
-    for picture in ("iip3_sweep.png", "layout_lna_match.png", "layout_lna_cancel.png"):
+    for picture in ("iip3_sweep.png", "layout_lna_match.png", "layout_lna_cancel.png", "layout_bias_ref.png"):
         # made by make sweep and make layout, and committed
         if not (out / picture).is_file():
             raise MeasurementError(f"{out / picture}: missing (make sweep, make layout)")
 
     sparam, noise, iip3 = (extracted[(bench, "tt")] for bench in ("sparam", "noise", "iip3"))
     power = values[("power", "tt")]
-    match_figures, cancel_figures = report_figures(signoff / "lna_match"), report_figures(signoff / "lna_cancel")
+    areas = {cell: report_figures(signoff / cell)[f"{cell}.area_um2"] for cell in ("lna_match", "lna_cancel", "bias_ref")}
     model_rows = ["| corner | a1 | a3 (1/V^2) | rin (ohm) | rout (ohm) | in_noise (pA/rtHz) | vcm_in (V) | vcm_out (V) | "
                   "IIP3, transistors | IIP3, model | error |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
@@ -353,7 +439,7 @@ Rigtune is an inductorless differential low-noise amplifier for the 50 to 860 MH
 {DIAGRAM}
 ```
 
-Every figure below names its source. "Extracted" is the last `signoff run signoff/rigtune.toml` of the tree at commit {commit} (verdict {verdict}), with lna_match and lna_cancel simulated from their C-only extraction and bias_ref and replica_cm as schematics. "Schematic" is `signoff sim signoff/rigtune.toml ... --schematic` of the same benches, made by `make datasheet`. "Model" is the rigtune_lna Verilog-A model fitted by the model bench of the extracted run at each corner. Trim is at mid code throughout and no figure is trimmed.
+Every figure below names its source. "Extracted" is the last `signoff run signoff/rigtune.toml` of the tree at commit {commit} (verdict {verdict}), with lna_match, lna_cancel and bias_ref simulated from their C-only extraction and replica_cm as a schematic. "Schematic" is `signoff sim signoff/rigtune.toml ... --schematic` of the same benches, made by `make datasheet`. "Model" is the rigtune_lna Verilog-A model fitted by the model bench of the extracted run at each corner. Trim is at mid code throughout and no figure is trimmed.
 
 ## Typical figures
 
@@ -402,7 +488,7 @@ Margins are the extracted figure's distance inside its limit. Model figures are 
 
 {corner_table(rows, values, schematic, extracted)}
 
-Rows of the project's own (cancellation condition, OTA margin, loop headroom, readiness, idle current, common-mode stability and damping) are in the same table. {missed_text(rows, values)}
+Rows of the project's own (cancellation condition, OTA margin, loop headroom, readiness, idle current, common-mode stability and damping, and the gain step's rows) are in the same table. {missed_text(rows, values)}
 
 ## Typical curves
 
@@ -417,6 +503,26 @@ Noise figure at every corner, extracted, referred to 290 K.
 Output spectrum of the two-tone run at tt, extracted, -25 dBm a tone at 95 and 105 MHz, over the last 200 ns period.
 
 ![two-tone spectrum](datasheet_spectrum.png)
+
+## Gain step
+
+With lg high a differential shunt is switched in across outp and outn. It is two rppd resistors of 20/0.8 um with an nMOS switch of 168/1 um at their centre, where it sits at the output common mode and carries no DC current. An inverter whose high level is vbn4 drives the switch's gate, so the switch sees exactly M4's gate-source voltage at M4's length, and its triode conductance follows the follower's gm4 over process and temperature as the output node's own conductance does. The gain then falls by about 6 dB while the cancellation condition, the input match and every current stay as they are. Every other figure of this datasheet is with lg low.
+
+Extracted run, every corner. The step is the gain with lg low less the gain with lg high, from the step bench (`.sp` in both states in one deck). IIP3 with lg high is taken on the iip3 bench's tones in one run with both states, at tt, ss_cold and ff_hot. The mode change is the settling time after lg rises or falls during a 100 MHz tone.
+
+""" + "\n".join(step_table(extracted)) + f"""
+
+Gain into the mixer load and S11 at tt in both states, extracted.
+
+![gain step](datasheet_step.png)
+
+Input 1 dB compression at 100 MHz and tt, from `make compression` on the tree's extracted cells (a tone stepped by 3 dB and held 500 ns a level). The compression at Y is that of the gain from the source to the matching stage's output at the input level where the output has compressed by 1 dB, so a figure over 1 dB means that compression starts at Y.
+
+""" + "\n".join(compression_lines(Path(args.compression))) + f"""
+
+Model fitted with lg high at tt (`make model LG=1`), on the tree's extracted cells:
+
+""" + "\n".join(low_gain_model(Path(args.low_gain_model))) + f"""
 
 ## IIP3 across the band
 
@@ -450,16 +556,19 @@ a1 comes from .ac with the output open, rin and rout from the input and output i
 
 ## Layout
 
-layout/core.py draws lna_match and lna_cancel common-centroid: each half's devices interleaved in ABBA rows with dummies at the ends, R_F as two units a half interleaved ABBA between end dummies, the readiness switches mirrored beyond their bias resistors, and the MIM capacitors mirrored about the axis. Both cells pass the kit's DRC and LVS (`make layout`).
+layout/core.py draws lna_match and lna_cancel common-centroid: each half's devices interleaved in ABBA rows with dummies at the ends, R_F as two units a half interleaved ABBA between end dummies, the readiness switches mirrored beyond their bias resistors, the gain step's shunt on the axis with its resistors mirrored about its switch, and the MIM capacitors mirrored about the axis. layout/bias_ref.py draws bias_ref with each matched group as a palindrome about its own centre, dummies at the row ends, a substrate ring and an n-well ring round the pMOS rows. The three cells pass the kit's DRC and LVS (`make layout`).
 
 | cell | area | ports |
 |---|---|---|
-| lna_match | {match_figures['lna_match.area_um2']:,.0f} um2 | {', '.join(ports(root, 'lna_match'))} |
-| lna_cancel | {cancel_figures['lna_cancel.area_um2']:,.0f} um2 | {', '.join(ports(root, 'lna_cancel'))} |
+| lna_match | {areas['lna_match']:,.0f} um2 | {', '.join(ports(root, 'lna_match'))} |
+| lna_cancel | {areas['lna_cancel']:,.0f} um2 | {', '.join(ports(root, 'lna_cancel'))} |
+| bias_ref | {areas['bias_ref']:,.0f} um2 | {', '.join(ports(root, 'bias_ref'))} |
 
 ![lna_match](layout_lna_match.png)
 
 ![lna_cancel](layout_lna_cancel.png)
+
+![bias_ref](layout_bias_ref.png)
 
 ## Open items
 
