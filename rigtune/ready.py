@@ -40,20 +40,23 @@ def period_gain_db(time, vout, vin):
 def settle_time(time, cm, vout, vin, event, end):
     """Time after event at which the output common mode and the tone's gain are both within their bands
     of the values that they hold over the last FINAL before end, and stay there until end; the span from
-    event to end where either never is."""
+    event to end where either never is. The sample at end itself belongs to what follows, unless the run
+    ends there."""
     if not time[0] <= event < end - 2 * FINAL or end > time[-1]:
         raise MeasurementError(f"an event at {event:g} s leaves no settled tail before {end:g} s "
                                f"in a run to {time[-1]:g} s")
     span = end - event
-    tail = (time >= end - FINAL) & (time <= end)
+    before_end = time <= end if end == time[-1] else time < end
+    tail = (time >= end - FINAL) & before_end
     cm_final = cm[tail].mean()
-    after = (time >= event) & (time <= end)
+    after = (time >= event) & before_end
     cm_time = last_entry(time[after], np.abs(cm[after] - cm_final) <= CM_BAND)
     ends, gain = period_gain_db(time, vout, vin)
-    gain_final = gain[(ends >= end - FINAL) & (ends <= end)].mean()
+    ends_before = ends <= end if end == time[-1] else ends < end
+    gain_final = gain[(ends >= end - FINAL) & ends_before].mean()
     if not np.isfinite(gain_final):
         return span, cm_final, gain_final
-    later = (ends >= event) & (ends <= end)
+    later = (ends >= event) & ends_before
     gain_time = last_entry(ends[later], np.abs(gain[later] - gain_final) <= GAIN_BAND_DB)
     if cm_time is None or gain_time is None:
         return span, cm_final, gain_final
