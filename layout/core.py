@@ -4,7 +4,8 @@ import os
 import pya
 
 # sizes per half: mos (w um, l um, ng, fingers a unit), resistor (w um, l um), cap_cmim (w um, l um, m);
-# r_f also gives its units in parallel
+# r_f also gives its units in parallel. The gain step's shunt (rs, sw) is one for both halves, and its
+# inverters (ip, in, dp, dn) are single fingers given as (w um, l um).
 SIZES = {
     'm1': (60, 0.2, 6, 1),
     'm2': (160, 0.2, 16, 4),
@@ -25,6 +26,12 @@ SIZES = {
     'sp2': (4, 0.13, 2, 2),
     'sn': (1, 0.13, 2, 2),
     'sp': (2, 0.13, 2, 2),
+    'rs': (20, 0.8),
+    'sw': (168, 1.0, 20, 10),
+    'ip': (1, 0.13),
+    'in': (0.5, 0.13),
+    'dp': (4, 0.13),
+    'dn': (2, 0.13),
 }
 
 # gates whose bias resistor has a readiness switch across it, with the switch's nmos and pmos; the m2
@@ -34,6 +41,8 @@ SWITCHED = {'m2': ('sn2', 'sp2'), 'm3': ('sn', 'sp'), 'm5': ('sn', 'sp')}
 # drain current per half at ff_hot, mA
 CURRENT = {'m1': 2.5, 'm2': 2.5, 'm3': 9, 'm4': 3.5, 'm5': 6}
 DENSITY = 2.0   # mA/um, Metal2 to Metal5 lines over 0.3 um wide
+# peak signal current through the gain-step shunt, mA, for 0.4 V across its 90 ohm; it carries no DC
+SHUNT_PEAK = 4.5
 
 LAYERS = {
     'activ': (1, 0), 'psd': (14, 0), 'poly': (5, 0), 'cont': (6, 0), 'nwell': (31, 0),
@@ -568,6 +577,136 @@ def draw_match():
     return cell
 
 
+def step_driver(cell, y):
+    """the gain step's inverters above the n-well ring whose top edge is at y, lg to lgb and lgb to lgd,
+    each a pmos in the ring's well under an nmos on one gate line. The driver's drain is on the axis and
+    its pmos source is the vbn4 landing."""
+    tall = max(SIZES['ip'][0], SIZES['dp'][0])
+    yp = g(y + 0.8)
+    pad = g(yp + tall + 0.65)
+    yn = g(yp + tall + 1.4)
+    tap = g(yn + max(SIZES['in'][0], SIZES['dn'][0]) + 0.6)
+    box(cell, 'nwell', -0.5, y - 0.5, 3.0, yp + tall + 0.31)
+    parts = {}
+    for name, sizes, origin in (('driver', ('dp', 'dn'), -0.15), ('inverter', ('ip', 'in'), 1.85)):
+        heights = []
+        for kind, size, y0 in (('pmos', sizes[0], yp), ('nmos', sizes[1], yn)):
+            w, l = SIZES[size]
+            variant = pcell(cell, kind, {'w': um(w), 'l': um(l), 'ng': '1'}, origin, y0)
+            heights.append(w)
+        drain, source = (origin + (b.left + b.right) / 2 for b in extent(variant, 'm1'))
+        finger = extent(variant, 'poly')[0]
+        gx1, gx2 = origin + finger.left, origin + finger.right
+        wp, wn = heights
+
+        # gate line with its contact beside the drain, between the wells
+        box(cell, 'poly', gx1, yp + wp, gx2, yn)
+        box(cell, 'poly', gx1, pad - 0.15, gx2 + 0.4, pad + 0.15)
+        cuts(cell, 'cont', gx2 + 0.1, pad - 0.15, gx2 + 0.4, pad + 0.15)
+        box(cell, 'm1', gx2 + 0.03, pad - 0.15, gx2 + 0.47, pad + 0.15)
+
+        box(cell, 'm1', drain - 0.105, yp, drain + 0.105, yn + wn)
+        box(cell, 'm1', source - 0.105, yp, source + 0.105, yp + wp)
+        box(cell, 'm1', source - 0.105, yn, source + 0.105, tap + 0.5)
+        parts[name] = {'drain': drain, 'source': source, 'gate': gx2, 'wp': wp, 'wn': wn}
+
+    # lg in on Metal2, lgb across to the driver's gate, the inverter's pmos source on the ring
+    inverter, driver = parts['inverter'], parts['driver']
+    x = inverter['gate']
+    box(cell, 'm1', x + 0.03, pad - 0.15, x + 0.85, pad + 0.15)
+    cuts(cell, 'v1', x + 0.47, pad - 0.15, x + 0.85, pad + 0.15)
+    box(cell, 'm2', x + 0.47, pad - 0.15, x + 2.4, pad + 0.15)
+    stack(cell, x + 1.6, pad - 0.4, x + 2.4, pad + 0.4, 'm2', 'm4')
+    label(cell, 'm4', 'lg', x + 2.0, pad)
+    box(cell, 'm1', driver['gate'] + 0.03, pad - 0.15, inverter['drain'] + 0.105, pad + 0.15)
+    box(cell, 'm1', inverter['source'] - 0.105, y - 0.5, inverter['source'] + 0.105, yp)
+
+    # vbn4 landing on the driver's pmos source, lgd up from its nmos drain
+    x = driver['source']
+    for layer in ('m2', 'm3', 'm4'):
+        box(cell, layer, x - 0.105, yp, x + 0.105, yp + driver['wp'])
+    for layer in ('v1', 'v2', 'v3'):
+        cuts(cell, layer, x - 0.105, yp, x + 0.105, yp + driver['wp'], 0.01)
+    x = driver['drain']
+    cuts(cell, 'v1', x - 0.105, yn, x + 0.105, yn + driver['wn'], 0.01)
+    return {'tap': tap, 'lgd': yn, 'vbn4': (driver['source'] + 0.105, yp, yp + driver['wp'])}
+
+
+def shunt(cell, y, lgd):
+    """the gain step's shunt on the axis above a tap strip at y, RSP and RSN turned across the band and
+    mirrored about the switch. Each row of the switch holds two units that are mirror images, with shp on
+    the outer stripe of the left one and shn on that of the right one, so the switch looks the same from
+    either end. shp is strapped over the upper part of each row and shn over the lower part. lgd rises on
+    the axis from height lgd to the gate lines below and above every row."""
+    rs_w, rs_l = SIZES['rs']
+    w, l, ng, unit_ng = SIZES['sw']
+    wf = w / ng
+    rows = units_of('sw') // 2
+    variant = ly.create_cell('nmos', 'SG13_dev', {'w': um(wf * unit_ng), 'l': um(l), 'ng': str(unit_ng)})
+    width = extent(variant, 'activ')[0].width()
+    local = [(b.left + b.right) / 2 for b in extent(variant, 'm1')]
+    gx = GAP / 2 + width - extent(variant, 'poly')[0].left
+    spine, strap = width_for(SHUNT_PEAK), width_for(SHUNT_PEAK / rows)
+    if 2 * strap + 1.4 > wf:
+        raise ValueError(f'sw: {wf:g} um fingers leave no room for two {strap:g} um straps; use more units')
+
+    pitch = wf + 2.0
+    height = rows * pitch - 2.0
+    band = max(rs_w + 0.4, height + 1.8)
+    yc = g(y + 1.8 + band / 2)
+    edge = GAP / 2 + width
+    xr = g(edge + 0.43 + spine)
+    y0 = g(yc - rs_w / 2)
+    bottom = g(yc - height / 2)
+
+    # resistors with every contact strapped up to Metal3, a spine on each that gathers the straps of the
+    # rows or feeds the output
+    outer = xr + rs_l + 0.43
+    pcell(cell, 'rppd', {'w': um(rs_w), 'l': um(rs_l), 'b': '0'}, -xr, y0, 1)
+    pcell(cell, 'rppd', {'w': um(rs_w), 'l': um(rs_l), 'b': '0'}, xr, y0, 1, True)
+    for s in (-1, 1):
+        b, st = mirrored(cell, s)
+        for lo, hi in ((xr - 0.43, xr - 0.13), (outer - 0.3, outer)):
+            st(lo, y0 + 0.02, hi, y0 + rs_w - 0.02, 'm1', 'm3')
+        b('m3', edge + 0.3, min(y0, bottom), xr - 0.13, max(y0 + rs_w, bottom + height))
+        b('m3', outer - 0.3, y0 + 0.02, outer + spine - 0.3, y0 + rs_w - 0.02)
+
+    for row in range(rows):
+        yr = g(bottom + row * pitch)
+        cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(-edge, yr)))
+        cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(2, True, edge, yr)))
+        nets = {'shp': [], 'shn': []}
+        for k, x in enumerate(local):
+            nets['shp' if k % 2 == 0 else 'shn'].append(x - edge)
+            nets['shn' if k % 2 == 0 else 'shp'].append(edge - x)
+        straps = {'shp': (yr + wf - 0.5 - strap, yr + wf - 0.5), 'shn': (yr + 0.5, yr + 0.5 + strap)}
+        for net, stripes in nets.items():
+            for sx in stripes:
+                box(cell, 'm1', sx - 0.105, yr, sx + 0.105, yr + wf)
+                cuts(cell, 'v1', sx - 0.105, yr, sx + 0.105, yr + wf, 0.01)
+                box(cell, 'm2', sx - 0.105, yr, sx + 0.105, yr + wf)
+                cuts(cell, 'v2', sx - 0.105, straps[net][0], sx + 0.105, straps[net][1], 0.01)
+        box(cell, 'm3', -xr + 0.13, straps['shp'][0], max(nets['shp']) + 0.105, straps['shp'][1])
+        box(cell, 'm3', min(nets['shn']) - 0.105, straps['shn'][0], xr - 0.13, straps['shn'][1])
+
+        # gate lines below and above the row, tied to lgd on the axis
+        for centre in (yr - 0.5, yr + wf + 0.5):
+            box(cell, 'poly', -gx, centre - 0.4, gx, centre + 0.4)
+            cuts(cell, 'cont', -gx, centre - 0.25, gx, centre + 0.25)
+            box(cell, 'm1', -gx, centre - 0.18, gx, centre + 0.18)
+            cuts(cell, 'v1', -0.15, centre - 0.18, 0.15, centre + 0.18)
+    box(cell, 'm2', -0.15, lgd, 0.15, bottom + height + 0.68)
+
+    # substrate tap under the band, fed with vss from the ring above on Metal2 risers
+    riser = (outer + spine, outer + spine + 0.6)
+    tap = riser[1] + 0.5
+    pcell(cell, 'ptap1', {'w': um(2 * tap), 'l': '1u'}, -tap, y)
+    for s in (-1, 1):
+        cuts(cell, 'v1', s * riser[0], y + 0.03, s * riser[1], y + 0.97)
+    return {'top': g(yc + band / 2), 'tap': y, 'riser': riser,
+            'out': (outer - 0.3, g(yc - spine / 2), g(yc + spine / 2))}
+
+
 def draw_cancel():
     cell = ly.create_cell('lna_cancel')
     half = {name: half_width(name) for name in ('m3', 'm4', 'm5')}
@@ -598,6 +737,10 @@ def draw_cancel():
     ring(cell, 'ntap1', -p_half - 1, p_bottom, p_half + 1, p_top, [row['rail'] for row in p5])
     wells(cell, p5, -p_half - 1, p_half + 1, p_bottom, p_top)
 
+    # gain step above the n-well ring
+    drive = step_driver(cell, p_top)
+    step = shunt(cell, drive['tap'], drive['lgd'])
+
     # caps level with their devices, in rows outward from the gate columns
     cap_x = columns['gate'][1] + 2.9
     rows = {'3': n3, '4': n4, '5': p5}
@@ -617,9 +760,12 @@ def draw_cancel():
         b('m4', lo, n3[0]['rail'][0], hi, n3[-1]['rail'][1])
         b('m4', lo, n4[0]['rail'][0], hi, p5[-1]['rail'][1])
 
-        # output column from every row's strap down to the neutralising cap's top plate
+        # output column from the shunt and every row's strap down to the neutralising cap's top plate
         lo, hi = columns['out']
-        b('m4', lo, y_inp + 2.5, hi, span(p5, 'straps')[1])
+        end, y1, y2 = step['out']
+        b('m4', lo, y_inp + 2.5, hi, y2)
+        b('m3', end, y1, hi, y2)
+        st(lo, y1, hi, y2, 'm3', 'm4')
         st(lo, y_inp + 2.5, hi, y_inp + 5, 'm4', 'tm1')
         b('tm1', lo, cn_y + cn_l / 2, hi, y_inp + 5)
         label(cell, 'm4', out, s * (lo + hi) / 2, sum(n3[0]['straps'][tag]) / 2)
@@ -667,9 +813,20 @@ def draw_cancel():
 
     # substrate guard ring round the cell, tied to the nmos ring on the axis
     outer = g(cap_edge + 2.1)
-    top = g(max(p_top + 1.5, y_caps['5'] + sizes['5'][1] + 2.1))
+    top = g(max(p_top + 1.5, y_caps['5'] + sizes['5'][1] + 2.1, step['top'] + 1.6))
     ring(cell, 'ptap1', -outer, 0, outer, top)
     box(cell, 'm1', -0.5, 0.5, 0.5, y_ring + 0.5)
+    for s in (-1, 1):
+        b, _ = mirrored(cell, s)
+        b('m2', step['riser'][0], step['tap'], step['riser'][1], top - 0.03)
+        cuts(cell, 'v1', s * step['riser'][0], top - 0.97, s * step['riser'][1], top - 0.03)
+
+    # vbn4 from the m4 bias pair's join, placed as device() places it, up the axis to the driver
+    pair = g(n4[0]['edge'] + 1.0)
+    x, y1, y2 = drive['vbn4']
+    stack(cell, -0.3, pair, 0.3, pair + SIZES['rb'][0], 'm1', 'm4')
+    box(cell, 'm4', -0.3, pair, 0.3, y2)
+    box(cell, 'm4', -0.3, y1, x, y2)
     label(cell, 'm4', 'vss', -sum(columns['supply']) / 2, sum(n3[0]['rail']) / 2)
     label(cell, 'm4', 'vdd', -sum(columns['supply']) / 2, sum(p5[0]['rail']) / 2)
     return cell
