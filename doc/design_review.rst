@@ -221,7 +221,7 @@ The architecture was reviewed before design work began. Each finding below is re
      - A gain step that halves M3, M5 and M4 moves the gain by about 1 dB.
      - The follower sets most of the output conductance.
      - Serious
-     - A differential shunt across the outputs, two rppd resistors with an nMOS switch at the centre where it sits at V_CM. A fixed shunt gave a step of 4.5 to 8.5 dB over the corners, because the node's conductance follows gm4 and so temperature, so the switch is at M4's length with its gate driven to vbn4, and its conductance tracks gm4. The switch's body-effect cubic term costs IIP3 with lg high at ff_hot, which stays open (doc/notes, gain step shunt).
+     - A differential shunt across the outputs, two rppd resistors with an nMOS switch at the centre where it sits at V_CM. A fixed shunt gave a step of 4.5 to 8.5 dB over the corners, because the node's conductance follows gm4 and so temperature, so the switch's gate is driven to vbn4, where it sees V_GS4 and its conductance tracks gm4, and its length of 0.5 um keeps its own IM3 least. The switch's body-effect cubic term costs IIP3 with lg high at ff_hot, which stays open (doc/notes, gain step shunt).
      - gain_step_100, gain_step_860, low_gain_match, low_gain_stability, low_gain_noise, low_gain_iip3 and mode_change rows; the step_switch_polarity fault.
    * - R36
      - A quarter-scale loop-through cannot reach 3.5 dB NF.

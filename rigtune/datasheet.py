@@ -506,7 +506,7 @@ Output spectrum of the two-tone run at tt, extracted, -25 dBm a tone at 95 and 1
 
 ## Gain step
 
-With lg high a differential shunt is switched in across outp and outn. It is two rppd resistors of 20/0.8 um with an nMOS switch of 168/1 um at their centre, where it sits at the output common mode and carries no DC current. An inverter whose high level is vbn4 drives the switch's gate, so the switch sees exactly M4's gate-source voltage at M4's length, and its triode conductance follows the follower's gm4 over process and temperature as the output node's own conductance does. The gain then falls by about 6 dB while the cancellation condition, the input match and every current stay as they are. Every other figure of this datasheet is with lg low.
+With lg high a differential shunt is switched in across outp and outn. It is two rppd resistors of 20/0.8 um with an nMOS switch of 120/0.5 um at their centre, where it sits at the output common mode and carries no DC current. An inverter whose high level is vbn4 drives the switch's gate, so the switch sees exactly M4's gate-source voltage, and its triode conductance follows the follower's gm4 over process and temperature as the output node's own conductance does. The gain then falls by about 6 dB while the cancellation condition, the input match and every current stay as they are. Every other figure of this datasheet is with lg low.
 
 Extracted run, every corner. The step is the gain with lg low less the gain with lg high, from the step bench (`.sp` in both states in one deck). IIP3 with lg high is taken on the iip3 bench's tones in one run with both states, at tt, ss_cold and ff_hot. The mode change is the settling time after lg rises or falls during a 100 MHz tone.
 

@@ -178,14 +178,14 @@ T {ballast, keeps the shunt linear at the switch} 60 2045 0 0 0.15 0.15 {}
 C {lab_pin.sym} 100 1970 0 1 {name=le1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 100 2030 0 1 {name=le2 sig_type=std_logic lab=shp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=MSW
-l=1u
-w=168u
-ng=20
+l=0.5u
+w=120u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {at m4 gate bias and length, so its triode conductance tracks gm4} 360 2045 0 0 0.15 0.15 {}
+T {gate at vbn4, so it sees v_gs4; at 0.5 um its triode conductance tracks the node over the corners and its im3 is least} 360 2045 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 1970 0 1 {name=le3 sig_type=std_logic lab=shp}
 C {lab_pin.sym} 380 2000 0 0 {name=le4 sig_type=std_logic lab=lgd}
 C {lab_pin.sym} 420 2030 0 1 {name=le5 sig_type=std_logic lab=shn}

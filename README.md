@@ -18,7 +18,7 @@ The cancelling stage is centred on Bae's condition (R_F + R_S)/R_S = (k3 gm3 + k
 
 ## Modes
 
-lg low is the main mode, and every figure of the specification's rows is taken in it. With lg high a differential shunt is switched in across outp and outn for strong signals. It is two rppd resistors of 20/0.8 um mirrored about an nMOS switch of 168/1 um at their centre, which sits at V_CM and carries no DC current. The output node's conductance is set by the follower's gm4 and falls by about 1.9 times from -40 to 125 C, which no fixed resistor follows. The switch's gate is therefore driven to vbn4 by an inverter whose high level is that line, so it sees exactly M4's gate-source voltage at M4's length, and its triode conductance tracks gm4 (doc/notes, gain step shunt). The gain falls by about 6 dB while the cancellation condition, the input match and every current stay as they are, and the gain settles within a few tens of nanoseconds of a change of lg.
+lg low is the main mode, and every figure of the specification's rows is taken in it. With lg high a differential shunt is switched in across outp and outn for strong signals. It is two rppd resistors of 20/0.8 um mirrored about an nMOS switch of 120/0.5 um at their centre, which sits at V_CM and carries no DC current. The output node's conductance is set by the follower's gm4 and falls by about 1.9 times from -40 to 125 C, which no fixed resistor follows. The switch's gate is therefore driven to vbn4 by an inverter whose high level is that line, so it sees exactly M4's gate-source voltage, and its triode conductance tracks gm4. At 0.5 um its on-resistance moves between the corners in the ratio of the node's conductance, and its third-order term is least (doc/notes, gain step shunt). That term still takes IIP3 with lg high 2 to 3 dB under the main mode's at ff_hot, which stays open. The gain falls by about 6 dB while the cancellation condition, the input match and every current stay as they are, and the gain settles within a few tens of nanoseconds of a change of lg.
 
 | pin | function |
 |---|---|
