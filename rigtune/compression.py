@@ -54,7 +54,7 @@ def main():
     p1db = one_db_point(powers, out_compression)
     print_figures({
         "p1db_dbm": p1db,
-        "y_compression_db": float(np.interp(p1db, powers, y_compression)),
+        "y_compression_db": -float(np.interp(p1db, powers, y_compression)),
         "gain_db": float(out_gain[0]),
     })
 

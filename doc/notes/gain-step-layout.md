@@ -8,7 +8,7 @@ From the M5 ring upwards the gain step holds the inverters, a ptap strip, the sh
 
 In the shunt band RSP and RSN are turned by 90 degrees, so the signal runs across the band from outp through RSP, MSW and RSN to outn. RSP is on the outp side and RSN its mirror image on the outn side. Every resistor contact is strapped up to Metal3 over its whole length and carries a Metal3 spine beside it. The outer spine takes a Metal3 strap at the band's centre out to the output column, which is extended upwards on Metal4 from the M5 straps to meet it. The two output connections are mirror images on the same layers and have the same length.
 
-MSW is drawn as rows of two units, one on each side of the axis, each unit the mirror image of the other. A unit has an even number of fingers, so the left unit has shp on both of its end stripes and the right unit has shn on both. Each net then has the same number of stripes (11 of each for the present sizes), and the switch looks the same from either resistor. shp is strapped on Metal3 over the upper part of every row and shn over the lower part. These straps, and the inner spines that gather them, map onto each other under a half turn about the centre of the switch. The gate is contacted by poly lines below and above every row, which lgd ties together on Metal2 on the axis between the two units.
+MSW is drawn as rows of two units, one on each side of the axis, each unit the mirror image of the other. A unit has an even number of fingers, so the left unit has shp on both of its end stripes and the right unit has shn on both. Each net then has the same number of stripes (7 of each for the present sizes), and the switch looks the same from either resistor. shp is strapped on Metal3 over the upper part of every row and shn over the lower part. These straps, and the inner spines that gather them, map onto each other under a half turn about the centre of the switch. The gate is contacted by poly lines below and above every row, which lgd ties together on Metal2 on the axis between the two units.
 
 | device | place | body |
 |---|---|---|
@@ -28,13 +28,13 @@ All sizes come from SIZES, so that a change is one line.
 | entry | value | meaning |
 |---|---|---|
 | rs | (20, 0.8) | RSP and RSN, w and l in um |
-| sw | (168, 1.0, 20, 10) | MSW: w and l in um, fingers, fingers a unit |
+| sw | (120, 0.5, 12, 6) | MSW: w and l in um, fingers, fingers a unit |
 | ip, in | (1, 0.13), (0.5, 0.13) | the lg inverter, one finger each |
 | dp, dn | (4, 0.13), (2, 0.13) | the driver, one finger each |
 
 The switch has one row for every pair of units. The band is as tall as the longer of the resistors and the switch. Each row holds two straps, so the finger width must be at least twice the strap width plus 1.4 um, and the script stops with a message where it is not. Fingers that are too short are cured by units of fewer fingers, which adds rows and narrows each row's strap.
 
-DRC and LVS were rerun clean with each of these changes on its own: rs (10, 0.8), (40, 0.8) and (20, 1.6); sw (336, 1.0, 20, 10), (168, 2.0, 20, 10), (168, 1.0, 40, 10), (84, 1.0, 20, 5) and (168, 0.5, 10, 5). The largest was rs at 40 um, with 266.82 x 196.46 um (52,419 um2). An rppd shorter than 0.5 um cannot be drawn, because the kit's PCell draws it at 0.5 um, and LVS then fails on l.
+DRC and LVS were rerun clean, with the switch then at (168, 1.0, 20, 10), with each of these changes on its own: rs (10, 0.8), (40, 0.8) and (20, 1.6); sw (336, 1.0, 20, 10), (168, 2.0, 20, 10), (168, 1.0, 40, 10), (84, 1.0, 20, 5) and (168, 0.5, 10, 5). The largest was rs at 40 um, with 266.82 x 196.46 um (52,419 um2). An rppd shorter than 0.5 um cannot be drawn, because the kit's PCell draws it at 0.5 um, and LVS then fails on l.
 
 ## Current density
 
@@ -44,8 +44,8 @@ The shunt carries no DC. Its metal is sized for a peak signal current of 4.5 mA 
 |---|---|---|---|
 | shp and shn straps, Metal3 | 2.4 um | 4.5 mA | 4.8 mA |
 | spines and output straps, Metal3 | 2.4 um | 4.5 mA | 4.8 mA |
-| switch stripe, Metal1 and Metal2 of 0.21 um | | 0.41 mA | 0.96 mA |
-| Via2 under a strap, 6 a stripe | | 0.41 mA | 2.4 mA |
+| switch stripe, Metal1 and Metal2 of 0.21 um | | 0.64 mA | 0.96 mA |
+| Via2 under a strap, 6 a stripe | | 0.64 mA | 2.4 mA |
 | Via2 along a resistor contact, 48 | | 4.5 mA | 19 mA |
 
 ## Results
@@ -57,7 +57,7 @@ The shunt carries no DC. Its metal is sized for a peak signal current of 4.5 mA 
 | gate_balance (stretch) | 0.18% |
 | signoff/lna_cancel.toml | SIGNOFF PASS, with the crossed-output fault caught by LVS |
 
-The step bench at tt, with lna_match and lna_cancel extracted and bias_ref and replica_cm as schematics (`signoff sim signoff/rigtune.toml step --corner tt --samples 0`):
+The step bench at tt with the switch at 168/1 um, with lna_match and lna_cancel extracted and bias_ref and replica_cm as schematics (`signoff sim signoff/rigtune.toml step --corner tt --samples 0`):
 
 | figure | value |
 |---|---|
