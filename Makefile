@@ -60,12 +60,13 @@ layout: sch
 	signoff run $(CONFIG)
 
 # fits the model at CORNER and leaves in build/model the compiled model, its parameters as a .model
-# card and the header of the corner that it was fitted at; LG=1 fits it with lg high into build/model_lg
+# card and the header of the corner that it was fitted at; LG=1 fits it with lg high into build/model_lg,
+# and FIT=-37,-31 moves the a3 fit and its slope check from -31 and -25 dBm a tone
 model_dir = model$(if $(filter 1,$(LG)),_lg)
 
 model: sch gds
 	rm -rf build/signoff/$(model_dir) build/$(model_dir)
-	RIGTUNE_LG=$(if $(filter 1,$(LG)),high,low) $(call sim,model) --out build/signoff/$(model_dir)
+	RIGTUNE_LG=$(if $(filter 1,$(LG)),high,low) $(if $(FIT),RIGTUNE_FIT_DBM=$(FIT)) $(call sim,model) --out build/signoff/$(model_dir)
 	mkdir -p build/$(model_dir)
 	cp build/signoff/$(model_dir)/spec/model/*/rigtune_lna.osdi build/signoff/$(model_dir)/spec/model/*/rigtune_lna.params \
 		build/signoff/$(model_dir)/spec/model/*/header.spice build/$(model_dir)/

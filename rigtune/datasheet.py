@@ -520,7 +520,7 @@ Input 1 dB compression at 100 MHz and tt, from `make compression` on the tree's 
 
 """ + "\n".join(compression_lines(Path(args.compression))) + f"""
 
-Model fitted with lg high at tt (`make model LG=1`), on the tree's extracted cells:
+Model fitted with lg high at tt (`make model LG=1 FIT=-37,-31`), on the tree's extracted cells. The fit and its slope check run at -37 and -31 dBm a tone, because at -31 and -25 dBm the product moved 2.23 dB per dB, short of 3 within 0.5. The shunt switch's own IM3 nearly cancels the stage's at tt, so the fifth order already shows there, and the cubic model reads IIP3 low by the error below.
 
 """ + "\n".join(low_gain_model(Path(args.low_gain_model))) + f"""
 

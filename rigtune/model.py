@@ -326,8 +326,14 @@ def main():
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, one thread each")
     parser.add_argument("--lg", choices=("low", "high"), default=os.environ.get("RIGTUNE_LG", "low"),
                         help="state of lg in every deck (default from RIGTUNE_LG, else low)")
+    parser.add_argument("--fit-dbm", default=os.environ.get("RIGTUNE_FIT_DBM", f"{FIT_DBM:g},{SLOPE_DBM:g}"),
+                        help="levels a tone of the a3 fit and of its slope check (default from RIGTUNE_FIT_DBM)")
     args = parser.parse_args()
     lg_high = args.lg == "high"
+    try:
+        fit_dbm, slope_dbm = (float(level) for level in args.fit_dbm.split(","))
+    except ValueError:
+        raise MeasurementError(f"--fit-dbm wants two levels, got {args.fit_dbm!r}") from None
 
     root = Path.cwd().resolve()
     folder = run_dir().resolve()
@@ -347,8 +353,9 @@ def main():
 
     fit_stop = RAMP + FIT_SETTLE + FIT_PERIOD + FIT_SHIFT
     check_stop = deck_param(TONES_DECK, "tstop")
-    write(folder, "fit_low", two_tone("a3 from 97 and 103 MHz at -31 dBm", FIT_DBM, FIT_TONES, fit_stop, name="fit_low"))
-    write(folder, "fit_high", two_tone("slope at -25 dBm", SLOPE_DBM, FIT_TONES, fit_stop, name="fit_high"))
+    write(folder, "fit_low", two_tone(f"a3 from 97 and 103 MHz at {fit_dbm:g} dBm", fit_dbm, FIT_TONES, fit_stop,
+                                      name="fit_low"))
+    write(folder, "fit_high", two_tone(f"slope at {slope_dbm:g} dBm", slope_dbm, FIT_TONES, fit_stop, name="fit_high"))
     write(folder, "check", two_tone("95 and 105 MHz on the transistors", CHECK_DBM, CHECK_TONES, check_stop, name="check"))
     write(folder, "ac", AC.format(includes=transistors, hz=FIT_HZ))
     write(folder, "noise", NOISE.format(what="transistors", includes=transistors, model="", dut=DUT, osdi="",
