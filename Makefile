@@ -1,7 +1,9 @@
 CELLS := lna_match lna_cancel bias_ref replica_cm
 CONFIG := signoff/rigtune.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+# the kit's PCell library writes a temporary file at start-up, so each tree keeps its own to avoid
+# collisions between KLayout runs that share /tmp
+KLAYOUT := mkdir -p build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 CORNER ?= tt
 SEEDS ?= 20
