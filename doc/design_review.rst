@@ -233,7 +233,7 @@ The architecture was reviewed before design work began. Each finding below is re
      - The two-tone benches of the modes would not fit CI.
      - Thirty-seven two-tone runs and the model bench come near 20 minutes.
      - Minor
-     - The two-state two-tone row runs at tt, ss_cold and ff_hot, and the step's sparam, noise and mode rows at every corner. A three-period record (600 ns) drifts by 0.42 dB at ff_hot and one with a 400 ns ramp by 0.28 dB, so the five-period record stays. The drawn cells' own configurations run side by side in CI.
+     - The two-state two-tone row runs at tt, ss_cold and ff_hot, and the step's sparam, noise and mode rows at every corner. A three-period record (600 ns) drifts by 0.42 dB at ff_hot and one with a 400 ns ramp by 0.28 dB, so the five-period record stays (doc/notes, two-tone record length). Drawing bias_ref made every transient dearer, because the extraction gives each finger its own transistor: a two-tone run at tt took 85 s with bias_ref as a schematic and 140 s extracted, at the same timepoints and iterations. The tests and the drawn cells' own configurations run beside the whole LNA's in CI, the longest project rows start first, and the start-up faults are judged on bias_ref's three corners.
      - CI run time in the closing record.
    * - R38
      - A ring that falls to 0.1 of its peak in 20 ns may have a damping ratio of 0.004.

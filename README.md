@@ -64,7 +64,7 @@ IIP3 at +6 dBm at every corner was not reached. The PTAT share trades IIP3 at ss
 
 The model (model/rigtune_lna.va) is fitted by the model bench at every corner from the extracted core: a1 from .ac with the output open, the input and output resistances, the input noise current from .noise, and a3 from a settled two-tone run at 97 and 103 MHz whose third-order product must rise 3 dB per dB to -25 dBm. It is flat with frequency, and `make sweep` records it beside the transistors from 50 to 860 MHz (doc/iip3_sweep.csv). There the transistors fall from +11.2 dBm at 50 MHz to +5.6 dBm at 860 MHz while the model reads +10.2 dBm throughout, so it holds within 2 dB at 50 and 100 MHz only.
 
-Rigtune has no logic, so the specification's planted logic fault has nothing to act on and is not built. The planted circuit faults remove the reference's start-up injector (caught by the startup row at ss_cold), remove the threshold loop's pull-up MPU (caught by the startup row, whose post judges the loop's current too), draw the M3 coupling capacitors ten times too small in side (4.5 against 45 um), which moves the model's a1 and is caught by the gain row (doc/notes, model-moving circuit fault), and drive the gain step's switch from lg instead of its inverse, which switches the shunt in during the main mode and is caught by the gain_step_100 row. The start-up faults and the switch fault change the layout script with the schematic, so that they reach the extracted netlist. The loop-through is not built yet and stands in signoff/pending.
+Rigtune has no logic, so the specification's planted logic fault has nothing to act on and is not built. The planted circuit faults remove the reference's start-up injector (caught by the startup row at ss_cold), remove the threshold loop's pull-up MPU (caught by the startup row, whose post judges the loop's current too), draw the M3 coupling capacitors ten times too small in side (4.5 against 45 um), which moves the model's a1 and is caught by the gain row (doc/notes, model-moving circuit fault), and drive the gain step's switch from lg instead of its inverse, which switches the shunt in during the main mode and is caught by the gain_step_100 row. The start-up faults and the switch fault change the layout script with the schematic, so that they reach the extracted netlist, and the start-up faults are judged by bias_ref's own configuration on its three corners. The loop-through is not built yet and stands in signoff/pending.
 
 ## Running it
 
