@@ -16,6 +16,12 @@ Every unit is a PCell of its own. In each row the sources and drains rise on Met
 
 signoff/bias_ref.toml holds the area at most 15,000 um2, a row of the project's own.
 
+## Finger width
+
+Every bench of the LNA simulates bias_ref from its extraction, and Magic extracts each finger as a transistor of its own. The 56 devices of the schematic become 257 transistors, and a two-tone run at tt (`signoff sim signoff/rigtune.toml iip3 -j 1 --corner tt --samples 0`) takes 140 s against 85 s with bias_ref as a schematic, at the same timepoints and iterations.
+
+Wide fingers were tried on a branch and not kept. The beta multiplier's core (MN1, MN2, MS2) at 30 um fingers and the ibn4 mirror (MPD4, MP4N) at 20 um cut the extraction to 175 transistors and the same run to 100 s, but they moved ibn4 by -6.8% at tt. The kit's PSP model scales with the width of one finger, strongly in weak inversion (a diode at L = 2 um and 0.1 uA/um needs 184 mV with 10 um fingers, 157 mV with 30 um and 189 mV with 8 um), and MNS2's 16 um cannot be split into 30 um fingers, so its share of pd4 against MN1 no longer held. The fingers stay at 10 um until the core's sizes allow one common width that MNS2 shares.
+
 ## Matching
 
 Each matched group is a palindrome about its own centre: the units right of the centre are drawn mirrored, and a one-finger dummy of the outer unit's size stands at each end, with its gate, source and drain on the rail, so that LVS drops it. Every device of a group therefore has its centroid on the group's axis. In the table, a figure after a name is the fingers of one unit and [ ] marks the centre unit.
