@@ -239,7 +239,7 @@ def compression_lines(run):
     if not (run / "spec").is_dir():
         return ["The compression record is missing from this tree's build; run `make compression`."]
     figures = run_figures(run)
-    lines = ["| lg | input P1dB | compression at Y at that input | gain at -27 dBm |", "|---|---|---|---|"]
+    lines = ["| lg | input P1dB | compression at Y at that input | gain from the source emf at -27 dBm |", "|---|---|---|---|"]
     for state, folder in (("low", "tt_lgv_0.0"), ("high", "tt_lgv_1.0")):
         found = figures.get(("compression", folder), {})
         if "p1db_dbm" not in found:
@@ -516,11 +516,11 @@ Gain into the mixer load and S11 at tt in both states, extracted.
 
 ![gain step](datasheet_step.png)
 
-Input 1 dB compression at 100 MHz and tt, from `make compression` on the tree's extracted cells (a tone stepped by 3 dB and held 500 ns a level). The compression at Y is that of the gain from the source to the matching stage's output at the input level where the output has compressed by 1 dB, so a figure over 1 dB means that compression starts at Y.
+Input 1 dB compression at 100 MHz and tt, from `make compression` on the extracted cells of this datasheet's circuits (a tone stepped by 3 dB and held 500 ns a level). The compression at Y is that of the gain from the source to the matching stage's output at the input level where the output has compressed by 1 dB, so a figure over 1 dB means that compression starts at Y.
 
 """ + "\n".join(compression_lines(Path(args.compression))) + f"""
 
-Model fitted with lg high at tt (`make model LG=1 FIT=-37,-31`), on the tree's extracted cells. The fit and its slope check run at -37 and -31 dBm a tone, because at -31 and -25 dBm the product moved 2.23 dB per dB, short of 3 within 0.5. The shunt switch's own IM3 nearly cancels the stage's at tt, so the fifth order already shows there, and the cubic model reads IIP3 low by the error below.
+Model fitted with lg high at tt (`make model LG=1 FIT=-37,-31`), on the extracted cells of this datasheet's circuits. The fit and its slope check run at -37 and -31 dBm a tone, because at -31 and -25 dBm the product moved 2.23 dB per dB, short of 3 within 0.5. The shunt switch's own IM3 nearly cancels the stage's at tt, so the fifth order already shows there, and the cubic model reads IIP3 low by the error below.
 
 """ + "\n".join(low_gain_model(Path(args.low_gain_model))) + f"""
 

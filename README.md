@@ -18,7 +18,7 @@ The cancelling stage is centred on Bae's condition (R_F + R_S)/R_S = (k3 gm3 + k
 
 ## Modes
 
-lg low is the main mode, and every figure of the specification's rows is taken in it. With lg high a differential shunt is switched in across outp and outn for strong signals. It is two rppd resistors of 20/0.8 um mirrored about an nMOS switch of 120/0.5 um at their centre, which sits at V_CM and carries no DC current. The output node's conductance is set by the follower's gm4 and falls by about 1.9 times from -40 to 125 C, which no fixed resistor follows. The switch's gate is therefore driven to vbn4 by an inverter whose high level is that line, so it sees exactly M4's gate-source voltage, and its triode conductance tracks gm4. At 0.5 um its on-resistance moves between the corners in the ratio of the node's conductance, and its third-order term is least (doc/notes, gain step shunt). That term still takes IIP3 with lg high 2 to 3 dB under the main mode's at ff_hot, which stays open. The gain falls by about 6 dB while the cancellation condition, the input match and every current stay as they are, and the gain settles within a few tens of nanoseconds of a change of lg.
+lg low is the main mode, and every figure of the specification's rows is taken in it. With lg high a differential shunt is switched in across outp and outn for strong signals. It is two rppd resistors of 20/0.8 um mirrored about an nMOS switch of 120/0.5 um at their centre, which sits at V_CM and carries no DC current. The output node's conductance is set by the follower's gm4 and falls by about 1.9 times from -40 to 125 C, which no fixed resistor follows. The switch's gate is therefore driven to vbn4 by an inverter whose high level is that line, so it sees exactly M4's gate-source voltage, and its triode conductance tracks gm4. At 0.5 um its on-resistance moves between the corners in the ratio of the node's conductance, and its third-order term is least (doc/notes, gain step shunt). That term still takes IIP3 with lg high 2.41 dB under the main mode's at ff_hot, which stays open. The gain falls by about 6 dB while the cancellation condition, the input match and every current stay as they are, and the gain of a 100 MHz tone is within 0.5 dB of its new value two periods after lg changes.
 
 | pin | function |
 |---|---|
@@ -33,36 +33,47 @@ The loop-through output (ltp, ltn, lten) is not built yet and stands in signoff/
 
 ## Results
 
-The core (lna_match and lna_cancel, both halves, R_F, the coupling capacitors and the gain step's shunt) is drawn by layout/core.py in ABBA over BAAB rows with dummies, mirrored routing and guard rings, R_F as interleaved units with end dummies, and the shunt on the axis with its resistors mirrored about its switch. bias_ref is drawn by layout/bias_ref.py with each matched group as a palindrome about its centre, dummies and rings. The three cells are signed off from their C-only extraction, with replica_cm as a schematic, so signoff's table says "met on the schematic" for the whole-circuit rows. The extracted figures of every row at every corner are printed by CI (`signoff run signoff/rigtune.toml`) and gathered by `make datasheet` into doc/datasheet.md. The figures below are that run's, in a fresh clone of commit 5f8cf54, on the extracted core with trim at mid code.
+The core (lna_match and lna_cancel, both halves, R_F, the coupling capacitors and the gain step's shunt) is drawn by layout/core.py in ABBA over BAAB rows with dummies, mirrored routing and guard rings, R_F as interleaved units with end dummies, and the shunt on the axis with its resistors mirrored about its switch. bias_ref is drawn by layout/bias_ref.py with each matched group as a palindrome about its centre, dummies and rings. The three cells are signed off from their C-only extraction, with replica_cm as a schematic, so signoff's table says "met on the schematic" for the whole-circuit rows. The extracted figures of every row at every corner are printed by CI (`signoff run signoff/rigtune.toml`) and gathered by `make datasheet` into doc/datasheet.md. The figures below are that run's, in a fresh clone of commit 08508bd, on the extracted cells with trim at mid code.
 
 | row | specification | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| gain, lowest from 50 to 860 MHz | at least 10 dB | 14.19 dB | 14.62 dB | 12.26 dB | 15.05 dB | 11.63 dB |
-| S11, highest from 50 to 860 MHz | at most -8 dB | -18.58 dB | -14.54 dB | -11.86 dB | -19.45 dB | -20.71 dB |
+| gain, lowest from 50 to 860 MHz | at least 10 dB | 14.04 dB | 14.50 dB | 12.01 dB | 14.96 dB | 11.38 dB |
+| S11, highest from 50 to 860 MHz | at most -8 dB | -18.65 dB | -14.52 dB | -11.59 dB | -20.16 dB | -20.29 dB |
 | NF, highest from 100 to 860 MHz | at most 4.5 dB | 2.28 dB | 1.59 dB | 3.17 dB | 1.81 dB | 3.94 dB |
-| IIP3, 95 and 105 MHz at -25 dBm a tone | at least -4 dBm (aim +6 dBm) | +9.59 dBm | +5.94 dBm | +4.68 dBm | +8.84 dBm | +11.69 dBm |
-| Rollet K, 10 MHz to 10 GHz | above 1 | 1.88 | 1.86 | 1.99 | 1.73 | 1.93 |
-| common-mode Rollet K | above 1, out of reach | 0.48 | 0.44 | 0.52 | 0.47 | 0.61 |
+| IIP3, 95 and 105 MHz at -25 dBm a tone | at least -4 dBm (aim +6 dBm) | +9.47 dBm | +5.89 dBm | +4.65 dBm | +8.82 dBm | +11.62 dBm |
+| Rollet K, 10 MHz to 10 GHz | above 1 | 1.88 | 1.86 | 2.00 | 1.73 | 1.93 |
+| common-mode Rollet K | above 1, out of reach | 0.49 | 0.44 | 0.53 | 0.48 | 0.62 |
 | supply power | at most 24 mW at tt | 17.15 mW | 17.04 mW | 11.83 mW | 22.54 mW | 13.41 mW |
-| replica loop phase margin | at least 45 deg | 61.6 deg | 68.0 deg | 67.2 deg | 58.8 deg | 51.0 deg |
+| replica loop phase margin | at least 45 deg | 61.4 deg | 67.9 deg | 67.1 deg | 58.6 deg | 50.7 deg |
 | OTA margin | at least 50 mV | 510 mV | 300 mV | 250 mV | 540 mV | 259 mV |
-| reference and loop start-up | at most 10 us | 0.08 us | 0.20 us | 0.18 us | 0.06 us | 0.12 us |
+| reference and loop start-up | at most 10 us | 0.12 us | 0.20 us | 0.20 us | 0.12 us | 0.12 us |
 | cancellation condition error | within 15% | +4.3% | -8.0% | +1.1% | +6.0% | -2.3% |
 | noise null at 100 MHz | | -23.3 dB | -21.4 dB | -22.3 dB | -23.9 dB | -23.4 dB |
 | I3, and M4's share of it | | 5.37 mA, 0.375 | 6.58 mA, 0.348 | 3.80 mA, 0.405 | 6.60 mA, 0.361 | 2.62 mA, 0.492 |
 | threshold loop, least V_DS - V_DSAT | at least 50 mV | 306 mV | 228 mV | 278 mV | 298 mV | 97 mV |
-| least common-mode damping ratio | at least 0.1 | 0.133 | | | 0.116 | 0.141 |
-| readiness after enable | at most 2 us | 0.92 us | 1.74 us | 1.04 us | 0.85 us | 0.83 us |
+| least common-mode damping ratio | at least 0.1 | 0.128 | | | 0.112 | 0.133 |
+| readiness after enable | at most 2 us | 0.97 us | 1.74 us | 1.13 us | 0.82 us | 0.76 us |
 | supply current with en low | at most 10 uA at tt | 1.06 uA | 0.62 uA | 1.48 uA | 1.28 uA | 11.7 uA |
-| model IIP3 against the transistors | at most 2 dB | 0.65 dB | 0.52 dB | 1.05 dB | 0.22 dB | 0.03 dB |
+| model IIP3 against the transistors | at most 2 dB | 0.65 dB | 0.48 dB | 1.04 dB | 0.21 dB | 0.03 dB |
+| gain step at 50 MHz | | 6.05 dB | 5.58 dB | 6.33 dB | 5.81 dB | 6.74 dB |
+| gain step at 100 MHz | 5 to 7 dB | 6.09 dB | 5.63 dB | 6.36 dB | 5.84 dB | 6.75 dB |
+| gain step at 860 MHz | 5 to 7 dB | 6.28 dB | 6.25 dB | 5.39 dB | 6.57 dB | 5.70 dB |
+| S11 with lg high | at most -8 dB | -11.01 dB | -8.75 dB | -8.42 dB | -14.26 dB | -13.15 dB |
+| Rollet K with lg high | above 1 | 3.27 | 3.09 | 3.60 | 2.95 | 3.72 |
+| NF with lg high | at most 5.5 dB | 2.51 dB | 1.72 dB | 3.54 dB | 1.98 dB | 4.50 dB |
+| cancellation condition error with lg high | | +4.3% | -8.0% | +1.1% | +6.0% | -2.3% |
+| IIP3 with lg high | at most 1 dB under lg low | +10.03 dBm | +8.99 dBm | | | +9.20 dBm, 2.41 dB under, open |
+| mode change, either edge of lg | at most 1 us | 0.020 us | 0.020 us | 0.020 us | 0.020 us | 0.020 us |
 
-The worst of 20 mismatch samples at tt gives +8.46 dBm, and IIP3 over the copy with the M5 gates AC-grounded is 4.49 dB.
+The worst of 20 mismatch samples at tt gives +6.85 dBm, and IIP3 over the copy with the M5 gates AC-grounded is 4.37 dB.
+
+The gain step holds between 5.39 and 6.75 dB at 100 and 860 MHz at every corner, with the condition, S11, K and NF of the low-gain mode inside their rows. S11 with lg high is the tightest of them at ss_hot (-8.42 dB), because the neutralising capacitors are sized for the main mode's gain. IIP3 with lg high is higher than in the main mode at tt and ss_cold, but 2.41 dB under it at ff_hot, where the shunt switch's own third-order term adds to a main mode that sits near a null (+11.62 dBm). That row stands in signoff/pending after five recorded attempts (doc/notes, gain step shunt). The input 1 dB compression point at 100 MHz and tt is -7.09 dBm with lg low, where the output compresses first (Y by 0.78 dB at that level), and -2.47 dBm with lg high, where Y compresses first (2.75 dB), from `make compression` on the extracted cells. The model fitted with lg high at tt (`make model LG=1 FIT=-37,-31`) reads IIP3 2.28 dB under the transistors, because the product already rises only 2.23 dB per dB between -31 and -25 dBm.
 
 The cancellation condition is held within 15% at every corner by a row of the project's own, where it was -24% at ss_cold and +54% at ff_hot before the M4 share was set by matched mirrors (doc/notes, R40 condition at every corner). With the matching stage's noise cancelled at the hot corners too, NF at ff_hot stays under 4 dB while the PTAT share is raised for ss_hot's IIP3. Readiness after enable is held at most 2 us at every corner by the enable window (doc/notes, readiness after enable), and the supply current with en low is about 1 uA at tt.
 
-IIP3 at +6 dBm at every corner was not reached. The PTAT share trades IIP3 at ss_hot, whose sweet spot wants less current, against NF and gain at ff_hot, where the current is lowest, and the design keeps the share that gives both aims on the schematic (five attempts in the design note on the condition). At the crossings of the ranges the condition is -20% at ff with wcs passives and the gain 10.8 dB at the fast hot crossings (doc/notes, corner crossings). The common-mode Rollet K stays near 0.5 and is carried as out of reach with five recorded attempts, while cm_kick shows every tuner termination damped (doc/notes, common-mode stability and R28 cm_kick).
+IIP3 at +6 dBm at every corner was not reached. The PTAT share trades IIP3 at ss_hot, whose sweet spot wants less current, against NF and gain at ff_hot, where the current is lowest, and the design keeps the share that gives both aims on the schematic (five attempts in the design note on the condition). At the crossings of the ranges, in the record made before the gain step and the drawn bias_ref, the condition is -20% at ff with wcs passives and the gain 10.8 dB at the fast hot crossings (doc/notes, corner crossings). The common-mode Rollet K stays near 0.5 and is carried as out of reach with five recorded attempts, while cm_kick shows every tuner termination damped (doc/notes, common-mode stability and R28 cm_kick).
 
-The model (model/rigtune_lna.va) is fitted by the model bench at every corner from the extracted core: a1 from .ac with the output open, the input and output resistances, the input noise current from .noise, and a3 from a settled two-tone run at 97 and 103 MHz whose third-order product must rise 3 dB per dB to -25 dBm. It is flat with frequency, and `make sweep` records it beside the transistors from 50 to 860 MHz (doc/iip3_sweep.csv). There the transistors fall from +11.2 dBm at 50 MHz to +5.6 dBm at 860 MHz while the model reads +10.2 dBm throughout, so it holds within 2 dB at 50 and 100 MHz only.
+The model (model/rigtune_lna.va) is fitted by the model bench at every corner from the extracted core: a1 from .ac with the output open, the input and output resistances, the input noise current from .noise, and a3 from a settled two-tone run at 97 and 103 MHz whose third-order product must rise 3 dB per dB to -25 dBm. It is flat with frequency, and `make sweep` records it beside the transistors from 50 to 860 MHz (doc/iip3_sweep.csv). There the transistors fall from +11.12 dBm at 50 MHz to +5.67 dBm at 860 MHz while the model reads +10.1 dBm throughout, so it holds within 2 dB at 50 and 100 MHz only (the sweep of commit 08508bd, lna_match, lna_cancel and bias_ref extracted).
 
 Rigtune has no logic, so the specification's planted logic fault has nothing to act on and is not built. The planted circuit faults remove the reference's start-up injector (caught by the startup row at ss_cold), remove the threshold loop's pull-up MPU (caught by the startup row, whose post judges the loop's current too), draw the M3 coupling capacitors ten times too small in side (4.5 against 45 um), which moves the model's a1 and is caught by the gain row (doc/notes, model-moving circuit fault), and drive the gain step's switch from lg instead of its inverse, which switches the shunt in during the main mode and is caught by the gain_step_100 row. The start-up faults and the switch fault change the layout script with the schematic, so that they reach the extracted netlist, and the start-up faults are judged by bias_ref's own configuration on its three corners. The loop-through is not built yet and stands in signoff/pending.
 

@@ -15,7 +15,7 @@ inp --X--+-> M1, M2 inverter, R_F Y-X --Y--> C4 -> M4 follower (drain on vdd) --
 en, trim2..0 --> bias_ref --ibp2, ibn3, ibn4, ibota--> replica_cm --vbp2, vbn3, vbp5, vbn4, win--> both stages
 ```
 
-Every figure below names its source. "Extracted" is the last `signoff run signoff/rigtune.toml` of the tree at commit 5f8cf54 (verdict OPEN, on the open items listed at the end), with lna_match and lna_cancel simulated from their C-only extraction and bias_ref and replica_cm as schematics. "Schematic" is `signoff sim signoff/rigtune.toml ... --schematic` of the same benches, made by `make datasheet`. "Model" is the rigtune_lna Verilog-A model fitted by the model bench of the extracted run at each corner. Trim is at mid code throughout and no figure is trimmed.
+Every figure below names its source. "Extracted" is the last `signoff run signoff/rigtune.toml` of the tree at commit 08508bd (verdict OPEN, on the open items listed at the end), with lna_match, lna_cancel and bias_ref simulated from their C-only extraction and replica_cm as a schematic. "Schematic" is `signoff sim signoff/rigtune.toml ... --schematic` of the same benches, made by `make datasheet`. "Model" is the rigtune_lna Verilog-A model fitted by the model bench of the extracted run at each corner. Trim is at mid code throughout and no figure is trimmed.
 
 ## Typical figures
 
@@ -23,15 +23,15 @@ Extracted core, tt (1.2 V, 27 C).
 
 | parameter | value | limit |
 |---|---|---|
-| gain into the mixer load, 50 to 860 MHz (lowest) | 14.19 dB | at least 10 dB |
+| gain into the mixer load, 50 to 860 MHz (lowest) | 14.04 dB | at least 10 dB |
 | gain at 100 MHz | 15.23 dB | |
-| S11, 50 to 860 MHz (highest) | -18.58 dB | at most -8 dB |
+| S11, 50 to 860 MHz (highest) | -18.65 dB | at most -8 dB |
 | NF, 100 to 860 MHz (highest) | 2.28 dB | at most 4.5 dB |
-| IIP3, 95 and 105 MHz at -25 dBm a tone | +9.59 dBm | at least -4 dBm |
-| IIP3, worst of 20 mismatch samples | +8.46 dBm | at least -6 dBm |
-| IIP3 over the copy with the M5 gates AC-grounded | 4.49 dB | at least 3 dB |
+| IIP3, 95 and 105 MHz at -25 dBm a tone | +9.47 dBm | at least -4 dBm |
+| IIP3, worst of 20 mismatch samples | +6.85 dBm | at least -6 dBm |
+| IIP3 over the copy with the M5 gates AC-grounded | 4.37 dB | at least 3 dB |
 | Rollet K, 10 MHz to 10 GHz (lowest) | 1.88 | at least 1 |
-| common-mode Rollet K, 10 MHz to 10 GHz (lowest) | 0.48 | at least 1, not met |
+| common-mode Rollet K, 10 MHz to 10 GHz (lowest) | 0.49 | at least 1, not met |
 | supply power | 17.15 mW | at most 24 mW |
 
 ## Pins
@@ -41,6 +41,7 @@ Extracted core, tt (1.2 V, 27 C).
 | inp, inn | input | RF input, differential, 100 ohm. Self-biased at 0.51 V; AC-couple the source |
 | outp, outn | output | RF output, differential, into the passive mixer (1 kohm and 1 pF a side on the bench). Common mode 0.42 V (0.35 vdd), held by the replica loop |
 | en | input | enable, static CMOS level: vdd on, 0 V off |
+| lg | input | low gain, static CMOS level: vdd switches in the gain step's shunt (about 6 dB less gain), 0 V is the main mode of every other figure |
 | trim2, trim1, trim0 | input | bias trim of the cancelling stage (M3 and M5 currents), static CMOS levels. Code 0 gives 80% and each LSB adds 5%; mid code 4 (trim2 high) gives 100% and is the code of every figure here |
 | vdd | supply | 1.2 V, 1.08 to 1.32 V |
 | vss | ground | 0 V, also the substrate |
@@ -60,7 +61,7 @@ The corners of every table are tt (1.2 V, 27 C), ss_cold and ss_hot (ss MOS, wor
 
 ## Bias and enable
 
-The amplifier draws its bias from bias_ref. A beta multiplier with its core in weak inversion feeds the matching stage and the OTA, and a start-up injector pulls it out of its zero-current state. A threshold-referenced loop less a PTAT share feeds M3, which holds the IIP3 sweet spot over temperature, and a weak pull-up lifts that loop out of its own zero state. M4 takes a fixed share of M3's current, a weighted sum of the loop's current and the reference's, through matched mirrors into a diode of the M4 replica, and the replica loop sets the M5 gates so that the outputs sit at 0.35 vdd. That holds the cancellation condition at every corner. With en low every branch is off, the M2, M3 and M5 gates sit at the rails that turn them off, and the M4 gates are parked near their operating value by a 1 Mohm divider. After vdd is up, raise en. The reference current settles within 10% in 0.08 us at tt and in at most 0.20 us at any corner (limit 10 us), measured from the end of a supply ramp and from en rising. A window of about 0.8 us after en rises shorts the bias resistors of the M2, M3 and M5 gates and the replica's filters, so the amplifier is ready within 0.92 us at tt. The replica loop's phase margin is 61.6 deg at tt. The trim pins are static and every figure here is at mid code.
+The amplifier draws its bias from bias_ref. A beta multiplier with its core in weak inversion feeds the matching stage and the OTA, and a start-up injector pulls it out of its zero-current state. A threshold-referenced loop less a PTAT share feeds M3, which holds the IIP3 sweet spot over temperature, and a weak pull-up lifts that loop out of its own zero state. M4 takes a fixed share of M3's current, a weighted sum of the loop's current and the reference's, through matched mirrors into a diode of the M4 replica, and the replica loop sets the M5 gates so that the outputs sit at 0.35 vdd. That holds the cancellation condition at every corner. With en low every branch is off, the M2, M3 and M5 gates sit at the rails that turn them off, and the M4 gates are parked near their operating value by a 1 Mohm divider. After vdd is up, raise en. The reference current settles within 10% in 0.12 us at tt and in at most 0.20 us at any corner (limit 10 us), measured from the end of a supply ramp and from en rising. A window of about 0.8 us after en rises shorts the bias resistors of the M2, M3 and M5 gates and the replica's filters, so the amplifier is ready within 0.97 us at tt. The replica loop's phase margin is 61.4 deg at tt. The trim pins are static and every figure here is at mid code.
 
 ## Results at every corner
 
@@ -68,68 +69,74 @@ Margins are the extracted figure's distance inside its limit. Model figures are 
 
 | row | corner | extracted | schematic | model | limit | margin, extracted |
 |---|---|---|---|---|---|---|
-| gain | tt | 14.19 | 15.19 |  | at least 10 dB | 4.188 |
-|  | ss_cold | 14.62 | 15.25 |  | at least 10 dB | 4.619 |
-|  | ss_hot | 12.26 | 13.46 |  | at least 10 dB | 2.256 |
-|  | ff_cold | 15.05 | 15.65 |  | at least 10 dB | 5.049 |
-|  | ff_hot | 11.63 | 12.82 |  | at least 10 dB | 1.631 |
+| gain | tt | 14.04 | 15.13 |  | at least 10 dB | 4.04 |
+|  | ss_cold | 14.5 | 15.25 |  | at least 10 dB | 4.499 |
+|  | ss_hot | 12.01 | 13.34 |  | at least 10 dB | 2.013 |
+|  | ff_cold | 14.96 | 15.65 |  | at least 10 dB | 4.964 |
+|  | ff_hot | 11.38 | 12.69 |  | at least 10 dB | 1.377 |
 | noise_figure | tt | 2.28 | 2.264 | 2.3 (at 100 MHz only) | at most 4.5 dB | 2.22 |
 |  | ss_cold | 1.585 | 1.578 | 1.6 (at 100 MHz only) | at most 4.5 dB | 2.915 |
 |  | ss_hot | 3.17 | 3.146 | 3.19 (at 100 MHz only) | at most 4.5 dB | 1.33 |
 |  | ff_cold | 1.814 | 1.802 | 1.83 (at 100 MHz only) | at most 4.5 dB | 2.686 |
-|  | ff_hot | 3.941 | 3.907 | 3.96 (at 100 MHz only) | at most 4.5 dB | 0.5585 |
-| input_match | tt | -18.58 | -20.27 |  | at most -8 dB | 10.58 |
-|  | ss_cold | -14.54 | -15.63 |  | at most -8 dB | 6.542 |
-|  | ss_hot | -11.86 | -15.85 |  | at most -8 dB | 3.86 |
-|  | ff_cold | -19.45 | -16.32 |  | at most -8 dB | 11.45 |
-|  | ff_hot | -20.71 | -25.01 |  | at most -8 dB | 12.71 |
-| iip3 | tt | 9.59 | 9.165 | 10.2 (95/105 MHz) | at least -4 dBm | 13.59 |
-|  | ss_cold | 5.944 | 5.601 | 5.43 (95/105 MHz) | at least -4 dBm | 9.944 |
-|  | ss_hot | 4.682 | 4.393 | 5.73 (95/105 MHz) | at least -4 dBm | 8.682 |
-|  | ff_cold | 8.843 | 8.658 | 8.62 (95/105 MHz) | at least -4 dBm | 12.84 |
-|  | ff_hot | 11.69 | 11.49 | 11.7 (95/105 MHz) | at least -4 dBm | 15.69 |
-| iip3_cancel | tt | 4.493 | 4.315 |  | at least 3 dB | 1.493 |
+|  | ff_hot | 3.942 | 3.907 | 3.96 (at 100 MHz only) | at most 4.5 dB | 0.5585 |
+| input_match | tt | -18.65 | -20.5 |  | at most -8 dB | 10.65 |
+|  | ss_cold | -14.52 | -15.63 |  | at most -8 dB | 6.522 |
+|  | ss_hot | -11.59 | -15.63 |  | at most -8 dB | 3.594 |
+|  | ff_cold | -20.16 | -16.55 |  | at most -8 dB | 12.16 |
+|  | ff_hot | -20.29 | -25.31 |  | at most -8 dB | 12.29 |
+| iip3 | tt | 9.465 | 9.101 | 10.1 (95/105 MHz) | at least -4 dBm | 13.47 |
+|  | ss_cold | 5.887 | 5.567 | 5.4 (95/105 MHz) | at least -4 dBm | 9.887 |
+|  | ss_hot | 4.648 | 4.374 | 5.69 (95/105 MHz) | at least -4 dBm | 8.648 |
+|  | ff_cold | 8.822 | 8.643 | 8.61 (95/105 MHz) | at least -4 dBm | 12.82 |
+|  | ff_hot | 11.62 | 11.45 | 11.6 (95/105 MHz) | at least -4 dBm | 15.62 |
+| iip3_cancel | tt | 4.37 | 4.251 |  | at least 3 dB | 1.37 |
 | power | tt | 17.15 | 17.15 |  | at most 24 mW | 6.852 |
-| stability | tt | 1.876 | 1.723 |  | at least 1 | 0.8761 |
-|  | ss_cold | 1.856 | 1.678 |  | at least 1 | 0.8556 |
-|  | ss_hot | 1.993 | 1.767 |  | at least 1 | 0.9935 |
-|  | ff_cold | 1.729 | 1.619 |  | at least 1 | 0.7289 |
-|  | ff_hot | 1.928 | 1.809 |  | at least 1 | 0.9282 |
-| loop_stability | tt | 61.58 | 61.66 |  | at least 45 deg | 16.58 |
-|  | ss_cold | 67.98 | 68.08 |  | at least 45 deg | 22.98 |
-|  | ss_hot | 67.24 | 67.27 |  | at least 45 deg | 22.24 |
-|  | ff_cold | 58.77 | 58.86 |  | at least 45 deg | 13.77 |
-|  | ff_hot | 50.96 | 50.93 |  | at least 45 deg | 5.959 |
-| startup | tt | 0.08 | 0.08 |  | at most 10 us | 9.92 |
+| stability | tt | 1.878 | 1.724 |  | at least 1 | 0.8779 |
+|  | ss_cold | 1.857 | 1.679 |  | at least 1 | 0.8569 |
+|  | ss_hot | 1.997 | 1.783 |  | at least 1 | 0.997 |
+|  | ff_cold | 1.731 | 1.62 |  | at least 1 | 0.731 |
+|  | ff_hot | 1.934 | 1.811 |  | at least 1 | 0.9335 |
+| loop_stability | tt | 61.42 | 61.65 |  | at least 45 deg | 16.42 |
+|  | ss_cold | 67.88 | 68.07 |  | at least 45 deg | 22.88 |
+|  | ss_hot | 67.11 | 67.27 |  | at least 45 deg | 22.11 |
+|  | ff_cold | 58.61 | 58.85 |  | at least 45 deg | 13.61 |
+|  | ff_hot | 50.7 | 50.92 |  | at least 45 deg | 5.703 |
+| startup | tt | 0.12 | 0.08 |  | at most 10 us | 9.88 |
 |  | ss_cold | 0.2 | 0.2 |  | at most 10 us | 9.8 |
-|  | ss_hot | 0.18 | 0.18 |  | at most 10 us | 9.82 |
-|  | ff_cold | 0.06 | 0.06 |  | at most 10 us | 9.94 |
+|  | ss_hot | 0.2 | 0.18 |  | at most 10 us | 9.8 |
+|  | ff_cold | 0.12 | 0.06 |  | at most 10 us | 9.88 |
 |  | ff_hot | 0.12 | 0.12 |  | at most 10 us | 9.88 |
-| function_typical | tt | 15.22 | 15.36 | 15.2 (two-tone gain) | at least 10 dB | 5.22 |
-| function | tt | 15.22 | 15.36 | 15.2 (two-tone gain) | at least 10 dB | 5.22 |
+| function_typical | tt | 15.22 | 15.36 | 15.2 (two-tone gain) | at least 10 dB | 5.219 |
+| function | tt | 15.22 | 15.36 | 15.2 (two-tone gain) | at least 10 dB | 5.219 |
 |  | ss_cold | 15.16 | 15.29 | 15.2 (two-tone gain) | at least 10 dB | 5.161 |
-|  | ss_hot | 14.57 | 14.72 | 14.6 (two-tone gain) | at least 10 dB | 4.573 |
+|  | ss_hot | 14.57 | 14.72 | 14.6 (two-tone gain) | at least 10 dB | 4.57 |
 |  | ff_cold | 15.53 | 15.66 | 15.5 (two-tone gain) | at least 10 dB | 5.529 |
-|  | ff_hot | 13.99 | 14.15 | 14 (two-tone gain) | at least 10 dB | 3.988 |
-| model | tt | 0.6488 | fitted to the extracted core |  | at most 2 dB | 1.351 |
-|  | ss_cold | 0.5175 | fitted to the extracted core |  | at most 2 dB | 1.483 |
-|  | ss_hot | 1.047 | fitted to the extracted core |  | at most 2 dB | 0.9532 |
-|  | ff_cold | 0.2198 | fitted to the extracted core |  | at most 2 dB | 1.78 |
-|  | ff_hot | 0.02576 | fitted to the extracted core |  | at most 2 dB | 1.974 |
+|  | ff_hot | 13.98 | 14.15 | 14 (two-tone gain) | at least 10 dB | 3.985 |
+| model | tt | 0.6476 | fitted to the extracted core |  | at most 2 dB | 1.352 |
+|  | ss_cold | 0.4835 | fitted to the extracted core |  | at most 2 dB | 1.517 |
+|  | ss_hot | 1.038 | fitted to the extracted core |  | at most 2 dB | 0.9624 |
+|  | ff_cold | 0.2116 | fitted to the extracted core |  | at most 2 dB | 1.788 |
+|  | ff_hot | 0.02779 | fitted to the extracted core |  | at most 2 dB | 1.972 |
+| low_gain_iip3 | tt | -0.5609 | not run |  | at most 1 dB | 1.561 |
+|  | ss_cold | -3.099 | not run |  | at most 1 dB | 4.099 |
+|  | ff_hot | 2.414 | not run |  | at most 1 dB | -1.414 |
+| cm_damping | tt | 0.1281 | not run |  | at least 0.1 | 0.0281 |
+|  | ff_cold | 0.1124 | not run |  | at least 0.1 | 0.01241 |
+|  | ff_hot | 0.1332 | not run |  | at least 0.1 | 0.03321 |
 | cancel_condition | tt | 0.04333 | 0.03339 |  | at least -0.15, at most 0.15 | 0.1067 |
 | ota_margin | tt | 0.5099 | 0.5099 |  | at least 0.05 V | 0.4599 |
 |  | ss_cold | 0.2999 | 0.2999 |  | at least 0.05 V | 0.2499 |
 |  | ss_hot | 0.2499 | 0.2499 |  | at least 0.05 V | 0.1999 |
 |  | ff_cold | 0.5395 | 0.5395 |  | at least 0.05 V | 0.4895 |
 |  | ff_hot | 0.2594 | 0.2594 |  | at least 0.05 V | 0.2094 |
-| stability_cm | tt | 0.4847 | 0.5024 |  | at least 1 | -0.5153 |
-|  | ss_cold | 0.441 | 0.4573 |  | at least 1 | -0.559 |
-|  | ss_hot | 0.5225 | 0.5404 |  | at least 1 | -0.4775 |
-|  | ff_cold | 0.4727 | 0.4904 |  | at least 1 | -0.5273 |
-|  | ff_hot | 0.6147 | 0.6294 |  | at least 1 | -0.3853 |
+| stability_cm | tt | 0.4888 | 0.5057 |  | at least 1 | -0.5112 |
+|  | ss_cold | 0.444 | 0.4597 |  | at least 1 | -0.556 |
+|  | ss_hot | 0.5265 | 0.5435 |  | at least 1 | -0.4735 |
+|  | ff_cold | 0.4767 | 0.4937 |  | at least 1 | -0.5233 |
+|  | ff_hot | 0.6213 | 0.6345 |  | at least 1 | -0.3787 |
 | cancel_condition_corners | tt | 0.04333 | 0.03339 |  | at least -0.15, at most 0.15 | 0.1067 |
 |  | ss_cold | -0.07993 | -0.08841 |  | at least -0.15, at most 0.15 | 0.07007 |
-|  | ss_hot | 0.01124 | 0.003213 |  | at least -0.15, at most 0.15 | 0.1388 |
+|  | ss_hot | 0.01123 | 0.003212 |  | at least -0.15, at most 0.15 | 0.1388 |
 |  | ff_cold | 0.06007 | 0.04822 |  | at least -0.15, at most 0.15 | 0.08993 |
 |  | ff_hot | -0.02291 | -0.03053 |  | at least -0.15, at most 0.15 | 0.1271 |
 | loop_headroom | tt | 0.3061 | 0.3061 |  | at least 0.05 V | 0.2561 |
@@ -138,16 +145,43 @@ Margins are the extracted figure's distance inside its limit. Model figures are 
 |  | ff_cold | 0.2976 | 0.2976 |  | at least 0.05 V | 0.2476 |
 |  | ff_hot | 0.0966 | 0.0966 |  | at least 0.05 V | 0.0466 |
 | idle_current | tt | 1.061 | 1.061 |  | at most 10 uA | 8.939 |
-| readiness | tt | 0.923 | 0.919 |  | at most 2 us | 1.077 |
-|  | ss_cold | 1.742 | 1.748 |  | at most 2 us | 0.258 |
-|  | ss_hot | 1.043 | 1.044 |  | at most 2 us | 0.957 |
-|  | ff_cold | 0.849 | 0.8295 |  | at most 2 us | 1.151 |
-|  | ff_hot | 0.827 | 0.8225 |  | at most 2 us | 1.173 |
-| cm_damping | tt | 0.1332 | failed |  | at least 0.1 | 0.03324 |
-|  | ff_cold | 0.1158 | failed |  | at least 0.1 | 0.01583 |
-|  | ff_hot | 0.1411 | failed |  | at least 0.1 | 0.04112 |
+| readiness | tt | 0.974 | 0.9115 |  | at most 2 us | 1.026 |
+|  | ss_cold | 1.738 | 1.749 |  | at most 2 us | 0.2625 |
+|  | ss_hot | 1.133 | 1.028 |  | at most 2 us | 0.8665 |
+|  | ff_cold | 0.818 | 0.842 |  | at most 2 us | 1.182 |
+|  | ff_hot | 0.758 | 0.8235 |  | at most 2 us | 1.242 |
+| gain_step_100 | tt | 6.086 | 6.123 |  | at least 5, at most 7 dB | 0.914 |
+|  | ss_cold | 5.632 | 5.659 |  | at least 5, at most 7 dB | 0.6322 |
+|  | ss_hot | 6.36 | 6.4 |  | at least 5, at most 7 dB | 0.6396 |
+|  | ff_cold | 5.843 | 5.882 |  | at least 5, at most 7 dB | 0.8434 |
+|  | ff_hot | 6.752 | 6.8 |  | at least 5, at most 7 dB | 0.2484 |
+| gain_step_860 | tt | 6.282 | 6.837 |  | at least 5, at most 7 dB | 0.7175 |
+|  | ss_cold | 6.25 | 6.813 |  | at least 5, at most 7 dB | 0.7499 |
+|  | ss_hot | 5.392 | 6.114 |  | at least 5, at most 7 dB | 0.3919 |
+|  | ff_cold | 6.575 | 6.97 |  | at least 5, at most 7 dB | 0.4254 |
+|  | ff_hot | 5.699 | 6.399 |  | at least 5, at most 7 dB | 0.6994 |
+| low_gain_match | tt | -11.01 | -12.87 |  | at most -8 dB | 3.006 |
+|  | ss_cold | -8.747 | -10.2 |  | at most -8 dB | 0.7468 |
+|  | ss_hot | -8.421 | -9.911 |  | at most -8 dB | 0.4214 |
+|  | ff_cold | -14.26 | -16.51 |  | at most -8 dB | 6.263 |
+|  | ff_hot | -13.15 | -15.48 |  | at most -8 dB | 5.148 |
+| low_gain_stability | tt | 3.27 | 2.953 |  | at least 1 | 2.27 |
+|  | ss_cold | 3.086 | 2.76 |  | at least 1 | 2.086 |
+|  | ss_hot | 3.599 | 3.171 |  | at least 1 | 2.599 |
+|  | ff_cold | 2.948 | 2.712 |  | at least 1 | 1.948 |
+|  | ff_hot | 3.72 | 3.397 |  | at least 1 | 2.72 |
+| low_gain_noise | tt | 2.513 | 2.495 |  | at most 5.5 dB | 2.987 |
+|  | ss_cold | 1.722 | 1.712 |  | at most 5.5 dB | 3.778 |
+|  | ss_hot | 3.538 | 3.512 |  | at most 5.5 dB | 1.962 |
+|  | ff_cold | 1.979 | 1.966 |  | at most 5.5 dB | 3.521 |
+|  | ff_hot | 4.498 | 4.458 |  | at most 5.5 dB | 1.002 |
+| mode_change | tt | 0.0195 | 0.0195 |  | at most 1 us | 0.9805 |
+|  | ss_cold | 0.0195 | 0.0195 |  | at most 1 us | 0.9805 |
+|  | ss_hot | 0.0195 | 0.0195 |  | at most 1 us | 0.9805 |
+|  | ff_cold | 0.0195 | 0.0195 |  | at most 1 us | 0.9805 |
+|  | ff_hot | 0.0195 | 0.0195 |  | at most 1 us | 0.9805 |
 
-Rows of the project's own (cancellation condition, OTA margin, loop headroom, readiness, idle current, common-mode stability and damping) are in the same table. stability_cm is missed at tt, ss_cold, ss_hot, ff_cold, ff_hot and stands as an open item.
+Rows of the project's own (cancellation condition, OTA margin, loop headroom, readiness, idle current, common-mode stability and damping, and the gain step's rows) are in the same table. low_gain_iip3 is missed at ff_hot and stands as an open item. stability_cm is missed at tt, ss_cold, ss_hot, ff_cold, ff_hot and stands as an open item.
 
 ## Typical curves
 
@@ -163,18 +197,55 @@ Output spectrum of the two-tone run at tt, extracted, -25 dBm a tone at 95 and 1
 
 ![two-tone spectrum](datasheet_spectrum.png)
 
+## Gain step
+
+With lg high a differential shunt is switched in across outp and outn. It is two rppd resistors of 20/0.8 um with an nMOS switch of 120/0.5 um at their centre, where it sits at the output common mode and carries no DC current. An inverter whose high level is vbn4 drives the switch's gate, so the switch sees exactly M4's gate-source voltage, and its triode conductance follows the follower's gm4 over process and temperature as the output node's own conductance does. The gain then falls by about 6 dB while the cancellation condition, the input match and every current stay as they are. Every other figure of this datasheet is with lg low.
+
+Extracted run, every corner. The step is the gain with lg low less the gain with lg high, from the step bench (`.sp` in both states in one deck). IIP3 with lg high is taken on the iip3 bench's tones in one run with both states, at tt, ss_cold and ff_hot. The mode change is the settling time after lg rises or falls during a 100 MHz tone.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| step at 50 MHz (dB) | 6.05 | 5.579 | 6.329 | 5.811 | 6.74 |
+| step at 100 MHz (dB) | 6.086 | 5.632 | 6.36 | 5.843 | 6.752 |
+| step at 860 MHz (dB) | 6.282 | 6.25 | 5.392 | 6.575 | 5.699 |
+| S11 with lg high (dB) | -11.01 | -8.747 | -8.421 | -14.26 | -13.15 |
+| K with lg high | 3.27 | 3.086 | 3.599 | 2.948 | 3.72 |
+| NF with lg high (dB) | 2.513 | 1.722 | 3.538 | 1.979 | 4.498 |
+| condition error with lg high | 0.0429 | -0.0804 | 0.01051 | 0.0599 | -0.02296 |
+| IIP3, lg low (dBm) | 9.465 | 5.887 | not run | not run | 11.62 |
+| IIP3, lg high (dBm) | 10.03 | 8.986 | not run | not run | 9.204 |
+| IIP3 drop (dB) | -0.5609 | -3.099 | not run | not run | 2.414 |
+| mode change (us) | 0.0195 | 0.0195 | 0.0195 | 0.0195 | 0.0195 |
+
+Gain into the mixer load and S11 at tt in both states, extracted.
+
+![gain step](datasheet_step.png)
+
+Input 1 dB compression at 100 MHz and tt, from `make compression` on the extracted cells of this datasheet's circuits (a tone stepped by 3 dB and held 500 ns a level). The compression at Y is that of the gain from the source to the matching stage's output at the input level where the output has compressed by 1 dB, so a figure over 1 dB means that compression starts at Y.
+
+| lg | input P1dB | compression at Y at that input | gain from the source emf at -27 dBm |
+|---|---|---|---|
+| low | -7.09 dBm | 0.78 dB | 9.76 dB |
+| high | -2.47 dBm | 2.75 dB | 3.75 dB |
+
+Model fitted with lg high at tt (`make model LG=1 FIT=-37,-31`), on the extracted cells of this datasheet's circuits. The fit and its slope check run at -37 and -31 dBm a tone, because at -31 and -25 dBm the product moved 2.23 dB per dB, short of 3 within 0.5. The shunt switch's own IM3 nearly cancels the stage's at tt, so the fifth order already shows there, and the cubic model reads IIP3 low by the error below.
+
+| a1 | a3 (1/V^2) | rin (ohm) | rout (ohm) | in_noise (pA/rtHz) | IIP3, transistors | IIP3, model | error |
+|---|---|---|---|---|---|---|---|
+| -2.992 | 2.9 | 116.6 | 43.7 | 11.15 | +10.03 dBm | +7.75 dBm | 2.28 dB |
+
 ## IIP3 across the band
 
 `make sweep` ran two tones 10 MHz apart at -25 dBm a tone on the extracted core at tt through `signoff sim`, and on the model fitted at tt. It gates nothing.
 
 | centre | tones | transistors | model | gain, transistors |
 |---|---|---|---|---|
-| 50 MHz | 45 and 55 MHz | +11.23 dBm | +10.26 dBm | 15.21 dB |
-| 100 MHz | 95 and 105 MHz | +9.59 dBm | +10.24 dBm | 15.22 dB |
-| 200 MHz | 195 and 205 MHz | +7.76 dBm | +10.23 dBm | 15.23 dB |
-| 400 MHz | 395 and 405 MHz | +6.36 dBm | +10.23 dBm | 15.18 dB |
-| 600 MHz | 595 and 605 MHz | +5.85 dBm | +10.23 dBm | 14.89 dB |
-| 860 MHz | 855 and 865 MHz | +5.63 dBm | +10.23 dBm | 14.14 dB |
+| 50 MHz | 45 and 55 MHz | +11.12 dBm | +10.13 dBm | 15.21 dB |
+| 100 MHz | 95 and 105 MHz | +9.46 dBm | +10.11 dBm | 15.22 dB |
+| 200 MHz | 195 and 205 MHz | +7.64 dBm | +10.11 dBm | 15.23 dB |
+| 400 MHz | 395 and 405 MHz | +6.28 dBm | +10.10 dBm | 15.16 dB |
+| 600 MHz | 595 and 605 MHz | +5.83 dBm | +10.10 dBm | 14.83 dB |
+| 860 MHz | 855 and 865 MHz | +5.67 dBm | +10.10 dBm | 13.99 dB |
 
 The model is flat with frequency. It stays within 2 dB of the transistors from the lowest centre up to 100 MHz, and above that it reads IIP3 high by the transistors' own fall.
 
@@ -182,7 +253,7 @@ The model is flat with frequency. It stays within 2 dB of the transistors from t
 
 ## Mismatch
 
-IIP3 of 20 fixed-seed mismatch samples at tt, extracted core: worst +8.46 dBm, best +9.82 dBm.
+IIP3 of 20 fixed-seed mismatch samples at tt, extracted core: worst +6.85 dBm, best +9.68 dBm.
 
 ![mismatch](datasheet_mismatch.png)
 
@@ -193,7 +264,7 @@ model/rigtune_lna.va (Verilog-A, compiled with OpenVAF) holds a differential inp
 ```
 pre_osdi build/model/rigtune_lna.osdi
 * rigtune_lna fitted at corner tt by the model bench (rigtune.model); generated, do not edit
-.model rigtune_lna_fit rigtune_lna a1=-6.31465 a3=3.51418 rin=114.272 rout=91.3591 in_noise=1.04574e-11 vcm_in=0.507777 vcm_out=0.421823
+.model rigtune_lna_fit rigtune_lna a1=-6.31504 a3=3.61966 rin=114.217 rout=91.323 in_noise=1.04574e-11 vcm_in=0.507777 vcm_out=0.421823
 nlna inp inn outp outn 0 rigtune_lna_fit
 ```
 
@@ -201,26 +272,29 @@ Fitted parameters and the model's IIP3 against the transistors (95 and 105 MHz a
 
 | corner | a1 | a3 (1/V^2) | rin (ohm) | rout (ohm) | in_noise (pA/rtHz) | vcm_in (V) | vcm_out (V) | IIP3, transistors | IIP3, model | error |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -6.315 | 3.51 | 114.3 | 91.4 | 10.46 | 0.508 | 0.422 | +9.59 dBm | +10.24 dBm | 0.65 dB |
-| ss_cold | -6.119 | -8.8 | 136.7 | 73.3 | 8.37 | 0.540 | 0.378 | +5.94 dBm | +5.43 dBm | 0.52 dB |
-| ss_hot | -6.036 | 8.14 | 135.2 | 131.1 | 13.01 | 0.525 | 0.379 | +4.68 dBm | +5.73 dBm | 1.05 dB |
-| ff_cold | -6.460 | -6.06 | 98.1 | 72.0 | 9.07 | 0.489 | 0.465 | +8.84 dBm | +8.62 dBm | 0.22 dB |
-| ff_hot | -5.898 | 2.6 | 103.3 | 156.1 | 15.17 | 0.485 | 0.467 | +11.69 dBm | +11.67 dBm | 0.03 dB |
+| tt | -6.315 | 3.62 | 114.2 | 91.3 | 10.46 | 0.508 | 0.422 | +9.47 dBm | +10.11 dBm | 0.65 dB |
+| ss_cold | -6.119 | -8.85 | 136.6 | 73.2 | 8.37 | 0.540 | 0.378 | +5.89 dBm | +5.40 dBm | 0.48 dB |
+| ss_hot | -6.036 | 8.22 | 135.2 | 131.0 | 13.01 | 0.525 | 0.379 | +4.65 dBm | +5.69 dBm | 1.04 dB |
+| ff_cold | -6.461 | -6.08 | 98.0 | 72.0 | 9.07 | 0.489 | 0.465 | +8.82 dBm | +8.61 dBm | 0.21 dB |
+| ff_hot | -5.897 | 2.65 | 103.3 | 156.0 | 15.17 | 0.485 | 0.467 | +11.62 dBm | +11.59 dBm | 0.03 dB |
 
 a1 comes from .ac with the output open, rin and rout from the input and output impedance, in_noise from .noise less the load's share, and a3 from a settled two-tone run at 97 and 103 MHz and -31 dBm a tone, whose product must rise 3 dB per dB (within 0.5) to -25 dBm.
 
 ## Layout
 
-layout/core.py draws lna_match and lna_cancel common-centroid: each half's devices interleaved in ABBA rows with dummies at the ends, R_F as two units a half interleaved ABBA between end dummies, the readiness switches mirrored beyond their bias resistors, and the MIM capacitors mirrored about the axis. Both cells pass the kit's DRC and LVS (`make layout`).
+layout/core.py draws lna_match and lna_cancel common-centroid: each half's devices interleaved in ABBA rows with dummies at the ends, R_F as two units a half interleaved ABBA between end dummies, the readiness switches mirrored beyond their bias resistors, the gain step's shunt on the axis with its resistors mirrored about its switch, and the MIM capacitors mirrored about the axis. layout/bias_ref.py draws bias_ref with each matched group as a palindrome about its own centre, dummies at the row ends, a substrate ring and an n-well ring round the pMOS rows. The three cells pass the kit's DRC and LVS (`make layout`).
 
 | cell | area | ports |
 |---|---|---|
 | lna_match | 16,259 um2 | inp, inn, yp, yn, vbp2, win, winb, vdd, vss |
-| lna_cancel | 45,722 um2 | inp, inn, yp, yn, drvp, drvn, outp, outn, vbn3, vbp5, vbn4, win, winb, vdd, vss |
+| lna_cancel | 47,083 um2 | inp, inn, yp, yn, drvp, drvn, outp, outn, vbn3, vbp5, vbn4, lg, win, winb, vdd, vss |
+| bias_ref | 14,204 um2 | en, trim0, trim1, trim2, ibp2, ibn3, ibn4, ibota, vdd, vss |
 
 ![lna_match](layout_lna_match.png)
 
 ![lna_cancel](layout_lna_cancel.png)
+
+![bias_ref](layout_bias_ref.png)
 
 ## Open items
 
@@ -229,5 +303,5 @@ These stand in signoff/pending with their reasons.
 | item | reason |
 |---|---|
 | lna_through | the loop-through cell and pin lten are not built yet |
-| gain_step | the gain step (pin lg, the switched shunt in lna_cancel) is not built yet |
-| rigtune:spec:stability_cm | common-mode K 0.46 to 0.54 on the extracted core; out of reach after five recorded attempts (doc/notes, common-mode stability), and the stage is shown damped with a tuner's terminations by the cm_damping row |
+| rigtune:spec:stability_cm | common-mode K 0.44 to 0.62 on the extracted cells; out of reach after five recorded attempts (doc/notes, common-mode stability), and the stage is shown damped with a tuner's terminations by the cm_damping row |
+| rigtune:spec:low_gain_iip3 | IIP3 with lg high 2.41 dB under the main mode at ff_hot on the extracted cells (0.56 and 3.10 dB over it at tt and ss_cold), from the body-effect cubic term of the shunt switch that tracks gm4; five recorded attempts (doc/notes, gain step shunt) |
