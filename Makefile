@@ -13,9 +13,9 @@ corner_name = $(or $(filter tt ss_cold ss_hot ff_cold ff_hot,$(CORNER)),$(if $(f
 at = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 sim = signoff sim $(CONFIG) $(1) --corner $(corner_name) --samples 0 $(at)
 
-.PHONY: all sch gds crossings sparam noise iip3 cancel power startup loop null ready cm_kick step step_iip3 mode mc test signoff layout model compression sweep datasheet clean
+.PHONY: all sch gds merged crossings sparam noise iip3 cancel power startup loop null ready cm_kick step step_iip3 mode mc test signoff layout model compression sweep datasheet clean
 
-all: sch gds
+all: sch gds merged
 
 sch: $(CELLS:%=build/sch/%.spice)
 
@@ -32,21 +32,30 @@ build/gds/lna_match.gds: layout/core.py layout/draw.py
 build/gds/bias_ref.gds: layout/bias_ref.py layout/draw.py
 	$(KLAYOUT) layout/bias_ref.py
 
-sparam noise iip3 cancel power startup loop null ready cm_kick step step_iip3 mode: sch gds
+# the bias cells are simulated from their extraction with parallel fingers merged, which leaves the
+# operating point and the lna's figures as they are and halves the time of every transient
+BIAS_CELLS := bias_ref
+merged: $(BIAS_CELLS:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds build/sch/%.spice rigtune/fingers.py
+	signoff extract signoff/$*.toml $*
+	python3 -m rigtune.fingers build/extracted/$*.spice -o $@
+
+sparam noise iip3 cancel power startup loop null ready cm_kick step step_iip3 mode: sch gds merged
 	$(call sim,$@)
 
 # each block's shortest bench at the crossings of the ranges, outside CI; signoff sim exits 1 where a
 # crossing misses a row, which is a figure to read here rather than a failure of the target
-crossings: sch gds
+crossings: sch gds merged
 	-signoff sim benches/crossings.toml sparam null startup loop iip3 --corner ss_bcs_cold,ff_wcs_hot,ff_bcs_hot_low,ss_wcs_cold_high --samples 0
 
-mc: sch gds
+mc: sch gds merged
 	signoff sim $(CONFIG) iip3 --corner tt --samples $(SEEDS)
 
 test:
 	python3 -m pytest -q tests
 
-signoff: sch gds
+signoff: sch gds merged
 	signoff run signoff/lna_match.toml
 	signoff run signoff/lna_cancel.toml
 	signoff run signoff/bias_ref.toml
@@ -56,6 +65,7 @@ signoff: sch gds
 layout: sch
 	$(KLAYOUT) layout/core.py -rd png=doc
 	$(KLAYOUT) layout/bias_ref.py -rd png=doc
+	$(MAKE) merged
 	signoff run signoff/lna_match.toml
 	signoff run signoff/lna_cancel.toml
 	signoff run signoff/bias_ref.toml
@@ -66,7 +76,7 @@ layout: sch
 # and FIT=-37,-31 moves the a3 fit and its slope check from -31 and -25 dBm a tone
 model_dir = model$(if $(filter 1,$(LG)),_lg)
 
-model: sch gds
+model: sch gds merged
 	rm -rf build/signoff/$(model_dir) build/$(model_dir)
 	RIGTUNE_LG=$(if $(filter 1,$(LG)),high,low) $(if $(FIT),RIGTUNE_FIT_DBM=$(FIT)) $(call sim,model) --out build/signoff/$(model_dir)
 	mkdir -p build/$(model_dir)
@@ -74,18 +84,18 @@ model: sch gds
 		build/signoff/$(model_dir)/spec/model/*/header.spice build/$(model_dir)/
 
 # IIP3 from 50 to 860 MHz on the transistors and on the model fitted at tt; writes doc/iip3_sweep.*
-sweep: sch gds
+sweep: sch gds merged
 	$(MAKE) model CORNER=tt
 	python3 -m rigtune.sweep --model build/model --csv doc/iip3_sweep.csv --png doc/iip3_sweep.png
 
 # input 1 dB compression at 100 MHz with lg low and high, outside CI, for the datasheet
-compression: sch gds
+compression: sch gds merged
 	rm -rf build/signoff/compression
 	$(call sim,compression) --at lgv=0,1 --out build/signoff/compression
 
 # doc/datasheet.md and its plots from the last signoff run (make signoff), the sweep and a schematic
 # run of the benches; a missed schematic row leaves its figure in the table, so its status is ignored
-datasheet: sch gds
+datasheet: sch gds merged
 	rm -rf build/signoff/schematic
 	-signoff sim $(CONFIG) sparam noise iip3 cancel power startup loop null ready step mode --schematic \
 		--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --out build/signoff/schematic
