@@ -1,4 +1,4 @@
-CELLS := lna_match lna_cancel bias_ref replica_cm
+CELLS := lna_match lna_cancel lna_through bias_ref replica_cm
 CONFIG := signoff/rigtune.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # the kit's PCell library writes a temporary file at start-up, so each tree keeps its own to avoid

@@ -19,8 +19,9 @@ csn sn inn 1n
 * mixer stand-in behind a bond wire a side
 lop outp outpw {wire_henry}
 lon outn outnw {wire_henry}
-xdut inp inn outp outn en lg trim2 trim1 trim0 vdd 0 rigtune
+xdut inp inn outp outn ltp ltn en lg lten trim2 trim1 trim0 vdd 0 rigtune
 xload outpw outnw 0 mixer_load
+xltload ltp ltn 0 through_load
 
 * equal current steps into both inputs at 1 ns and into both outputs at 8 ns, with 20 ps edges
 iinp 0 inp pulse(0 20u 1n 20p 20p 1 2)

@@ -9,8 +9,9 @@ rigtune two-tone IIP3, 95 and 105 MHz at -25 dBm per tone
 .include benches/tones_main.spice
 .include benches/tones.spice
 xsource emf inp inn diff_source
-xdut inp inn outp outn en lg trim2 trim1 trim0 vdd 0 rigtune
+xdut inp inn outp outn ltp ltn en lg lten trim2 trim1 trim0 vdd 0 rigtune
 xload outp outn 0 mixer_load
+xltload ltp ltn 0 through_load
 
 * products sit 70 dB under the tones, so the tolerances are tight
 .options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-8

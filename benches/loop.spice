@@ -9,9 +9,11 @@ vsource emf 0 0
 xsource emf inp inn diff_source
 xmatch inp inn yp yn vbp2 win winb vdd 0 lna_match
 xcancel inp inn yp yn inp inn outp outn vbn3 vbp5 vbn4 lg win winb vdd 0 lna_cancel
+xthrough inp inn yp yn ltp ltn vbn3 vbp5 vbn4 lten vdd 0 lna_through
 xbias en trim0 trim1 trim2 ibp2 ibn3 vbn4 ibota vdd 0 bias_ref
 xreplica ibp2 ibn3 vbn4 ibota en vbp2 vbn3 vota vbp5 win winb vdd 0 replica_cm
 xload outp outn 0 mixer_load
+xltload ltp ltn 0 through_load
 
 * broken at the ota output with every m5 gate on the driven side. the main outputs couple back
 * into the replica through vbn3 and vbp5, and a break at the replica gate alone leaves that path

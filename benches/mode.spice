@@ -11,12 +11,14 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 * lg rises at 100 ns and falls at 1.6 us, with 1 ns edges
 vlg lg 0 pwl(0 0 100n 0 101n {vdd} 1600n {vdd} 1601n 0)
+vlten lten 0 0
 
 * -40 dBm available from 100 ohm differential
 btone emf 0 v = {sqrt(8 * 100 * 1e-3 * 10**(-40 / 10))} * sin(2 * pi * 100e6 * time)
 xsource emf inp inn diff_source
-xdut inp inn outp outn en lg trim2 trim1 trim0 vdd 0 rigtune
+xdut inp inn outp outn ltp ltn en lg lten trim2 trim1 trim0 vdd 0 rigtune
 xload outp outn 0 mixer_load
+xltload ltp ltn 0 through_load
 
 .options method=gear reltol=1e-4
 

@@ -8,8 +8,9 @@ rigtune noise figure, 100 to 860 MHz
 
 vsource emf 0 dc 0 ac 1
 xsource emf inp inn diff_source
-xdut inp inn outp outn en lg trim2 trim1 trim0 vdd 0 rigtune
+xdut inp inn outp outn ltp ltn en lg lten trim2 trim1 trim0 vdd 0 rigtune
 xload outp outn 0 mixer_load
+xltload ltp ltn 0 through_load
 
 .control
 set wr_singlescale

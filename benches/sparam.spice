@@ -14,8 +14,9 @@ cblock1 port1 inp 10n
 cblock2 port2 inn 10n
 cblock3 outp port3 10n
 cblock4 outn port4 10n
-xdut inp inn outp outn en lg trim2 trim1 trim0 vdd 0 rigtune
+xdut inp inn outp outn ltp ltn en lg lten trim2 trim1 trim0 vdd 0 rigtune
 xload outp outn 0 mixer_load
+xltload ltp ltn 0 through_load
 
 * bare lna on ports 5 to 8
 vport5 port5 0 dc 0 ac 0 portnum 5 z0 50
@@ -26,7 +27,7 @@ cblock5 port5 inp_u 10n
 cblock6 port6 inn_u 10n
 cblock7 outp_u port7 10n
 cblock8 outn_u port8 10n
-xbare inp_u inn_u outp_u outn_u en lg trim2 trim1 trim0 vdd 0 rigtune
+xbare inp_u inn_u outp_u outn_u ltp_u ltn_u en lg lten trim2 trim1 trim0 vdd 0 rigtune
 
 .control
 op

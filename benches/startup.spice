@@ -11,11 +11,13 @@ vtrim2 trim2 0 pwl(0 0 100u {vdd} 140u {vdd} 141u 0 150u 0 151u {vdd})
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 vlg lg 0 0
+vlten lten 0 0
 
 vsource emf 0 0
 xsource emf inp inn diff_source
-xdut inp inn outp outn en lg trim2 trim1 trim0 vdd 0 rigtune
+xdut inp inn outp outn ltp ltn en lg lten trim2 trim1 trim0 vdd 0 rigtune
 xload outp outn 0 mixer_load
+xltload ltp ltn 0 through_load
 
 * copies of the reference resistor and of the threshold loop's resistor, each held at its original's
 * voltage, carry their currents so that the corner values of the resistors do not enter; the copies

@@ -11,6 +11,7 @@ vtrim2 trim2 0 {vdd}
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 vlg lg 0 0
+vlten lten 0 0
 .csparam vdd_level={vdd}
 
 * loaded lna on ports 1 to 4, bare lna on ports 5 to 8, as in the sparam bench
@@ -22,8 +23,9 @@ cblock1 port1 inp 10n
 cblock2 port2 inn 10n
 cblock3 outp port3 10n
 cblock4 outn port4 10n
-xdut inp inn outp outn en lg trim2 trim1 trim0 vdd 0 rigtune
+xdut inp inn outp outn ltp ltn en lg lten trim2 trim1 trim0 vdd 0 rigtune
 xload outp outn 0 mixer_load
+xltload ltp ltn 0 through_load
 
 vport5 port5 0 dc 0 ac 0 portnum 5 z0 50
 vport6 port6 0 dc 0 ac 0 portnum 6 z0 50
@@ -33,22 +35,25 @@ cblock5 port5 inp_u 10n
 cblock6 port6 inn_u 10n
 cblock7 outp_u port7 10n
 cblock8 outn_u port8 10n
-xbare inp_u inn_u outp_u outn_u en lg trim2 trim1 trim0 vdd 0 rigtune
+xbare inp_u inn_u outp_u outn_u ltp_u ltn_u en lg lten trim2 trim1 trim0 vdd 0 rigtune
 
 * noise from the 100 ohm source
 vsource emf 0 dc 0 ac 0
 xsource emf inp_n inn_n diff_source
-xnoise inp_n inn_n outp_n outn_n en lg trim2 trim1 trim0 vdd 0 rigtune
+xnoise inp_n inn_n outp_n outn_n ltp_n ltn_n en lg lten trim2 trim1 trim0 vdd 0 rigtune
 xload_n outp_n outn_n 0 mixer_load
+xltload_n ltp_n ltn_n 0 through_load
 
 * the null bench's condition, from currents entered at y and then at x
 vnull emf_c 0 0
 xsource_c emf_c inp_c inn_c diff_source
 xmatch inp_c inn_c yp_c yn_c vbp2_c win_c winb_c vdd 0 lna_match
 xcancel inp_c inn_c yp_c yn_c inp_c inn_c outp_c outn_c vbn3_c vbp5_c vbn4_c lg win_c winb_c vdd 0 lna_cancel
+xthrough_c inp_c inn_c yp_c yn_c ltp_c ltn_c vbn3_c vbp5_c vbn4_c lten vdd 0 lna_through
 xbias en trim0 trim1 trim2 ibp2_c ibn3_c vbn4_c ibota_c vdd 0 bias_ref
 xreplica ibp2_c ibn3_c vbn4_c ibota_c en vbp2_c vbn3_c vbp5_c vbp5_c win_c winb_c vdd 0 replica_cm
 xload_c outp_c outn_c 0 mixer_load
+xltload_c ltp_c ltn_c 0 through_load
 iyp 0 yp_c dc 0 ac 0
 iyn 0 yn_c dc 0 ac 0
 ixp 0 inp_c dc 0 ac 0

@@ -10,12 +10,14 @@ rigtune two-tone IIP3 with lg low and with lg high, on the iip3 bench's tones
 .include benches/tones.spice
 
 xsource emf inp inn diff_source
-xdut inp inn outp outn en lg trim2 trim1 trim0 vdd 0 rigtune
+xdut inp inn outp outn ltp ltn en lg lten trim2 trim1 trim0 vdd 0 rigtune
 xload outp outn 0 mixer_load
+xltload ltp ltn 0 through_load
 
 xsource_high emf inp_high inn_high diff_source
-xhigh inp_high inn_high outp_high outn_high en vdd trim2 trim1 trim0 vdd 0 rigtune
+xhigh inp_high inn_high outp_high outn_high ltp_high ltn_high en vdd lten trim2 trim1 trim0 vdd 0 rigtune
 xload_high outp_high outn_high 0 mixer_load
+xltload_high ltp_high ltn_high 0 through_load
 
 .options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-8
 

@@ -6,3 +6,5 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 * lg low, the main mode
 vlg lg 0 0
+* lten low, the loop-through off
+vlten lten 0 0

@@ -34,7 +34,7 @@ CHECK_TONES = (95e6, 105e6)
 CHECK_PERIOD = 200e-9
 CHECK_DBM = -25.0
 
-DUT = "xdut inp inn outp outn en lg trim2 trim1 trim0 vdd 0 rigtune"
+DUT = "xdut inp inn outp outn ltp ltn en lg lten trim2 trim1 trim0 vdd 0 rigtune"
 MODEL_DUT = "nlna inp inn outp outn 0 lna"
 LG_LOW = "vlg lg 0 0"
 
@@ -75,14 +75,14 @@ rigtune model bench: operating point and small-signal figures at 100 MHz (writte
 vemf emf 0 dc 0 ac 1
 * loaded by the mixer stand-in: gain and input impedance
 xsrc1 emf inp1 inn1 diff_source
-xdut1 inp1 inn1 outp1 outn1 en lg trim2 trim1 trim0 vdd 0 rigtune
+xdut1 inp1 inn1 outp1 outn1 ltp1 ltn1 en lg lten trim2 trim1 trim0 vdd 0 rigtune
 xload1 outp1 outn1 0 mixer_load
 * output open: a1
 xsrc2 emf inp2 inn2 diff_source
-xdut2 inp2 inn2 outp2 outn2 en lg trim2 trim1 trim0 vdd 0 rigtune
+xdut2 inp2 inn2 outp2 outn2 ltp2 ltn2 en lg lten trim2 trim1 trim0 vdd 0 rigtune
 * source at rest, 1 A into outp3 and out of outn3: output impedance
 xsrc3 0 inp3 inn3 diff_source
-xdut3 inp3 inn3 outp3 outn3 en lg trim2 trim1 trim0 vdd 0 rigtune
+xdut3 inp3 inn3 outp3 outn3 ltp3 ltn3 en lg lten trim2 trim1 trim0 vdd 0 rigtune
 itest outn3 outp3 dc 0 ac 1
 
 .control

@@ -2,8 +2,8 @@ import numpy as np
 import skrf
 
 from .bands import at, band_min, in_band
-from .spicedata import (MeasurementError, column, env_float, main_guard, print_figures, read_sweep, read_wrdata, run_dir,
-                         scale, sweep_parser)
+from .spicedata import (MeasurementError, column, env_float, main_guard, print_figures, read_sweep, read_sweep_file,
+                         read_wrdata, run_dir, scale, sweep_parser)
 
 PORT_Z0 = 50.0
 DIFF_Z0 = 2 * PORT_Z0
@@ -47,6 +47,20 @@ def check_output_dc(vectors, ratio, vdd, path):
         common = 0.5 * (column(vectors, first, path)[0] + column(vectors, second, path)[0])
         if abs(common - target) > 0.1:
             raise MeasurementError(f"output common mode {common:.3f} V, expected {target:.3f} V within 0.1 V")
+
+
+def check_op_file(name, ratio):
+    path = run_dir() / name
+    check_output_dc(read_wrdata(path), ratio, env_float("SIGNOFF_VDD"), path)
+
+
+def main_path(name):
+    """Gain and S11 of the loaded lna on ports 1 to 4, and K of the bare one on ports 5 to 8."""
+    path, vectors, frequency = read_sweep_file(name)
+    gain_db, s11_db, _ = loaded_figures(mixed_mode(frequency, four_port(vectors, 1, path))[0])
+    unloaded, _ = mixed_mode(frequency, four_port(vectors, 5, path))
+    k_min, k_min_frequency = band_min(frequency, unloaded.stability, *STABILITY_BAND)
+    return frequency, gain_db, s11_db, k_min, k_min_frequency
 
 
 def main():

@@ -180,7 +180,12 @@ def sweep_parser(description, default_file):
 
 def read_sweep(args):
     """The wrdata sweep named by --file, with its scale as real numbers."""
-    path = run_dir() / args.file
+    return read_sweep_file(args.file)
+
+
+def read_sweep_file(name):
+    """A wrdata sweep in the run's folder, with its scale as real numbers."""
+    path = run_dir() / name
     vectors = read_wrdata(path)
     values = np.real(scale(vectors))
     if np.any(np.diff(values) <= 0):

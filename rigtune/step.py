@@ -2,17 +2,13 @@ import argparse
 
 import numpy as np
 
-from .bands import at, band_min, in_band
+from .bands import at, in_band
+from .noise import BAND as NOISE_BAND
 from .noise import noise_factor
-from .sparam import BAND, STABILITY_BAND, check_output_dc, four_port, loaded_figures, mixed_mode
-from .spicedata import column, env_float, main_guard, print_figures, read_sweep, read_wrdata, run_dir
+from .sparam import BAND, check_op_file, four_port, loaded_figures, main_path, mixed_mode
+from .spicedata import column, main_guard, print_figures, read_sweep_file
 
-NOISE_BAND = (100e6, 860e6)
 STEP_POINTS = {"50mhz": 50e6, "100mhz": 100e6, "860mhz": 860e6}
-
-
-def sweep(name):
-    return read_sweep(argparse.Namespace(file=name))
 
 
 def steps(frequency_low, gain_low_db, frequency_high, gain_high_db):
@@ -26,18 +22,14 @@ def main():
     parser.add_argument("--vcm-ratio", type=float, default=0.35)
     args = parser.parse_args()
 
-    op_path = run_dir() / "step_op.txt"
-    check_output_dc(read_wrdata(op_path), args.vcm_ratio, env_float("SIGNOFF_VDD"), op_path)
+    check_op_file("step_op.txt", args.vcm_ratio)
 
-    path_low, vectors_low, frequency_low = sweep("step_low.txt")
+    path_low, vectors_low, frequency_low = read_sweep_file("step_low.txt")
     gain_low_db, _, _ = loaded_figures(mixed_mode(frequency_low, four_port(vectors_low, 1, path_low))[0])
 
-    path_high, vectors_high, frequency_high = sweep("step_high.txt")
-    gain_high_db, s11_high_db, _ = loaded_figures(mixed_mode(frequency_high, four_port(vectors_high, 1, path_high))[0])
-    unloaded, _ = mixed_mode(frequency_high, four_port(vectors_high, 5, path_high))
-    k_min, k_min_frequency = band_min(frequency_high, unloaded.stability, *STABILITY_BAND)
+    frequency_high, gain_high_db, s11_high_db, k_min, k_min_frequency = main_path("step_high.txt")
 
-    path_noise, vectors_noise, frequency_noise = sweep("step_noise.txt")
+    path_noise, vectors_noise, frequency_noise = read_sweep_file("step_noise.txt")
     nf_db = 10 * np.log10(noise_factor(np.real(column(vectors_noise, "inoise_spectrum", path_noise))))
 
     figures = steps(frequency_low, gain_low_db, frequency_high, gain_high_db)
