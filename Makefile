@@ -24,13 +24,16 @@ build/sch/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
-gds: build/gds/lna_match.gds build/gds/bias_ref.gds
+gds: build/gds/lna_match.gds build/gds/bias_ref.gds build/gds/replica_cm.gds
 
 build/gds/lna_match.gds: layout/core.py layout/draw.py
 	$(KLAYOUT) layout/core.py
 
 build/gds/bias_ref.gds: layout/bias_ref.py layout/draw.py
 	$(KLAYOUT) layout/bias_ref.py
+
+build/gds/replica_cm.gds: layout/replica_cm.py layout/draw.py
+	$(KLAYOUT) layout/replica_cm.py
 
 sparam noise iip3 cancel power startup loop null ready cm_kick step step_iip3 mode: sch gds
 	$(call sim,$@)
@@ -50,15 +53,18 @@ signoff: sch gds
 	signoff run signoff/lna_match.toml
 	signoff run signoff/lna_cancel.toml
 	signoff run signoff/bias_ref.toml
+	signoff run signoff/replica_cm.toml
 	signoff run $(CONFIG)
 
 # draws the pictures in doc/ as well
 layout: sch
 	$(KLAYOUT) layout/core.py -rd png=doc
 	$(KLAYOUT) layout/bias_ref.py -rd png=doc
+	$(KLAYOUT) layout/replica_cm.py -rd png=doc
 	signoff run signoff/lna_match.toml
 	signoff run signoff/lna_cancel.toml
 	signoff run signoff/bias_ref.toml
+	signoff run signoff/replica_cm.toml
 	signoff run $(CONFIG)
 
 # fits the model at CORNER and leaves in build/model the compiled model, its parameters as a .model

@@ -587,71 +587,6 @@ C {lab_pin.sym} 20 1530 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1500 0 1 {name=l140 sig_type=std_logic lab=vss}
 T {off pull-down} -60 1560 0 0 0.2 0.2 {}
 T {off pull-down} 340 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1500 0 0 {name=CW_orep
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 800 1470 0 0 {name=l145 sig_type=std_logic lab=orep}
-C {lab_pin.sym} 800 1530 0 0 {name=l146 sig_type=std_logic lab=vss}
-T {wire load} 740 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=CW_x1
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 1200 1470 0 0 {name=l147 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1200 1530 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {wire load} 1140 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1500 0 0 {name=CW_vota
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 1600 1470 0 0 {name=l149 sig_type=std_logic lab=vota}
-C {lab_pin.sym} 1600 1530 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {wire load} 1540 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 1500 0 0 {name=CW_vcm
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 2000 1470 0 0 {name=l151 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 2000 1530 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {wire load} 1940 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 1500 0 0 {name=CW_tail
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 2400 1470 0 0 {name=l153 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2400 1530 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {wire load} 2340 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 1500 0 0 {name=CW_ibp2
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 2800 1470 0 0 {name=l155 sig_type=std_logic lab=ibp2}
-C {lab_pin.sym} 2800 1530 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {wire load} 2740 1560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1750 0 0 {name=CW_ibn3
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 1720 0 0 {name=l157 sig_type=std_logic lab=ibn3}
-C {lab_pin.sym} 0 1780 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {wire load} -60 1810 0 0 0.2 0.2 {}
-T {wire load} 340 1810 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1750 0 0 {name=CW_ibota
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 800 1720 0 0 {name=l161 sig_type=std_logic lab=ibota}
-C {lab_pin.sym} 800 1780 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {wire load} 740 1810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2600 0 0 {name=M4D
 l=1u
 w=8.6u
@@ -711,14 +646,6 @@ spiceprefix=X
 T {780k} 1560 2645 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1600 2570 0 1 {name=le11 sig_type=std_logic lab=ibn4}
 C {lab_pin.sym} 1600 2630 0 1 {name=le12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 2600 0 0 {name=CW_ibn4
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-T {wire load} 1960 2645 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2000 2570 0 1 {name=le13 sig_type=std_logic lab=ibn4}
-C {lab_pin.sym} 2000 2630 0 1 {name=le14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2850 0 0 {name=MW2N
 l=0.13u
 w=4u
