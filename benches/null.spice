@@ -20,18 +20,31 @@ iyn 0 yn dc 0 ac -0.5
 ixp 0 inp dc 0 ac 0
 ixn 0 inn dc 0 ac 0
 
+* copies of the replica stack and the m4 diode at their originals' terminal voltages, for their currents
+* and transconductances, because a drawn replica_cm renumbers its devices
+erep rep 0 xreplica.orep 0 1
+eg3 g3 0 vbn3 0 1
+eg5 g5 0 vbp5 0 1
+eg4 g4 0 xreplica.g4r 0 1
+ed4 d4 0 vbn4 0 1
+etd td 0 vdd 0 1
+xm3r rep g3 0 0 sg13_lv_nmos w=30u l=0.13u ng=3 m=1
+xm5r rep g5 td td sg13_lv_pmos w=30u l=0.13u ng=3 m=1
+xm4r td g4 rep 0 sg13_lv_nmos w=8.6u l=1u ng=1 m=1
+xm4d d4 d4 rep 0 sg13_lv_nmos w=8.6u l=1u ng=1 m=1
+
 .control
 * currents and transconductances from the 1:10 replica, which runs at the core's own gate
 * voltages and output level; the extracted core renumbers its devices
 op
-let i3_ma = 10e3 * @n.xreplica.xm3r.nsg13_lv_nmos[ids]
-let i5_ma = 10e3 * @n.xreplica.xm5r.nsg13_lv_pmos[ids]
-let i4_ma = 10e3 * (@n.xreplica.xm4r.nsg13_lv_nmos[ids] + @n.xreplica.xm4d.nsg13_lv_nmos[ids])
+let i3_ma = 10e3 * @n.xm3r.nsg13_lv_nmos[ids]
+let i5_ma = 10e3 * @n.xm5r.nsg13_lv_pmos[ids]
+let i4_ma = 10e3 * (@n.xm4r.nsg13_lv_nmos[ids] + @n.xm4d.nsg13_lv_nmos[ids])
 let share = i4_ma / i3_ma
-let gm3_ms = 10e3 * @n.xreplica.xm3r.nsg13_lv_nmos[gm]
-let gm5_ms = 10e3 * @n.xreplica.xm5r.nsg13_lv_pmos[gm]
-let gm4_ms = 10e3 * (@n.xreplica.xm4r.nsg13_lv_nmos[gm] + @n.xreplica.xm4d.nsg13_lv_nmos[gm])
-let gmb4_ms = 10e3 * (@n.xreplica.xm4r.nsg13_lv_nmos[gmb] + @n.xreplica.xm4d.nsg13_lv_nmos[gmb])
+let gm3_ms = 10e3 * @n.xm3r.nsg13_lv_nmos[gm]
+let gm5_ms = 10e3 * @n.xm5r.nsg13_lv_pmos[gm]
+let gm4_ms = 10e3 * (@n.xm4r.nsg13_lv_nmos[gm] + @n.xm4d.nsg13_lv_nmos[gm])
+let gmb4_ms = 10e3 * (@n.xm4r.nsg13_lv_nmos[gmb] + @n.xm4d.nsg13_lv_nmos[gmb])
 echo "i3_ma = $&i3_ma"
 echo "i5_ma = $&i5_ma"
 echo "i4_ma = $&i4_ma"

@@ -439,7 +439,7 @@ Rigtune is an inductorless differential low-noise amplifier for the 50 to 860 MH
 {DIAGRAM}
 ```
 
-Every figure below names its source. "Extracted" is the last `signoff run signoff/rigtune.toml` of the tree at commit {commit} (verdict {verdict}), with lna_match, lna_cancel and bias_ref simulated from their C-only extraction and replica_cm as a schematic. "Schematic" is `signoff sim signoff/rigtune.toml ... --schematic` of the same benches, made by `make datasheet`. "Model" is the rigtune_lna Verilog-A model fitted by the model bench of the extracted run at each corner. Trim is at mid code throughout and no figure is trimmed.
+Every figure below names its source. "Extracted" is the last `signoff run signoff/rigtune.toml` of the tree at commit {commit} (verdict {verdict}), with every cell simulated from its C-only extraction. "Schematic" is `signoff sim signoff/rigtune.toml ... --schematic` of the same benches, made by `make datasheet`. "Model" is the rigtune_lna Verilog-A model fitted by the model bench of the extracted run at each corner. Trim is at mid code throughout and no figure is trimmed.
 
 ## Typical figures
 

@@ -13,7 +13,7 @@ SOURCE_OHMS = 100.0
 BAND = (100e6, 860e6)
 FINGER = re.compile(r"_\d+$")
 # the drawn cells, whose extracted devices are renumbered and split into fingers and units
-DRAWN = ("lna_match", "lna_cancel")
+DRAWN = ("lna_match", "lna_cancel", "replica_cm")
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 

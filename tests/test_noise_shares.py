@@ -1,4 +1,7 @@
 import math
+import re
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -167,3 +170,33 @@ def test_renumbered_fingers_are_named_by_their_nets(tmp_path, run, order):
     assert list(figures)[2:4] == ["share_xcancel_nmos_g3p_outp_vss", "share_xcancel_rhigh_g3p_vbn3"]
     assert figures["share_xcancel_nmos_g3p_outp_vss"] == pytest.approx(8 / 14.25, abs=1e-4)
     assert figures["share_xcancel_rhigh_g3p_vbn3"] == pytest.approx(6.25 / 14.25, abs=1e-4)
+
+
+REPLICA = """\
+.subckt replica_cm ibota vota vdd vss
+X3 tail vcm x0 tail sg13_lv_pmos w=9u l=3u
+X4 x1 orep tail tail sg13_lv_pmos w=9u l=3u
+X5 vdd ibota tail vdd sg13_lv_pmos w=10u l=2u
+X6 x1 x0 vss vss sg13_lv_nmos w=8u l=8u
+X7 orep vbn3 vss vss sg13_lv_nmos w=10u l=0.13u
+X8 vss vss vss vss sg13_lv_nmos w=8u l=8u
+X9 xz x1 vss rppd l=40u w=1u b=0
+X10 net_4_57_1 net_6_10_67 vss rppd l=46u w=1u b=0
+.ends
+.subckt rigtune ibota vota vdd vss
+xreplica ibota vota vdd vss replica_cm
+.ends
+"""
+
+
+def test_ota_group_of_the_configuration_takes_the_extracted_ota(tmp_path, run):
+    # the replica stack (x7) and a row-end dummy (x8) stand outside the group
+    config = tomllib.loads((Path(__file__).parents[1] / "signoff" / "rigtune.toml").read_text())
+    post = next(bench["post"] for bench in config["bench"] if bench["name"] == "noise")
+    group = re.search(r"--group '([^']+)'", post).group(1)
+    (tmp_path / "cells.spice").write_text(REPLICA)
+    devices = {f"xreplica.x{k}": {"idid": 1e-9} for k in range(3, 11)}
+    write_case(tmp_path, devices)
+    code, figures, error = run("noise", tmp_path, "--contrib", "contrib.raw", "--group", group)
+    assert code == 0, error
+    assert figures["share_ota"] == pytest.approx(6 / 8, abs=1e-4)

@@ -33,7 +33,7 @@ The loop-through output (ltp, ltn, lten) is not built yet and stands in signoff/
 
 ## Results
 
-The core (lna_match and lna_cancel, both halves, R_F, the coupling capacitors and the gain step's shunt) is drawn by layout/core.py in ABBA over BAAB rows with dummies, mirrored routing and guard rings, R_F as interleaved units with end dummies, and the shunt on the axis with its resistors mirrored about its switch. bias_ref is drawn by layout/bias_ref.py with each matched group as a palindrome about its centre, dummies and rings. The three cells are signed off from their C-only extraction, with replica_cm as a schematic, so signoff's table says "met on the schematic" for the whole-circuit rows. The extracted figures of every row at every corner are printed by CI (`signoff run signoff/rigtune.toml`) and gathered by `make datasheet` into doc/datasheet.md. The figures below are that run's, in a fresh clone of commit 08508bd, on the extracted cells with trim at mid code.
+The core (lna_match and lna_cancel, both halves, R_F, the coupling capacitors and the gain step's shunt) is drawn by layout/core.py in ABBA over BAAB rows with dummies, mirrored routing and guard rings, R_F as interleaved units with end dummies, and the shunt on the axis with its resistors mirrored about its switch. bias_ref and replica_cm are drawn by layout/bias_ref.py and layout/replica_cm.py with each matched group as a palindrome about its centre, dummies and rings. Every cell is signed off from its C-only extraction. The extracted figures of every row at every corner are printed by CI (`signoff run signoff/rigtune.toml`) and gathered by `make datasheet` into doc/datasheet.md. The figures below are that run's, in a fresh clone of commit 08508bd, on the three cells drawn then (replica_cm was still a schematic) with trim at mid code.
 
 | row | specification | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -93,7 +93,7 @@ Run the tests:
 |---|---|
 | `make sch` | netlists the four leaf cells into build/sch |
 | `make gds` | draws lna_match, lna_cancel and bias_ref into build/gds |
-| `make layout` | draws the three cells and their pictures in doc/, then signs off each drawn cell (DRC, LVS, extraction, its rows) and the whole LNA on the extracted cells |
+| `make layout` | draws the four cells and their pictures in doc/, then signs off each drawn cell (DRC, LVS, extraction, its rows) and the whole LNA on the extracted cells |
 | `make crossings` | each block's shortest bench and the iip3 bench at the four crossings of the ranges, outside CI; missed rows are printed, not failed |
 | `make sparam CORNER=ss VDD=1.08 T=125` | S11, gain into the mixer load and K from 10 MHz to 10 GHz |
 | `make iip3 CORNER=ff T=-40` | two-tone transient with ramped tones, FFT and IIP3 over each of the last two 200 ns common periods |
@@ -104,7 +104,7 @@ Run the tests:
 | `make step`, `make step_iip3`, `make mode` | the gain step with S11, K, NF and the condition with lg high; IIP3 in both states from one run; settling after lg rises and falls |
 | `make compression` | input 1 dB compression at 100 MHz and tt in both states of lg, with the compression at Y; a record outside CI |
 | `make mc SEEDS=20` | fixed-seed mismatch of IIP3 at tt |
-| `make signoff` | the whole sign-off of the four configurations, as CI runs it |
+| `make signoff` | the whole sign-off of the five configurations, as CI runs it |
 | `make model CORNER=ss_cold` | fits the Verilog-A model to the transistors at one corner and compares their IIP3; leaves the compiled model, its .model card and the corner's header in build/model (with `LG=1`, fitted with lg high into build/model_lg) |
 | `make sweep` | IIP3 from 50 to 860 MHz at six centres, on the extracted core at tt and on the model fitted at tt, into doc/iip3_sweep.csv and doc/iip3_sweep.png; gates nothing |
 | `make datasheet` | runs the benches on the schematic at every corner and writes doc/datasheet.md and its plots from the last `make signoff`, that run and the sweep |
@@ -118,7 +118,7 @@ CORNER takes tt, ss_cold, ss_hot, ff_cold, ff_hot, or ss and ff (the hot corners
 | xschem | leaf schematics and symbols (lna_match, lna_cancel, bias_ref, replica_cm) |
 | spice | the hand-written top level |
 | benches | ngspice decks, the shared supply and mid-code trim, the 100 ohm differential source, the mixer stand-in and the crossing corners |
-| layout | the KLayout scripts of the core (core.py) and of bias_ref, with their shared primitives (draw.py) |
+| layout | the KLayout scripts of the core (core.py), bias_ref and replica_cm, with their shared primitives (draw.py) |
 | rigtune | Python measurement code behind the benches, the model bench, the sweep and the datasheet |
 | model | the Verilog-A model |
 | signoff | the configurations (the LNA, and each drawn cell alone), the copy of the locked limits, the pending list |
