@@ -29,10 +29,10 @@ gds: build/gds/lna_match.gds build/gds/bias_ref.gds build/gds/replica_cm.gds
 build/gds/lna_match.gds: layout/core.py layout/draw.py
 	$(KLAYOUT) layout/core.py
 
-build/gds/bias_ref.gds: layout/bias_ref.py layout/draw.py
+build/gds/bias_ref.gds: layout/bias_ref.py layout/rows.py layout/draw.py
 	$(KLAYOUT) layout/bias_ref.py
 
-build/gds/replica_cm.gds: layout/replica_cm.py layout/draw.py
+build/gds/replica_cm.gds: layout/replica_cm.py layout/rows.py layout/draw.py
 	$(KLAYOUT) layout/replica_cm.py
 
 sparam noise iip3 cancel power startup loop null ready cm_kick step step_iip3 mode: sch gds

@@ -4,7 +4,8 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import box, cuts, extent, g, label, ly, pcell, ring, stack, um, write  # noqa: E402
+from draw import box, cuts, g, label, ly, pcell, ring, stack, um, write  # noqa: E402
+from rows import PITCH, TRACK, TRUNK_W, Column  # noqa: E402
 
 # as in xschem/bias_ref.sch: kind, w (um, all fingers), l (um), fingers, drain, gate, source
 DEVICES = {
@@ -101,118 +102,6 @@ PORTS = ['en', 'trim0', 'trim1', 'trim2', 'ibp2', 'ibn3', 'ibn4', 'ibota', 'vdd'
 LEFT_TRUNKS = ['vss', 'rsrc', 'rtail', 'vtg', 'vbnc', 'vbp', 'nst', 'pd4', 'vbn', 'nn2', 'nota']
 RIGHT_TRUNKS = ['vss', 'en', 'trim0', 'trim1', 'trim2', 'enb', 'tp0', 'tp1', 'tp2', 'nst', 'vbnc', 'rtail', 'vbp',
                 'vbn', 'nn2', 'nota', 'pn3f', 'pn3t0', 'pn3t1', 'pn3t2', 'vty', 'vtx', 'ibn4', 'vtg', 'pd4', 'vdd']
-TRUNK_PITCH = 1.2
-TRUNK_W = 0.8    # two via3 across
-
-GAP = 0.8        # active to active between units
-PITCH = 0.7      # metal3 tracks
-TRACK = 0.4
-
-
-class Nets:
-    """metal3 track pieces of every net, for the trunks"""
-
-    def __init__(self):
-        self.tracks = {}
-
-    def add(self, net, x1, x2, y1, y2):
-        self.tracks.setdefault(net, []).append([x1, x2, y1, y2])
-
-
-def expand(spec):
-    """units (device, fingers, mirrored, device drawn) from left to right; a dummy is (None, 1, mirrored, the
-    device whose finger it copies)"""
-    def parse(text):
-        name, ng = text.split(':')
-        return name, int(ng)
-
-    def plain(key):
-        return [(name, ng, False, name) for name, ng in map(parse, spec.get(key, []))]
-    if 'half' not in spec:
-        return plain('units')
-    half = [parse(t) for t in spec['half']]
-    like = spec.get('dummy', half[0][0])
-    units = [(None, 1, False, like)] + [(n, ng, False, n) for n, ng in half]
-    if 'centre' in spec:
-        n, ng = parse(spec['centre'])
-        units.append((n, ng, False, n))
-    units += [(n, ng, True, n) for n, ng in reversed(half)] + [(None, 1, True, like)]
-    return plain('left') + units + plain('right')
-
-
-def variant_of(name, ng):
-    kind, w, l, total, *_ = DEVICES[name]
-    return ly.create_cell(kind, 'SG13_dev', {'w': um(g(w / total * ng)), 'l': um(l), 'ng': str(ng)})
-
-
-def mos_row(cell, nets, units, y0):
-    """units centred on x = 0 with their actives from y0, metal3 tracks of the sources and drains over the
-    actives and those of the gates above them; returns the row's top edge and x span"""
-    variants = [variant_of(like, ng) for _, ng, _, like in units]
-    widths = [extent(v, 'activ')[0].width() for v in variants]
-    heights = [DEVICES[like][1] / DEVICES[like][3] for _, _, _, like in units]
-    supply = 'vss' if DEVICES[units[0][3]][0] == 'nmos' else 'vdd'
-    sd, gates = [supply], []
-    for name, *_ in units:
-        if name:
-            d, gate, s = DEVICES[name][4:]
-            sd += [n for n in (s, d) if n not in sd]
-            gates += [gate] if gate not in gates else []
-    top = g(max(max(heights), 0.3 + len(sd) * PITCH))
-    y_sd = {net: y0 + 0.3 + i * PITCH for i, net in enumerate(sd)}
-    y_gate = {net: y0 + top + 1.5 + i * PITCH for i, net in enumerate(gates)}
-    reach = {}
-
-    x = g(-(sum(widths) + GAP * (len(units) - 1)) / 2)
-    left = x
-    for (name, ng, mirror, like), variant, width, wf in zip(units, variants, widths, heights):
-        if mirror:
-            cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(2, True, x + width, y0)))
-            place = lambda u: x + width - u  # noqa: E731
-        else:
-            cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DTrans(x, y0)))
-            place = lambda u: x + u  # noqa: E731
-        stripes = [place((b.left + b.right) / 2) for b in extent(variant, 'm1')]
-        fingers = [sorted((place(b.left), place(b.right))) for b in extent(variant, 'poly')]
-        d, gate, s = DEVICES[name][4:] if name else (supply, supply, supply)
-        for k, sx in enumerate(stripes):
-            net = s if k % 2 == 0 else d
-            ty = y_sd[net]
-            box(cell, 'm1', sx - 0.105, y0, sx + 0.105, y0 + wf)
-            cuts(cell, 'v1', sx - 0.105, y0, sx + 0.105, y0 + wf, 0.01)
-            box(cell, 'm2', sx - 0.105, y0, sx + 0.105, max(y0 + wf, ty + TRACK, y0 + 0.8))
-            cuts(cell, 'v2', sx - 0.105, ty, sx + 0.105, ty + TRACK, 0.01)
-            reach.setdefault(net, []).append(sx)
-
-        # gates joined on poly above the band, contacted, and up on metal2 to their track
-        for fx1, fx2 in fingers:
-            if wf < top:
-                box(cell, 'poly', fx1, y0 + wf, fx2, y0 + top + 0.2)
-        gx1, gx2 = min(f[0] for f in fingers), max(f[1] for f in fingers)
-        cx = (gx1 + gx2) / 2
-        gx1, gx2 = min(gx1, cx - 0.2), max(gx2, cx + 0.2)
-        yt = y0 + top
-        box(cell, 'poly', gx1, yt + 0.1, gx2, yt + 0.9)
-        cuts(cell, 'cont', gx1, yt + 0.45, gx2, yt + 0.75)
-        if name:
-            box(cell, 'm1', gx1, yt + 0.47, gx2, yt + 1.25)
-            box(cell, 'v1', cx - 0.095, yt + 0.95, cx + 0.095, yt + 1.14)
-            ty = y_gate[gate]
-            box(cell, 'm2', cx - 0.15, yt + 0.9, cx + 0.15, ty + TRACK)
-            box(cell, 'v2', cx - 0.095, ty + 0.105, cx + 0.095, ty + 0.295)
-            reach.setdefault(('gate', gate), []).append(cx)
-        else:
-            box(cell, 'm1', min(stripes) - 0.105, yt + 0.47, max(stripes) + 0.105, yt + 1.0)
-            for sx in stripes:
-                box(cell, 'm1', sx - 0.105, y0 + wf, sx + 0.105, yt + 0.6)
-        x = g(x + width + GAP)
-    right = x - GAP
-
-    for key, xs in reach.items():
-        net, y = (key[1], y_gate[key[1]]) if isinstance(key, tuple) else (key, y_sd[key])
-        box(cell, 'm3', min(xs) - 0.3, y, max(xs) + 0.3, y + TRACK)
-        nets.add(net, min(xs) - 0.3, max(xs) + 0.3, y, y + TRACK)
-    return (y0 + top + 1.5 + (len(gates) - 1) * PITCH + TRACK), left, right
 
 
 def resistor_band(cell, nets, y0):
@@ -257,52 +146,6 @@ def resistor_band(cell, nets, y0):
     return y_track[ends[-1]] + TRACK
 
 
-class Column:
-    """a cell of rows on its own axis, with its trunks"""
-
-    def __init__(self, name, trunks):
-        self.cell = ly.create_cell(name)
-        self.nets = Nets()
-        self.x = {net: g((i - (len(trunks) - 1) / 2) * TRUNK_PITCH) for i, net in enumerate(trunks)}
-        self.bay = (min(self.x.values()) - 1.5, max(self.x.values()) + 1.5)
-        self.ties = []   # (net, y1, y2) of the taps that the vss and vdd trunks cross
-        self.spans = []
-
-    def rows(self, rows, y, tap):
-        """rows upwards from y, each above a tap strip that spans it and the trunks; returns the top"""
-        for _, spec in rows:
-            top, left, right = mos_row(self.cell, self.nets, expand(spec), y + 2.0)
-            x1, x2 = min(left, self.bay[0]) - 0.5, max(right, self.bay[1]) + 0.5
-            pcell(self.cell, tap, {'w': um(g(x2 - x1)), 'l': '1u'}, x1, y)
-            self.ties.append(('vss' if tap == 'ptap1' else 'vdd', y, y + 1))
-            self.spans.append((x1, x2))
-            y = top + 0.6
-        return y
-
-    def half(self):
-        return max(max(-a, b) for a, b in self.spans)
-
-    def trunks(self):
-        """trunks from each net's lowest to its highest piece, with via3 where they cross a track"""
-        cell = self.cell
-        for net, pieces in self.nets.tracks.items():
-            if net not in self.x:
-                if len({round(p[2], 3) for p in pieces}) > 1:
-                    raise ValueError(f'{net} spans more than one track but has no trunk in {cell.name}')
-                continue
-            xt = self.x[net]
-            tie = [t for t in self.ties if t[0] == net]
-            lo = min([p[2] for p in pieces] + [t[1] for t in tie] + ([0] if net == 'vss' else []))
-            hi = max([p[3] for p in pieces] + [t[2] for t in tie])
-            box(cell, 'm4', xt - TRUNK_W / 2, lo, xt + TRUNK_W / 2, hi)
-            for x1, x2, y1, y2 in pieces:
-                if x1 != x2:
-                    box(cell, 'm3', min(x1, xt - 0.45), y1, max(x2, xt + 0.45), y2)
-                    cuts(cell, 'v3', xt - TRUNK_W / 2, y1, xt + TRUNK_W / 2, y2)
-        for net, y1, y2 in self.ties:
-            stack(cell, self.x[net] - TRUNK_W / 2, y1 + 0.03, self.x[net] + TRUNK_W / 2, y2 - 0.03, 'm1', 'm4')
-
-
 def cap_landing(col, cap_y):
     """the miller cap with its lower edge at cap_y, landing on the vtg and vtx trunks below it"""
     cell = col.cell
@@ -323,13 +166,13 @@ def draw_bias():
     cell = ly.create_cell('bias_ref')
 
     # left: the resistors, then the core and the vbn mirror
-    left = Column('bias_ref_left', LEFT_TRUNKS)
+    left = Column('bias_ref_left', LEFT_TRUNKS, DEVICES)
     y = resistor_band(left.cell, left.nets, 3.0) + 1.0
     left_top = left.rows(LEFT_ROWS, y, 'ptap1')
 
     # right: the switches and the logic, then the pmos rows in an n-well inside an ntap ring, the cap
     # over the upper ones
-    right = Column('bias_ref_right', RIGHT_TRUNKS)
+    right = Column('bias_ref_right', RIGHT_TRUNKS, DEVICES)
     y_ring = g(right.rows(N_ROWS, 3.0, 'ptap1') + 1.5)
     n_half = right.half()
     right.spans = []

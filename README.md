@@ -118,7 +118,7 @@ CORNER takes tt, ss_cold, ss_hot, ff_cold, ff_hot, or ss and ff (the hot corners
 | xschem | leaf schematics and symbols (lna_match, lna_cancel, bias_ref, replica_cm) |
 | spice | the hand-written top level |
 | benches | ngspice decks, the shared supply and mid-code trim, the 100 ohm differential source, the mixer stand-in and the crossing corners |
-| layout | the KLayout scripts of the core (core.py), bias_ref and replica_cm, with their shared primitives (draw.py) |
+| layout | the KLayout scripts of the core (core.py), bias_ref and replica_cm, with their shared primitives (draw.py) and the rows and trunks of the last two (rows.py) |
 | rigtune | Python measurement code behind the benches, the model bench, the sweep and the datasheet |
 | model | the Verilog-A model |
 | signoff | the configurations (the LNA, and each drawn cell alone), the copy of the locked limits, the pending list |

@@ -1,6 +1,6 @@
 # bias_ref drawn in common-centroid rows
 
-layout/bias_ref.py draws bias_ref from the kit's PCells on the sizes of its schematic, with no device split other than into units of its own fingers. The primitives that it shares with layout/core.py (layers, cuts, metal stacks, labels, PCells, tap rings and the picture) moved to layout/draw.py, and core.py still writes the same lna_match and lna_cancel (an XOR of every layer and label is empty).
+layout/bias_ref.py draws bias_ref from the kit's PCells on the sizes of its schematic, with no device split other than into units of its own fingers. The primitives that it shares with layout/core.py (layers, cuts, metal stacks, labels, PCells, tap rings and the picture) moved to layout/draw.py, and core.py still writes the same lna_match and lna_cancel (an XOR of every layer and label is empty). The rows, their tracks and the column trunks later moved to layout/rows.py, which replica_cm shares, and bias_ref's GDS stayed the same by the same XOR.
 
 ## Floorplan
 

@@ -1,6 +1,6 @@
 # replica_cm drawn in common-centroid rows
 
-layout/replica_cm.py draws replica_cm from the kit's PCells on the sizes of its schematic, in the manner of bias_ref: one column of rows, a Metal3 track for each net in a row and a Metal4 trunk for each net of the cell. The schematic lost its nine estimated wire loads (CW_*), and its netlist is otherwise unchanged.
+layout/replica_cm.py draws replica_cm from the kit's PCells on the sizes of its schematic, in the manner of bias_ref: one column of rows, a Metal3 track for each net in a row and a Metal4 trunk for each net of the cell. The rows and trunks are drawn by layout/rows.py, which both scripts share. The schematic lost its nine estimated wire loads (CW_*), and its netlist is otherwise unchanged.
 
 ## Floorplan
 
