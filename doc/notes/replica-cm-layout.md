@@ -122,6 +122,21 @@ The whole LNA now simulates replica_cm from its extraction, with every other cel
 
 The schematic column of the condition error, IIP3, readiness and start-up is that of the README's results (commit 08508bd). The other figures come from runs of this tree before the change.
 
+The loop, null and ready benches at every corner, on the extracted cells, against the README's results with replica_cm as a schematic:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| phase margin, schematic | 61.4 deg | 67.9 deg | 67.1 deg | 58.6 deg | 50.7 deg |
+| phase margin, extracted | 60.6 deg | 66.7 deg | 65.6 deg | 58.6 deg | 49.8 deg |
+| condition error, schematic | +4.3% | -8.0% | +1.1% | +6.0% | -2.3% |
+| condition error, extracted | +4.4% | -8.0% | +1.2% | +6.0% | -2.2% |
+| readiness, schematic | 0.97 us | 1.74 us | 1.13 us | 0.82 us | 0.76 us |
+| readiness, extracted | 0.98 us | 1.85 us | 1.15 us | 0.85 us | 0.76 us |
+
+Readiness at ss_cold loses 0.11 us and keeps 0.15 us to its 2 us limit, the largest change that the drawn cell makes. Its cause was not traced. The replica loop's unity-gain frequency at tt also falls by 6% with the extracted wiring.
+
+The cm_kick bench at tt gives a least common-mode damping ratio of 0.128, as before.
+
 ## Failures on the way
 
 | failure | cause | fix |
