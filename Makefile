@@ -13,7 +13,7 @@ corner_name = $(or $(filter tt ss_cold ss_hot ff_cold ff_hot,$(CORNER)),$(if $(f
 at = $(if $(VDD),--at vdd=$(VDD)) $(if $(T),--at temp=$(T))
 sim = signoff sim $(CONFIG) $(1) --corner $(corner_name) --samples 0 $(at)
 
-.PHONY: all sch gds merged crossings sparam noise iip3 cancel power startup loop null ready cm_kick step step_iip3 mode mc test signoff layout model compression sweep datasheet clean
+.PHONY: all sch gds merged crossings sparam noise iip3 cancel power startup loop null ready cm_kick step step_iip3 mode through through_iip3 through_mode mc test signoff layout model compression sweep datasheet clean
 
 all: sch gds merged
 
@@ -24,24 +24,27 @@ build/sch/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
-gds: build/gds/lna_match.gds build/gds/bias_ref.gds
+gds: build/gds/lna_match.gds build/gds/bias_ref.gds build/gds/replica_cm.gds
 
 build/gds/lna_match.gds: layout/core.py layout/draw.py
 	$(KLAYOUT) layout/core.py
 
-build/gds/bias_ref.gds: layout/bias_ref.py layout/draw.py
+build/gds/bias_ref.gds: layout/bias_ref.py layout/rows.py layout/draw.py
 	$(KLAYOUT) layout/bias_ref.py
+
+build/gds/replica_cm.gds: layout/replica_cm.py layout/rows.py layout/draw.py
+	$(KLAYOUT) layout/replica_cm.py
 
 # the bias cells are simulated from their extraction with parallel fingers merged, which leaves the
 # operating point and the lna's figures as they are and halves the time of every transient
-BIAS_CELLS := bias_ref
+BIAS_CELLS := bias_ref replica_cm
 merged: $(BIAS_CELLS:%=build/merged/%.spice)
 
 build/merged/%.spice: build/gds/%.gds build/sch/%.spice rigtune/fingers.py
 	signoff extract signoff/$*.toml $*
 	python3 -m rigtune.fingers build/extracted/$*.spice -o $@
 
-sparam noise iip3 cancel power startup loop null ready cm_kick step step_iip3 mode: sch gds merged
+sparam noise iip3 cancel power startup loop null ready cm_kick step step_iip3 mode through through_iip3 through_mode: sch gds merged
 	$(call sim,$@)
 
 # each block's shortest bench at the crossings of the ranges, outside CI; signoff sim exits 1 where a
@@ -59,16 +62,19 @@ signoff: sch gds merged
 	signoff run signoff/lna_match.toml
 	signoff run signoff/lna_cancel.toml
 	signoff run signoff/bias_ref.toml
+	signoff run signoff/replica_cm.toml
 	signoff run $(CONFIG)
 
 # draws the pictures in doc/ as well
 layout: sch
 	$(KLAYOUT) layout/core.py -rd png=doc
 	$(KLAYOUT) layout/bias_ref.py -rd png=doc
+	$(KLAYOUT) layout/replica_cm.py -rd png=doc
 	$(MAKE) merged
 	signoff run signoff/lna_match.toml
 	signoff run signoff/lna_cancel.toml
 	signoff run signoff/bias_ref.toml
+	signoff run signoff/replica_cm.toml
 	signoff run $(CONFIG)
 
 # fits the model at CORNER and leaves in build/model the compiled model, its parameters as a .model
