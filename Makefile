@@ -35,10 +35,10 @@ build/gds/bias_ref.gds: layout/bias_ref.py layout/rows.py layout/draw.py
 build/gds/replica_cm.gds: layout/replica_cm.py layout/rows.py layout/draw.py
 	$(KLAYOUT) layout/replica_cm.py
 
-# the bias cells are simulated from their extraction with parallel fingers merged, which leaves the
+# bias_ref is simulated from its extraction with parallel fingers merged, which leaves the
 # operating point and the lna's figures as they are and halves the time of every transient
-BIAS_CELLS := bias_ref replica_cm
-merged: $(BIAS_CELLS:%=build/merged/%.spice)
+MERGED := bias_ref
+merged: $(MERGED:%=build/merged/%.spice)
 
 build/merged/%.spice: build/gds/%.gds build/sch/%.spice rigtune/fingers.py
 	signoff extract signoff/$*.toml $*

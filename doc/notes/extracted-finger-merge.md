@@ -1,8 +1,8 @@
-# Bias cells simulated with merged fingers
+# bias_ref simulated with merged fingers
 
 Magic extracts every finger as a transistor of its own. The drawn bias_ref has 56 devices in its schematic and 250 MOS fingers in its extraction, and every transient of the whole LNA became about 65% dearer when it was drawn, which took CI past its time target.
 
-The bias cells are therefore simulated from Magic's extraction with the parallel fingers of each device merged (rigtune/fingers.py, run by `make merged`). Fingers with the same model, length, finger width, gate, bulk and pair of diffusion nets become one device with ng fingers, and their junction areas and perimeters are summed on the side that sits on the same net. Every capacitor and resistor of the extraction is kept. The configuration's `extracted` key points at the merged netlist, and signoff matches it against the schematic before any bench uses it. bias_ref's own configuration still simulates Magic's netlist as written.
+bias_ref is therefore simulated from Magic's extraction with the parallel fingers of each device merged (rigtune/fingers.py, run by `make merged`). Fingers with the same model, length, finger width, gate, bulk and pair of diffusion nets become one device with ng fingers, and their junction areas and perimeters are summed on the side that sits on the same net. Every capacitor and resistor of the extraction is kept. The configuration's `extracted` key points at the merged netlist, and signoff matches it against the schematic before any bench uses it. bias_ref's own configuration still simulates Magic's netlist as written.
 
 ## Why only the bias cells
 
@@ -21,3 +21,7 @@ These runs were made with `signoff sim ... iip3 --corner tt --samples 0` on the 
 ## Mismatch
 
 A merged device takes one mismatch draw for its whole area, where the fingers took one each. The kit scales the spread with the inverse root of the area, so a device's sigma is the same, and the mismatch samples of the bias cells are different draws of the same distribution.
+
+## replica_cm is not merged
+
+replica_cm carries the replica loop, whose phase margin is a row. Merged, its 63 fingers become 38 devices, and the loop bench gives 61.23 and 50.10 degrees at tt and ff_hot against 60.91 and 49.81 degrees from Magic's netlist as written, with every operating-point figure equal. The smaller overlap capacitance of the merged devices is the likely cause. The gain in time is small for so few fingers, so replica_cm is simulated as Magic writes it.
