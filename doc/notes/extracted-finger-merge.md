@@ -4,11 +4,11 @@ Magic extracts every finger as a transistor of its own. The drawn bias_ref has 5
 
 bias_ref is therefore simulated from Magic's extraction with the parallel fingers of each device merged (rigtune/fingers.py, run by `make merged`). Fingers with the same model, length, finger width, gate, bulk and pair of diffusion nets become one device with ng fingers, and their junction areas and perimeters are summed on the side that sits on the same net. Every capacitor and resistor of the extraction is kept. The configuration's `extracted` key points at the merged netlist, and signoff matches it against the schematic before any bench uses it. bias_ref's own configuration still simulates Magic's netlist as written.
 
-## Why only the bias cells
+## Why only bias_ref
 
 The kit's PSP card does not treat ng fingers exactly as ng separate devices. DC current and gm agree to every printed digit, but the gate overlap capacitance of a merged device is smaller (10.95 fF for three 10 um fingers at l = 0.13 um against 3 x 4.98 fF), which is a fixed term per device in the card. Merging the core as well moved the iip3 bench at tt from +9.47 to +9.02 dBm and the gain from 15.22 to 15.61 dB. The core's extraction is therefore simulated as Magic writes it.
 
-A bias cell carries DC and filtered lines, so the same change does not reach the signal path.
+bias_ref carries DC and filtered lines, so the same change does not reach the signal path.
 
 | iip3 bench at tt, one thread | IIP3 | gain | time |
 |---|---|---|---|
