@@ -26,7 +26,7 @@ build/sch/%.spice: xschem/%.sch xschem/%.sym
 
 gds: build/gds/lna_match.gds build/gds/bias_ref.gds build/gds/replica_cm.gds
 
-build/gds/lna_match.gds: layout/core.py layout/draw.py
+build/gds/lna_match.gds: layout/core.py layout/pairs.py layout/draw.py
 	$(KLAYOUT) layout/core.py
 
 build/gds/bias_ref.gds: layout/bias_ref.py layout/rows.py layout/draw.py
