@@ -24,10 +24,13 @@ build/sch/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $<
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
-gds: build/gds/lna_match.gds build/gds/bias_ref.gds build/gds/replica_cm.gds
+gds: build/gds/lna_match.gds build/gds/lna_through.gds build/gds/bias_ref.gds build/gds/replica_cm.gds
 
 build/gds/lna_match.gds: layout/core.py layout/pairs.py layout/draw.py
 	$(KLAYOUT) layout/core.py
+
+build/gds/lna_through.gds: layout/through.py layout/pairs.py layout/draw.py
+	$(KLAYOUT) layout/through.py
 
 build/gds/bias_ref.gds: layout/bias_ref.py layout/rows.py layout/draw.py
 	$(KLAYOUT) layout/bias_ref.py
@@ -61,6 +64,7 @@ test:
 signoff: sch gds merged
 	signoff run signoff/lna_match.toml
 	signoff run signoff/lna_cancel.toml
+	signoff run signoff/lna_through.toml
 	signoff run signoff/bias_ref.toml
 	signoff run signoff/replica_cm.toml
 	signoff run $(CONFIG)
@@ -68,11 +72,13 @@ signoff: sch gds merged
 # draws the pictures in doc/ as well
 layout: sch
 	$(KLAYOUT) layout/core.py -rd png=doc
+	$(KLAYOUT) layout/through.py -rd png=doc
 	$(KLAYOUT) layout/bias_ref.py -rd png=doc
 	$(KLAYOUT) layout/replica_cm.py -rd png=doc
 	$(MAKE) merged
 	signoff run signoff/lna_match.toml
 	signoff run signoff/lna_cancel.toml
+	signoff run signoff/lna_through.toml
 	signoff run signoff/bias_ref.toml
 	signoff run signoff/replica_cm.toml
 	signoff run $(CONFIG)
