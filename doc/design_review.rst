@@ -325,3 +325,9 @@ The architecture was reviewed before design work began. Each finding below is re
      - Minor
      - CI runs in a fresh clone with nothing beside it, and `signoff lock` is run once with the lock beside it.
      - The closing record of each change.
+   * - R53
+     - lna_through's follower loads Y with lten low.
+     - ff_hot at 1.08 V gives 9.61 dB, because M4T keeps a channel on the floating ltp.
+     - Serious
+     - Pull-ups hold ltp and ltn at vdd with lten low, giving 10.21 dB.
+     - gain_low_supply_hot row.

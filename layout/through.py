@@ -11,7 +11,8 @@ from pairs import (GAP, RAIL, RAIL_GAP, abba, cap_group, landing, mirrored, mos_
 
 # sizes: mos (w um, l um, ng, fingers a unit), a half's for m3, m4 and m5 and the whole device's for the
 # footer ft and the headers h4 and h5; inverters (w um, l um, ng), ip1 and in1 from lten to ltenb, ip2 and
-# in2 from ltenb to ltenn; rhigh (w um, l um); cap_cmim (w um, l um, m)
+# in2 from ltenb to ltenn; the output pull-up pu of each half (w um, l um, ng); rhigh (w um, l um); cap_cmim
+# (w um, l um, m)
 SIZES = {
     'm3': (120, 0.13, 12, 3),
     'm4': (51.6, 1.0, 6, 1),
@@ -23,6 +24,7 @@ SIZES = {
     'in1': (4, 0.13, 1),
     'ip2': (8, 0.13, 2),
     'in2': (4, 0.13, 1),
+    'pu': (2, 0.13, 1),
     'rb': (0.5, 25),
     'c3': (40, 40, 1),
     'c4': (40, 40, 1),
@@ -198,10 +200,12 @@ def switch_row(cell, kind, names, y, bands):
 
 def inverters(cell, y):
     """lten to ltenb left of the axis and ltenb to ltenn right of it, mirror images, above the n-well ring
-    whose top edge is at y. Each is a pmos in the ring's well under an nmos, with their drains on one
-    Metal1 line and their gates on one poly bar, contacted on the side away from the axis. ltenb goes down
-    the axis on Metal4 and ltenn on Metal5. Returns the height of the tap strip above the nmos, the tops of
-    the two lines and the half width of the inverters' well."""
+    whose top edge is at y, with the output pull-ups beyond them. Each inverter is a pmos in the ring's
+    well under an nmos, with their drains on one Metal1 line and their gates on one poly bar, contacted on
+    the side away from the axis. ltenb goes down the axis on Metal4 and ltenn on Metal5, and ltenn crosses
+    to the pull-ups' gates on Metal3. Returns the height of the tap strip above the nmos, the tops of the
+    two lines, the half width of the inverters' well, and the distance of a pull-up's drain from the axis
+    with its height."""
     tall = max(SIZES[p][0] / SIZES[p][2] for p in ('ip1', 'ip2'))
     yp = g(y + 0.8)
     pad = g(yp + tall + 0.65)
@@ -250,7 +254,32 @@ def inverters(cell, y):
         cuts(cell, 'v1', s * (origin + 0.47), pad - 0.15, s * (origin + 0.85), pad + 0.15)
         ends[s] = (origin, drain)
 
-    half = max(origin for origin, _ in ends.values()) + 1
+    # output pull-ups beyond them, mirror images, sources down to the ring and gates up to the ltenn bar;
+    # each drain goes out on Metal3 to its output column
+    params = {'w': um(SIZES['pu'][0]), 'l': um(SIZES['pu'][1]), 'ng': str(SIZES['pu'][2])}
+    width = extent(ly.create_cell('pmos', 'SG13_dev', params), 'activ')[0].width()
+    outer = g(max(origin for origin, _ in ends.values()) + 4.0 + width)
+    for s in (-1, 1):
+        b, st = mirrored(cell, s)
+        if s < 0:
+            part = pcell(cell, 'pmos', params, -outer, yp)
+        else:
+            part = pcell(cell, 'pmos', params, outer, yp, 2, True)
+        out, source = (outer - (e.left + e.right) / 2 for e in extent(part, 'm1'))
+        b('m1', source - 0.105, y - 0.5, source + 0.105, yp)
+        for layer in ('m1', 'm2', 'm3'):
+            b(layer, out - 0.105, yp, out + 0.105, yp + SIZES['pu'][0])
+        for layer in ('v1', 'v2'):
+            cuts(cell, layer, s * (out - 0.105), yp, s * (out + 0.105), yp + SIZES['pu'][0], 0.01)
+        finger = extent(part, 'poly')[0]
+        gate = outer - (finger.left + finger.right) / 2
+        b('poly', outer - finger.right, yp + SIZES['pu'][0], outer - finger.left, yn + 1.1)
+        st(gate - 0.2, yn + 1.1, gate + 0.2, yn + 1.5, 'm1', 'm3')
+        b('poly', gate - 0.2, yn + 1.1, gate + 0.2, yn + 1.5)
+        cuts(cell, 'cont', s * (gate - 0.2), yn + 1.1, s * (gate + 0.2), yn + 1.5)
+    box(cell, 'm3', -gate - 0.2, yn + 0.9, gate + 0.2, yn + 1.7)
+
+    half = g(outer + 1.0)
     box(cell, 'nwell', -half, y - 0.5, half, yp + tall + 0.31)
     pcell(cell, 'ptap1', {'w': um(g(2 * half)), 'l': '1u'}, -half, tap)
 
@@ -266,7 +295,7 @@ def inverters(cell, y):
     cuts(cell, 'v1', drain - 0.105, yn + 0.9, drain + 0.105, yn + 1.7, 0.01)
     box(cell, 'm2', -0.4, yn + 0.9, drain + 0.15, yn + 1.7)
     stack(cell, -0.4, yn + 0.9, 0.4, yn + 1.7, 'm2', 'm5')
-    return {'tap': tap, 'ltenb': pad + 0.4, 'ltenn': yn + 1.7, 'half': half}
+    return {'tap': tap, 'ltenb': pad + 0.4, 'ltenn': yn + 1.7, 'half': half, 'pull': (out, yp, yp + SIZES['pu'][0])}
 
 
 def nwell(cell, x1, y1, x2, y2, holes):
@@ -340,10 +369,13 @@ def draw_through():
             ends = [rows_of[0]['rail'][0], rows_of[-1]['rail'][1]]
             b('m4', lo, min(ends + list(band)), hi, max(ends + list(band)))
 
-        # output column over every row's strap
+        # output column over every row's strap, up to the pull-up's drain
         lo, hi = columns['out']
         straps = span(n3 + n4 + p5, 'straps')
-        b('m4', lo, straps[0], hi, straps[1])
+        drain, y1, y2 = drive['pull']
+        b('m4', lo, straps[0], hi, y2)
+        b('m3', drain - 0.105, y1, hi, y2)
+        st(lo, y1, hi, y2, 'm3', 'm4')
         label(cell, 'm4', out, s * (lo + hi) / 2, sum(n3[0]['straps']['a' if s < 0 else 'b']) / 2)
 
         # gate columns to the top plates, each pin labelled on its lowest cap

@@ -145,3 +145,14 @@ C {lab_pin.sym} 1020 1270 0 1 {name=l73 lab=ltenn}
 C {lab_pin.sym} 980 1300 0 0 {name=l74 lab=ltenb}
 C {lab_pin.sym} 1020 1330 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1020 1300 0 1 {name=l76 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1300 0 0 {name=MPUP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds ltp at vdd with lten low, so that m4t has no channel and its gates barely load y} 1240 1350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 1270 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 1280 1300 0 0 {name=l78 lab=ltenn}
+C {lab_pin.sym} 1320 1330 0 1 {name=l79 lab=ltp}
+C {lab_pin.sym} 1320 1300 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=MPUN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1270 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 1580 1300 0 0 {name=l82 lab=ltenn}
+C {lab_pin.sym} 1620 1330 0 1 {name=l83 lab=ltn}
+C {lab_pin.sym} 1620 1300 0 1 {name=l84 lab=vdd}

@@ -4,11 +4,11 @@ lna_through is drawn by layout/through.py on the sizes of its netlisted schemati
 
 ## Floorplan
 
-The transistors sit in a strip on the axis. From the bottom, a ptap ring holds the footer MFT, the M3T block and the M4T block, and an ntap ring above it holds the headers and the M5T block. The two inverters stand above the ntap ring, each a pMOS in an extension of the ring's well under its nMOS, with a ptap strip over them.
+The transistors sit in a strip on the axis. From the bottom, a ptap ring holds the footer MFT, the M3T block and the M4T block, and an ntap ring above it holds the headers and the M5T block. The two inverters stand above the ntap ring, each a pMOS in an extension of the ring's well under its nMOS, with a ptap strip over them. The two output pull-ups stand in the same well beyond the inverters, mirror images, with their sources down to the ring.
 
-Each side has three Metal4 columns outside the rings. The innermost carries foot from MFT to the M3T rails, head4 from the M4T rails to the headers and head5 from the headers to the M5T rails, at heights that do not overlap. The output column (ltp or ltn) spans the drain straps of all three devices, and the gate column carries g3t, g4t and g5t at their own heights and reaches each top plate on TopMetal1. The coupling caps are stacked outside the columns, C3T level with M3T, C4T with M4T and C5T with M5T. Each Metal5 bottom plate, the far plate, is on the pin side (inp for C3T and C5T, yp for C4T). Because C3T and C5T share inp, their plates are joined by a Metal5 bar outside the caps, clear of C4T.
+Each side has three Metal4 columns outside the rings. The innermost carries foot from MFT to the M3T rails, head4 from the M4T rails to the headers and head5 from the headers to the M5T rails, at heights that do not overlap. The output column (ltp or ltn) spans the drain straps of all three devices and rises above the ring to its pull-up's drain, which runs out to it on Metal3, and the gate column carries g3t, g4t and g5t at their own heights and reaches each top plate on TopMetal1. The coupling caps are stacked outside the columns, C3T level with M3T, C4T with M4T and C5T with M5T. Each Metal5 bottom plate, the far plate, is on the pin side (inp for C3T and C5T, yp for C4T). Because C3T and C5T share inp, their plates are joined by a Metal5 bar outside the caps, clear of C4T.
 
-MFT is one 10-finger device centred on the axis. Its vss strap runs out to the ptap ring and its foot strap to the supply columns. MH5 is centred on the axis in the header row with a 2-finger unit of MH4 mirrored at each end. That row holds three straps, head4 at the bottom, vdd in the middle, out to the ntap ring, and head5 at the top. ltenb runs down the axis on Metal4 from the inverters to the header gates, and ltenn on Metal5 past every row to the footer gate. Both lines cross the straps of both halves alike.
+MFT is one 10-finger device centred on the axis. Its vss strap runs out to the ptap ring and its foot strap to the supply columns. MH5 is centred on the axis in the header row with a 2-finger unit of MH4 mirrored at each end. That row holds three straps, head4 at the bottom, vdd in the middle, out to the ntap ring, and head5 at the top. ltenb runs down the axis on Metal4 from the inverters to the header gates, and ltenn on Metal5 past every row to the footer gate. Both lines cross the straps of both halves alike. Above the inverters ltenn also crosses the axis on Metal3 to both pull-up gates.
 
 | port | place |
 |---|---|
@@ -61,7 +61,7 @@ The area row of the cell's configuration holds it at most 22,500 um2. The caps s
 
 ## Results
 
-`signoff run signoff/lna_through.toml -j 2` ends in SIGNOFF PASS, with zero DRC errors and an LVS match. Magic extracts 110 transistors (98 fingers of the schematic and 12 dummies), 6 rhigh and 6 cap_cmim. The gain row simulates the drawn cell with the rest of the LNA as schematics.
+`signoff run signoff/lna_through.toml -j 2` ends in SIGNOFF PASS, with zero DRC errors and an LVS match. Magic extracts 112 transistors (100 fingers of the schematic and 12 dummies), 6 rhigh and 6 cap_cmim. The gain row simulates the drawn cell with the rest of the LNA as schematics.
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
