@@ -1,5 +1,25 @@
 # Corner crossings
 
+## Loop-through outputs held at vdd
+
+`make crossings` was run on the design with lna_through in the top level and its outputs held at vdd with lten low, every cell extracted (3 min 33 s wall, 23.9 CPU-minutes). The row gain_low_supply_hot adds the sparam bench at 1.08 V at each crossing.
+
+| crossing | gain_min_db | s11_max_db | k_min | k_cm_min | cancel_ratio against (R_F + R_S)/R_S | null at 100 MHz | IIP3 | start_us | phase margin | ota_margin_v | loop headroom |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, bcs, 1.08 V, -40 C | 14.24 | -13.90 | 1.82 | 0.44 | 7.37 / 6.48 (+13.8%) | -20.5 dB | +7.90 dBm | 0.18 | 56.8 deg | 0.295 | 0.185 V |
+| ff, wcs, 1.32 V, 125 C | 10.12 | -9.83 | 2.34 | 0.62 | 6.16 / 7.74 (-20.4%) | -18.1 dB | +9.29 dBm | 0.14 | 63.2 deg | 0.245 | 0.075 V |
+| ff, bcs, 1.08 V, 125 C | 10.21 | -13.88 | 2.15 | 0.64 | 6.24 / 6.59 (-5.3%) | -22.2 dB | +9.05 dBm | 0.14 | 50.2 deg | 0.259 | 0.101 V |
+| ss, wcs, 1.32 V, -40 C | 14.79 | -13.81 | 1.98 | 0.44 | 7.03 / 7.59 (-7.5%) | -22.0 dB | +5.67 dBm | 0.10 | 68.8 deg | 0.560 | 0.411 V |
+
+At 1.08 V the sparam bench gives:
+
+| crossing at 1.08 V | gain_min_db | s11_max_db | k_min | k_cm_min |
+|---|---|---|---|---|
+| ff, wcs, 125 C | 9.15 | -8.73 | 2.41 | 0.64 |
+| ss, wcs, -40 C | 14.12 | -11.78 | 1.99 | 0.44 |
+
+Every block works at every crossing. The gain misses its 10 dB at ff with wcs passives, 125 C and 1.08 V (9.15 dB), a crossing of both the supply and the passives that the four corners above do not hold. Before the outputs were held at vdd it gave 8.49 dB with S11 at -6.91 dB there (`signoff sim benches/crossings.toml sparam --corner ff_wcs_hot --at vdd=1.08` on the tree before the change). The cause is not traced, and the case stands in signoff/pending. The condition misses its 15% at ff with wcs passives (-20.4%), as in the record below. IIP3 at ss with wcs passives and 1.32 V is +5.67 dBm, under the +6 dBm of the stretch rows, which gate nothing. The common-mode K is below 1 at every crossing, as at every locked corner.
+
 ## Held share and threshold loop
 
 `make crossings` was run again on the design with the M4 share set by matched mirrors, the replica loop on the M5 gates and the two-stage threshold loop (extracted core, bias_ref and replica_cm schematic, 2 min 47 s wall). It now also runs the iip3 bench, and missed rows are printed rather than failed.
