@@ -227,8 +227,8 @@ The architecture was reviewed before design work began. Each finding below is re
      - A quarter-scale loop-through cannot reach 3.5 dB NF.
      - The 50 ohm load a side alone gives 3.6 dB.
      - Serious
-     - Not built yet; the loop-through is listed in signoff/pending.
-     - signoff/pending.
+     - lna_through is built at 0.4 of M3 and M5 and 0.3 of M4 for the power left under 24 mW. Its NF misses 6 dB at the hot corners and stands in signoff/pending (doc/notes, loop-through sizing).
+     - through_noise row; signoff/pending.
    * - R37
      - The two-tone benches of the modes would not fit CI.
      - Thirty-seven two-tone runs and the model bench come near 20 minutes.

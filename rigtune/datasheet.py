@@ -14,6 +14,7 @@ from .spicedata import MeasurementError, main_guard, read_wrdata, scale
 from .twotone import last_periods
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+DRAWN = ("lna_match", "lna_cancel", "lna_through", "bias_ref", "replica_cm")
 FIGURE = re.compile(r"^\s*([a-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 # figures of the model bench that stand beside a row's own
@@ -25,11 +26,15 @@ MODEL_FIGURES = {
 }
 
 PINS = [
-    ("inp, inn", "input", "RF input, differential, 100 ohm. Self-biased at {vcm_in}; AC-couple the source"),
+    ("inp, inn", "input", "RF input, differential, 100 ohm. Self-biased at {vcm_in}; AC-couple the source through 330 pF a side"),
     ("outp, outn", "output", "RF output, differential, into the passive mixer (1 kohm and 1 pF a side on the bench). "
                              "Common mode {vcm_out} (0.35 vdd), held by the replica loop"),
     ("en", "input", "enable, static CMOS level: vdd on, 0 V off"),
     ("lg", "input", "low gain, static CMOS level: vdd switches in the gain step's shunt (about 6 dB less gain), 0 V is the main mode of every other figure"),
+    ("ltp, ltn", "output", "loop-through output, differential, into 100 ohm AC-coupled. Common mode near 0.35 vdd with lten high, "
+                           "pulled to vdd with lten low"),
+    ("lten", "input", "loop-through enable, static CMOS level: vdd turns lna_through on, 0 V turns it off. Hold it low when "
+                      "the loop-through is not used; every figure outside the loop-through section is with lten low"),
     ("trim2, trim1, trim0", "input", "bias trim of the cancelling stage (M3 and M5 currents), static CMOS levels. "
                                       "Code 0 gives 80% and each LSB adds 5%; mid code 4 (trim2 high) gives 100% and is the code of every figure here"),
     ("vdd", "supply", "1.2 V, 1.08 to 1.32 V"),
@@ -44,7 +49,8 @@ inp --X--+-> M1, M2 inverter, R_F Y-X --Y--> C4 -> M4 follower (drain on vdd) --
          +-----------------------------> C5 -> M5 common source from vdd -------+
                                           (mirror image for inn, outn)
 
-en, trim2..0 --> bias_ref --ibp2, ibn3, ibn4, ibota--> replica_cm --vbp2, vbn3, vbp5, vbn4, win--> both stages"""
+X, Y, lten --> lna_through, a 0.4-scale copy of lna_cancel --> ltp, ltn
+en, trim2..0 --> bias_ref --ibp2, ibn3, ibn4, ibota--> replica_cm --vbp2, vbn3, vbp5, vbn4, win--> the stages"""
 
 
 def spec_rows(root):
@@ -216,19 +222,42 @@ def plot_step(extracted_run, path):
     plt.close(fig)
 
 
-def step_table(extracted):
-    names = [("step_db_50mhz", "step", "step at 50 MHz (dB)"), ("step_db_100mhz", "step", "step at 100 MHz (dB)"),
-             ("step_db_860mhz", "step", "step at 860 MHz (dB)"), ("s11_high_max_db", "step", "S11 with lg high (dB)"),
-             ("k_high_min", "step", "K with lg high"), ("nf_high_max_db", "step", "NF with lg high (dB)"),
-             ("condition_error_high", "step", "condition error with lg high"),
-             ("iip3_low_dbm", "step_iip3", "IIP3, lg low (dBm)"), ("iip3_high_dbm", "step_iip3", "IIP3, lg high (dBm)"),
-             ("iip3_drop_db", "step_iip3", "IIP3 drop (dB)"), ("mode_us", "mode", "mode change (us)")]
+STEP_FIGURES = [("step_db_50mhz", "step", "step at 50 MHz (dB)"), ("step_db_100mhz", "step", "step at 100 MHz (dB)"),
+                ("step_db_860mhz", "step", "step at 860 MHz (dB)"), ("s11_high_max_db", "step", "S11 with lg high (dB)"),
+                ("k_high_min", "step", "K with lg high"), ("nf_high_max_db", "step", "NF with lg high (dB)"),
+                ("condition_error_high", "step", "condition error with lg high"),
+                ("iip3_low_dbm", "step_iip3", "IIP3, lg low (dBm)"), ("iip3_high_dbm", "step_iip3", "IIP3, lg high (dBm)"),
+                ("iip3_drop_db", "step_iip3", "IIP3 drop (dB)"), ("mode_us", "mode", "mode change (us)")]
+
+THROUGH_FIGURES = [("lt_gain_min_db", "through", "loop-through gain, lowest (dB)"),
+                   ("lt_gain_max_db", "through", "loop-through gain, highest (dB)"),
+                   ("lt_nf_max_db", "through", "loop-through NF, highest (dB)"),
+                   ("iip3_dbm", "through_iip3", "loop-through IIP3 (dBm)"),
+                   ("isolation_min_db", "through", "isolation, lowest (dB)"),
+                   ("lt_condition_error", "through", "loop-through condition error"),
+                   ("main_gain_min_db", "through", "main gain, lowest (dB)"),
+                   ("main_gain_change_db", "through", "main gain change with lten (dB)"),
+                   ("main_s11_max_db", "through", "main S11 (dB)"), ("main_nf_max_db", "through", "main NF (dB)"),
+                   ("main_k_min", "through", "main K"), ("supply_mw", "through", "supply power (mW)"),
+                   ("branch_na", "through", "lna_through current with lten low (nA)"),
+                   ("mode_us", "through_mode", "mode change (us)")]
+
+
+def bench_corners(rows):
+    """The corners at which each bench runs in the signoff run: those of the rows that read it."""
+    corners = {}
+    for row in rows.values():
+        corners.setdefault(row["figure"].split(".")[0], set()).update(row.get("corners", CORNERS))
+    return corners
+
+
+def figure_table(extracted, names, corners_of):
     lines = ["| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for figure, bench, label in names:
         cells = []
         for corner in CORNERS:
             value = extracted.get((bench, corner), {}).get(figure)
-            cells.append("not run" if value is None and bench == "step_iip3" and corner not in ("tt", "ss_cold", "ff_hot")
+            cells.append("not run" if value is None and corner not in corners_of.get(bench, ())
                          else number(value) if value is not None else "failed")
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return lines
@@ -408,14 +437,14 @@ def main():
     if len(samples) != rows["iip3_mismatch"]["samples"]:
         raise MeasurementError(f"{len(samples)} mismatch samples in the signoff run, the row wants {rows['iip3_mismatch']['samples']}")
     plot_mismatch(samples, out / "datasheet_mismatch.png", rows["iip3_mismatch"]["min"])
-    for picture in ("iip3_sweep.png", "layout_lna_match.png", "layout_lna_cancel.png", "layout_bias_ref.png"):
+    for picture in ["iip3_sweep.png"] + [f"layout_{cell}.png" for cell in DRAWN]:
         # made by make sweep and make layout, and committed
         if not (out / picture).is_file():
             raise MeasurementError(f"{out / picture}: missing (make sweep, make layout)")
 
     sparam, noise, iip3 = (extracted[(bench, "tt")] for bench in ("sparam", "noise", "iip3"))
     power = values[("power", "tt")]
-    areas = {cell: report_figures(signoff / cell)[f"{cell}.area_um2"] for cell in ("lna_match", "lna_cancel", "bias_ref")}
+    areas = {cell: report_figures(signoff / cell)[f"{cell}.area_um2"] for cell in DRAWN}
     model_rows = ["| corner | a1 | a3 (1/V^2) | rin (ohm) | rout (ohm) | in_noise (pA/rtHz) | vcm_in (V) | vcm_out (V) | "
                   "IIP3, transistors | IIP3, model | error |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
@@ -472,7 +501,7 @@ Extracted core, tt (1.2 V, 27 C).
 | supply vdd | 1.08 to 1.32 V |
 | temperature | -40 to 125 C |
 | process | tt, ss and ff MOS, with typical, worst and best passives |
-| source | 100 ohm differential, AC-coupled |
+| source | 100 ohm differential, AC-coupled through 330 pF a side |
 | load | passive mixer input, 1 kohm differential and 1 pF from each output to ground |
 | signal band | 50 to 860 MHz |
 
@@ -480,7 +509,7 @@ The corners of every table are tt (1.2 V, 27 C), ss_cold and ss_hot (ss MOS, wor
 
 ## Bias and enable
 
-The amplifier draws its bias from bias_ref. A beta multiplier with its core in weak inversion feeds the matching stage and the OTA, and a start-up injector pulls it out of its zero-current state. A threshold-referenced loop less a PTAT share feeds M3, which holds the IIP3 sweet spot over temperature, and a weak pull-up lifts that loop out of its own zero state. M4 takes a fixed share of M3's current, a weighted sum of the loop's current and the reference's, through matched mirrors into a diode of the M4 replica, and the replica loop sets the M5 gates so that the outputs sit at 0.35 vdd. That holds the cancellation condition at every corner. With en low every branch is off, the M2, M3 and M5 gates sit at the rails that turn them off, and the M4 gates are parked near their operating value by a 1 Mohm divider. After vdd is up, raise en. The reference current settles within 10% in {values[('startup', 'tt')]:.2f} us at tt and in at most {max(values[('startup', corner)] for corner in CORNERS):.2f} us at any corner (limit {rows['startup']['max']:g} us), measured from the end of a supply ramp and from en rising. A window of about 0.8 us after en rises shorts the bias resistors of the M2, M3 and M5 gates and the replica's filters, so the amplifier is ready within {values[('readiness', 'tt')]:.2f} us at tt. The replica loop's phase margin is {values[('loop_stability', 'tt')]:.1f} deg at tt. The trim pins are static and every figure here is at mid code.
+The amplifier draws its bias from bias_ref. A beta multiplier with its core in weak inversion feeds the matching stage and the OTA, and a start-up injector pulls it out of its zero-current state. A threshold-referenced loop less a PTAT share feeds M3, which holds the IIP3 sweet spot over temperature, and a weak pull-up lifts that loop out of its own zero state. M4 takes a fixed share of M3's current, a weighted sum of the loop's current and the reference's, through matched mirrors into a diode of the M4 replica, and the replica loop sets the M5 gates so that the outputs sit at 0.35 vdd. That holds the cancellation condition at every corner. With en low every branch is off, the M2, M3 and M5 gates sit at the rails that turn them off, and the M4 gates are parked near their operating value by a 1 Mohm divider. After vdd is up, raise en. The reference current settles within 10% in {values[('startup', 'tt')]:.2f} us at tt and in at most {max(values[('startup', corner)] for corner in CORNERS):.2f} us at any corner (limit {rows['startup']['max']:g} us), measured from the end of a supply ramp and from en rising. A window of about 0.8 us after en rises shorts the bias resistors of the M2, M3 and M5 gates and the replica's filters, so the amplifier is ready within {values[('readiness', 'tt')]:.2f} us at tt with 330 pF coupling capacitors; larger ones lengthen it. The replica loop's phase margin is {values[('loop_stability', 'tt')]:.1f} deg at tt. The trim pins are static and every figure here is at mid code.
 
 ## Results at every corner
 
@@ -510,7 +539,7 @@ With lg high a differential shunt is switched in across outp and outn. It is two
 
 Extracted run, every corner. The step is the gain with lg low less the gain with lg high, from the step bench (`.sp` in both states in one deck). IIP3 with lg high is taken on the iip3 bench's tones in one run with both states, at tt, ss_cold and ff_hot. The mode change is the settling time after lg rises or falls during a 100 MHz tone.
 
-""" + "\n".join(step_table(extracted)) + f"""
+""" + "\n".join(figure_table(extracted, STEP_FIGURES, bench_corners(rows))) + f"""
 
 Gain into the mixer load and S11 at tt in both states, extracted.
 
@@ -523,6 +552,14 @@ Input 1 dB compression at 100 MHz and tt, from `make compression` on the extract
 Model fitted with lg high at tt (`make model LG=1 FIT=-37,-31`), on the extracted cells of this datasheet's circuits. The fit and its slope check run at -37 and -31 dBm a tone, because at -31 and -25 dBm the product moved 2.23 dB per dB, short of 3 within 0.5. The shunt switch's own IM3 nearly cancels the stage's at tt, so the fifth order already shows there, and the cubic model reads IIP3 low by the error below.
 
 """ + "\n".join(low_gain_model(Path(args.low_gain_model))) + f"""
+
+## Loop-through
+
+lna_through drives ltp and ltn into a 100 ohm differential load from the same X and Y as the main path, for a second receiver. It is a copy of the cancelling stage with M3T and M5T at 0.4 of M3 and M5 and the follower M4T at 0.3 of M4, each gate on its own coupling capacitor and rhigh from vbn3, vbp5 and vbn4, so its bias follows the main stage's. With lten high a footer under M3T and headers over M4T and M5T connect it to the rails. With lten low they are off and two pMOS pull-ups hold ltp and ltn at vdd, so that M4T has no channel and its gates load Y lightly.
+
+Extracted run, every corner, both outputs loaded, with lten high unless the figure names lten low. The condition error is that of the copy against (R_F + R_S)/R_S at 100 MHz, the isolation is the main output over the loop-through output for a current into outp and outn, and the mode change is the main path's settling after lten rises or falls during a 100 MHz tone. The loop-through IIP3 runs at tt, ss_cold and ff_hot.
+
+""" + "\n".join(figure_table(extracted, THROUGH_FIGURES, bench_corners(rows))) + f"""
 
 ## IIP3 across the band
 
@@ -556,19 +593,13 @@ a1 comes from .ac with the output open, rin and rout from the input and output i
 
 ## Layout
 
-layout/core.py draws lna_match and lna_cancel common-centroid: each half's devices interleaved in ABBA rows with dummies at the ends, R_F as two units a half interleaved ABBA between end dummies, the readiness switches mirrored beyond their bias resistors, the gain step's shunt on the axis with its resistors mirrored about its switch, and the MIM capacitors mirrored about the axis. layout/bias_ref.py draws bias_ref with each matched group as a palindrome about its own centre, dummies at the row ends, a substrate ring and an n-well ring round the pMOS rows. The three cells pass the kit's DRC and LVS (`make layout`).
+layout/core.py draws lna_match and lna_cancel common-centroid: each half's devices interleaved in ABBA rows with dummies at the ends, R_F as two units a half interleaved ABBA between end dummies, the readiness switches mirrored beyond their bias resistors, the gain step's shunt on the axis with its resistors mirrored about its switch, and the MIM capacitors mirrored about the axis. layout/through.py draws lna_through in the same way, as a strip on the axis with its switches and inverters on the axis and its pull-ups mirrored about it. layout/bias_ref.py and layout/replica_cm.py draw bias_ref and replica_cm with each matched group as a palindrome about its own centre, dummies at the row ends, a substrate ring and an n-well ring round the pMOS rows. The five cells pass the kit's DRC and LVS (`make layout`).
 
 | cell | area | ports |
 |---|---|---|
-| lna_match | {areas['lna_match']:,.0f} um2 | {', '.join(ports(root, 'lna_match'))} |
-| lna_cancel | {areas['lna_cancel']:,.0f} um2 | {', '.join(ports(root, 'lna_cancel'))} |
-| bias_ref | {areas['bias_ref']:,.0f} um2 | {', '.join(ports(root, 'bias_ref'))} |
+""" + "\n".join(f"| {cell} | {areas[cell]:,.0f} um2 | {', '.join(ports(root, cell))} |" for cell in DRAWN) + """
 
-![lna_match](layout_lna_match.png)
-
-![lna_cancel](layout_lna_cancel.png)
-
-![bias_ref](layout_bias_ref.png)
+""" + "\n\n".join(f"![{cell}](layout_{cell}.png)" for cell in DRAWN) + f"""
 
 ## Open items
 

@@ -10,11 +10,12 @@ inp --X--+-> M1, M2 inverter, R_F Y-X --Y--> C4 -> M4 follower (drain on vdd) --
          +-----------------------------> C5 -> M5 common source from vdd -------+
                                           (mirror image for inn, outn)
 
-en, trim2..0 --> bias_ref --ibp2, ibn3, ibn4, ibota--> replica_cm --vbp2, vbn3, vbp5, vbn4--> both stages
+X, Y, lten --> lna_through, a 0.4-scale copy of lna_cancel --> ltp, ltn
+en, trim2..0 --> bias_ref --ibp2, ibn3, ibn4, ibota--> replica_cm --vbp2, vbn3, vbp5, vbn4--> the stages
 lg --> lna_cancel: shunt across outp and outn, switch gate driven to vbn4
 ```
 
-The cancelling stage is centred on Bae's condition (R_F + R_S)/R_S = (k3 gm3 + k5 gm5)/(k4 gm4), where k is each gate's share of its drive, and the bias holds it at every corner. bias_ref contains a constant-gm beta multiplier with its core in weak inversion, a start-up injector and enable, which feeds the matching stage and the OTA, and a two-stage threshold-referenced loop less a PTAT share, which feeds M3 through a binary trim. The IIP3 sweet spot of M3 and M5 sits at a current that falls with temperature as about T^-2, which the reference's T/R current could not follow. It also moves with process at the hot end, where it wants 2.1 mA at tt, 2.6 mA at ss and at least 3.8 mA at ff (doc/notes, R26 sweet spot). M4 takes a fixed share of M3's current: bias_ref sums 2.4 times the loop's current and 0.27 times the beta multiplier's into ibn4, which sets M4's replica through a diode, so the share rises at fast process and heat as the condition needs (doc/notes, R40 condition at every corner). replica_cm holds the mirror diodes, a 1:10 replica of the output stack and a two-stage OTA that sets the M5 gate bias (vbp5) so that the outputs sit at 0.35 vdd, and the timer of the enable window. Each coupling capacitor is about five times its gate, with an rhigh corner between 0.64 and 0.87 MHz at tt. With en low every branch is off, and for about 0.8 us after en rises transmission gates short the rhigh of the M2, M3 and M5 gates and the replica's filters, so the amplifier is ready within 2 us (doc/notes, readiness after enable).
+The cancelling stage is centred on Bae's condition (R_F + R_S)/R_S = (k3 gm3 + k5 gm5)/(k4 gm4), where k is each gate's share of its drive, and the bias holds it at every corner. bias_ref contains a constant-gm beta multiplier with its core in weak inversion, a start-up injector and enable, which feeds the matching stage and the OTA, and a two-stage threshold-referenced loop less a PTAT share, which feeds M3 through a binary trim. The IIP3 sweet spot of M3 and M5 sits at a current that falls with temperature as about T^-2, which the reference's T/R current could not follow. It also moves with process at the hot end, where it wants 2.1 mA at tt, 2.6 mA at ss and at least 3.8 mA at ff (doc/notes, R26 sweet spot). M4 takes a fixed share of M3's current: bias_ref sums 2.4 times the loop's current and 0.27 times the beta multiplier's into ibn4, which sets M4's replica through a diode, so the share rises at fast process and heat as the condition needs (doc/notes, R40 condition at every corner). replica_cm holds the mirror diodes, a 1:10 replica of the output stack and a two-stage OTA that sets the M5 gate bias (vbp5) so that the outputs sit at 0.35 vdd, and the timer of the enable window. Each coupling capacitor is about five times its gate, with an rhigh corner between 0.64 and 0.87 MHz at tt. With en low every branch is off, and for about 0.8 us after en rises transmission gates short the rhigh of the M2, M3 and M5 gates and the replica's filters, so the amplifier is ready within 2 us with 330 pF coupling capacitors; larger ones lengthen it (doc/notes, readiness after enable).
 
 ## Modes
 
@@ -22,14 +23,16 @@ lg low is the main mode, and every figure of the specification's rows is taken i
 
 | pin | function |
 |---|---|
-| inp, inn | RF input, 100 ohm differential, self-biased, AC-couple the source |
+| inp, inn | RF input, 100 ohm differential, self-biased, AC-couple the source through 330 pF a side |
 | outp, outn | RF output into the mixer input, common mode 0.35 vdd |
 | en | enable, active high at vdd level; low turns every branch off |
 | lg | low gain, active high: the gain step for strong signals |
+| ltp, ltn | loop-through output into 100 ohm differential, AC-coupled; pulled to vdd with lten low |
+| lten | loop-through enable, active high; hold it low when the loop-through is not used |
 | trim2..trim0 | cancelling-stage bias trim, binary, mid code 4 (100) in every bench |
 | vdd, vss | 1.2 V supply (1.08 to 1.32 V), ground and substrate |
 
-The loop-through output (ltp, ltn, lten) is not built yet and stands in signoff/pending.
+With lten high, lna_through drives ltp and ltn into a 100 ohm differential load for a second receiver. It is a copy of the cancelling stage with M3T and M5T at 0.4 of M3 and M5 and the follower M4T at 0.3 of M4, on the same X, Y and bias lines, and a footer and two headers connect it to the rails. With lten low they are off and two pMOS pull-ups hold ltp and ltn at vdd, so that M4T has no channel and its gates barely load Y (doc/notes, loop-through load on Y with lten low). lna_through is drawn and simulated from its extraction like the other cells, and the rows that it misses stand in signoff/pending.
 
 ## Results
 
@@ -91,9 +94,9 @@ Run the tests:
 
 | target | what it runs |
 |---|---|
-| `make sch` | netlists the four leaf cells into build/sch |
-| `make gds` | draws lna_match, lna_cancel and bias_ref into build/gds |
-| `make layout` | draws the four cells and their pictures in doc/, then signs off each drawn cell (DRC, LVS, extraction, its rows) and the whole LNA on the extracted cells |
+| `make sch` | netlists the five leaf cells into build/sch |
+| `make gds` | draws lna_match, lna_cancel, lna_through, bias_ref and replica_cm into build/gds |
+| `make layout` | draws the five cells and their pictures in doc/, then signs off each drawn cell (DRC, LVS, extraction, its rows) and the whole LNA on the extracted cells |
 | `make crossings` | each block's shortest bench and the iip3 bench at the four crossings of the ranges, outside CI; missed rows are printed, not failed |
 | `make sparam CORNER=ss VDD=1.08 T=125` | S11, gain into the mixer load and K from 10 MHz to 10 GHz |
 | `make iip3 CORNER=ff T=-40` | two-tone transient with ramped tones, FFT and IIP3 over each of the last two 200 ns common periods |
@@ -102,9 +105,10 @@ Run the tests:
 | `make power`, `make startup`, `make loop`, `make null` | supply power, reference start-up, replica loop and OTA margin, noise-cancelling null and cancellation ratio |
 | `make ready`, `make cm_kick` | readiness after enable, and the least-damped common-mode ring with a tuner's terminations |
 | `make step`, `make step_iip3`, `make mode` | the gain step with S11, K, NF and the condition with lg high; IIP3 in both states from one run; settling after lg rises and falls |
+| `make through`, `make through_iip3`, `make through_mode` | the loop-through's gain, NF, isolation and condition, the main path with lten high and lna_through's current with lten low; its IIP3; the main path's settling after lten rises and falls |
 | `make compression` | input 1 dB compression at 100 MHz and tt in both states of lg, with the compression at Y; a record outside CI |
 | `make mc SEEDS=20` | fixed-seed mismatch of IIP3 at tt |
-| `make signoff` | the whole sign-off of the five configurations, as CI runs it |
+| `make signoff` | the whole sign-off of the six configurations, as CI runs it |
 | `make model CORNER=ss_cold` | fits the Verilog-A model to the transistors at one corner and compares their IIP3; leaves the compiled model, its .model card and the corner's header in build/model (with `LG=1`, fitted with lg high into build/model_lg) |
 | `make sweep` | IIP3 from 50 to 860 MHz at six centres, on the extracted core at tt and on the model fitted at tt, into doc/iip3_sweep.csv and doc/iip3_sweep.png; gates nothing |
 | `make datasheet` | runs the benches on the schematic at every corner and writes doc/datasheet.md and its plots from the last `make signoff`, that run and the sweep |
@@ -115,10 +119,10 @@ CORNER takes tt, ss_cold, ss_hot, ff_cold, ff_hot, or ss and ff (the hot corners
 
 | folder | holds |
 |---|---|
-| xschem | leaf schematics and symbols (lna_match, lna_cancel, bias_ref, replica_cm) |
+| xschem | leaf schematics and symbols (lna_match, lna_cancel, lna_through, bias_ref, replica_cm) |
 | spice | the hand-written top level |
 | benches | ngspice decks, the shared supply and mid-code trim, the 100 ohm differential source, the mixer stand-in and the crossing corners |
-| layout | the KLayout scripts of the core (core.py), bias_ref and replica_cm, with their shared primitives (draw.py) and the rows and trunks of the last two (rows.py) |
+| layout | the KLayout scripts of the core (core.py), lna_through (through.py), bias_ref and replica_cm, with their shared primitives (draw.py), the mirrored rows and caps of the first two (pairs.py) and the rows and trunks of the last two (rows.py) |
 | rigtune | Python measurement code behind the benches, the model bench, the sweep and the datasheet |
 | model | the Verilog-A model |
 | signoff | the configurations (the LNA, and each drawn cell alone), the copy of the locked limits, the pending list |
