@@ -29,8 +29,10 @@ iinn 0 inn pulse(0 20u 1n 20p 20p 1 2)
 ioutp 0 outp pulse(0 20u 8n 20p 20p 1 2)
 ioutn 0 outn pulse(0 20u 8n 20p 20p 1 2)
 
-* trapezoidal steps add no numerical damping to the rings being measured
-.options method=trap reltol=1e-5 abstol=1e-13 vntol=1e-8
+* trapezoidal steps add no numerical damping to the rings being measured; abstol stays at its
+* default, because at 1e-13 the femtoampere currents of the static pins' sources failed to converge
+* within the first picoseconds
+.options method=trap reltol=1e-5 abstol=1e-12 vntol=1e-8
 
 .control
 set wr_singlescale

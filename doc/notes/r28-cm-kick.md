@@ -17,3 +17,11 @@ The least-damped ring always sits near 4 GHz with 2 nH in the outputs, where the
 ## Failures on the way
 
 The first version named the balun's negative node en, which is also the enable net, so the centre tap was tied to the enable supply and every tap gave the same figures. The node is now bn. Parameter names that were also element names (ltap, rtap) are avoided as well.
+
+The bench ran at abstol 1e-13 until lna_through joined the top level. From then on, some of its 24 transients at tt stopped within 0.3 ps of the start with a time step too small, at the branch of the ideal source on lten, lg or trim0, whose current is a gate leakage of femtoamperes. Once the loop-through's outputs were held at vdd with lten low, the same happened in runs at ff_cold and ff_hot too, so the row had no figure at any of its corners. The first run at ff_hot converges at the default abstol of 1e-12. At 1e-13 a 1 kohm source resistance on lten moved the failure to lg, and the static pins tied to the rails left some runs at ff_hot crawling past the 30-minute limit. The bench now runs at abstol 1e-12. On the tree before the outputs were held, that gives exactly the figures of 1e-13 at ff_cold and ff_hot (0.1178 and 0.1095).
+
+| corner | lowest damping ratio, extracted, abstol 1e-12 | ring | termination | kick |
+|---|---|---|---|---|
+| tt | 0.136 | 3.96 GHz | tap through 0.5 nH, 2 nH outputs | inputs |
+| ff_cold | 0.123 | 4.05 GHz | tap through 0.5 nH, 2 nH outputs | inputs |
+| ff_hot | 0.113 | 6.74 GHz | open tap, 1 nH outputs | outputs |
