@@ -120,6 +120,17 @@ def margin(row, value):
     return min(margins)
 
 
+def run_place(row, corner):
+    """The signoff run's name for a row's corner, with its at setting if it has one, and the run folder's."""
+    at = row.get("at", {})
+    if not at:
+        return corner, corner
+    if len(at) != 1 or isinstance(next(iter(at.values())), list):
+        raise MeasurementError(f"row {row['name']}: the datasheet takes one at setting a row")
+    (key, value), = at.items()
+    return f"{corner} {key}={value:g}", f"{corner}_{key}_{value:g}"
+
+
 def corner_table(rows, values, schematic, extracted):
     lines = ["| row | corner | extracted | schematic | model | limit | margin, extracted |",
              "|---|---|---|---|---|---|---|"]
@@ -129,8 +140,9 @@ def corner_table(rows, values, schematic, extracted):
         bench, figure = row["figure"].split(".")
         model_figure = MODEL_FIGURES.get(name)
         for corner in row.get("corners", CORNERS):
-            value = values.get((name, corner))
-            sch = schematic.get((bench, corner), {}).get(figure) if schematic is not None else None
+            where, folder = run_place(row, corner)
+            value = values.get((name, where))
+            sch = schematic.get((bench, folder), {}).get(figure) if schematic is not None else None
             ran = schematic is not None and any(key[0] == bench for key in schematic)
             if ran and sch is None:
                 sch = "failed"
@@ -140,7 +152,7 @@ def corner_table(rows, values, schematic, extracted):
                 model = f"{found:.3g} ({model_figure[1]})" if found is not None else "failed"
             if bench == "model":
                 sch = "fitted to the extracted core"
-            lines.append(f"| {name if corner == row.get('corners', CORNERS)[0] else ''} | {corner} | "
+            lines.append(f"| {name if corner == row.get('corners', CORNERS)[0] else ''} | {where} | "
                          f"{number(value) if value is not None else 'failed'} | {number(sch)} | {model or ''} | "
                          f"{limit_text(row)} | {number(margin(row, value))} |")
     return "\n".join(lines)
