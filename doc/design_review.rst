@@ -331,3 +331,9 @@ The architecture was reviewed before design work began. Each finding below is re
      - Serious
      - Pull-ups hold ltp and ltn at vdd with lten low, giving 10.21 dB.
      - gain_low_supply_hot row.
+   * - R54
+     - The documents described the top level before lna_through.
+     - S11 at tt read -18.65 against -11.5 dB, and readiness needs 330 pF coupling, unnamed.
+     - Minor
+     - Regenerated from the shipped tree's CI run; the pin tables name 330 pF a side.
+     - make datasheet.

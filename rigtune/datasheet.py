@@ -263,6 +263,12 @@ def bench_corners(rows):
     return corners
 
 
+def bench_rows(rows, names):
+    """The rows that read the benches of a figure table."""
+    benches = {bench for _, bench, _ in names}
+    return {name: row for name, row in rows.items() if row["figure"].split(".")[0] in benches}
+
+
 def figure_table(extracted, names, corners_of):
     lines = ["| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for figure, bench, label in names:
@@ -529,7 +535,7 @@ Margins are the extracted figure's distance inside its limit. Model figures are 
 
 {corner_table(rows, values, schematic, extracted)}
 
-Rows of the project's own (cancellation condition, OTA margin, loop headroom, readiness, idle current, common-mode stability and damping, and the gain step's rows) are in the same table. {missed_text(rows, values)}
+Rows of the project's own (cancellation condition, OTA margin, loop headroom, readiness, idle current, common-mode stability and damping, the gain at the low supply, and the rows of the gain step and the loop-through) are in the same table. {missed_text(rows, values)}
 
 ## Typical curves
 
@@ -547,11 +553,13 @@ Output spectrum of the two-tone run at tt, extracted, -25 dBm a tone at 95 and 1
 
 ## Gain step
 
-With lg high a differential shunt is switched in across outp and outn. It is two rppd resistors of 20/0.8 um with an nMOS switch of 120/0.5 um at their centre, where it sits at the output common mode and carries no DC current. An inverter whose high level is vbn4 drives the switch's gate, so the switch sees exactly M4's gate-source voltage, and its triode conductance follows the follower's gm4 over process and temperature as the output node's own conductance does. The gain then falls by about 6 dB while the cancellation condition, the input match and every current stay as they are. Every other figure of this datasheet is with lg low.
+With lg high a differential shunt is switched in across outp and outn. It is two rppd resistors of 20/0.8 um with an nMOS switch of 120/0.5 um at their centre, where it sits at the output common mode and carries no DC current. An inverter whose high level is vbn4 drives the switch's gate, so the switch sees exactly M4's gate-source voltage, and its triode conductance follows the follower's gm4 over process and temperature as the output node's own conductance does. The gain then falls by about 6 dB while the cancellation condition and every current stay as they are. S11 rises, and with lg high it misses -8 dB at the slow corners. Every other figure of this datasheet is with lg low.
 
 Extracted run, every corner. The step is the gain with lg low less the gain with lg high, from the step bench (`.sp` in both states in one deck). IIP3 with lg high is taken on the iip3 bench's tones in one run with both states, at tt, ss_cold and ff_hot. The mode change is the settling time after lg rises or falls during a 100 MHz tone.
 
 """ + "\n".join(figure_table(extracted, STEP_FIGURES, bench_corners(rows))) + f"""
+
+{missed_text(bench_rows(rows, STEP_FIGURES), values)}
 
 Gain into the mixer load and S11 at tt in both states, extracted.
 
@@ -561,7 +569,7 @@ Input 1 dB compression at 100 MHz and tt, from `make compression` on the extract
 
 """ + "\n".join(compression_lines(Path(args.compression))) + f"""
 
-Model fitted with lg high at tt (`make model LG=1 FIT=-37,-31`), on the extracted cells of this datasheet's circuits. The fit and its slope check run at -37 and -31 dBm a tone, because at -31 and -25 dBm the product moved 2.23 dB per dB, short of 3 within 0.5. The shunt switch's own IM3 nearly cancels the stage's at tt, so the fifth order already shows there, and the cubic model reads IIP3 low by the error below.
+Model fitted with lg high at tt (`make model LG=1 FIT=-37,-31`), on the extracted cells of this datasheet's circuits. The fit and its slope check run at -37 and -31 dBm a tone, because at -31 and -25 dBm the product moves 2.28 dB per dB, short of 3 within 0.5 (the model bench with lg high at its default levels, on the circuits of this datasheet). The shunt switch's own IM3 nearly cancels the stage's at tt, so the fifth order already shows there, and the cubic model reads IIP3 low by the error below.
 
 """ + "\n".join(low_gain_model(Path(args.low_gain_model))) + f"""
 
@@ -572,6 +580,8 @@ lna_through drives ltp and ltn into a 100 ohm differential load from the same X 
 Extracted run, every corner, both outputs loaded, with lten high unless the figure names lten low. The condition error is that of the copy against (R_F + R_S)/R_S at 100 MHz, the isolation is the main output over the loop-through output for a current into outp and outn, and the mode change is the main path's settling after lten rises or falls during a 100 MHz tone. The loop-through IIP3 runs at tt, ss_cold and ff_hot.
 
 """ + "\n".join(figure_table(extracted, THROUGH_FIGURES, bench_corners(rows))) + f"""
+
+{missed_text(bench_rows(rows, THROUGH_FIGURES), values)}
 
 ## IIP3 across the band
 

@@ -12,10 +12,11 @@ inp --X--+-> M1, M2 inverter, R_F Y-X --Y--> C4 -> M4 follower (drain on vdd) --
          +-----------------------------> C5 -> M5 common source from vdd -------+
                                           (mirror image for inn, outn)
 
-en, trim2..0 --> bias_ref --ibp2, ibn3, ibn4, ibota--> replica_cm --vbp2, vbn3, vbp5, vbn4, win--> both stages
+X, Y, lten --> lna_through, a 0.4-scale copy of lna_cancel --> ltp, ltn
+en, trim2..0 --> bias_ref --ibp2, ibn3, ibn4, ibota--> replica_cm --vbp2, vbn3, vbp5, vbn4, win--> the stages
 ```
 
-Every figure below names its source. "Extracted" is the last `signoff run signoff/rigtune.toml` of the tree at commit 08508bd (verdict OPEN, on the open items listed at the end), with lna_match, lna_cancel and bias_ref simulated from their C-only extraction and replica_cm as a schematic. "Schematic" is `signoff sim signoff/rigtune.toml ... --schematic` of the same benches, made by `make datasheet`. "Model" is the rigtune_lna Verilog-A model fitted by the model bench of the extracted run at each corner. Trim is at mid code throughout and no figure is trimmed.
+Every figure below names its source. "Extracted" is the last `signoff run signoff/rigtune.toml` of the tree at commit 3945210 (verdict OPEN, on the open items listed at the end), with every cell simulated from its C-only extraction. "Schematic" is `signoff sim signoff/rigtune.toml ... --schematic` of the same benches, made by `make datasheet`. "Model" is the rigtune_lna Verilog-A model fitted by the model bench of the extracted run at each corner. Trim is at mid code throughout and no figure is trimmed.
 
 ## Typical figures
 
@@ -23,25 +24,27 @@ Extracted core, tt (1.2 V, 27 C).
 
 | parameter | value | limit |
 |---|---|---|
-| gain into the mixer load, 50 to 860 MHz (lowest) | 14.04 dB | at least 10 dB |
-| gain at 100 MHz | 15.23 dB | |
-| S11, 50 to 860 MHz (highest) | -18.65 dB | at most -8 dB |
-| NF, 100 to 860 MHz (highest) | 2.28 dB | at most 4.5 dB |
-| IIP3, 95 and 105 MHz at -25 dBm a tone | +9.47 dBm | at least -4 dBm |
-| IIP3, worst of 20 mismatch samples | +6.85 dBm | at least -6 dBm |
-| IIP3 over the copy with the M5 gates AC-grounded | 4.37 dB | at least 3 dB |
-| Rollet K, 10 MHz to 10 GHz (lowest) | 1.88 | at least 1 |
+| gain into the mixer load, 50 to 860 MHz (lowest) | 13.69 dB | at least 10 dB |
+| gain at 100 MHz | 15.21 dB | |
+| S11, 50 to 860 MHz (highest) | -14.75 dB | at most -8 dB |
+| NF, 100 to 860 MHz (highest) | 2.29 dB | at most 4.5 dB |
+| IIP3, 95 and 105 MHz at -25 dBm a tone | +9.71 dBm | at least -4 dBm |
+| IIP3, worst of 20 mismatch samples | +7.85 dBm | at least -6 dBm |
+| IIP3 over the copy with the M5 gates AC-grounded | 4.61 dB | at least 3 dB |
+| Rollet K, 10 MHz to 10 GHz (lowest) | 2.02 | at least 1 |
 | common-mode Rollet K, 10 MHz to 10 GHz (lowest) | 0.49 | at least 1, not met |
-| supply power | 17.15 mW | at most 24 mW |
+| supply power | 17.16 mW | at most 24 mW |
 
 ## Pins
 
 | pin | type | function and level |
 |---|---|---|
-| inp, inn | input | RF input, differential, 100 ohm. Self-biased at 0.51 V; AC-couple the source |
+| inp, inn | input | RF input, differential, 100 ohm. Self-biased at 0.51 V; AC-couple the source through 330 pF a side |
 | outp, outn | output | RF output, differential, into the passive mixer (1 kohm and 1 pF a side on the bench). Common mode 0.42 V (0.35 vdd), held by the replica loop |
 | en | input | enable, static CMOS level: vdd on, 0 V off |
 | lg | input | low gain, static CMOS level: vdd switches in the gain step's shunt (about 6 dB less gain), 0 V is the main mode of every other figure |
+| ltp, ltn | output | loop-through output, differential, into 100 ohm AC-coupled. Common mode near 0.35 vdd with lten high, pulled to vdd with lten low |
+| lten | input | loop-through enable, static CMOS level: vdd turns lna_through on, 0 V turns it off. Hold it low when the loop-through is not used; every figure outside the loop-through section is with lten low |
 | trim2, trim1, trim0 | input | bias trim of the cancelling stage (M3 and M5 currents), static CMOS levels. Code 0 gives 80% and each LSB adds 5%; mid code 4 (trim2 high) gives 100% and is the code of every figure here |
 | vdd | supply | 1.2 V, 1.08 to 1.32 V |
 | vss | ground | 0 V, also the substrate |
@@ -53,7 +56,7 @@ Extracted core, tt (1.2 V, 27 C).
 | supply vdd | 1.08 to 1.32 V |
 | temperature | -40 to 125 C |
 | process | tt, ss and ff MOS, with typical, worst and best passives |
-| source | 100 ohm differential, AC-coupled |
+| source | 100 ohm differential, AC-coupled through 330 pF a side |
 | load | passive mixer input, 1 kohm differential and 1 pF from each output to ground |
 | signal band | 50 to 860 MHz |
 
@@ -61,7 +64,7 @@ The corners of every table are tt (1.2 V, 27 C), ss_cold and ss_hot (ss MOS, wor
 
 ## Bias and enable
 
-The amplifier draws its bias from bias_ref. A beta multiplier with its core in weak inversion feeds the matching stage and the OTA, and a start-up injector pulls it out of its zero-current state. A threshold-referenced loop less a PTAT share feeds M3, which holds the IIP3 sweet spot over temperature, and a weak pull-up lifts that loop out of its own zero state. M4 takes a fixed share of M3's current, a weighted sum of the loop's current and the reference's, through matched mirrors into a diode of the M4 replica, and the replica loop sets the M5 gates so that the outputs sit at 0.35 vdd. That holds the cancellation condition at every corner. With en low every branch is off, the M2, M3 and M5 gates sit at the rails that turn them off, and the M4 gates are parked near their operating value by a 1 Mohm divider. After vdd is up, raise en. The reference current settles within 10% in 0.12 us at tt and in at most 0.20 us at any corner (limit 10 us), measured from the end of a supply ramp and from en rising. A window of about 0.8 us after en rises shorts the bias resistors of the M2, M3 and M5 gates and the replica's filters, so the amplifier is ready within 0.97 us at tt. The replica loop's phase margin is 61.4 deg at tt. The trim pins are static and every figure here is at mid code.
+The amplifier draws its bias from bias_ref. A beta multiplier with its core in weak inversion feeds the matching stage and the OTA, and a start-up injector pulls it out of its zero-current state. A threshold-referenced loop less a PTAT share feeds M3, which holds the IIP3 sweet spot over temperature, and a weak pull-up lifts that loop out of its own zero state. M4 takes a fixed share of M3's current, a weighted sum of the loop's current and the reference's, through matched mirrors into a diode of the M4 replica, and the replica loop sets the M5 gates so that the outputs sit at 0.35 vdd. That holds the cancellation condition at every corner. With en low every branch is off, the M2, M3 and M5 gates sit at the rails that turn them off, and the M4 gates are parked near their operating value by a 1 Mohm divider. After vdd is up, raise en. The reference current settles within 10% in 0.12 us at tt and in at most 0.20 us at any corner (limit 10 us), measured from the end of a supply ramp and from en rising. A window of about 0.8 us after en rises shorts the bias resistors of the M2, M3 and M5 gates and the replica's filters, so the amplifier is ready within 1.00 us at tt with 330 pF coupling capacitors; larger ones lengthen it. The replica loop's phase margin is 60.9 deg at tt. The trim pins are static and every figure here is at mid code.
 
 ## Results at every corner
 
@@ -69,119 +72,179 @@ Margins are the extracted figure's distance inside its limit. Model figures are 
 
 | row | corner | extracted | schematic | model | limit | margin, extracted |
 |---|---|---|---|---|---|---|
-| gain | tt | 14.04 | 15.13 |  | at least 10 dB | 4.04 |
-|  | ss_cold | 14.5 | 15.25 |  | at least 10 dB | 4.499 |
-|  | ss_hot | 12.01 | 13.34 |  | at least 10 dB | 2.013 |
-|  | ff_cold | 14.96 | 15.65 |  | at least 10 dB | 4.964 |
-|  | ff_hot | 11.38 | 12.69 |  | at least 10 dB | 1.377 |
-| noise_figure | tt | 2.28 | 2.264 | 2.3 (at 100 MHz only) | at most 4.5 dB | 2.22 |
-|  | ss_cold | 1.585 | 1.578 | 1.6 (at 100 MHz only) | at most 4.5 dB | 2.915 |
-|  | ss_hot | 3.17 | 3.146 | 3.19 (at 100 MHz only) | at most 4.5 dB | 1.33 |
-|  | ff_cold | 1.814 | 1.802 | 1.83 (at 100 MHz only) | at most 4.5 dB | 2.686 |
-|  | ff_hot | 3.942 | 3.907 | 3.96 (at 100 MHz only) | at most 4.5 dB | 0.5585 |
-| input_match | tt | -18.65 | -20.5 |  | at most -8 dB | 10.65 |
-|  | ss_cold | -14.52 | -15.63 |  | at most -8 dB | 6.522 |
-|  | ss_hot | -11.59 | -15.63 |  | at most -8 dB | 3.594 |
-|  | ff_cold | -20.16 | -16.55 |  | at most -8 dB | 12.16 |
-|  | ff_hot | -20.29 | -25.31 |  | at most -8 dB | 12.29 |
-| iip3 | tt | 9.465 | 9.101 | 10.1 (95/105 MHz) | at least -4 dBm | 13.47 |
-|  | ss_cold | 5.887 | 5.567 | 5.4 (95/105 MHz) | at least -4 dBm | 9.887 |
-|  | ss_hot | 4.648 | 4.374 | 5.69 (95/105 MHz) | at least -4 dBm | 8.648 |
-|  | ff_cold | 8.822 | 8.643 | 8.61 (95/105 MHz) | at least -4 dBm | 12.82 |
-|  | ff_hot | 11.62 | 11.45 | 11.6 (95/105 MHz) | at least -4 dBm | 15.62 |
-| iip3_cancel | tt | 4.37 | 4.251 |  | at least 3 dB | 1.37 |
-| power | tt | 17.15 | 17.15 |  | at most 24 mW | 6.852 |
-| stability | tt | 1.878 | 1.724 |  | at least 1 | 0.8779 |
-|  | ss_cold | 1.857 | 1.679 |  | at least 1 | 0.8569 |
-|  | ss_hot | 1.997 | 1.783 |  | at least 1 | 0.997 |
-|  | ff_cold | 1.731 | 1.62 |  | at least 1 | 0.731 |
-|  | ff_hot | 1.934 | 1.811 |  | at least 1 | 0.9335 |
-| loop_stability | tt | 61.42 | 61.65 |  | at least 45 deg | 16.42 |
-|  | ss_cold | 67.88 | 68.07 |  | at least 45 deg | 22.88 |
-|  | ss_hot | 67.11 | 67.27 |  | at least 45 deg | 22.11 |
-|  | ff_cold | 58.61 | 58.85 |  | at least 45 deg | 13.61 |
-|  | ff_hot | 50.7 | 50.92 |  | at least 45 deg | 5.703 |
+| gain | tt | 13.69 | 14.88 |  | at least 10 dB | 3.691 |
+|  | ss_cold | 14.12 | 15.25 |  | at least 10 dB | 4.118 |
+|  | ss_hot | 11.69 | 13.09 |  | at least 10 dB | 1.693 |
+|  | ff_cold | 14.61 | 15.63 |  | at least 10 dB | 4.61 |
+|  | ff_hot | 11.05 | 12.47 |  | at least 10 dB | 1.046 |
+| noise_figure | tt | 2.287 | 2.271 | 2.3 (at 100 MHz only) | at most 4.5 dB | 2.213 |
+|  | ss_cold | 1.634 | 1.605 | 1.6 (at 100 MHz only) | at most 4.5 dB | 2.866 |
+|  | ss_hot | 3.185 | 3.154 | 3.2 (at 100 MHz only) | at most 4.5 dB | 1.315 |
+|  | ff_cold | 1.82 | 1.808 | 1.83 (at 100 MHz only) | at most 4.5 dB | 2.68 |
+|  | ff_hot | 3.952 | 3.918 | 3.97 (at 100 MHz only) | at most 4.5 dB | 0.5483 |
+| input_match | tt | -14.75 | -19.15 |  | at most -8 dB | 6.748 |
+|  | ss_cold | -11.78 | -15.61 |  | at most -8 dB | 3.777 |
+|  | ss_hot | -9.731 | -13.47 |  | at most -8 dB | 1.731 |
+|  | ff_cold | -17.64 | -16.62 |  | at most -8 dB | 9.639 |
+|  | ff_hot | -16.13 | -23.12 |  | at most -8 dB | 8.125 |
+| iip3 | tt | 9.707 | 9.247 | 10.3 (95/105 MHz) | at least -4 dBm | 13.71 |
+|  | ss_cold | 6.023 | 5.653 | 5.44 (95/105 MHz) | at least -4 dBm | 10.02 |
+|  | ss_hot | 4.719 | 4.431 | 5.77 (95/105 MHz) | at least -4 dBm | 8.719 |
+|  | ff_cold | 8.826 | 8.633 | 8.59 (95/105 MHz) | at least -4 dBm | 12.83 |
+|  | ff_hot | 11.72 | 11.51 | 11.5 (95/105 MHz) | at least -4 dBm | 15.72 |
+| iip3_cancel | tt | 4.611 | 4.391 |  | at least 3 dB | 1.611 |
+| power | tt | 17.16 | 17.16 |  | at most 24 mW | 6.844 |
+| stability | tt | 2.022 | 1.824 |  | at least 1 | 1.022 |
+|  | ss_cold | 1.987 | 1.761 |  | at least 1 | 0.9868 |
+|  | ss_hot | 2.152 | 1.887 |  | at least 1 | 1.152 |
+|  | ff_cold | 1.87 | 1.723 |  | at least 1 | 0.8704 |
+|  | ff_hot | 2.118 | 1.96 |  | at least 1 | 1.118 |
+| loop_stability | tt | 60.89 | 61.61 |  | at least 45 deg | 15.89 |
+|  | ss_cold | 66.95 | 68.09 |  | at least 45 deg | 21.95 |
+|  | ss_hot | 65.28 | 66.89 |  | at least 45 deg | 20.28 |
+|  | ff_cold | 58.72 | 58.52 |  | at least 45 deg | 13.72 |
+|  | ff_hot | 49.78 | 50.79 |  | at least 45 deg | 4.781 |
 | startup | tt | 0.12 | 0.08 |  | at most 10 us | 9.88 |
 |  | ss_cold | 0.2 | 0.2 |  | at most 10 us | 9.8 |
 |  | ss_hot | 0.2 | 0.18 |  | at most 10 us | 9.8 |
-|  | ff_cold | 0.12 | 0.06 |  | at most 10 us | 9.88 |
+|  | ff_cold | 0.08 | 0.06 |  | at most 10 us | 9.92 |
 |  | ff_hot | 0.12 | 0.12 |  | at most 10 us | 9.88 |
-| function_typical | tt | 15.22 | 15.36 | 15.2 (two-tone gain) | at least 10 dB | 5.219 |
-| function | tt | 15.22 | 15.36 | 15.2 (two-tone gain) | at least 10 dB | 5.219 |
-|  | ss_cold | 15.16 | 15.29 | 15.2 (two-tone gain) | at least 10 dB | 5.161 |
-|  | ss_hot | 14.57 | 14.72 | 14.6 (two-tone gain) | at least 10 dB | 4.57 |
-|  | ff_cold | 15.53 | 15.66 | 15.5 (two-tone gain) | at least 10 dB | 5.529 |
-|  | ff_hot | 13.98 | 14.15 | 14 (two-tone gain) | at least 10 dB | 3.985 |
-| model | tt | 0.6476 | fitted to the extracted core |  | at most 2 dB | 1.352 |
-|  | ss_cold | 0.4835 | fitted to the extracted core |  | at most 2 dB | 1.517 |
-|  | ss_hot | 1.038 | fitted to the extracted core |  | at most 2 dB | 0.9624 |
-|  | ff_cold | 0.2116 | fitted to the extracted core |  | at most 2 dB | 1.788 |
-|  | ff_hot | 0.02779 | fitted to the extracted core |  | at most 2 dB | 1.972 |
-| low_gain_iip3 | tt | -0.5609 | not run |  | at most 1 dB | 1.561 |
-|  | ss_cold | -3.099 | not run |  | at most 1 dB | 4.099 |
-|  | ff_hot | 2.414 | not run |  | at most 1 dB | -1.414 |
-| cm_damping | tt | 0.1281 | not run |  | at least 0.1 | 0.0281 |
-|  | ff_cold | 0.1124 | not run |  | at least 0.1 | 0.01241 |
-|  | ff_hot | 0.1332 | not run |  | at least 0.1 | 0.03321 |
-| cancel_condition | tt | 0.04333 | 0.03339 |  | at least -0.15, at most 0.15 | 0.1067 |
-| ota_margin | tt | 0.5099 | 0.5099 |  | at least 0.05 V | 0.4599 |
-|  | ss_cold | 0.2999 | 0.2999 |  | at least 0.05 V | 0.2499 |
-|  | ss_hot | 0.2499 | 0.2499 |  | at least 0.05 V | 0.1999 |
-|  | ff_cold | 0.5395 | 0.5395 |  | at least 0.05 V | 0.4895 |
-|  | ff_hot | 0.2594 | 0.2594 |  | at least 0.05 V | 0.2094 |
-| stability_cm | tt | 0.4888 | 0.5057 |  | at least 1 | -0.5112 |
-|  | ss_cold | 0.444 | 0.4597 |  | at least 1 | -0.556 |
-|  | ss_hot | 0.5265 | 0.5435 |  | at least 1 | -0.4735 |
-|  | ff_cold | 0.4767 | 0.4937 |  | at least 1 | -0.5233 |
-|  | ff_hot | 0.6213 | 0.6345 |  | at least 1 | -0.3787 |
-| cancel_condition_corners | tt | 0.04333 | 0.03339 |  | at least -0.15, at most 0.15 | 0.1067 |
-|  | ss_cold | -0.07993 | -0.08841 |  | at least -0.15, at most 0.15 | 0.07007 |
-|  | ss_hot | 0.01123 | 0.003212 |  | at least -0.15, at most 0.15 | 0.1388 |
-|  | ff_cold | 0.06007 | 0.04822 |  | at least -0.15, at most 0.15 | 0.08993 |
-|  | ff_hot | -0.02291 | -0.03053 |  | at least -0.15, at most 0.15 | 0.1271 |
+| function_typical | tt | 15.2 | 15.35 | 15.2 (two-tone gain) | at least 10 dB | 5.205 |
+| function | tt | 15.2 | 15.35 | 15.2 (two-tone gain) | at least 10 dB | 5.205 |
+|  | ss_cold | 15.15 | 15.28 | 15.2 (two-tone gain) | at least 10 dB | 5.148 |
+|  | ss_hot | 14.55 | 14.71 | 14.6 (two-tone gain) | at least 10 dB | 4.555 |
+|  | ff_cold | 15.51 | 15.65 | 15.5 (two-tone gain) | at least 10 dB | 5.514 |
+|  | ff_hot | 13.97 | 14.14 | 14 (two-tone gain) | at least 10 dB | 3.968 |
+| model | tt | 0.6248 | fitted to the extracted core |  | at most 2 dB | 1.375 |
+|  | ss_cold | 0.5797 | fitted to the extracted core |  | at most 2 dB | 1.42 |
+|  | ss_hot | 1.047 | fitted to the extracted core |  | at most 2 dB | 0.9527 |
+|  | ff_cold | 0.2343 | fitted to the extracted core |  | at most 2 dB | 1.766 |
+|  | ff_hot | 0.191 | fitted to the extracted core |  | at most 2 dB | 1.809 |
+| low_gain_iip3 | tt | -0.1685 | not run |  | at most 1 dB | 1.169 |
+|  | ss_cold | -2.877 | not run |  | at most 1 dB | 3.877 |
+|  | ff_hot | 2.017 | not run |  | at most 1 dB | -1.017 |
+| through_iip3 | tt | 8.426 | not run |  | at least 0 dBm | 8.426 |
+|  | ss_cold | 5.449 | not run |  | at least 0 dBm | 5.449 |
+|  | ff_hot | 11.15 | not run |  | at least 0 dBm | 11.15 |
+| cm_damping | tt | 0.1363 | not run |  | at least 0.1 | 0.03632 |
+|  | ff_cold | 0.1229 | not run |  | at least 0.1 | 0.02287 |
+|  | ff_hot | 0.113 | not run |  | at least 0.1 | 0.01304 |
+| cancel_condition | tt | 0.04156 | 0.03186 |  | at least -0.15, at most 0.15 | 0.1084 |
+| ota_margin | tt | 0.5348 | 0.5348 |  | at least 0.05 V | 0.4848 |
+|  | ss_cold | 0.3248 | 0.3248 |  | at least 0.05 V | 0.2748 |
+|  | ss_hot | 0.3548 | 0.3548 |  | at least 0.05 V | 0.3048 |
+|  | ff_cold | 0.5346 | 0.5346 |  | at least 0.05 V | 0.4846 |
+|  | ff_hot | 0.2495 | 0.2495 |  | at least 0.05 V | 0.1995 |
+| stability_cm | tt | 0.4863 | 0.5057 |  | at least 1 | -0.5137 |
+|  | ss_cold | 0.4411 | 0.4591 |  | at least 1 | -0.5589 |
+|  | ss_hot | 0.5232 | 0.5425 |  | at least 1 | -0.4768 |
+|  | ff_cold | 0.4753 | 0.4954 |  | at least 1 | -0.5247 |
+|  | ff_hot | 0.6228 | 0.6383 |  | at least 1 | -0.3772 |
+| cancel_condition_corners | tt | 0.04156 | 0.03186 |  | at least -0.15, at most 0.15 | 0.1084 |
+|  | ss_cold | -0.08118 | -0.08945 |  | at least -0.15, at most 0.15 | 0.06882 |
+|  | ss_hot | 0.009675 | 0.001914 |  | at least -0.15, at most 0.15 | 0.1403 |
+|  | ff_cold | 0.05811 | 0.04649 |  | at least -0.15, at most 0.15 | 0.09189 |
+|  | ff_hot | -0.02484 | -0.0322 |  | at least -0.15, at most 0.15 | 0.1252 |
 | loop_headroom | tt | 0.3061 | 0.3061 |  | at least 0.05 V | 0.2561 |
 |  | ss_cold | 0.2277 | 0.2277 |  | at least 0.05 V | 0.1777 |
 |  | ss_hot | 0.2775 | 0.2775 |  | at least 0.05 V | 0.2275 |
 |  | ff_cold | 0.2976 | 0.2976 |  | at least 0.05 V | 0.2476 |
 |  | ff_hot | 0.0966 | 0.0966 |  | at least 0.05 V | 0.0466 |
-| idle_current | tt | 1.061 | 1.061 |  | at most 10 uA | 8.939 |
-| readiness | tt | 0.974 | 0.9115 |  | at most 2 us | 1.026 |
-|  | ss_cold | 1.738 | 1.749 |  | at most 2 us | 0.2625 |
-|  | ss_hot | 1.133 | 1.028 |  | at most 2 us | 0.8665 |
-|  | ff_cold | 0.818 | 0.842 |  | at most 2 us | 1.182 |
-|  | ff_hot | 0.758 | 0.8235 |  | at most 2 us | 1.242 |
-| gain_step_100 | tt | 6.086 | 6.123 |  | at least 5, at most 7 dB | 0.914 |
-|  | ss_cold | 5.632 | 5.659 |  | at least 5, at most 7 dB | 0.6322 |
-|  | ss_hot | 6.36 | 6.4 |  | at least 5, at most 7 dB | 0.6396 |
-|  | ff_cold | 5.843 | 5.882 |  | at least 5, at most 7 dB | 0.8434 |
-|  | ff_hot | 6.752 | 6.8 |  | at least 5, at most 7 dB | 0.2484 |
-| gain_step_860 | tt | 6.282 | 6.837 |  | at least 5, at most 7 dB | 0.7175 |
-|  | ss_cold | 6.25 | 6.813 |  | at least 5, at most 7 dB | 0.7499 |
-|  | ss_hot | 5.392 | 6.114 |  | at least 5, at most 7 dB | 0.3919 |
-|  | ff_cold | 6.575 | 6.97 |  | at least 5, at most 7 dB | 0.4254 |
-|  | ff_hot | 5.699 | 6.399 |  | at least 5, at most 7 dB | 0.6994 |
-| low_gain_match | tt | -11.01 | -12.87 |  | at most -8 dB | 3.006 |
-|  | ss_cold | -8.747 | -10.2 |  | at most -8 dB | 0.7468 |
-|  | ss_hot | -8.421 | -9.911 |  | at most -8 dB | 0.4214 |
-|  | ff_cold | -14.26 | -16.51 |  | at most -8 dB | 6.263 |
-|  | ff_hot | -13.15 | -15.48 |  | at most -8 dB | 5.148 |
-| low_gain_stability | tt | 3.27 | 2.953 |  | at least 1 | 2.27 |
-|  | ss_cold | 3.086 | 2.76 |  | at least 1 | 2.086 |
-|  | ss_hot | 3.599 | 3.171 |  | at least 1 | 2.599 |
-|  | ff_cold | 2.948 | 2.712 |  | at least 1 | 1.948 |
-|  | ff_hot | 3.72 | 3.397 |  | at least 1 | 2.72 |
-| low_gain_noise | tt | 2.513 | 2.495 |  | at most 5.5 dB | 2.987 |
-|  | ss_cold | 1.722 | 1.712 |  | at most 5.5 dB | 3.778 |
-|  | ss_hot | 3.538 | 3.512 |  | at most 5.5 dB | 1.962 |
-|  | ff_cold | 1.979 | 1.966 |  | at most 5.5 dB | 3.521 |
-|  | ff_hot | 4.498 | 4.458 |  | at most 5.5 dB | 1.002 |
+| idle_current | tt | 1.061 | 1.064 |  | at most 10 uA | 8.939 |
+| readiness | tt | 1.002 | 0.9375 |  | at most 2 us | 0.9975 |
+|  | ss_cold | 1.806 | 1.698 |  | at most 2 us | 0.1945 |
+|  | ss_hot | 1.182 | 1.099 |  | at most 2 us | 0.818 |
+|  | ff_cold | 0.778 | 0.673 |  | at most 2 us | 1.222 |
+|  | ff_hot | 0.7295 | 0.78 |  | at most 2 us | 1.27 |
+| gain_low_supply_hot | ff_hot vdd=1.08 | 10.21 | 11.61 |  | at least 10 dB | 0.2111 |
+| gain_step_100 | tt | 6.091 | 6.127 |  | at least 5, at most 7 dB | 0.9087 |
+|  | ss_cold | 5.639 | 5.664 |  | at least 5, at most 7 dB | 0.6392 |
+|  | ss_hot | 6.366 | 6.404 |  | at least 5, at most 7 dB | 0.6342 |
+|  | ff_cold | 5.848 | 5.885 |  | at least 5, at most 7 dB | 0.8481 |
+|  | ff_hot | 6.755 | 6.803 |  | at least 5, at most 7 dB | 0.245 |
+| gain_step_860 | tt | 6.168 | 6.757 |  | at least 5, at most 7 dB | 0.8325 |
+|  | ss_cold | 6.105 | 6.702 |  | at least 5, at most 7 dB | 0.8952 |
+|  | ss_hot | 5.289 | 6.027 |  | at least 5, at most 7 dB | 0.2886 |
+|  | ff_cold | 6.472 | 6.912 |  | at least 5, at most 7 dB | 0.5281 |
+|  | ff_hot | 5.615 | 6.341 |  | at least 5, at most 7 dB | 0.6149 |
+| low_gain_match | tt | -9.429 | -11.42 |  | at most -8 dB | 1.429 |
+|  | ss_cold | -7.534 | -9.106 |  | at most -8 dB | -0.4664 |
+|  | ss_hot | -7.301 | -8.91 |  | at most -8 dB | -0.6993 |
+|  | ff_cold | -12 | -14.38 |  | at most -8 dB | 4 |
+|  | ff_hot | -11.27 | -13.74 |  | at most -8 dB | 3.267 |
+| low_gain_stability | tt | 3.586 | 3.176 |  | at least 1 | 2.586 |
+|  | ss_cold | 3.346 | 2.929 |  | at least 1 | 2.346 |
+|  | ss_hot | 3.96 | 3.417 |  | at least 1 | 2.96 |
+|  | ff_cold | 3.241 | 2.932 |  | at least 1 | 2.241 |
+|  | ff_hot | 4.201 | 3.793 |  | at least 1 | 3.201 |
+| low_gain_noise | tt | 2.519 | 2.501 |  | at most 5.5 dB | 2.981 |
+|  | ss_cold | 1.784 | 1.746 |  | at most 5.5 dB | 3.716 |
+|  | ss_hot | 3.551 | 3.519 |  | at most 5.5 dB | 1.949 |
+|  | ff_cold | 1.985 | 1.972 |  | at most 5.5 dB | 3.515 |
+|  | ff_hot | 4.507 | 4.468 |  | at most 5.5 dB | 0.9932 |
 | mode_change | tt | 0.0195 | 0.0195 |  | at most 1 us | 0.9805 |
 |  | ss_cold | 0.0195 | 0.0195 |  | at most 1 us | 0.9805 |
 |  | ss_hot | 0.0195 | 0.0195 |  | at most 1 us | 0.9805 |
 |  | ff_cold | 0.0195 | 0.0195 |  | at most 1 us | 0.9805 |
 |  | ff_hot | 0.0195 | 0.0195 |  | at most 1 us | 0.9805 |
+| through_gain_min | tt | 3.955 | not run |  | at least 0 dB | 3.955 |
+|  | ss_cold | 5.045 | not run |  | at least 0 dB | 5.045 |
+|  | ss_hot | 0.8869 | not run |  | at least 0 dB | 0.8869 |
+|  | ff_cold | 5.784 | not run |  | at least 0 dB | 5.784 |
+|  | ff_hot | -0.1104 | not run |  | at least 0 dB | -0.1104 |
+| through_gain_max | tt | 4.397 | not run |  | at most 7 dB | 2.603 |
+|  | ss_cold | 5.374 | not run |  | at most 7 dB | 1.626 |
+|  | ss_hot | 1.495 | not run |  | at most 7 dB | 5.505 |
+|  | ff_cold | 6.117 | not run |  | at most 7 dB | 0.8832 |
+|  | ff_hot | 0.4674 | not run |  | at most 7 dB | 6.533 |
+| through_noise | tt | 5.205 | not run |  | at most 6 dB | 0.7947 |
+|  | ss_cold | 3.674 | not run |  | at most 6 dB | 2.326 |
+|  | ss_hot | 7.453 | not run |  | at most 6 dB | -1.453 |
+|  | ff_cold | 4.048 | not run |  | at most 6 dB | 1.952 |
+|  | ff_hot | 8.956 | not run |  | at most 6 dB | -2.956 |
+| through_isolation | tt | 26.32 | not run |  | at least 25 dB | 1.323 |
+|  | ss_cold | 23.58 | not run |  | at least 25 dB | -1.421 |
+|  | ss_hot | 26.76 | not run |  | at least 25 dB | 1.762 |
+|  | ff_cold | 26.76 | not run |  | at least 25 dB | 1.76 |
+|  | ff_hot | 29.69 | not run |  | at least 25 dB | 4.687 |
+| through_main_gain_change | tt | 0.3057 | not run |  | at most 0.5 dB | 0.1943 |
+|  | ss_cold | 0.2732 | not run |  | at most 0.5 dB | 0.2268 |
+|  | ss_hot | 0.3028 | not run |  | at most 0.5 dB | 0.1972 |
+|  | ff_cold | 0.2934 | not run |  | at most 0.5 dB | 0.2066 |
+|  | ff_hot | 0.3639 | not run |  | at most 0.5 dB | 0.1361 |
+| through_main_gain | tt | 13.39 | not run |  | at least 10 dB | 3.386 |
+|  | ss_cold | 13.85 | not run |  | at least 10 dB | 3.845 |
+|  | ss_hot | 11.39 | not run |  | at least 10 dB | 1.392 |
+|  | ff_cold | 14.32 | not run |  | at least 10 dB | 4.317 |
+|  | ff_hot | 10.68 | not run |  | at least 10 dB | 0.6821 |
+| through_main_match | tt | -12.66 | not run |  | at most -8 dB | 4.656 |
+|  | ss_cold | -10.33 | not run |  | at most -8 dB | 2.329 |
+|  | ss_hot | -8.562 | not run |  | at most -8 dB | 0.5622 |
+|  | ff_cold | -15.35 | not run |  | at most -8 dB | 7.349 |
+|  | ff_hot | -13.68 | not run |  | at most -8 dB | 5.681 |
+| through_main_noise | tt | 2.287 | not run |  | at most 4.5 dB | 2.213 |
+|  | ss_cold | 1.653 | not run |  | at most 4.5 dB | 2.847 |
+|  | ss_hot | 3.221 | not run |  | at most 4.5 dB | 1.279 |
+|  | ff_cold | 1.821 | not run |  | at most 4.5 dB | 2.679 |
+|  | ff_hot | 3.95 | not run |  | at most 4.5 dB | 0.5498 |
+| through_main_stability | tt | 2.316 | not run |  | at least 1 | 1.316 |
+|  | ss_cold | 2.29 | not run |  | at least 1 | 1.29 |
+|  | ss_hot | 2.421 | not run |  | at least 1 | 1.421 |
+|  | ff_cold | 2.158 | not run |  | at least 1 | 1.158 |
+|  | ff_hot | 2.385 | not run |  | at least 1 | 1.385 |
+| through_off_current | tt | 4.543 | not run |  | at most 1000 nA | 995.5 |
+|  | ss_cold | 0.1548 | not run |  | at most 1000 nA | 999.8 |
+|  | ss_hot | 31.14 | not run |  | at most 1000 nA | 968.9 |
+|  | ff_cold | 2.562 | not run |  | at most 1000 nA | 997.4 |
+|  | ff_hot | 777.2 | not run |  | at most 1000 nA | 222.8 |
+| through_mode_change | tt | 0.0095 | not run |  | at most 1 us | 0.9905 |
+|  | ss_cold | 0.0095 | not run |  | at most 1 us | 0.9905 |
+|  | ss_hot | 0.0095 | not run |  | at most 1 us | 0.9905 |
+|  | ff_cold | 0.0095 | not run |  | at most 1 us | 0.9905 |
+|  | ff_hot | 0.0095 | not run |  | at most 1 us | 0.9905 |
+| through_power | tt | 21.03 | not run |  | at most 24 mW | 2.97 |
 
-Rows of the project's own (cancellation condition, OTA margin, loop headroom, readiness, idle current, common-mode stability and damping, and the gain step's rows) are in the same table. low_gain_iip3 is missed at ff_hot and stands as an open item. stability_cm is missed at tt, ss_cold, ss_hot, ff_cold, ff_hot and stands as an open item.
+Rows of the project's own (cancellation condition, OTA margin, loop headroom, readiness, idle current, common-mode stability and damping, the gain at the low supply, and the rows of the gain step and the loop-through) are in the same table. low_gain_iip3 is missed at ff_hot and stands as an open item. stability_cm is missed at tt, ss_cold, ss_hot, ff_cold, ff_hot and stands as an open item. low_gain_match is missed at ss_cold, ss_hot and stands as an open item. through_gain_min is missed at ff_hot and stands as an open item. through_noise is missed at ss_hot, ff_hot and stands as an open item. through_isolation is missed at ss_cold and stands as an open item.
 
 ## Typical curves
 
@@ -199,23 +262,25 @@ Output spectrum of the two-tone run at tt, extracted, -25 dBm a tone at 95 and 1
 
 ## Gain step
 
-With lg high a differential shunt is switched in across outp and outn. It is two rppd resistors of 20/0.8 um with an nMOS switch of 120/0.5 um at their centre, where it sits at the output common mode and carries no DC current. An inverter whose high level is vbn4 drives the switch's gate, so the switch sees exactly M4's gate-source voltage, and its triode conductance follows the follower's gm4 over process and temperature as the output node's own conductance does. The gain then falls by about 6 dB while the cancellation condition, the input match and every current stay as they are. Every other figure of this datasheet is with lg low.
+With lg high a differential shunt is switched in across outp and outn. It is two rppd resistors of 20/0.8 um with an nMOS switch of 120/0.5 um at their centre, where it sits at the output common mode and carries no DC current. An inverter whose high level is vbn4 drives the switch's gate, so the switch sees exactly M4's gate-source voltage, and its triode conductance follows the follower's gm4 over process and temperature as the output node's own conductance does. The gain then falls by about 6 dB while the cancellation condition and every current stay as they are. S11 rises, and with lg high it misses -8 dB at the slow corners. Every other figure of this datasheet is with lg low.
 
 Extracted run, every corner. The step is the gain with lg low less the gain with lg high, from the step bench (`.sp` in both states in one deck). IIP3 with lg high is taken on the iip3 bench's tones in one run with both states, at tt, ss_cold and ff_hot. The mode change is the settling time after lg rises or falls during a 100 MHz tone.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| step at 50 MHz (dB) | 6.05 | 5.579 | 6.329 | 5.811 | 6.74 |
-| step at 100 MHz (dB) | 6.086 | 5.632 | 6.36 | 5.843 | 6.752 |
-| step at 860 MHz (dB) | 6.282 | 6.25 | 5.392 | 6.575 | 5.699 |
-| S11 with lg high (dB) | -11.01 | -8.747 | -8.421 | -14.26 | -13.15 |
-| K with lg high | 3.27 | 3.086 | 3.599 | 2.948 | 3.72 |
-| NF with lg high (dB) | 2.513 | 1.722 | 3.538 | 1.979 | 4.498 |
-| condition error with lg high | 0.0429 | -0.0804 | 0.01051 | 0.0599 | -0.02296 |
-| IIP3, lg low (dBm) | 9.465 | 5.887 | not run | not run | 11.62 |
-| IIP3, lg high (dBm) | 10.03 | 8.986 | not run | not run | 9.204 |
-| IIP3 drop (dB) | -0.5609 | -3.099 | not run | not run | 2.414 |
+| step at 50 MHz (dB) | 6.051 | 5.581 | 6.331 | 5.812 | 6.741 |
+| step at 100 MHz (dB) | 6.091 | 5.639 | 6.366 | 5.848 | 6.755 |
+| step at 860 MHz (dB) | 6.168 | 6.105 | 5.289 | 6.472 | 5.615 |
+| S11 with lg high (dB) | -9.429 | -7.534 | -7.301 | -12 | -11.27 |
+| K with lg high | 3.586 | 3.346 | 3.96 | 3.241 | 4.201 |
+| NF with lg high (dB) | 2.519 | 1.784 | 3.551 | 1.985 | 4.507 |
+| condition error with lg high | 0.04112 | -0.08167 | 0.008924 | 0.05793 | -0.0249 |
+| IIP3, lg low (dBm) | 9.707 | 6.007 | not run | not run | 11.72 |
+| IIP3, lg high (dBm) | 9.875 | 8.885 | not run | not run | 9.707 |
+| IIP3 drop (dB) | -0.1685 | -2.877 | not run | not run | 2.017 |
 | mode change (us) | 0.0195 | 0.0195 | 0.0195 | 0.0195 | 0.0195 |
+
+low_gain_iip3 is missed at ff_hot and stands as an open item. low_gain_match is missed at ss_cold, ss_hot and stands as an open item.
 
 Gain into the mixer load and S11 at tt in both states, extracted.
 
@@ -225,14 +290,39 @@ Input 1 dB compression at 100 MHz and tt, from `make compression` on the extract
 
 | lg | input P1dB | compression at Y at that input | gain from the source emf at -27 dBm |
 |---|---|---|---|
-| low | -7.09 dBm | 0.78 dB | 9.76 dB |
-| high | -2.47 dBm | 2.75 dB | 3.75 dB |
+| low | -7.08 dBm | 0.77 dB | 9.76 dB |
+| high | -2.41 dBm | 2.77 dB | 3.75 dB |
 
-Model fitted with lg high at tt (`make model LG=1 FIT=-37,-31`), on the extracted cells of this datasheet's circuits. The fit and its slope check run at -37 and -31 dBm a tone, because at -31 and -25 dBm the product moved 2.23 dB per dB, short of 3 within 0.5. The shunt switch's own IM3 nearly cancels the stage's at tt, so the fifth order already shows there, and the cubic model reads IIP3 low by the error below.
+Model fitted with lg high at tt (`make model LG=1 FIT=-37,-31`), on the extracted cells of this datasheet's circuits. The fit and its slope check run at -37 and -31 dBm a tone, because at -31 and -25 dBm the product moves 2.28 dB per dB, short of 3 within 0.5 (the model bench with lg high at its default levels, on the circuits of this datasheet). The shunt switch's own IM3 nearly cancels the stage's at tt, so the fifth order already shows there, and the cubic model reads IIP3 low by the error below.
 
 | a1 | a3 (1/V^2) | rin (ohm) | rout (ohm) | in_noise (pA/rtHz) | IIP3, transistors | IIP3, model | error |
 |---|---|---|---|---|---|---|---|
-| -2.992 | 2.9 | 116.6 | 43.7 | 11.15 | +10.03 dBm | +7.75 dBm | 2.28 dB |
+| -2.986 | 3.02 | 117.1 | 43.7 | 11.17 | +9.87 dBm | +7.54 dBm | 2.33 dB |
+
+## Loop-through
+
+lna_through drives ltp and ltn into a 100 ohm differential load from the same X and Y as the main path, for a second receiver. It is a copy of the cancelling stage with M3T and M5T at 0.4 of M3 and M5 and the follower M4T at 0.3 of M4, each gate on its own coupling capacitor and rhigh from vbn3, vbp5 and vbn4, so its bias follows the main stage's. With lten high a footer under M3T and headers over M4T and M5T connect it to the rails. With lten low they are off and two pMOS pull-ups hold ltp and ltn at vdd, so that M4T has no channel and its gates load Y lightly.
+
+Extracted run, every corner, both outputs loaded, with lten high unless the figure names lten low. The condition error is that of the copy against (R_F + R_S)/R_S at 100 MHz, the isolation is the main output over the loop-through output for a current into outp and outn, and the mode change is the main path's settling after lten rises or falls during a 100 MHz tone. The loop-through IIP3 runs at tt, ss_cold and ff_hot.
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| loop-through gain, lowest (dB) | 3.955 | 5.045 | 0.8869 | 5.784 | -0.1104 |
+| loop-through gain, highest (dB) | 4.397 | 5.374 | 1.495 | 6.117 | 0.4674 |
+| loop-through NF, highest (dB) | 5.205 | 3.674 | 7.453 | 4.048 | 8.956 |
+| loop-through IIP3 (dBm) | 8.426 | 5.449 | not run | not run | 11.15 |
+| isolation, lowest (dB) | 26.32 | 23.58 | 26.76 | 26.76 | 29.69 |
+| loop-through condition error | -0.01731 | -0.1626 | -0.02448 | 0.008905 | 0.0128 |
+| main gain, lowest (dB) | 13.39 | 13.85 | 11.39 | 14.32 | 10.68 |
+| main gain change with lten (dB) | 0.3057 | 0.2732 | 0.3028 | 0.2934 | 0.3639 |
+| main S11 (dB) | -12.66 | -10.33 | -8.562 | -15.35 | -13.68 |
+| main NF (dB) | 2.287 | 1.653 | 3.221 | 1.821 | 3.95 |
+| main K | 2.316 | 2.29 | 2.421 | 2.158 | 2.385 |
+| supply power (mW) | 21.03 | 20.99 | 14.26 | 27.83 | 15.72 |
+| lna_through current with lten low (nA) | 4.543 | 0.1548 | 31.14 | 2.562 | 777.2 |
+| mode change (us) | 0.0095 | 0.0095 | 0.0095 | 0.0095 | 0.0095 |
+
+through_gain_min is missed at ff_hot and stands as an open item. through_noise is missed at ss_hot, ff_hot and stands as an open item. through_isolation is missed at ss_cold and stands as an open item.
 
 ## IIP3 across the band
 
@@ -240,12 +330,12 @@ Model fitted with lg high at tt (`make model LG=1 FIT=-37,-31`), on the extracte
 
 | centre | tones | transistors | model | gain, transistors |
 |---|---|---|---|---|
-| 50 MHz | 45 and 55 MHz | +11.12 dBm | +10.13 dBm | 15.21 dB |
-| 100 MHz | 95 and 105 MHz | +9.46 dBm | +10.11 dBm | 15.22 dB |
-| 200 MHz | 195 and 205 MHz | +7.64 dBm | +10.11 dBm | 15.23 dB |
-| 400 MHz | 395 and 405 MHz | +6.28 dBm | +10.10 dBm | 15.16 dB |
-| 600 MHz | 595 and 605 MHz | +5.83 dBm | +10.10 dBm | 14.83 dB |
-| 860 MHz | 855 and 865 MHz | +5.67 dBm | +10.10 dBm | 13.99 dB |
+| 50 MHz | 45 and 55 MHz | +11.33 dBm | +10.35 dBm | 15.21 dB |
+| 100 MHz | 95 and 105 MHz | +9.71 dBm | +10.33 dBm | 15.21 dB |
+| 200 MHz | 195 and 205 MHz | +7.90 dBm | +10.33 dBm | 15.19 dB |
+| 400 MHz | 395 and 405 MHz | +6.49 dBm | +10.32 dBm | 15.02 dB |
+| 600 MHz | 595 and 605 MHz | +5.96 dBm | +10.32 dBm | 14.57 dB |
+| 860 MHz | 855 and 865 MHz | +5.75 dBm | +10.32 dBm | 13.64 dB |
 
 The model is flat with frequency. It stays within 2 dB of the transistors from the lowest centre up to 100 MHz, and above that it reads IIP3 high by the transistors' own fall.
 
@@ -253,7 +343,7 @@ The model is flat with frequency. It stays within 2 dB of the transistors from t
 
 ## Mismatch
 
-IIP3 of 20 fixed-seed mismatch samples at tt, extracted core: worst +6.85 dBm, best +9.68 dBm.
+IIP3 of 20 fixed-seed mismatch samples at tt, extracted core: worst +7.85 dBm, best +9.78 dBm.
 
 ![mismatch](datasheet_mismatch.png)
 
@@ -264,7 +354,7 @@ model/rigtune_lna.va (Verilog-A, compiled with OpenVAF) holds a differential inp
 ```
 pre_osdi build/model/rigtune_lna.osdi
 * rigtune_lna fitted at corner tt by the model bench (rigtune.model); generated, do not edit
-.model rigtune_lna_fit rigtune_lna a1=-6.31504 a3=3.61966 rin=114.217 rout=91.323 in_noise=1.04574e-11 vcm_in=0.507777 vcm_out=0.421823
+.model rigtune_lna_fit rigtune_lna a1=-6.30484 a3=3.42457 rin=114.626 rout=91.3047 in_noise=1.0477e-11 vcm_in=0.507777 vcm_out=0.422227
 nlna inp inn outp outn 0 rigtune_lna_fit
 ```
 
@@ -272,29 +362,35 @@ Fitted parameters and the model's IIP3 against the transistors (95 and 105 MHz a
 
 | corner | a1 | a3 (1/V^2) | rin (ohm) | rout (ohm) | in_noise (pA/rtHz) | vcm_in (V) | vcm_out (V) | IIP3, transistors | IIP3, model | error |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -6.315 | 3.62 | 114.2 | 91.3 | 10.46 | 0.508 | 0.422 | +9.47 dBm | +10.11 dBm | 0.65 dB |
-| ss_cold | -6.119 | -8.85 | 136.6 | 73.2 | 8.37 | 0.540 | 0.378 | +5.89 dBm | +5.40 dBm | 0.48 dB |
-| ss_hot | -6.036 | 8.22 | 135.2 | 131.0 | 13.01 | 0.525 | 0.379 | +4.65 dBm | +5.69 dBm | 1.04 dB |
-| ff_cold | -6.461 | -6.08 | 98.0 | 72.0 | 9.07 | 0.489 | 0.465 | +8.82 dBm | +8.61 dBm | 0.21 dB |
-| ff_hot | -5.897 | 2.65 | 103.3 | 156.0 | 15.17 | 0.485 | 0.467 | +11.62 dBm | +11.59 dBm | 0.03 dB |
+| tt | -6.305 | 3.42 | 114.6 | 91.3 | 10.48 | 0.508 | 0.422 | +9.71 dBm | +10.33 dBm | 0.62 dB |
+| ss_cold | -6.110 | -8.73 | 137.2 | 73.2 | 8.38 | 0.540 | 0.379 | +6.02 dBm | +5.44 dBm | 0.58 dB |
+| ss_hot | -6.026 | 8.03 | 135.7 | 131.0 | 13.03 | 0.525 | 0.379 | +4.72 dBm | +5.77 dBm | 1.05 dB |
+| ff_cold | -6.450 | -6.08 | 98.4 | 71.9 | 9.09 | 0.489 | 0.465 | +8.83 dBm | +8.59 dBm | 0.23 dB |
+| ff_hot | -5.887 | 2.67 | 103.6 | 155.9 | 15.20 | 0.485 | 0.467 | +11.72 dBm | +11.53 dBm | 0.19 dB |
 
 a1 comes from .ac with the output open, rin and rout from the input and output impedance, in_noise from .noise less the load's share, and a3 from a settled two-tone run at 97 and 103 MHz and -31 dBm a tone, whose product must rise 3 dB per dB (within 0.5) to -25 dBm.
 
 ## Layout
 
-layout/core.py draws lna_match and lna_cancel common-centroid: each half's devices interleaved in ABBA rows with dummies at the ends, R_F as two units a half interleaved ABBA between end dummies, the readiness switches mirrored beyond their bias resistors, the gain step's shunt on the axis with its resistors mirrored about its switch, and the MIM capacitors mirrored about the axis. layout/bias_ref.py draws bias_ref with each matched group as a palindrome about its own centre, dummies at the row ends, a substrate ring and an n-well ring round the pMOS rows. The three cells pass the kit's DRC and LVS (`make layout`).
+layout/core.py draws lna_match and lna_cancel common-centroid: each half's devices interleaved in ABBA rows with dummies at the ends, R_F as two units a half interleaved ABBA between end dummies, the readiness switches mirrored beyond their bias resistors, the gain step's shunt on the axis with its resistors mirrored about its switch, and the MIM capacitors mirrored about the axis. layout/through.py draws lna_through in the same way, as a strip on the axis with its switches and inverters on the axis and its pull-ups mirrored about it. layout/bias_ref.py and layout/replica_cm.py draw bias_ref and replica_cm with each matched group as a palindrome about its own centre, dummies at the row ends, a substrate ring and an n-well ring round the pMOS rows. The five cells pass the kit's DRC and LVS (`make layout`).
 
 | cell | area | ports |
 |---|---|---|
 | lna_match | 16,259 um2 | inp, inn, yp, yn, vbp2, win, winb, vdd, vss |
 | lna_cancel | 47,083 um2 | inp, inn, yp, yn, drvp, drvn, outp, outn, vbn3, vbp5, vbn4, lg, win, winb, vdd, vss |
+| lna_through | 20,418 um2 | inp, inn, yp, yn, ltp, ltn, vbn3, vbp5, vbn4, lten, vdd, vss |
 | bias_ref | 14,204 um2 | en, trim0, trim1, trim2, ibp2, ibn3, ibn4, ibota, vdd, vss |
+| replica_cm | 15,732 um2 | ibp2, ibn3, ibn4, ibota, en, vbp2, vbn3, vota, vg5r, win, winb, vdd, vss |
 
 ![lna_match](layout_lna_match.png)
 
 ![lna_cancel](layout_lna_cancel.png)
 
+![lna_through](layout_lna_through.png)
+
 ![bias_ref](layout_bias_ref.png)
+
+![replica_cm](layout_replica_cm.png)
 
 ## Open items
 
@@ -302,6 +398,11 @@ These stand in signoff/pending with their reasons.
 
 | item | reason |
 |---|---|
-| lna_through | the loop-through cell and pin lten are not built yet |
 | rigtune:spec:stability_cm | common-mode K 0.44 to 0.62 on the extracted cells; out of reach after five recorded attempts (doc/notes, common-mode stability), and the stage is shown damped with a tuner's terminations by the cm_damping row |
-| rigtune:spec:low_gain_iip3 | IIP3 with lg high 2.41 dB under the main mode at ff_hot on the extracted cells (0.56 and 3.10 dB over it at tt and ss_cold), from the body-effect cubic term of the shunt switch that tracks gm4; five recorded attempts (doc/notes, gain step shunt) |
+| rigtune:spec:low_gain_iip3 | IIP3 with lg high 2.02 dB under the main mode at ff_hot on the extracted cells (0.17 and 2.88 dB over it at tt and ss_cold), from the body-effect cubic term of the shunt switch that tracks gm4; five recorded attempts (doc/notes, gain step shunt) |
+| rigtune:spec:through_noise | loop-through NF 7.25 dB at ss_hot and 8.72 dB at ff_hot on the schematic copy (4.75 to 5.05 dB at tt), from the 50 ohm load at the hot corners' low gm; attempts in doc/notes/loop-through-sizing.md |
+| rigtune:spec:through_isolation | 22.8 dB at ss_cold on the schematic copy (25.0 to 28.9 dB at the other corners), where the copy's condition sits at -16 to -22%; attempts in doc/notes/loop-through-sizing.md |
+| rigtune:spec:through_gain_min | -0.11 dB at ff_hot with the drawn lna_through against +0.10 dB on its schematic; the gate wiring takes 0.16 dB of the 0.21 dB that the extraction costs there, which the schematic's margin does not cover (doc/notes, loop-through layout) |
+| rigtune:faults:through_c4_from_x | through_gain_min falls to -1.13 dB at tt with the fault (3.96 dB without), but the row misses at ff_hot without the fault too, so the catch cannot count until it passes (doc/notes, loop-through layout) |
+| rigtune:spec:low_gain_match | S11 with lg high -7.53 dB at ss_cold and -7.30 dB at ss_hot on the extracted cells (-9.43 dB at tt), against -8.42 dB worst before lna_through was added; holding ltp and ltn at vdd with lten low took the copy's load off Y but not the M3T and M5T load on the inputs (doc/notes, loop-through load on Y with lten low); no attempt at the inputs recorded yet |
+| crossings:spec:gain_low_supply_hot | 9.15 dB at ff with wcs passives, 125 C and 1.08 V on the extracted cells (make crossings), a crossing outside the locked corners, against 8.49 dB before ltp and ltn were held at vdd and 10.12 dB at 1.32 V; cause not traced and no attempt recorded yet (doc/notes, corner crossings) |
