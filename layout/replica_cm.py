@@ -107,12 +107,17 @@ PORTS = ['ibp2', 'ibn3', 'ibn4', 'ibota', 'en', 'vbp2', 'vbn3', 'vota', 'vg5r', 
 # its plates
 TRUNKS = ['x1', 'x0', 'xz', 'tail', 'vota', 'orep', 'vbp2', 'vcm', 'vdd', 'divlow', 'ibota', 'enb', 'en', 'win',
           'winb', 'wdb', 'ibp2', 'wd', 'ibn3', 'vbn3', 'ibn4', 'vss', 'vg5r', 'g4r']
-# mim caps (w um, l um, top plate, bottom plate) in tiers from the bottom up, each at its left edge
+# mim caps (w um, l um, top plate, bottom plate) in tiers from the bottom up, each at its left edge. Each
+# bottom plate is Metal5 0.6 um beyond its cap, wider than 10 um, so the plates of neighbours in a tier keep
+# M5.f's 0.6 um: CC's and C4F's 0.8 um, with C4F as far right as the vss trunk under it allows.
 CAPS = [
     [('c2', -38.5, (36, 36, 'vbp2', 'vdd')), ('c3', 2.5, (36, 36, 'vbn3', 'vss'))],
-    [('cc', -41.5, (50, 50, 'xz', 'vota')), ('c4f', 10.0, (30, 30, 'g4r', 'vss'))],
+    [('cc', -42.0, (50, 50, 'xz', 'vota')), ('c4f', 10.0, (30, 30, 'g4r', 'vss'))],
     [('cwd', 2.5, (30, 30, 'wd', 'vss'))],
 ]
+
+PLATE = 0.6   # the bottom plate's Metal5 beyond the cap on every side (the kit's cmim PCell)
+M5_F = 0.6    # M5.f: Metal5 space beside a line wider than 10 um over a run of more than 10 um
 
 
 def resistor_band(cell, nets, y_low, groups):
@@ -191,6 +196,9 @@ def caps(col, y):
     metal5 tab, the top plate on TopMetal1 down to a pad"""
     cell = col.cell
     for tier in CAPS:
+        for (left, xl, (wl, *_)), (right, xr, _) in zip(tier, tier[1:]):
+            if xr - (xl + wl) - 2 * PLATE < M5_F:
+                raise ValueError(f'the bottom plates of {left} and {right} are closer than M5.f allows')
         cap_y = g(y + 5.0)
         for _, x, (w, l, top, bottom) in tier:
             pcell(cell, 'cmim', {'w': um(w), 'l': um(l)}, x, cap_y)

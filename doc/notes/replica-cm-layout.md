@@ -22,6 +22,8 @@ In every row the sources and drains rise on Metal2 to tracks over the actives, a
 
 The five MIM caps lie over the band and the rows in three tiers: C2 and C3 over the band, CC and C4F over the nMOS rows, and CWD over the vdd well. The trunks are ordered so that both nets of each cap pass under it. Each cap lands on them below its lower edge, the bottom plate on a Metal5 tab with Via4 and the top plate on TopMetal1 down to a pad with TopVia1 and Via4.
 
+Each bottom plate is Metal5 0.6 um beyond its cap and wider than 10 um, so two caps side by side in a tier need 0.6 um between their plates (M5.f, over a run of more than 10 um). CC and C4F keep 0.8 um, with C4F as far right as the vss trunk under it allows, and the script stops where a tier's plates come closer. The kit's KLayout deck does not report this space between two plates that are both wide: `run_drc.py` (maximal rules, deep and flat) gave no error on the cell with 0.3 um between CC and C4F. A space check on the merged Metal5 with a projection of more than 10 um, run once with KLayout's Python module, outside the project's files, on every drawn cell for Metal1 to Metal5 (rules M1.e, M1.f, Mn.e and Mn.f), finds that one place and nothing else, and nothing on the cell as now drawn.
+
 | version | bounding box | area |
 |---|---|---|
 | committed | 86.46 x 181.96 um | 15,732 um2 |
@@ -76,15 +78,15 @@ The extraction gives each net its wiring, C only, to every other net:
 |---|---|---|
 | orep | 20 fF | 75.3 fF |
 | x1 | 10 fF | 70.5 fF |
-| vota | 20 fF | 140.0 fF |
+| vota | 20 fF | 135.1 fF |
 | vcm | 10 fF | 63.5 fF |
 | tail | 10 fF | 59.8 fF |
 | ibp2 | 20 fF | 66.7 fF |
 | ibn3 | 20 fF | 71.8 fF |
 | ibota | 20 fF | 29.1 fF |
-| ibn4 | 20 fF | 54.3 fF |
+| ibn4 | 20 fF | 53.5 fF |
 
-The whole cell has 1,117 fF of wiring. vota is CC's bottom plate, whose edge and underside add to its wires.
+The whole cell has 1,112 fF of wiring. vota is CC's bottom plate, whose edge and underside add to its wires.
 
 ## Benches
 
@@ -104,7 +106,7 @@ On the schematic the copies in the null bench give every figure to the printed d
 
 | row | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| loop_stability, phase margin | 60.84 deg | 66.91 deg | 49.99 deg | at least 45 deg |
+| loop_stability, phase margin | 60.99 deg | 67.06 deg | 49.82 deg | at least 45 deg |
 | area | 15,732 um2 | | | at most 17,300 um2 |
 
 The whole LNA now simulates replica_cm from its extraction, with every other cell extracted as well. At tt (`signoff sim signoff/rigtune.toml BENCH --corner tt --samples 0`):
